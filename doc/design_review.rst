@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed by readers who had only the specification and the plan. Each finding below is a case that fails under the plan as first written, with the fix taken into the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that adds it is named, and the case stands in ``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The slave transmission gate of sg13g2_dfrbp_2 (XN9, XP9) puts the master's net4 and the slave's net5 in one component, so master and slave form one strongly connected set. One cut per set leaves a cycle, and the cell is taken for a latch.
+     - blocks the release
+     - Cut the smallest set of nets that leaves no cycle, with one state variable per cut net. Two cut nets written on opposite levels of one input make an ``ff``.
+     - ``tests/test_recognition.py``, the sg13g2_dfrbp_2 case (``ff``, clocked_on CLK, cut at net5 and net6)
+   * - 2
+     - Removal, latch setup and hold against the closing edge, a disabled clock gate and the failing side of every bisection move no output, so a push-out criterion has no reference delay.
+     - blocks the release
+     - Push-out only where an output edge is expected; otherwise the output must settle at the intended level within 10% of its rail 2 ns after the later edge.
+     - plan step 4 (constraints)
+   * - 3
+     - Only 10 of the kit's 37 output power tables book half of C_load VDD^2, so adding it to all of them puts 41% of entries over 40% before any modelling error.
+     - check cannot pass
+     - Fit the booked share from each kit table's load axis, add only that share, and report slope and share for every table.
+     - plan step 6 (kit power comparison)
+   * - 4
+     - In sg13g2_dllrq_1 RESET_B forces qint_b while qint still follows D through the open latch, so with the loop cut at qint the clear is taken for a second write input and no clock is found.
+     - blocks the release
+     - Try clear and preset on every net of a loop before cutting, and cut at the forced net.
+     - plan step 2 (recognition of all six cells)
+   * - 5
+     - The latch's clear had no ``recovery_*`` or ``removal_*`` against the closing edge, which the kit has.
+     - minor
+     - Add them to the latch row of the arc table.
+     - plan step 2 (arc-set comparison)
+   * - 6
+     - In sg13g2_sdfbbp_1 with RESET_B and SET_B low, releasing SET_B makes Q fall, so SET_B to Q ``clear`` arcs were written that never occur in normal mode.
+     - wrong model shipped
+     - Such an edge is no output arc; it defines the ``non_seq_setup_*`` and ``non_seq_hold_*`` pair, measured as the separation at which the outputs settle to the later release's level.
+     - plan steps 2 and 4
+   * - 7
+     - At ss and 0.6 pF the output of sg13g2_dfrbp_2 is still 16 to 25 mV short of VDD 2 ns after its 80% crossing, so subtracting a full C_load VDD^2 errs by 11 to 32 fJ.
+     - wrong model shipped
+     - Subtract C_load VDD dV with dV the output's rise inside the window, close the window 1 mV from the rail, and test a doubled margin at the slowest point.
+     - plan step 5 (internal power)
+   * - 8
+     - About 16,000 transient runs for six cells at tt, 67 minutes on 2 cores before sign-off and tests.
+     - blocks the release
+     - One deck carries a cell instance for each load of a row, each with its own supply; constraint brackets start from the neighbouring point; energy comes from the timing decks.
+     - ``doc/reports/runtime.md``, from the build of sg13g2_dlhq_1 and sg13g2_dfrbp_2 at tt
+   * - 9
+     - The RESET_B to Q_N arc of sg13g2_dfrbp_2 spreads 327 to 359 ps across side states, so a table from one side vector misses the slowest-side-state rule by 32 ps.
+     - check cannot pass
+     - Screen every side vector at the smallest and largest grid points, characterise the slowest, and both where the order changes.
+     - ``tests/test_measure.py`` (screening in both orders and with the order changing), and the ``arcs`` check of ``signoff run`` on the RESET_B arcs
+   * - 10
+     - A fault build that reruns a whole cell and checks every cell pushes the sign-off step past its budget on 2 cores.
+     - blocks the release
+     - A fault reruns only the decks its patch touches and checks only its cell.
+     - plan steps 2, 5 and 6 (planted faults)
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each concerns a part that is not built yet. Its rule is given in the fix column and in the manual's description of that part, and the case stands in ``signoff/pending`` until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - sg13g2_lgcp_1: GATE falls just before CLK rises, GCLK starts to rise and returns to 0. GCLK is within 10% of its rail 2 ns later, so a setup time that lets a runt clock pulse through is accepted.
+     - wrong model shipped
+     - For a disabled gate, the GCLK peak must stay below 10% of VDD over the whole window; for an enabled gate, the CLK to GCLK delay may grow by at most 10%.
+     - plan step 4, pending row ``project:review:gate-runt``
+   * - 2
+     - One CLK edge of sg13g2_dfrbp_2 moves Q and Q_N. The whole event energy is written on both output arcs, and OpenSTA adds them, so report_power counts the event twice.
+     - wrong model shipped
+     - Share an event's energy between the outputs that switch, after the load energy of every rising output is subtracted, and compare report_power of one two-output flip-flop with its simulated supply energy.
+     - plan step 5, pending row ``project:review:shared-energy``
+   * - 3
+     - The inactive clock edge with D unequal to Q, and a clock toggling while clear is active, move no output but switch the clock inverters and the master. Clock hidden power written only for data equal to the stored value books these edges as zero.
+     - wrong model shipped
+     - Write clock hidden power for each edge in every state where the outputs hold, including data unequal to the stored value and clear or preset active.
+     - plan step 6, pending row ``project:review:clock-hidden-edges``
+   * - 4
+     - sg13g2_dlhq_1: D rises just before GATE falls. Q still rises, later and later as the offset shrinks, and the settled-level rule accepts offsets at the edge of metastability.
+     - wrong model shipped
+     - Define latch setup, and latch recovery where Q moves, by 10% growth of the delay to Q over its value at a long offset; keep the settled level for hold and removal.
+     - plan step 4, pending row ``project:review:latch-setup-delay``
+   * - 5
+     - sg13g2_dfrbp_2, CLK low, RESET_B falls: D = 0 and D = 1 give nearly equal delays but different energy, because D = 1 also flips the master. Screening by delay alone merges them into one energy table.
+     - wrong model shipped
+     - Screen side states for energy as well as delay, write an internal_power ``when`` wherever energy differs by more than 5% or 1 fJ, and check every merged state by a direct run.
+     - plan step 5, pending row ``project:review:energy-screening``

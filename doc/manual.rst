@@ -1,0 +1,131 @@
+Glean manual
+============
+
+Glean builds a Liberty model of a sequential SG13G2 cell from its transistor netlist. The netlist is the only input for the model's logic, and every table value comes from Glean's own ngspice runs. The kit's Liberty supplies the header figures that a library must share with the kit: units, delay and slew thresholds, and the index values of the tables.
+
+The first release covers the cells below. Only sg13g2_dlhq_1 and sg13g2_dfrbp_2 are built so far, at the tt corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - kind
+     - state
+   * - sg13g2_dlhq_1
+     - latch, enable high
+     - built at tt
+   * - sg13g2_dfrbp_2
+     - flip-flop, rising edge, clear, Q and Q_N
+     - built at tt
+   * - sg13g2_dllrq_1
+     - latch, enable low, clear
+     - not built
+   * - sg13g2_sdfrbpq_1
+     - scan flip-flop, clear, Q only
+     - not built
+   * - sg13g2_sdfbbp_1
+     - scan flip-flop, clear and preset, Q and Q_N
+     - not built
+   * - sg13g2_lgcp_1
+     - clock gate, latch and AND
+     - not built
+
+Flow
+----
+
+Each stage reads the files of the stage before, so any stage can be run again alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - command
+     - reads
+     - writes
+   * - import and recognition
+     - ``glean discover [--netlist FILE] CELL...``
+     - the kit's SPICE netlist
+     - ``build/netlists/CELL.spice``, ``build/discovery/CELL.json``
+   * - characterisation
+     - ``glean characterize --corner tt -j N CELL...``
+     - discovery, flat netlist, kit Liberty header and index values, kit LEF
+     - ``build/results/tt/CELL.json``, ``build/lib/tt/timing/glean_sg13g2_tt.lib``, ``build/lib/tt/glean_sg13g2_tt.lib``
+   * - run time
+     - ``glean report runtime``
+     - ``build/results/tt/runtime.json``
+     - ``build/reports/runtime_tt.md``
+   * - pending list
+     - ``glean pending signoff/pending``
+     - ``signoff/pending``
+     - the list on standard output
+
+The power add-on is not built yet, so the library in ``build/lib/tt/`` is a byte copy of the timing library.
+
+Import
+------
+
+The reader takes ``.subckt`` blocks with continuation lines, ``X`` and ``M`` devices and SI suffixes, and flattens nested subcircuits. A device is a transistor when its model is listed in ``glean/devices.toml`` (``sg13_lv_nmos``, ``sg13_lv_pmos``, ``sg13_hv_nmos``, ``sg13_hv_pmos``). Any other model that is not a subcircuit of the file stops the run with an error naming the cell, the device and the model. The power net is the bulk of every p-channel device and the ground net the bulk of every n-channel device; two candidates, or none, are an error.
+
+Recognition
+-----------
+
+The cell is cut into channel-connected components with the supply nets removed. A port that reaches only gates is an input, and a port inside a component is an output. Components are evaluated at switch level with the values 0, 1, X (a fight) and Z (no path, so the net keeps its value). A fight on a net that matters is an error, because the cells are fully static.
+
+Storage is found in the graph of nets in which a net points to the nets of the components whose gates it drives. Each strongly connected set is cut at the smallest set of nets that leaves no cycle, and each cut net gets its own state variable. In sg13g2_dfrbp_2 the slave transmission gate (XN9, XP9) joins master and slave in one set, so both net5 and net6 are cut. Clear and preset are looked for on every net of a loop before the loop is cut. A loop written at one level of one input is a latch, and two cut nets written at opposite levels of one input form a flip-flop whose clock is that input.
+
+Arcs are enumerated on the same model over every input, both edges and every assignment of the other inputs and of the stored state. An edge that changes an output is an arc, with a ``timing_sense`` from the directions seen and a ``timing_type`` from the related pin's role. Each arc keeps every side vector that shows it, and each vector keeps a short sequence of input vectors, one pin changing at a time, that sets the stored state from an unknown start.
+
+Simulation
+----------
+
+libngspice is loaded through ctypes once in each worker process, and parallel runs are separate processes with one ngspice thread each. Each worker owns the run folder ``build/run/worker-K``, which holds a copy of the kit's ``.spiceinit``; the worker changes into it before ``ngSpice_Init`` and sets ``PDK=ihp-sg13g2``. Decks are the templates in ``glean/decks/``, which load the corner with ``.lib cornerMOSlv.lib mos_CORNER`` and include the flat cell. Every ``.meas`` must give a value, and a failed measurement, a failed run or an output that is not at the expected rail is an error. No value is ever defaulted.
+
+Results are cached in ``build/cache/`` under the SHA-256 of the deck with its included netlists expanded, the ngspice version, the kit's ``versions.txt`` and the ``.spiceinit`` text. Only successful runs are cached.
+
+Measurement
+-----------
+
+Each deck instance receives its own input sources and its own supply. A setup sequence holds each vector for 1.5 ns with 20 ps edges, and the measured edge follows. The thresholds and the index values are those of the kit's Liberty for the same corner; at tt these are 50% for delay and 20% to 80% for transitions, with ``slew_derate_from_library`` of 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - input transition
+     - a straight ramp whose 20% to 80% time is the index value, so the full swing takes the index divided by 0.6
+   * - delay
+     - input at 50% to output at 50%, after the output was checked to start within 10% of the other rail
+   * - output transition
+     - output at 20% to 80%, or 80% to 20%; the output must end within 10% of its rail 4 ns after the ramp
+   * - slowest side state
+     - every side vector of an arc and output direction is simulated at the smallest and at the largest grid point; the slowest at each is characterised in full, and where the two differ each entry takes the slower delay with its own transition
+   * - pin capacitance
+     - the charge drawn from the pin's source over a ramp at the smallest transition index and 1 ns after it, divided by VDD, in every reachable state; ``rise_capacitance`` and ``fall_capacitance`` are the means with their ranges, ``capacitance`` the mean of the two
+   * - leakage
+     - the mean supply power over the last nanosecond of a 100 us transient in every reachable state, which must agree within 2% with the mean halfway through; ``cell_leakage_power`` is the mean over the states
+
+A delay deck carries one cell instance for each load of a table row, so seven loads cost one transient. The leakage deck uses Gear integration, because the trapezoidal rule rings in the supply current once the time steps grow long.
+
+Liberty
+-------
+
+The library ``glean_sg13g2_CORNER`` takes the kit header's units and thresholds and uses its own template names with the kit's index values. The load index of each cell is the kit's for that cell, so ``max_capacitance`` is the last load index (0.3 pF for sg13g2_dlhq_1 and 0.6 pF for sg13g2_dfrbp_2). Area is the product of the ``SIZE`` of the cell's LEF macro. The file is deterministic.
+
+Sign-off
+--------
+
+``signoff run signoff/glean.toml`` judges the written library (kind ``models``). Its ``logic``, ``liberty``, ``arcs`` and ``reference`` checks read the Liberty with OpenSTA and Yosys, simulate the cells' logic, re-simulate delays and slews on and between grid points, and compare them with the kit's tables. Glean writes no check of its own for any of these. Only a last line of ``SIGNOFF PASS`` is signed off.
+
+``signoff/pending`` lists every figure and part that is not met or not built yet. ``glean pending`` prints it and fails when a row would waive an accuracy gate (signoff's ``reference`` and ``arcs`` checks, and Glean's own power and timed-path bounds).
+
+Rules for parts not built yet
+-----------------------------
+
+The parts below are not built. Their rules come from the design review and are kept here so that the parts are built to them.
+
+* Clock-gate setup and hold: for a disabled gate the GCLK peak must stay below 10% of VDD over the whole window, and for an enabled gate the CLK to GCLK delay may grow by at most 10%.
+* Latch setup, and latch recovery where Q moves: 10% growth of the delay to Q over its value at a long offset. Hold and removal keep the settled-level rule.
+* Internal power of an event that switches several outputs is shared between them after the load energy of every rising output is subtracted, so that a tool that adds the outputs counts the event once.
+* Clock hidden power is written for each clock edge in every state where the outputs hold, including data unequal to the stored value and clear or preset active.
+* Side states are screened for energy as well as delay, and an ``internal_power`` group with ``when`` is written wherever energy differs by more than 5% or 1 fJ.

@@ -1,0 +1,48 @@
+import re
+from pathlib import Path
+
+# keys under which a row would waive an accuracy gate
+GATE_KEYS = (
+    re.compile(r"^glean[^:]*:(reference|arcs)(:|$)"),
+    re.compile(r"^project:(power|kit_power|paths)(:|$)"),
+)
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+){1,2}$")
+
+
+class PendingError(ValueError):
+    pass
+
+
+def read_pending(path):
+    path = Path(path)
+    if not path.exists():
+        raise PendingError(f"{path}: no pending list")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) < 2 or not KEY.match(parts[0]):
+            raise PendingError(f"{path}:{number}: a row is a key and a reason: {text!r}")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def gate_rows(rows):
+    return [row for row in rows if any(pattern.match(row[0]) for pattern in GATE_KEYS)]
+
+
+def pending_command(path):
+    try:
+        rows = read_pending(path)
+    except PendingError as error:
+        print(f"pending: {error}")
+        return 1
+    print(f"signoff/pending: {len(rows)} rows")
+    for key, reason in rows:
+        print(f"  {key}  {reason}")
+    gates = gate_rows(rows)
+    for key, _ in gates:
+        print(f"pending: {key} names an accuracy gate, which must never stand on this list")
+    return 1 if gates else 0

@@ -1,0 +1,94 @@
+import argparse
+import os
+import shutil
+import sys
+from pathlib import Path
+
+DEFAULT_CELLS = ["sg13g2_dlhq_1", "sg13g2_dfrbp_2"]
+
+
+def library_paths(build, corner):
+    name = f"glean_sg13g2_{corner}.lib"
+    return build / "lib" / corner / "timing" / name, build / "lib" / corner / name
+
+
+def command_discover(args):
+    from glean import kit
+    from glean.recognition import discover_command
+
+    netlist = Path(args.netlist) if args.netlist else kit.spice_netlist()
+    return discover_command(netlist, args.cells or DEFAULT_CELLS, args.build)
+
+
+def command_characterize(args):
+    from glean import kit
+    from glean.characterize import characterize
+    from glean.liberty.header import read_header
+    from glean.liberty.writer import write_library
+
+    cells = args.cells or DEFAULT_CELLS
+    records, _ = characterize(cells, args.corner, args.jobs, args.build)
+    header = read_header(kit.liberty(args.corner))
+    timing_path, final_path = library_paths(args.build, args.corner)
+    timing_path.parent.mkdir(parents=True, exist_ok=True)
+    keys = ("cell", "area", "pins", "group", "leakage", "cell_leakage_power", "timing")
+    cells_out = []
+    for record in records:
+        cell = {key: record[key] for key in keys}
+        cell["timing"] = [{k: v for k, v in group.items() if k != "screening"} for group in record["timing"]]
+        cells_out.append(cell)
+    write_library(header, kit.corner(args.corner), cells_out, timing_path)
+    # power groups are not added yet, so the timing library is the library
+    shutil.copyfile(timing_path, final_path)
+    print(f"wrote {final_path}")
+    return 0
+
+
+def command_report(args):
+    from glean.reports import runtime_report
+
+    text = runtime_report(args.build, args.corner)
+    out = args.build / "reports" / f"runtime_{args.corner}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text, end="")
+    return 0
+
+
+def command_pending(args):
+    from glean.checks.pending import pending_command
+
+    return pending_command(args.path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="glean")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    discover = commands.add_parser("discover", help="import and recognition")
+    discover.add_argument("--netlist", help="SPICE file (default: the kit's standard cells)")
+    discover.add_argument("cells", nargs="*")
+    discover.set_defaults(run=command_discover)
+
+    characterize = commands.add_parser("characterize", help="timing runs and the timing library")
+    characterize.add_argument("--corner", default="tt")
+    characterize.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    characterize.add_argument("cells", nargs="*")
+    characterize.set_defaults(run=command_characterize)
+
+    report = commands.add_parser("report", help="short reports from the last build")
+    report.add_argument("kind", choices=["runtime"])
+    report.add_argument("--corner", default="tt")
+    report.set_defaults(run=command_report)
+
+    pending = commands.add_parser("pending", help="print the pending list and reject gate rows")
+    pending.add_argument("path", type=Path)
+    pending.set_defaults(run=command_pending)
+
+    args = parser.parse_args(argv)
+    return args.run(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+from dataclasses import dataclass
+
+from glean.measure.stimulus import (
+    Event, event_time, final_hold, instance_lines, ramp_seconds, render, seconds,
+)
+
+# settled means within this share of the swing from the rail
+RAIL_SHARE = 0.1
+SETTLE_SECONDS = 4e-9
+STEP = "10p"
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+@dataclass
+class Thresholds:
+    input_rise: float = 50.0
+    input_fall: float = 50.0
+    output_rise: float = 50.0
+    output_fall: float = 50.0
+    slew_lower_rise: float = 20.0
+    slew_upper_rise: float = 80.0
+    slew_lower_fall: float = 20.0
+    slew_upper_fall: float = 80.0
+
+
+@dataclass
+class Point:
+    slew: float
+    load: float
+
+
+@dataclass
+class RowDeck:
+    """A deck of one arc vector at several grid points, one cell instance each."""
+
+    cell: str
+    pin: str
+    related_pin: str
+    vector: dict
+    points: list
+    text: str
+    stop: float
+    t_event: float
+
+
+def edge_word(edge):
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"unknown edge {edge!r}")
+    return edge
+
+
+def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, title):
+    cell = discovery["cell"]
+    related = arc["related_pin"]
+    pin = arc["pin"]
+    related_edge = edge_word(vector["related_edge"])
+    output_edge = edge_word(vector["output_edge"])
+    events = [
+        Event(vector["sequence"], related, related_edge, point.slew, {pin: point.load})
+        for point in points
+    ]
+    t_event = event_time(events)
+    hold = final_hold(events)
+    longest = max(ramp_seconds(p.slew, thresholds.slew_lower_rise, thresholds.slew_upper_rise) for p in points)
+    stop = t_event + longest + SETTLE_SECONDS
+
+    instances = []
+    measures = []
+    vdd = corner.vdd
+    in_level = (thresholds.input_rise if related_edge == "rise" else thresholds.input_fall) / 100 * vdd
+    out_level = (thresholds.output_rise if output_edge == "rise" else thresholds.output_fall) / 100 * vdd
+    if output_edge == "rise":
+        first = thresholds.slew_lower_rise / 100 * vdd
+        second = thresholds.slew_upper_rise / 100 * vdd
+    else:
+        first = thresholds.slew_upper_fall / 100 * vdd
+        second = thresholds.slew_lower_fall / 100 * vdd
+    td = seconds(t_event)
+    for k, (event, point) in enumerate(zip(events, points)):
+        lower, upper = (
+            (thresholds.slew_lower_rise, thresholds.slew_upper_rise)
+            if related_edge == "rise"
+            else (thresholds.slew_lower_fall, thresholds.slew_upper_fall)
+        )
+        ramp = ramp_seconds(point.slew, lower, upper)
+        instances += instance_lines(
+            k, event, cell, discovery["ports"], discovery["inputs"],
+            discovery["power"], discovery["ground"], corner, t_event, hold, ramp,
+        )
+        node = f"i{k}_{pin}"
+        measures += [
+            f".meas tran dly{k} trig v(i{k}_{related}) val={in_level:.6g} td={td} {related_edge}=1"
+            f" targ v({node}) val={out_level:.6g} td={td} {output_edge}=1",
+            f".meas tran slw{k} trig v({node}) val={first:.6g} td={td} {output_edge}=1"
+            f" targ v({node}) val={second:.6g} td={td} {output_edge}=1",
+            f".meas tran pre{k} find v({node}) at={td}",
+            f".meas tran end{k} find v({node}) at={seconds(stop - 1e-12)}",
+        ]
+    text = render(
+        "delay", title=title, section=corner.section, netlist=netlist,
+        temperature=f"{corner.temperature:g}", instances="\n".join(instances),
+        step=STEP, stop=seconds(stop), measures="\n".join(measures),
+    )
+    return RowDeck(cell, pin, related, vector, points, text, stop, t_event)
+
+
+def read_delays(deck, results, vdd, name):
+    """Delay and transition of each instance, after checking both rails."""
+    edge = deck.vector["output_edge"]
+    start_rail, end_rail = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    values = []
+    for k, _ in enumerate(deck.points):
+        try:
+            delay = results[f"dly{k}"]
+            slew = results[f"slw{k}"]
+            before = results[f"pre{k}"]
+            after = results[f"end{k}"]
+        except KeyError as missing:
+            raise MeasurementError(f"{name}: no result {missing} for instance {k}") from None
+        if abs(before - start_rail) > RAIL_SHARE * vdd:
+            raise MeasurementError(
+                f"{name}: instance {k} output {deck.pin} starts at {before:.3f} V, not at {start_rail:g} V"
+            )
+        if abs(after - end_rail) > RAIL_SHARE * vdd:
+            raise MeasurementError(
+                f"{name}: instance {k} output {deck.pin} ends at {after:.3f} V, not at {end_rail:g} V"
+            )
+        if delay <= 0 or slew <= 0:
+            raise MeasurementError(f"{name}: instance {k} gives delay {delay:g} s and transition {slew:g} s")
+        values.append((delay, slew))
+    return values
+
+
+def slowest(screened):
+    """Vectors to characterise in full, from delays at the smallest and largest points.
+
+    screened maps a vector key to (delay at the smallest point, delay at the largest point).
+    The slowest at each end is kept, so two keys come back where the order changes.
+    """
+    if not screened:
+        raise MeasurementError("no side vector to screen")
+    small = max(screened, key=lambda key: (screened[key][0], key))
+    large = max(screened, key=lambda key: (screened[key][1], key))
+    return sorted({small, large})
+
+
+def merge_tables(candidates):
+    """Entry by entry, the delay of the slowest candidate with its own transition."""
+    first = candidates[0]
+    rows, columns = len(first[0]), len(first[0][0])
+    delay = [[0.0] * columns for _ in range(rows)]
+    transition = [[0.0] * columns for _ in range(rows)]
+    for i in range(rows):
+        for j in range(columns):
+            best = max(candidates, key=lambda table: table[0][i][j])
+            delay[i][j] = best[0][i][j]
+            transition[i][j] = best[1][i][j]
+    return delay, transition

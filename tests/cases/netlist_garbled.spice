@@ -1,0 +1,6 @@
+* the parameter on line 5 has no value
+.subckt broken A Y VDD VSS
+XP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n
+XN1 Y A VSS VSS sg13_lv_nmos w=740n
++ l=
+.ends

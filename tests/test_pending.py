@@ -1,0 +1,53 @@
+import pytest
+
+from glean.checks.pending import PendingError, gate_rows, pending_command, read_pending
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_rows_and_comments(tmp_path):
+    path = write(tmp_path, "# list\n\nglean:liberty:sg13g2_lgcp_1/tt/present  not built yet\nproject:unbuilt:addon  not built\n")
+    assert read_pending(path) == [
+        ("glean:liberty:sg13g2_lgcp_1/tt/present", "not built yet"),
+        ("project:unbuilt:addon", "not built"),
+    ]
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError):
+        read_pending(tmp_path / "pending")
+    assert pending_command(tmp_path / "pending") == 1
+
+
+def test_row_without_reason_fails(tmp_path):
+    with pytest.raises(PendingError, match=":2:"):
+        read_pending(write(tmp_path, "glean:liberty:x/tt/present  reason\nproject:unbuilt:addon\n"))
+
+
+def test_garbled_key_fails(tmp_path):
+    with pytest.raises(PendingError):
+        read_pending(write(tmp_path, "no key here\n"))
+
+
+@pytest.mark.parametrize("key", [
+    "glean:reference", "glean:arcs", "glean:arcs:sg13g2_dfrbp_2/CLK", "glean-corners:reference",
+    "project:power", "project:kit_power:median", "project:paths",
+])
+def test_gate_rows_fail(tmp_path, key):
+    path = write(tmp_path, f"glean:liberty:x/tt/present  left out\n{key}  missed\n")
+    assert gate_rows(read_pending(path)) == [(key, "missed")]
+    assert pending_command(path) == 1
+
+
+@pytest.mark.parametrize("key", [
+    "glean:liberty:sg13g2_dllrq_1/tt/present", "glean:liberty:ss/present",
+    "project:unbuilt:power", "project:powerless", "glean:arcsx",
+])
+def test_other_rows_pass(tmp_path, key):
+    path = write(tmp_path, f"{key}  not built yet\n")
+    assert gate_rows(read_pending(path)) == []
+    assert pending_command(path) == 0

@@ -1,0 +1,34 @@
+# Glean
+
+Glean characterises sequential standard cells of the IHP SG13G2 kit from their transistor netlists alone. It recognises the ports, storage, group, functions and arcs of each cell, measures every table value in its own ngspice runs, and writes Liberty. No seed library is read for values; the kit's Liberty header supplies units, thresholds and index grids.
+
+## Commands
+
+On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
+
+| command | does |
+|---|---|
+| `make lib` | builds the default library, `build/lib/tt/glean_sg13g2_tt.lib`, for the cells built so far (sg13g2_dlhq_1 and sg13g2_dfrbp_2) |
+| `make check` | runs the tests, builds the library, runs `signoff run signoff/glean.toml` and prints `signoff/pending` |
+
+Both create a Python 3.11 virtual environment in `.venv` and install the package with its dependencies (numpy, scipy, networkx, lark, pytest) on first use. `.ci/run` installs the system packages it needs and calls `make check`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 (`libngspice`) | every simulation, through ctypes |
+| `signoff` | the project's sign-off of the written Liberty (kind `models`, configured in `signoff/glean.toml`) |
+| OpenSTA (`sta`), Yosys | read the Liberty inside `signoff` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of figures and parts not met or not built yet, which `make check` prints at its end.
+
+## Flow
+
+| stage | command | writes |
+|---|---|---|
+| import and recognition | `glean discover CELL...` | `build/netlists/CELL.spice`, `build/discovery/CELL.json` |
+| characterisation | `glean characterize --corner tt -j N CELL...` | `build/results/tt/CELL.json`, `build/lib/tt/timing/glean_sg13g2_tt.lib`, `build/lib/tt/glean_sg13g2_tt.lib` |
+| run time | `glean report runtime` | `build/reports/runtime_tt.md` |
+
+The manual is in `doc/`. A sample of the written library is committed in `lib/`.
