@@ -19,7 +19,7 @@ First review
      - The slave transmission gate of sg13g2_dfrbp_2 (XN9, XP9) puts the master's net4 and the slave's net5 in one component, so master and slave form one strongly connected set. One cut per set leaves a cycle, and the cell is taken for a latch.
      - blocks the release
      - Cut the smallest set of nets that leaves no cycle, with one state variable per cut net. Two cut nets written on opposite levels of one input make an ``ff``.
-     - ``tests/test_recognition.py``, the sg13g2_dfrbp_2 case (``ff``, clocked_on CLK, cut at net5 and net6)
+     - ``tests/test_recognition.py``: ``test_kit_cell_against_expectation`` and ``test_dfrbp_cut_at_both_loops`` (``ff`` with clocked_on CLK, cut at net5 and net6)
    * - 2
      - Removal, latch setup and hold against the closing edge, a disabled clock gate and the failing side of every bisection move no output, so a push-out criterion has no reference delay.
      - blocks the release
@@ -34,17 +34,17 @@ First review
      - In sg13g2_dllrq_1 RESET_B forces qint_b while qint still follows D through the open latch, so with the loop cut at qint the clear is taken for a second write input and no clock is found.
      - blocks the release
      - Try clear and preset on every net of a loop before cutting, and cut at the forced net.
-     - plan step 2 (recognition of all six cells)
+     - ``tests/test_recognition.py``: ``test_other_kit_cells`` (sg13g2_dllrq_1 with enable ``!GATE_N``, clear ``!RESET_B``, cut at qint_b) and ``test_forced_nets_win_over_channel_count``
    * - 5
      - The latch's clear had no ``recovery_*`` or ``removal_*`` against the closing edge, which the kit has.
      - minor
      - Add them to the latch row of the arc table.
-     - plan step 2 (arc-set comparison)
+     - listed in the discovery of sg13g2_dllrq_1 (``recovery_rising`` and ``removal_rising`` against GATE_N); measured in plan step 4
    * - 6
      - In sg13g2_sdfbbp_1 with RESET_B and SET_B low, releasing SET_B makes Q fall, so SET_B to Q ``clear`` arcs were written that never occur in normal mode.
      - wrong model shipped
      - Such an edge is no output arc; it defines the ``non_seq_setup_*`` and ``non_seq_hold_*`` pair, measured as the separation at which the outputs settle to the later release's level.
-     - plan steps 2 and 4
+     - ``tests/test_recognition.py``: ``test_release_under_other_control_is_no_arc``; the pair is measured in plan step 4
    * - 7
      - At ss and 0.6 pF the output of sg13g2_dfrbp_2 is still 16 to 25 mV short of VDD 2 ns after its 80% crossing, so subtracting a full C_load VDD^2 errs by 11 to 32 fJ.
      - wrong model shipped

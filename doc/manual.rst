@@ -85,7 +85,7 @@ Results are cached in ``build/cache/`` under the SHA-256 of the deck with its in
 Measurement
 -----------
 
-Each deck instance receives its own input sources and its own supply. A setup sequence holds each vector for 1.5 ns with 20 ps edges, and the measured edge follows. The thresholds and the index values are those of the kit's Liberty for the same corner; at tt these are 50% for delay and 20% to 80% for transitions, with ``slew_derate_from_library`` of 1.
+Each deck instance receives its own input sources and its own supply, and every output of the instance carries the grid point's load, not only the output being measured. A setup sequence holds each vector for 1 ns with 20 ps edges. The vector before the measured edge is held 1 ns plus 8 ns per pF of the largest load in the deck, so that the output has settled, and the deck ends 3 ns after the input ramp. The thresholds and the index values are those of the kit's Liberty for the same corner; at tt these are 50% for delay and 20% to 80% for transitions, with ``slew_derate_from_library`` of 1.
 
 .. list-table::
    :header-rows: 1
@@ -97,15 +97,15 @@ Each deck instance receives its own input sources and its own supply. A setup se
    * - delay
      - input at 50% to output at 50%, after the output was checked to start within 10% of the other rail
    * - output transition
-     - output at 20% to 80%, or 80% to 20%; the output must end within 10% of its rail 4 ns after the ramp
+     - output at 20% to 80%, or 80% to 20%; the output must end within 10% of its rail when the deck ends
    * - slowest side state
      - every side vector of an arc and output direction is simulated at the smallest and at the largest grid point; the slowest at each is characterised in full, and where the two differ each entry takes the slower delay with its own transition
    * - pin capacitance
      - the charge drawn from the pin's source over a ramp at the smallest transition index and 1 ns after it, divided by VDD, in every reachable state; ``rise_capacitance`` and ``fall_capacitance`` are the means with their ranges, ``capacitance`` the mean of the two
    * - leakage
-     - the mean supply power over the last nanosecond of a 100 us transient in every reachable state, which must agree within 2% with the mean halfway through; ``cell_leakage_power`` is the mean over the states
+     - the mean supply power over the last nanosecond of a 1 ms transient in every reachable state, which must agree within 2% with the mean halfway through; ``cell_leakage_power`` is the mean over the states
 
-A delay deck carries one cell instance for each load of a table row, so seven loads cost one transient. The leakage deck uses Gear integration, because the trapezoidal rule rings in the supply current once the time steps grow long.
+A delay deck carries one cell instance for each load of a table row, so seven loads cost one transient. Delay and capacitance decks use Gear integration with ``trtol=0.15`` and ``reltol=1e-4``, a 10 ps print step and a 100 ps largest step. In a comparison run of the CLK to Q rise deck of sg13g2_dfrbp_2 (seven loads, at the smallest and at the largest input transition, ngspice 45, with only Q loaded), these settings gave delays within 0.5 ps and transitions within 1.2 ps (0.1%) of fixed 2 ps trapezoidal steps, in an eighth to a tenth of the run time. The 10 ps trapezoidal steps tried before gave small-load transitions 0.9 ps high. The leakage deck also uses Gear integration, because the trapezoidal rule rings in the supply current once the time steps grow long. Nodes between two off transistors settle through leakage alone, which takes tens of microseconds, so each state is held for 1 ms.
 
 Liberty
 -------

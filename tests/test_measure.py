@@ -3,7 +3,8 @@ import pytest
 from glean.measure.static import read_capacitance, read_leakage
 from glean.kit import Corner
 from glean.measure.stimulus import (
-    STEP_SECONDS, Event, event_time, final_hold, instance_lines, pwl_points, vector_times,
+    EDGE_SECONDS, HOLD_SECONDS_PER_FARAD, STEP_SECONDS, Event, event_time, final_hold, instance_lines,
+    pwl_points, seconds, vector_times,
 )
 from glean.measure.timing import MeasurementError, Point, RowDeck, merge_tables, read_delays, slowest
 
@@ -134,12 +135,12 @@ def test_last_vector_is_held_longer_for_a_large_load():
     large = Event([{"A": 0}], "A", "rise", 1e-11, {"Y": 6e-13})
     assert final_hold([small]) < final_hold([large])
     assert final_hold([small, large]) == final_hold([large, small])
-    assert final_hold([large]) == pytest.approx(STEP_SECONDS + 6e-9)
+    assert final_hold([large]) - final_hold([small]) == pytest.approx(HOLD_SECONDS_PER_FARAD * (6e-13 - 1e-15))
 
 
 def test_vector_times_end_one_hold_before_the_event():
     times = vector_times(4, 10e-9, 3e-9)
-    assert times == pytest.approx([4e-9, 5.5e-9, 7e-9])
+    assert times == pytest.approx([7e-9 - 2 * STEP_SECONDS, 7e-9 - STEP_SECONDS, 7e-9])
 
 
 CORNER = Corner("tt", "mos_tt", 1.2, 25, "typ_1p20V_25C")
@@ -159,7 +160,12 @@ def test_shorter_sequences_end_at_the_event():
     t_event = event_time([long, short])
     hold = final_hold([long, short])
     assert t_event == pytest.approx(3 * STEP_SECONDS + hold)
+    event = seconds(t_event)
     lines = instance_lines(1, short, "cell", PORTS, ["A"], "VDD", "VSS", CORNER, t_event, hold, 1e-11)
-    assert lines[1] == "vi1_A i1_A 0 pwl(0.0000p 0 6000.0000p 0 6010.0000p 1.2)"
+    assert lines[1] == f"vi1_A i1_A 0 pwl(0.0000p 0 {event} 0 {seconds(t_event + 1e-11)} 1.2)"
     lines = instance_lines(0, long, "cell", PORTS, ["A"], "VDD", "VSS", CORNER, t_event, hold, 1e-11)
-    assert lines[1].startswith("vi0_A i0_A 0 pwl(0.0000p 0 3000.0000p 0 3020.0000p 1.2 4500.0000p 1.2 4520.0000p 0 ")
+    first, second = t_event - hold - STEP_SECONDS, t_event - hold
+    assert lines[1].startswith(
+        f"vi0_A i0_A 0 pwl(0.0000p 0 {seconds(first)} 0 {seconds(first + EDGE_SECONDS)} 1.2"
+        f" {seconds(second)} 1.2 {seconds(second + EDGE_SECONDS)} 0 "
+    )

@@ -3,7 +3,7 @@ from statistics import mean
 from glean.measure.stimulus import (
     Event, event_time, final_hold, instance_lines, ramp_seconds, render, seconds,
 )
-from glean.measure.timing import RAIL_SHARE, STEP, MeasurementError
+from glean.measure.timing import MAX_STEP, RAIL_SHARE, STEP, MeasurementError
 
 # charge is taken until the pin's fan-out has settled after the ramp
 CHARGE_TAIL_SECONDS = 1e-9
@@ -37,7 +37,7 @@ def capacitance_deck(discovery, corner, netlist, pin, slew, title):
     text = render(
         "capacitance", title=title, section=corner.section, netlist=netlist,
         temperature=f"{corner.temperature:g}", instances="\n".join(instances),
-        step=STEP, stop=seconds(stop), measures="\n".join(measures),
+        step=STEP, max_step=MAX_STEP, stop=seconds(stop), measures="\n".join(measures),
     )
     return text, [event.related_edge for event in events]
 

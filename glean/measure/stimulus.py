@@ -4,9 +4,9 @@ from string import Template
 
 # setup vectors use fast edges, held long enough for the slowest corner to settle
 EDGE_SECONDS = 20e-12
-STEP_SECONDS = 1.5e-9
+STEP_SECONDS = 1.0e-9
 # the vector before the event is held until the largest load has settled
-HOLD_SECONDS_PER_FARAD = 10e-9 / 1e-12
+HOLD_SECONDS_PER_FARAD = 8e-9 / 1e-12
 
 
 def seconds(value):

@@ -6,8 +6,9 @@ from glean.measure.stimulus import (
 
 # settled means within this share of the swing from the rail
 RAIL_SHARE = 0.1
-SETTLE_SECONDS = 4e-9
+SETTLE_SECONDS = 3e-9
 STEP = "10p"
+MAX_STEP = "100p"
 
 
 class MeasurementError(RuntimeError):
@@ -58,8 +59,10 @@ def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, titl
     pin = arc["pin"]
     related_edge = edge_word(vector["related_edge"])
     output_edge = edge_word(vector["output_edge"])
+    # every output carries the point's load, not only the measured one
     events = [
-        Event(vector["sequence"], related, related_edge, point.slew, {pin: point.load})
+        Event(vector["sequence"], related, related_edge, point.slew,
+              {output: point.load for output in discovery["outputs"]})
         for point in points
     ]
     t_event = event_time(events)
@@ -102,7 +105,7 @@ def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, titl
     text = render(
         "delay", title=title, section=corner.section, netlist=netlist,
         temperature=f"{corner.temperature:g}", instances="\n".join(instances),
-        step=STEP, stop=seconds(stop), measures="\n".join(measures),
+        step=STEP, max_step=MAX_STEP, stop=seconds(stop), measures="\n".join(measures),
     )
     return RowDeck(cell, pin, related, vector, points, text, stop, t_event)
 
