@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by readers who had only the specification and the plan. Each finding below is a case that fails under the plan as first written, with the fix taken into the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that adds it is named, and the case stands in ``signoff/pending`` until then.
+The findings below come from readers who had no part in the plan and were given only the specification and the plan. Each is a case that fails under the plan as first written, with the fix taken into the plan and the test or run that covers it. Where the part is not built yet, the step of the plan that adds it is named, and the case stands in ``signoff/pending`` until then.
 
 First review
 ------------
@@ -105,3 +105,43 @@ These cases were found by reading the plan. Each concerns a part that is not bui
      - wrong model shipped
      - Screen side states for energy as well as delay, write an internal_power ``when`` wherever energy differs by more than 5% or 1 fJ, and check every merged state by a direct run.
      - plan step 5, pending row ``project:review:energy-screening``
+
+Review of the first build's measurement changes
+-----------------------------------------------
+
+The first build changed three things in the plan's measurement: the load on the outputs that are not measured, the load index of each cell (the kit's index for that cell, 0.001 to 0.6 pF for sg13g2_dfrbp_2), and the simulation settings. A reader who had no part in the plan was given the specification, the plan and these changes, and worked cases through them with short ngspice runs. The per-cell load index held against the kit's tt, ss and ff files. The other cases are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - With every output at the point's load, a CLK edge of sg13g2_dfrbp_2 that makes Q fall makes Q_N rise and charge its own 78 fF from VDD. Only the measured output's load is subtracted, so Q's fall energy is 145.0 fJ against 32.0 fJ with Q_N open.
+     - wrong model shipped
+     - The other outputs carry the smallest load index, and the energy rule subtracts C_load VDD dV for every output that rises in the window, each with its own load.
+     - ``tests/test_measure.py`` (``test_other_output_carries_the_smallest_load``); the energy rule is written in the manual and waits for plan step 5 (pending row ``project:review:shared-energy``)
+   * - 2
+     - With Q_N at 78 fF, CLK to Q rise of sg13g2_dfrbp_2 at 18.6 ps takes 316.4 ps against 336.1 ps with Q_N open, so the table is 5.9% fast for a Q_N that is barely loaded, as in most designs.
+     - wrong model shipped
+     - The other outputs carry the smallest load index (1 fF).
+     - ``tests/test_measure.py`` (``test_other_output_carries_the_smallest_load``), and the ``arcs`` check of ``signoff run`` on CLK to Q
+   * - 3
+     - At ss and 18.6 ps, CLK to Q rise of sg13g2_dfrbp_2 at 0.6 pF is 13.7% short of the rail when a deck ends 3 ns after the ramp, so the deck fails the end rule.
+     - check cannot pass
+     - The deck runs on for 2 ns plus 20 ns per pF of its largest load after the ramp.
+     - ``tests/test_measure.py`` (``test_deck_runs_longer_for_a_larger_load``); the ss corner is plan step 9
+   * - 4
+     - At ss, D to Q fall of sg13g2_dlhq_1 at 0.3 pF starts 8.2% short of the rail after a hold of 3.4 ns, which the 10% start rule accepted, and the delay comes out 10.4% short.
+     - wrong model shipped
+     - The vector before the edge is held 1 ns plus 20 ns per pF of the largest load, and the output must start within 1% of its rail.
+     - ``tests/test_measure.py`` (``test_delays_fail_just_past_the_rail_share``, ``test_last_vector_is_held_longer_for_a_large_load``)
+   * - 5
+     - A row of seven loads of sg13g2_dfrbp_2 takes 5 to 10 s on one thread, about 1.4 s a point against the plan's 0.5 s a run, so the six cells at tt need about 42 CPU-minutes of delay rows alone.
+     - blocks the release
+     - The budget is taken from measured row times in ``doc/reports/runtime.md``; a looser truncation bound is only adopted after a check over the whole grid.
+     - ``doc/reports/runtime.md``; the budget for six cells is judged in plan step 3

@@ -85,7 +85,7 @@ Results are cached in ``build/cache/`` under the SHA-256 of the deck with its in
 Measurement
 -----------
 
-Each deck instance receives its own input sources and its own supply, and every output of the instance carries the grid point's load, not only the output being measured. A setup sequence holds each vector for 1 ns with 20 ps edges. The vector before the measured edge is held 1 ns plus 8 ns per pF of the largest load in the deck, so that the output has settled, and the deck ends 3 ns after the input ramp. The thresholds and the index values are those of the kit's Liberty for the same corner; at tt these are 50% for delay and 20% to 80% for transitions, with ``slew_derate_from_library`` of 1.
+Each deck instance receives its own input sources and its own supply. The measured output carries the grid point's load and every other output the smallest load index, because a load on Q_N makes Q of a flip-flop faster (20 ps for CLK to Q rise of sg13g2_dfrbp_2 at 1.263 ns and 78 fF). A setup sequence holds each vector for 1 ns with 20 ps edges. The vector before the measured edge is held 1 ns plus 20 ns per pF of the largest load in the deck, and the deck runs on for 2 ns plus 20 ns per pF after the input ramp. The thresholds and the index values are those of the kit's Liberty for the same corner; at tt these are 50% for delay and 20% to 80% for transitions, with ``slew_derate_from_library`` of 1.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ Each deck instance receives its own input sources and its own supply, and every 
    * - input transition
      - a straight ramp whose 20% to 80% time is the index value, so the full swing takes the index divided by 0.6
    * - delay
-     - input at 50% to output at 50%, after the output was checked to start within 10% of the other rail
+     - input at 50% to output at 50%, after the output was checked to start within 1% of the other rail
    * - output transition
      - output at 20% to 80%, or 80% to 20%; the output must end within 10% of its rail when the deck ends
    * - slowest side state
@@ -110,7 +110,7 @@ A delay deck carries one cell instance for each load of a table row, so seven lo
 Liberty
 -------
 
-The library ``glean_sg13g2_CORNER`` takes the kit header's units and thresholds and uses its own template names with the kit's index values. The load index of each cell is the kit's for that cell, so ``max_capacitance`` is the last load index (0.3 pF for sg13g2_dlhq_1 and 0.6 pF for sg13g2_dfrbp_2). Area is the product of the ``SIZE`` of the cell's LEF macro. The file is deterministic.
+The library ``glean_sg13g2_CORNER`` takes the kit header's units and thresholds and uses its own template names with the kit's index values. The transition index is the header's. The load index of each cell is the one the kit's tables of that cell use, so ``max_capacitance`` is the last load index (0.3 pF for sg13g2_dlhq_1 and 0.6 pF for sg13g2_dfrbp_2). The header's template ends at 0.3 pF, while the kit scales the load axis with drive strength, and taking the cell's own index keeps the drive range and the points of the kit comparison equal to the kit's. Only index values are read from the kit's cells, never table values. Area is the product of the ``SIZE`` of the cell's LEF macro. The file is deterministic.
 
 Sign-off
 --------
@@ -126,6 +126,6 @@ The parts below are not built. Their rules come from the design review and are k
 
 * Clock-gate setup and hold: for a disabled gate the GCLK peak must stay below 10% of VDD over the whole window, and for an enabled gate the CLK to GCLK delay may grow by at most 10%.
 * Latch setup, and latch recovery where Q moves: 10% growth of the delay to Q over its value at a long offset. Hold and removal keep the settled-level rule.
-* Internal power of an event that switches several outputs is shared between them after the load energy of every rising output is subtracted, so that a tool that adds the outputs counts the event once.
+* Internal power of an event that switches several outputs is shared between them after the load energy of every rising output is subtracted, each with its own load, so that a tool that adds the outputs counts the event once.
 * Clock hidden power is written for each clock edge in every state where the outputs hold, including data unequal to the stored value and clear or preset active.
 * Side states are screened for energy as well as delay, and an ``internal_power`` group with ``when`` is written wherever energy differs by more than 5% or 1 fJ.

@@ -57,7 +57,10 @@ class CellJob:
             arc = self.discovery["arcs"][index]
             for number, vector in enumerate(vectors):
                 title = self.label(arc, edge, f"screen v{number}")
-                row = delay_deck(self.discovery, self.corner, self.netlist, arc, vector, ends, self.thresholds, title)
+                row = delay_deck(
+                    self.discovery, self.corner, self.netlist, arc, vector, ends, self.thresholds, title,
+                    self.loads[0],
+                )
                 decks.append(((index, edge, number), row, title))
         return decks
 
@@ -71,7 +74,7 @@ class CellJob:
                     title = self.label(arc, edge, f"v{number} s{slew_index}")
                     row = delay_deck(
                         self.discovery, self.corner, self.netlist, arc, vectors[number], points,
-                        self.thresholds, title,
+                        self.thresholds, title, self.loads[0],
                     )
                     decks.append(((index, edge, number, slew_index), row, title))
         return decks

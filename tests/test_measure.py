@@ -6,7 +6,9 @@ from glean.measure.stimulus import (
     EDGE_SECONDS, HOLD_SECONDS_PER_FARAD, STEP_SECONDS, Event, event_time, final_hold, instance_lines,
     pwl_points, seconds, vector_times,
 )
-from glean.measure.timing import MeasurementError, Point, RowDeck, merge_tables, read_delays, slowest
+from glean.measure.timing import (
+    MeasurementError, Point, RowDeck, Thresholds, delay_deck, merge_tables, read_delays, settle_seconds, slowest,
+)
 
 VDD = 1.2
 
@@ -47,17 +49,17 @@ def test_merge_takes_slowest_entry_with_its_transition():
 
 
 def test_delays_read_when_both_rails_hold():
-    assert read_delays(row(), results(0.11, 1.09), VDD, "deck") == [(1e-10, 5e-11)] * 2
+    assert read_delays(row(), results(0.0119, 1.081), VDD, "deck") == [(1e-10, 5e-11)] * 2
 
 
-@pytest.mark.parametrize("pre, end", [(0.121, 1.2), (0.0, 1.079), (1.2, 0.0)])
+@pytest.mark.parametrize("pre, end", [(0.0121, 1.2), (0.0, 1.079), (1.2, 0.0)])
 def test_delays_fail_just_past_the_rail_share(pre, end):
     with pytest.raises(MeasurementError):
         read_delays(row(), results(pre, end), VDD, "deck")
 
 
 def test_falling_output_rails():
-    assert read_delays(row("fall"), results(1.1, 0.1), VDD, "deck")
+    assert read_delays(row("fall"), results(1.19, 0.1), VDD, "deck")
     with pytest.raises(MeasurementError):
         read_delays(row("fall"), results(0.0, 1.2), VDD, "deck")
 
@@ -169,3 +171,26 @@ def test_shorter_sequences_end_at_the_event():
         f"vi0_A i0_A 0 pwl(0.0000p 0 {seconds(first)} 0 {seconds(first + EDGE_SECONDS)} 1.2"
         f" {seconds(second)} 1.2 {seconds(second + EDGE_SECONDS)} 0 "
     )
+
+
+FLOP = {
+    "cell": "flop", "ports": ["Q", "Q_N", "CLK", "VDD", "VSS"], "inputs": ["CLK"], "outputs": ["Q", "Q_N"],
+    "power": "VDD", "ground": "VSS",
+}
+
+
+def test_other_output_carries_the_smallest_load():
+    arc = {"pin": "Q", "related_pin": "CLK"}
+    vector = {"related_edge": "rise", "output_edge": "rise", "sequence": [{"CLK": 0}]}
+    points = [Point(1e-11, 7.8e-14), Point(1e-11, 6e-13)]
+    deck = delay_deck(FLOP, CORNER, "/dev/null", arc, vector, points, Thresholds(), "flop", 1e-15)
+    lines = deck.text.splitlines()
+    assert "ci0_Q i0_Q 0 78f" in lines and "ci0_Q_N i0_Q_N 0 1f" in lines
+    assert "ci1_Q i1_Q 0 600f" in lines and "ci1_Q_N i1_Q_N 0 1f" in lines
+
+
+def test_deck_runs_longer_for_a_larger_load():
+    small = [Point(1e-11, 1e-15), Point(1e-11, 3e-13)]
+    large = [Point(1e-11, 6e-13), Point(1e-11, 1e-15)]
+    assert settle_seconds(small) < settle_seconds(large)
+    assert settle_seconds(large) == settle_seconds(list(reversed(large)))

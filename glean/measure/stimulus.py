@@ -6,7 +6,7 @@ from string import Template
 EDGE_SECONDS = 20e-12
 STEP_SECONDS = 1.0e-9
 # the vector before the event is held until the largest load has settled
-HOLD_SECONDS_PER_FARAD = 8e-9 / 1e-12
+HOLD_SECONDS_PER_FARAD = 20e-9 / 1e-12
 
 
 def seconds(value):

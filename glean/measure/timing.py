@@ -4,9 +4,13 @@ from glean.measure.stimulus import (
     Event, event_time, final_hold, instance_lines, ramp_seconds, render, seconds,
 )
 
-# settled means within this share of the swing from the rail
+# an output ends within this share of the swing from its rail
 RAIL_SHARE = 0.1
-SETTLE_SECONDS = 3e-9
+# and starts within this share, because a start 8% off the rail moves the delay by 10%
+START_SHARE = 0.01
+# the deck runs on after the ramp until the largest load has settled
+SETTLE_SECONDS = 2e-9
+SETTLE_SECONDS_PER_FARAD = 20e-9 / 1e-12
 STEP = "10p"
 MAX_STEP = "100p"
 
@@ -53,22 +57,26 @@ def edge_word(edge):
     return edge
 
 
-def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, title):
+def settle_seconds(points):
+    return SETTLE_SECONDS + SETTLE_SECONDS_PER_FARAD * max(point.load for point in points)
+
+
+def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, title, other_load):
     cell = discovery["cell"]
     related = arc["related_pin"]
     pin = arc["pin"]
     related_edge = edge_word(vector["related_edge"])
     output_edge = edge_word(vector["output_edge"])
-    # every output carries the point's load, not only the measured one
-    events = [
-        Event(vector["sequence"], related, related_edge, point.slew,
-              {output: point.load for output in discovery["outputs"]})
-        for point in points
-    ]
+    # the other outputs carry the smallest load, because a load on Q_N speeds up Q in the flip-flops
+    events = []
+    for point in points:
+        loads = {output: other_load for output in discovery["outputs"]}
+        loads[pin] = point.load
+        events.append(Event(vector["sequence"], related, related_edge, point.slew, loads))
     t_event = event_time(events)
     hold = final_hold(events)
     longest = max(ramp_seconds(p.slew, thresholds.slew_lower_rise, thresholds.slew_upper_rise) for p in points)
-    stop = t_event + longest + SETTLE_SECONDS
+    stop = t_event + longest + settle_seconds(points)
 
     instances = []
     measures = []
@@ -123,7 +131,7 @@ def read_delays(deck, results, vdd, name):
             after = results[f"end{k}"]
         except KeyError as missing:
             raise MeasurementError(f"{name}: no result {missing} for instance {k}") from None
-        if abs(before - start_rail) > RAIL_SHARE * vdd:
+        if abs(before - start_rail) > START_SHARE * vdd:
             raise MeasurementError(
                 f"{name}: instance {k} output {deck.pin} starts at {before:.3f} V, not at {start_rail:g} V"
             )
