@@ -35,11 +35,10 @@ def arc_groups(discovery):
 
 
 class CellJob:
-    def __init__(self, discovery, corner, netlist, header, thresholds, slews, loads):
+    def __init__(self, discovery, corner, netlist, thresholds, slews, loads):
         self.discovery = discovery
         self.corner = corner
         self.netlist = netlist
-        self.header = header
         self.thresholds = thresholds
         self.slews = slews
         self.loads = loads
@@ -83,7 +82,9 @@ class CellJob:
         decks = []
         for pin in self.discovery["inputs"]:
             title = f"{self.name} {pin}"
-            text, edges = capacitance_deck(self.discovery, self.corner, self.netlist, pin, self.slews[0], title)
+            text, edges = capacitance_deck(
+                self.discovery, self.corner, self.netlist, pin, self.slews[0], self.thresholds, title,
+            )
             decks.append((("capacitance", pin), (text, edges), title))
         title = f"{self.name} states"
         decks.append((("leakage",), leakage_deck(self.discovery, self.corner, self.netlist, title), title))
@@ -123,7 +124,7 @@ def characterize(cells, corner_name, jobs, build=Path("build")):
         indices = cell_indices(kit_lib, cell)
         slews = [value * time_scale for value in indices["delay"]["index_1"]]
         loads = [value * cap_scale for value in indices["delay"]["index_2"]]
-        jobs_by_cell[cell] = CellJob(discovery, corner, str(netlist), header, thresholds, slews, loads)
+        jobs_by_cell[cell] = CellJob(discovery, corner, str(netlist), thresholds, slews, loads)
 
     # screening and the static figures share one batch
     first = []

@@ -7,7 +7,8 @@ from glean.measure.stimulus import (
     pwl_points, seconds, vector_times,
 )
 from glean.measure.timing import (
-    MeasurementError, Point, RowDeck, Thresholds, delay_deck, merge_tables, read_delays, settle_seconds, slowest,
+    MeasurementError, Point, RowDeck, Thresholds, delay_deck, input_ramp, merge_tables, read_delays, settle_seconds,
+    slowest,
 )
 
 VDD = 1.2
@@ -194,3 +195,9 @@ def test_deck_runs_longer_for_a_larger_load():
     large = [Point(1e-11, 6e-13), Point(1e-11, 1e-15)]
     assert settle_seconds(small) < settle_seconds(large)
     assert settle_seconds(large) == settle_seconds(list(reversed(large)))
+
+
+def test_input_ramp_follows_each_edge_thresholds():
+    thresholds = Thresholds(slew_lower_rise=20, slew_upper_rise=80, slew_lower_fall=10, slew_upper_fall=90)
+    assert input_ramp(thresholds, "rise", 60e-12) == pytest.approx(100e-12)
+    assert input_ramp(thresholds, "fall", 80e-12) == pytest.approx(100e-12)

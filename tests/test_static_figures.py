@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from glean import kit
+from glean.measure.timing import Thresholds
 from glean.measure.static import capacitance_deck, leakage_deck, read_capacitance, read_leakage
 from glean.recognition import discover
 from glean.spice.runner import Deck, run_decks
@@ -22,7 +23,7 @@ def test_capacitance_of_a_known_capacitor(tmp_path):
         ],
     }
     netlist = str((CASES / "capacitor_cell.spice").resolve())
-    text, edges = capacitance_deck(discovery, TT, netlist, "A", 18.6e-12, "capacitor")
+    text, edges = capacitance_deck(discovery, TT, netlist, "A", 18.6e-12, Thresholds(), "capacitor")
     (results,), _ = run_decks([Deck("capacitor", text)], jobs=1, build=tmp_path, progress=False)
     figures = read_capacitance(results, edges, TT.vdd, "capacitor")
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):

@@ -1,9 +1,9 @@
 from statistics import mean
 
 from glean.measure.stimulus import (
-    Event, event_time, final_hold, instance_lines, ramp_seconds, render, seconds,
+    Event, event_time, final_hold, instance_lines, render, seconds,
 )
-from glean.measure.timing import MAX_STEP, RAIL_SHARE, STEP, MeasurementError
+from glean.measure.timing import MAX_STEP, RAIL_SHARE, STEP, MeasurementError, input_ramp
 
 # charge is taken until the pin's fan-out has settled after the ramp
 CHARGE_TAIL_SECONDS = 1e-9
@@ -14,7 +14,7 @@ LEAKAGE_WINDOW_SECONDS = 1e-9
 LEAKAGE_DRIFT = 0.02
 
 
-def capacitance_deck(discovery, corner, netlist, pin, slew, title):
+def capacitance_deck(discovery, corner, netlist, pin, slew, thresholds, title):
     """One instance per reachable state, each ramping the pin away from its level there."""
     events = []
     for state in discovery["states"]:
@@ -22,11 +22,11 @@ def capacitance_deck(discovery, corner, netlist, pin, slew, title):
         events.append(Event(state["sequence"], pin, edge, slew, {}))
     t_event = event_time(events)
     hold = final_hold(events)
-    ramp = ramp_seconds(slew)
-    stop = t_event + ramp + CHARGE_TAIL_SECONDS
+    ramps = [input_ramp(thresholds, event.related_edge, slew) for event in events]
+    stop = t_event + max(ramps) + CHARGE_TAIL_SECONDS
     instances = []
     measures = []
-    for k, event in enumerate(events):
+    for k, (event, ramp) in enumerate(zip(events, ramps)):
         instances += instance_lines(
             k, event, discovery["cell"], discovery["ports"], discovery["inputs"],
             discovery["power"], discovery["ground"], corner, t_event, hold, ramp,

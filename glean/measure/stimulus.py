@@ -32,7 +32,7 @@ class Event:
     loads: dict = field(default_factory=dict)
 
 
-def ramp_seconds(slew, lower_pct=20.0, upper_pct=80.0):
+def ramp_seconds(slew, lower_pct, upper_pct):
     return slew * 100.0 / (upper_pct - lower_pct)
 
 

@@ -57,6 +57,13 @@ def edge_word(edge):
     return edge
 
 
+def input_ramp(thresholds, edge, slew):
+    """Full swing of a straight input ramp whose slew-threshold crossing time is the index value."""
+    if edge == "rise":
+        return ramp_seconds(slew, thresholds.slew_lower_rise, thresholds.slew_upper_rise)
+    return ramp_seconds(slew, thresholds.slew_lower_fall, thresholds.slew_upper_fall)
+
+
 def settle_seconds(points):
     return SETTLE_SECONDS + SETTLE_SECONDS_PER_FARAD * max(point.load for point in points)
 
@@ -75,8 +82,8 @@ def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, titl
         events.append(Event(vector["sequence"], related, related_edge, point.slew, loads))
     t_event = event_time(events)
     hold = final_hold(events)
-    longest = max(ramp_seconds(p.slew, thresholds.slew_lower_rise, thresholds.slew_upper_rise) for p in points)
-    stop = t_event + longest + settle_seconds(points)
+    ramps = [input_ramp(thresholds, related_edge, point.slew) for point in points]
+    stop = t_event + max(ramps) + settle_seconds(points)
 
     instances = []
     measures = []
@@ -90,13 +97,7 @@ def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, titl
         first = thresholds.slew_upper_fall / 100 * vdd
         second = thresholds.slew_lower_fall / 100 * vdd
     td = seconds(t_event)
-    for k, (event, point) in enumerate(zip(events, points)):
-        lower, upper = (
-            (thresholds.slew_lower_rise, thresholds.slew_upper_rise)
-            if related_edge == "rise"
-            else (thresholds.slew_lower_fall, thresholds.slew_upper_fall)
-        )
-        ramp = ramp_seconds(point.slew, lower, upper)
+    for k, (event, ramp) in enumerate(zip(events, ramps)):
         instances += instance_lines(
             k, event, cell, discovery["ports"], discovery["inputs"],
             discovery["power"], discovery["ground"], corner, t_event, hold, ramp,
