@@ -278,6 +278,30 @@ def test_release_under_other_control_is_no_arc(kit):
                 and arc["timing_type"] == "clear"]
 
 
+def release_arcs(found, pin):
+    return [(arc["pin"], arc["timing_type"], arc["timing_sense"], [vector["side"] for vector in arc["vectors"]])
+            for arc in found["arcs"] if arc["related_pin"] == pin]
+
+
+def test_clear_released_into_open_latch_is_combinational(kit):
+    # RESET_B rising with GATE_N low and D high lets D through, which is no preset action
+    arcs = release_arcs(kit("sg13g2_dllrq_1"), "RESET_B")
+    assert ("Q", "combinational_rise", "positive_unate", [{"D": 1, "GATE_N": 0}]) in arcs
+    assert not [arc for arc in arcs if arc[1] == "preset"]
+    release = next(arc for arc in kit("sg13g2_dllrq_1")["arcs"] if arc["timing_type"] == "combinational_rise")
+    assert [vector["related_edge"] for vector in release["vectors"]] == ["rise"]
+    assert [vector["condition"] for vector in release["vectors"]] == [""]
+
+
+def test_clear_released_into_open_latch_on_inverted_output():
+    found = recognise(case("switch_latch_clear_inverted"))
+    assert found["group"]["clear"] == "!RESET_B" and found["pins"]["QN"]["function"] == "IQN"
+    arcs = release_arcs(found, "RESET_B")
+    assert ("QN", "combinational_fall", "negative_unate", [{"D": 1, "GATE_N": 0}]) in arcs
+    assert [arc[1] for arc in arcs] == ["combinational_fall", "preset"]
+    assert not [arc for arc in arcs if arc[1] == "clear"]
+
+
 def test_discover_command_writes_deterministic_json(tmp_path, capsys):
     out = tmp_path / "discovery"
     assert discover_command(KIT, ["sg13g2_dlhq_1"], tmp_path) == 0

@@ -148,13 +148,16 @@ def timing_sense(pairs) -> str:
     return "non_unate"
 
 
-def timing_type(event: Event, roles: dict[str, str], clock_gate: bool) -> str:
+def timing_type(event: Event, roles: dict[str, str], clock_gate: bool, active: dict[str, int]) -> str:
     role = roles[event.pin]
     if role in ("clock", "enable"):
         if clock_gate:
             return "combinational"
         return "rising_edge" if event.related_edge == "rise" else "falling_edge"
     if role in ("clear", "preset"):
+        # a release that moves an output lets the data through an open latch
+        if event.related_edge != EDGE[active[event.pin]]:
+            return f"combinational_{event.output_edge}"
         return "clear" if event.output_edge == "fall" else "preset"
     return "combinational"
 
@@ -178,9 +181,10 @@ def conditions(event: Event, support: dict, controls, roles, open_level, clock_g
 def arc_table(model: SwitchModel, reach: Reach, moves: list[Transition], controls, roles, clock_gate, open_level):
     found = events(model, moves, controls)
     support = result_support(model, moves)
+    active = {control.pin: control.level for control in controls}
     arcs = {}
     for event in found:
-        kind = timing_type(event, roles, clock_gate)
+        kind = timing_type(event, roles, clock_gate, active)
         arc = arcs.setdefault((event.output, event.pin, kind), {})
         vector_key = (event.related_edge, event.output_edge, event.side)
         if vector_key not in arc:
