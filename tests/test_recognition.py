@@ -260,6 +260,8 @@ def test_other_kit_cells(kit, cell):
         assert found["pins"][pin]["role"] == role
     assert [[arc["pin"], arc["related_pin"], arc["timing_type"], arc["timing_sense"]] for arc in found["arcs"]] == \
         expected["arcs"]
+    assert [[item["pin"], item["related_pin"], item["timing_type"]] for item in found["constraints"]] == \
+        expected["constraints"]
 
 
 def test_release_under_other_control_is_no_arc(kit):
