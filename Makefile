@@ -3,14 +3,27 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 GLEAN := $(PYTHON) -m glean.cli
 CORNER ?= tt
+# cells recognised, compared with the kit and confirmed in ngspice
+RECOGNISED ?= sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_sdfrbpq_1 sg13g2_lgcp_1 sg13g2_dlhq_1
+# cells characterised into the library
 CELLS ?= sg13g2_dlhq_1 sg13g2_dfrbp_2
 JOBS ?= $(shell nproc)
 LIB := build/lib/$(CORNER)/glean_sg13g2_$(CORNER).lib
 
-.PHONY: lib discover characterize test check signoff pending clean
+.PHONY: lib discover compare confirm characterize test check signoff pending clean
 
-lib: $(VENV)/installed
-	$(GLEAN) discover $(CELLS)
+lib: discover compare confirm characterize
+
+discover: $(VENV)/installed
+	$(GLEAN) discover $(RECOGNISED)
+
+compare: $(VENV)/installed
+	$(GLEAN) compare arcs $(RECOGNISED)
+
+confirm: $(VENV)/installed
+	$(GLEAN) confirm --corner $(CORNER) -j $(JOBS) $(RECOGNISED)
+
+characterize: $(VENV)/installed
 	$(GLEAN) characterize --corner $(CORNER) -j $(JOBS) $(CELLS)
 	$(GLEAN) report runtime --corner $(CORNER)
 

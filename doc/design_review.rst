@@ -34,17 +34,17 @@ First review
      - In sg13g2_dllrq_1 RESET_B forces qint_b while qint still follows D through the open latch, so with the loop cut at qint the clear is taken for a second write input and no clock is found.
      - blocks the release
      - Try clear and preset on every net of a loop before cutting, and cut at the forced net.
-     - ``tests/test_recognition.py``: ``test_other_kit_cells`` (sg13g2_dllrq_1 with enable ``!GATE_N``, clear ``!RESET_B``, cut at qint_b) and ``test_forced_nets_win_over_channel_count``
+     - ``tests/test_recognition.py``: ``test_other_kit_cells`` (sg13g2_dllrq_1 with enable ``!GATE_N``, clear ``!RESET_B``, cut at qint_b) and ``test_forced_nets_win_over_channel_count``; every arc of the cell confirmed in ngspice (``doc/reports/confirm_tt.md``)
    * - 5
      - The latch's clear had no ``recovery_*`` or ``removal_*`` against the closing edge, which the kit has.
      - minor
      - Add them to the latch row of the arc table.
-     - listed in the discovery of sg13g2_dllrq_1 (``recovery_rising`` and ``removal_rising`` against GATE_N); measured in plan step 4
+     - ``tests/test_recognition.py``: ``test_other_kit_cells`` (``recovery_rising`` and ``removal_rising`` of RESET_B against GATE_N in sg13g2_dllrq_1), and the arc comparison in ``doc/reports/arcs_vs_kit.md``, where the kit has both; measured in plan step 4
    * - 6
      - In sg13g2_sdfbbp_1 with RESET_B and SET_B low, releasing SET_B makes Q fall, so SET_B to Q ``clear`` arcs were written that never occur in normal mode.
      - wrong model shipped
      - Such an edge is no output arc; it defines the ``non_seq_setup_*`` and ``non_seq_hold_*`` pair, measured as the separation at which the outputs settle to the later release's level.
-     - ``tests/test_recognition.py``: ``test_release_under_other_control_is_no_arc``; the pair is measured in plan step 4
+     - ``tests/test_recognition.py``: ``test_release_under_other_control_is_no_arc`` and ``test_other_kit_cells`` (the ``non_seq_setup_rising`` and ``non_seq_hold_rising`` pair of SET_B against RESET_B); the pair is measured in plan step 4
    * - 7
      - At ss and 0.6 pF the output of sg13g2_dfrbp_2 is still 16 to 25 mV short of VDD 2 ns after its 80% crossing, so subtracting a full C_load VDD^2 errs by 11 to 32 fJ.
      - wrong model shipped

@@ -46,6 +46,14 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``glean discover [--netlist FILE] CELL...``
      - the kit's SPICE netlist
      - ``build/netlists/CELL.spice``, ``build/discovery/CELL.json``
+   * - comparison with the kit
+     - ``glean compare arcs [--kit-lib FILE] CELL...``
+     - discovery, the kit's typical Liberty
+     - ``build/reports/arcs_vs_kit.md``
+   * - arc confirmation
+     - ``glean confirm --corner tt -j N CELL...``
+     - discovery, the kit's SPICE netlist as shipped, kit Liberty index values
+     - ``build/confirm/tt/CELL.json``, ``build/reports/confirm_tt.md``
    * - characterisation
      - ``glean characterize --corner tt -j N CELL...``
      - discovery, flat netlist, kit Liberty header and index values, kit LEF
@@ -75,10 +83,28 @@ Storage is found in the graph of nets in which a net points to the nets of the c
 
 Arcs are enumerated on the same model over every input, both edges and every assignment of the other inputs and of the stored state. An edge that changes an output is an arc, with a ``timing_sense`` from the directions seen and a ``timing_type`` from the related pin's role. Each arc keeps every side vector that shows it, and each vector keeps a short sequence of input vectors, one pin changing at a time, that sets the stored state from an unknown start.
 
+Two edges of a clear or preset pin are not ``clear`` or ``preset`` arcs. Releasing one of clear and preset while the other is still active moves the outputs of sg13g2_sdfbbp_1, but that edge gives the ``non_seq_setup_*`` and ``non_seq_hold_*`` pair and no output arc. Releasing the clear of an open latch lets the data through (sg13g2_dllrq_1, RESET_B rising with GATE_N low and D high), so that edge is written as ``combinational_rise``, or ``combinational_fall`` where the output falls.
+
+A side condition is kept for ``when`` only where it says more than the arc already implies. A condition that only says that the output changes, that the other clear or preset is inactive, that the latch is open or that the clock gate holds its enable is dropped. The remaining conditions stay in the discovery file with their vectors, and the arc without ``when`` is always written.
+
+Comparison with the kit
+-----------------------
+
+``glean compare arcs`` reads the kit's typical Liberty with the project's own grammar and compares each cell's arcs with the kit's by pin, ``related_pin``, ``timing_type``, ``timing_sense`` and ``when``, together with the storage groups. Differences are printed and written to ``build/reports/arcs_vs_kit.md`` with a cause where a rule of the comparison knows it. They are not a gate. ``glean discover --kit-lib FILE`` prints the same comparison after each cell. The committed copy of the report for the six cells is ``doc/reports/arcs_vs_kit.md``.
+
+Confirmation in ngspice
+-----------------------
+
+Every discovered arc is run in ngspice before the cell is characterised. A deck holds one cell instance for each side vector of an arc and output direction. The instance replays the vector's input sequence, holds the side pins and moves the related pin with a ramp at the smallest transition index, and every output carries the smallest load index. The decks include the kit's SPICE file as shipped, not Glean's flat copy, so the check does not share Glean's import.
+
+The expected output direction comes from ``timing_sense`` and the related edge for a unate arc, and from the vector for a ``non_unate`` arc, which must show both directions. An instance passes when the output starts within 10% of VDD of one rail at the related edge and ends within 10% of VDD of the other rail, in the expected direction, which makes the 50% crossing certain. A run that fails, an output that stays, moves the wrong way or settles between the rails fails the arc, and a failed arc stops its cell. ``glean characterize`` refuses a cell whose record in ``build/confirm/CORNER/`` is missing, failed or made from another discovery file.
+
 Simulation
 ----------
 
 libngspice is loaded through ctypes once in each worker process, and parallel runs are separate processes with one ngspice thread each. Each worker owns the run folder ``build/run/worker-K``, which holds a copy of the kit's ``.spiceinit``; the worker changes into it before ``ngSpice_Init`` and sets ``PDK=ihp-sg13g2``. Decks are the templates in ``glean/decks/``, which load the corner with ``.lib cornerMOSlv.lib mos_CORNER`` and include the flat cell. Every ``.meas`` must give a value, and a failed measurement, a failed run or an output that is not at the expected rail is an error. No value is ever defaulted.
+
+Every run is limited by a count of time points, so that a run that hangs halts and fails instead of holding its worker. The limit is 24 times the sum of the deck's stop time over its largest step and the number of PWL corners of its sources, and ngspice's ``stop after`` halts the run there. A halted run fails with the deck's name, the limit and the count. In the build of the first two cells at tt the largest count was 915 points against a limit of 10,291, and the largest share of its limit was 600 of 2,562 points in a confirmation deck of sg13g2_dfrbp_2.
 
 Results are cached in ``build/cache/`` under the SHA-256 of the deck with its included netlists expanded, the ngspice version, the kit's ``versions.txt`` and the ``.spiceinit`` text. Only successful runs are cached.
 

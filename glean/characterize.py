@@ -1,3 +1,4 @@
+import hashlib
 import json
 import time
 from pathlib import Path
@@ -106,6 +107,24 @@ def load_discovery(build, cell):
     return json.loads(path.read_text())
 
 
+def require_confirmation(build, corner_name, cell):
+    path = build / "confirm" / corner_name / f"{cell}.json"
+    if not path.exists():
+        raise MeasurementError(f"{cell}: no confirmation record {path}; run glean confirm --corner {corner_name} first")
+    try:
+        record = json.loads(path.read_text())
+        passed, recorded = record["passed"], record["discovery_sha256"]
+    except (ValueError, KeyError, TypeError):
+        raise MeasurementError(f"{cell}: garbled confirmation record {path}") from None
+    if record.get("cell") != cell or record.get("corner") != corner_name:
+        raise MeasurementError(f"{cell}: the confirmation record {path} is for another cell or corner")
+    if passed is not True:
+        raise MeasurementError(f"{cell}: arc confirmation failed at {corner_name} (see {path})")
+    discovery = build / "discovery" / f"{cell}.json"
+    if recorded != hashlib.sha256(discovery.read_bytes()).hexdigest():
+        raise MeasurementError(f"{cell}: {discovery} has changed since its arcs were confirmed at {corner_name}")
+
+
 def characterize(cells, corner_name, jobs, build=Path("build")):
     corner = kit.corner(corner_name)
     kit_lib = kit.liberty(corner_name)
@@ -118,6 +137,7 @@ def characterize(cells, corner_name, jobs, build=Path("build")):
     jobs_by_cell = {}
     for cell in cells:
         discovery = load_discovery(build, cell)
+        require_confirmation(build, corner_name, cell)
         netlist = (build / "netlists" / f"{cell}.spice").resolve()
         if not netlist.exists():
             raise MeasurementError(f"{cell}: no flat netlist {netlist}")

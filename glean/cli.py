@@ -17,7 +17,27 @@ def command_discover(args):
     from glean.recognition import discover_command
 
     netlist = Path(args.netlist) if args.netlist else kit.spice_netlist()
+    if args.kit_lib:
+        from glean.checks.arcs import discover_and_compare
+
+        return discover_and_compare(netlist, args.cells or DEFAULT_CELLS, args.build, args.kit_lib)
     return discover_command(netlist, args.cells or DEFAULT_CELLS, args.build)
+
+
+def command_confirm(args):
+    from glean.checks.confirm import confirm_command
+    from glean.kit import KitError
+    from glean.liberty.parse import LibertyError
+    from glean.measure.timing import MeasurementError
+
+    cells = args.cells or DEFAULT_CELLS
+    build = "" if args.build == Path("build") else f" --build {args.build}"
+    command = f"glean{build} confirm --corner {args.corner} -j {args.jobs} {' '.join(cells)}"
+    try:
+        return confirm_command(cells, args.corner, args.jobs, args.build, command)
+    except (KitError, LibertyError, MeasurementError) as error:
+        print(f"confirm: {error}", file=sys.stderr)
+        return 1
 
 
 def command_characterize(args):
@@ -55,6 +75,12 @@ def command_report(args):
     return 0
 
 
+def command_compare(args):
+    from glean.checks.arcs import compare_command
+
+    return compare_command(args.build, args.kit_lib, args.cells)
+
+
 def command_pending(args):
     from glean.checks.pending import pending_command
 
@@ -68,8 +94,15 @@ def main(argv=None):
 
     discover = commands.add_parser("discover", help="import and recognition")
     discover.add_argument("--netlist", help="SPICE file (default: the kit's standard cells)")
+    discover.add_argument("--kit-lib", type=Path, help="Liberty file to compare each cell's arcs with")
     discover.add_argument("cells", nargs="*")
     discover.set_defaults(run=command_discover)
+
+    confirm = commands.add_parser("confirm", help="arc confirmation in ngspice at a corner")
+    confirm.add_argument("--corner", default="tt")
+    confirm.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    confirm.add_argument("cells", nargs="*")
+    confirm.set_defaults(run=command_confirm)
 
     characterize = commands.add_parser("characterize", help="timing runs and the timing library")
     characterize.add_argument("--corner", default="tt")
@@ -81,6 +114,13 @@ def main(argv=None):
     report.add_argument("kind", choices=["runtime"])
     report.add_argument("--corner", default="tt")
     report.set_defaults(run=command_report)
+
+    compare = commands.add_parser("compare", help="comparisons with the kit's Liberty")
+    kinds = compare.add_subparsers(dest="kind", required=True)
+    arcs = kinds.add_parser("arcs", help="arc sets and groups of the discovery files against the kit")
+    arcs.add_argument("--kit-lib", type=Path, help="Liberty file (default: the kit's typical library)")
+    arcs.add_argument("cells", nargs="*")
+    arcs.set_defaults(run=command_compare)
 
     pending = commands.add_parser("pending", help="print the pending list and reject gate rows")
     pending.add_argument("path", type=Path)

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from glean.spice import ngspice
-from glean.spice.runner import Deck, SimulationError, run_decks
+from glean.spice.ngspice import Result
+from glean.spice.runner import Deck, RunStats, SimulationError, run_decks
 
 CASES = Path(__file__).parent / "cases"
 
@@ -33,6 +34,8 @@ def test_rc_crossing_matches_the_analytic_value(tmp_path):
     assert (stats.decks, stats.cache_hits, stats.runs) == (1, 0, 1)
     assert 0 < stats.analysis_seconds <= stats.cpu_seconds
     assert stats.cpu_seconds < stats.wall_seconds
+    assert stats.largest_rows_deck == "rc 1k"
+    assert 6000 < stats.largest_rows < stats.largest_rows_limit
 
 
 def test_two_workers_return_results_in_deck_order(tmp_path):
@@ -85,6 +88,36 @@ def test_deck_without_measurement_raises(tmp_path):
     text = "\n".join(line for line in case("deck_rc.sp").splitlines() if not line.startswith(".meas"))
     with pytest.raises(SimulationError, match="no .meas line"):
         run_decks([Deck("bare", text)], build=tmp_path, progress=False)
+
+
+def test_deck_past_its_limit_raises_naming_it(tmp_path):
+    with pytest.raises(SimulationError, match=r"^limit past: halted at its limit of 1984 points after 1984 rows$"):
+        run_decks([Deck("limit past", case("deck_limit_past.sp"))], build=tmp_path, progress=False)
+    assert list((tmp_path / "cache").glob("*")) == []
+
+
+def test_deck_inside_its_limit_gives_its_row_count(tmp_path):
+    results, stats = run_decks([Deck("limit inside", case("deck_limit_inside.sp"))], build=tmp_path, progress=False)
+    print(f"limit inside: {stats.largest_rows} rows, limit {stats.largest_rows_limit}")
+    assert results[0]["peak"] == pytest.approx(0.5, rel=1e-6)
+    assert (stats.largest_rows, stats.largest_rows_limit, stats.largest_rows_deck) == (1990, 2000, "limit inside")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_row_count_is_kept_in_either_order(order):
+    stats = RunStats(2, 0, 0, 0.0, 0.0, 0.0)
+    runs = [("short", Result({}, 0.5, 300, 4000)), ("long", Result({}, 0.25, 900, 2000))]
+    for name, result in runs[::order]:
+        stats.add(name, result, 1.0)
+    assert (stats.largest_rows, stats.largest_rows_limit, stats.largest_rows_deck) == (900, 2000, "long")
+    assert (stats.runs, stats.cpu_seconds, stats.analysis_seconds) == (2, 2.0, 0.75)
+
+
+def test_deck_without_tran_raises_before_any_run(tmp_path):
+    text = "\n".join(line for line in case("deck_rc.sp").splitlines() if not line.startswith(".tran"))
+    with pytest.raises(SimulationError, match="bare: the deck has no .tran or .dc card"):
+        run_decks([rc_deck("1k"), Deck("bare", text)], build=tmp_path / "build", progress=False)
+    assert not (tmp_path / "build").exists()
 
 
 def test_crashed_worker_raises_naming_the_deck(tmp_path):

@@ -11,6 +11,13 @@ KIT = "ihp-sg13g2"
 LIBRARY_NAMES = ("ngspice", "libngspice.so.0")
 MEASURE_PRECISION = 12
 
+# one point per pwl corner gave the narrowest spread of rows over estimate in a full build
+POINTS_PER_CORNER = 1
+# four times the largest rows over estimate of a full build (5.6), rounded up
+FACTOR = 24
+# ngspice reads the count into a 32-bit int
+LARGEST_LIMIT = 2**31 - 1
+
 _send_char = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _send_status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _controlled_exit = ctypes.CFUNCTYPE(
@@ -32,6 +39,17 @@ _MEASURE_CARD = re.compile(r"^\.meas(?:ure)?\s+(\S+)\s+(\S+)", re.IGNORECASE)
 _FAILED_CARD = re.compile(r"^\.meas(?:ure)?\s+\S+\s+(\S+).*failed!\s*$", re.IGNORECASE)
 _MEASURE_RESULT = re.compile(r"^(\S+)\s*=\s*(\S+)")
 _ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*(\S+)")
+_DATA_ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)\s*$")
+_STOP_MET = re.compile(r"condition met:\s*stop", re.IGNORECASE)
+_BREAKPOINT = re.compile(r"^\s*\d+\s+stop\s+after\s+(\d+)\s*$", re.MULTILINE)
+_SCALE_LENGTH = re.compile(r"\b(\d+) long \[default scale\]")
+_ANALYSIS_CARD = re.compile(r"^\.(tran|dc)(?:\s+(.*))?$", re.IGNORECASE)
+_PWL = re.compile(r"\bpwl\s*\(([^)]*)\)", re.IGNORECASE)
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?s?$", re.IGNORECASE)
+_SCALES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
 
 
 class SimulationError(RuntimeError):
@@ -94,6 +112,81 @@ def measure_names(deck_text: str) -> list[str]:
     return names
 
 
+def spice_number(text: str) -> float:
+    match = _NUMBER.match(text)
+    if not match:
+        raise ValueError(f"'{text}' is not a number")
+    scale = _SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def point_limit(deck_text: str, label: str) -> int:
+    cards = _cards(deck_text)
+    analyses = [card for card in cards if _ANALYSIS_CARD.match(card)]
+    if not analyses:
+        raise SimulationError(f"{label}: the deck has no .tran or .dc card")
+    if len(analyses) > 1:
+        raise SimulationError(f"{label}: the deck has {len(analyses)} analysis cards")
+
+    card = analyses[0]
+    kind, rest = _ANALYSIS_CARD.match(card).groups()
+    try:
+        fields = (rest or "").split()
+        points = _transient_points(fields) if kind.lower() == "tran" else _sweep_points(fields)
+    except ValueError as error:
+        raise SimulationError(f"{label}: garbled .{kind.lower()} card '{card}': {error}") from error
+
+    corners = 0
+    for card in cards:
+        for match in _PWL.finditer(card):
+            values = [text for text in re.split(r"[\s,]+", match.group(1)) if text]
+            try:
+                for text in values:
+                    spice_number(text)
+                if not values or len(values) % 2:
+                    raise ValueError(f"{len(values)} values")
+            except ValueError as error:
+                raise SimulationError(f"{label}: garbled pwl source in '{card}': {error}") from error
+            corners += len(values) // 2
+
+    # rounded to 12 digits first, so 6n / 1p counts 6000 points and not one more
+    limit = math.ceil(float(f"{FACTOR * (points + POINTS_PER_CORNER * corners):.12g}"))
+    if limit > LARGEST_LIMIT:
+        raise SimulationError(f"{label}: its limit of {limit} points is more than ngspice can count")
+    return limit
+
+
+def _transient_points(fields: list[str]) -> float:
+    if fields and fields[-1].lower() == "uic":
+        fields = fields[:-1]
+    if not 2 <= len(fields) <= 4:
+        raise ValueError(f"{len(fields)} values where 2 to 4 are allowed")
+    values = [spice_number(text) for text in fields]
+    step, stop = values[:2]
+    start = values[2] if len(values) > 2 else 0.0
+    if step <= 0 or stop <= 0 or not 0 <= start < stop:
+        raise ValueError("the step and stop must be positive and the start from 0 up to the stop")
+    if len(values) > 3:
+        if values[3] <= 0:
+            raise ValueError("the largest step must be positive")
+        largest = values[3]
+    else:
+        largest = min(step, (stop - start) / 50)
+    return stop / largest
+
+
+def _sweep_points(fields: list[str]) -> float:
+    if len(fields) not in (4, 8):
+        raise ValueError(f"{len(fields)} fields where 4 or 8 are allowed")
+    points = 1.0
+    for offset in range(0, len(fields), 4):
+        start, stop, step = (spice_number(text) for text in fields[offset + 1 : offset + 4])
+        if step == 0 or (stop - start) / step < 0:
+            raise ValueError("the step must be nonzero and lead from the start to the stop")
+        points *= math.floor((stop - start) / step + 1e-9) + 1
+    return points
+
+
 def _cards(deck_text: str) -> list[str]:
     cards: list[str] = []
     for line in deck_text.splitlines():
@@ -103,6 +196,14 @@ def _cards(deck_text: str) -> list[str]:
         elif stripped and not stripped.startswith("*"):
             cards.append(stripped)
     return cards
+
+
+@dataclass
+class Result:
+    measures: dict[str, float]
+    analysis_seconds: float
+    rows: int
+    limit: int
 
 
 @dataclass
@@ -229,26 +330,56 @@ class Session:
         lines = [line.strip("* ").strip() for _, line in self.command("version -f").lines]
         return "\n".join(line for line in lines if line)
 
-    def run(self, deck_text: str, label: str) -> tuple[dict[str, float], float]:
+    def run(self, deck_text: str, label: str) -> Result:
         names = measure_names(deck_text)
         if not names:
             raise SimulationError(f"{label}: the deck has no .meas line")
+        limit = point_limit(deck_text, label)
         (self.folder / "deck.sp").write_text(deck_text)
         try:
             loaded = self.command("source deck.sp", label)
             _raise_errors(loaded, label, "loading")
+            self.command(f"stop after {limit}", label)
+            status = self.command("status", label)
+            if _BREAKPOINT.findall(status.text()) != [str(limit)]:
+                raise SimulationError(f"{label}: ngspice did not take the limit of {limit} points\n{_excerpt(status)}")
             finished = self.command("run", label)
+            rows = _data_rows(finished, label)
+            if _STOP_MET.search(finished.text()) or rows == limit:
+                self._halted(rows, limit, label)
             measures = read_measures(finished, names, label)
             _raise_errors(finished, label, "simulation")
+            if rows is None:
+                raise SimulationError(f"{label}: ngspice reported no data row count\n{_excerpt(finished)}")
             usage = self.command("rusage time", label)
             match = _ANALYSIS_TIME.search(usage.text())
             if not match:
                 raise SimulationError(f"{label}: ngspice reported no analysis time\n{_excerpt(usage)}")
-            return measures, float(match.group(1))
+            return Result(measures, float(match.group(1)), rows, limit)
         finally:
             if self.exit_status is None:
+                self.library.ngSpice_Command(b"delete all")
                 self.library.ngSpice_Command(b"remcirc")
                 self.library.ngSpice_Command(b"destroy all")
+
+    def _halted(self, rows: int | None, limit: int, label: str) -> None:
+        if rows is None:
+            match = _SCALE_LENGTH.search(self.command("display", label).text())
+            count = match.group(1) if match else "an unread number of"
+        else:
+            # a stop met on the last row stays pending and would halt the next
+            # run at its first point, so resume spends it while the breakpoint
+            # still bounds the run
+            count = str(rows)
+            self.command("resume", label)
+        raise SimulationError(f"{label}: halted at its limit of {limit} points after {count} rows")
+
+
+def _data_rows(output: Output, label: str) -> int | None:
+    counts = [int(match.group(1)) for _, line in output.lines if (match := _DATA_ROWS.match(line.strip()))]
+    if len(counts) > 1:
+        raise SimulationError(f"{label}: ngspice reported {len(counts)} data row counts")
+    return counts[0] if counts else None
 
 
 def _raise_errors(output: Output, label: str, step: str) -> None:

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glean.spice import cache as result_cache
-from glean.spice.ngspice import Session, SimulationError, kit, library_path, measure_names
+from glean.spice.ngspice import Result, Session, SimulationError, kit, library_path, measure_names, point_limit
 
 __all__ = ["Deck", "RunStats", "SimulationError", "cache_key", "ngspice_version", "run_decks"]
 
@@ -33,6 +33,18 @@ class RunStats:
     cpu_seconds: float
     wall_seconds: float
     analysis_seconds: float
+    largest_rows: int = 0
+    largest_rows_limit: int = 0
+    largest_rows_deck: str = ""
+
+    def add(self, name: str, result: Result, cpu_seconds: float) -> None:
+        self.runs += 1
+        self.cpu_seconds += cpu_seconds
+        self.analysis_seconds += result.analysis_seconds
+        if result.rows > self.largest_rows:
+            self.largest_rows = result.rows
+            self.largest_rows_limit = result.limit
+            self.largest_rows_deck = name
 
 
 def ngspice_version() -> str:
@@ -86,6 +98,7 @@ def run_decks(
             key = result_cache.key(deck.text, banner, versions_text, spiceinit_text)
         except SimulationError as error:
             raise SimulationError(f"{deck.name}: {error}") from error
+        point_limit(deck.text, deck.name)
         cached = cache.load(key, names, deck.name)
         if cached is not None:
             results[index] = cached
@@ -136,15 +149,13 @@ def _simulate(decks, pending, results, stats, cache, run, workers, reporter) -> 
                     key = futures[future]
                     deck = decks[pending[key][0]]
                     try:
-                        measures, cpu_seconds, analysis_seconds = future.result()
+                        result, cpu_seconds = future.result()
                     except BrokenProcessPool as error:
                         raise SimulationError(f"an ngspice worker crashed while running {_crashed(run)}") from error
-                    cache.store(key, deck.name, measures)
+                    cache.store(key, deck.name, result.measures)
                     for index in pending[key]:
-                        results[index] = measures
-                    stats.runs += 1
-                    stats.cpu_seconds += cpu_seconds
-                    stats.analysis_seconds += analysis_seconds
+                        results[index] = result.measures
+                    stats.add(deck.name, result, cpu_seconds)
                     done += len(pending[key])
                 reporter.update(done, stats.cache_hits)
         except BaseException:
@@ -210,14 +221,14 @@ def _start_worker(slots, run: str) -> None:
         _startup_error = error
 
 
-def _run_deck(name: str, text: str) -> tuple[dict[str, float], float, float]:
+def _run_deck(name: str, text: str) -> tuple[Result, float]:
     if _startup_error is not None:
         raise SimulationError(f"{name}: {_startup_error}")
     marker = _session.folder / "running"
     marker.write_text(f"{os.getpid()}\n{name}\n")
     try:
         start = time.process_time()
-        measures, analysis_seconds = _session.run(text, name)
-        return measures, time.process_time() - start, analysis_seconds
+        result = _session.run(text, name)
+        return result, time.process_time() - start
     finally:
         marker.unlink()
