@@ -104,7 +104,7 @@ Simulation
 
 libngspice is loaded through ctypes once in each worker process, and parallel runs are separate processes with one ngspice thread each. Each worker owns the run folder ``build/run/worker-K``, which holds a copy of the kit's ``.spiceinit``; the worker changes into it before ``ngSpice_Init`` and sets ``PDK=ihp-sg13g2``. Decks are the templates in ``glean/decks/``, which load the corner with ``.lib cornerMOSlv.lib mos_CORNER`` and include the flat cell. Every ``.meas`` must give a value, and a failed measurement, a failed run or an output that is not at the expected rail is an error. No value is ever defaulted.
 
-Every run is limited by a count of time points, so that a run that hangs halts and fails instead of holding its worker. The limit is 24 times the sum of the deck's stop time over its largest step and the number of PWL corners of its sources, and ngspice's ``stop after`` halts the run there. A halted run fails with the deck's name, the limit and the count. In the build of the first two cells at tt the largest count was 915 points against a limit of 10,291, and the largest share of its limit was 600 of 2,562 points in a confirmation deck of sg13g2_dfrbp_2.
+Every run is limited by a count of time points, so that a run that hangs halts and fails instead of holding its worker. The limit is 24 times the sum of the deck's stop time over its largest step and the number of PWL corners of its sources, and ngspice's ``stop after`` halts the run there. A halted run fails with the deck's name, the limit and the count. In the clean-clone CI run on commit 75d14a3 (``doc/reports/runtime.md``) the largest count was 915 points against a limit of 10,291, in a delay row of sg13g2_dfrbp_2, and the largest share of its limit was 600 of 2,562 points, in a confirmation deck of the same cell.
 
 Results are cached in ``build/cache/`` under the SHA-256 of the deck with its included netlists expanded, the ngspice version, the kit's ``versions.txt`` and the ``.spiceinit`` text. Only successful runs are cached.
 
@@ -137,6 +137,8 @@ Liberty
 -------
 
 The library ``glean_sg13g2_CORNER`` takes the kit header's units and thresholds and uses its own template names with the kit's index values. The transition index is the header's. The load index of each cell is the one the kit's tables of that cell use, so ``max_capacitance`` is the last load index (0.3 pF for sg13g2_dlhq_1 and 0.6 pF for sg13g2_dfrbp_2). The header's template ends at 0.3 pF, while the kit scales the load axis with drive strength, and taking the cell's own index keeps the drive range and the points of the kit comparison equal to the kit's. Only index values are read from the kit's cells, never table values. Area is the product of the ``SIZE`` of the cell's LEF macro. The file is deterministic.
+
+A clock gate is written as a ``latch`` group with the cell attribute ``clock_gating_integrated_cell`` (``latch_posedge`` where the latch is open while the clock is low) and the pin attributes ``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and ``clock_gate_out_pin``, with the output function over the clock and the stored value (``CLK*IQ`` for sg13g2_lgcp_1). The kit writes the same cell as a ``statetable``. OpenSTA read a library with a cell in this form with no warning, and Yosys read it, in a run outside the flow. The form is judged by signoff once sg13g2_lgcp_1 has its timing tables, and a ``statetable`` is written instead if signoff or either tool refuses it.
 
 Sign-off
 --------

@@ -246,14 +246,34 @@ def cell_record(job, chosen, screened, tables, statics, corner):
                 group["screening"][edge + "_chosen"] = numbers
         timing.append(group)
 
-    return {
+    record = {
         "cell": job.name,
         "corner": corner.name,
         "area": kit.cell_area(job.name),
         "pins": pins,
-        "group": discovery["group"],
         "leakage": statics["leakage"],
         "cell_leakage_power": statics["cell_leakage_power"],
         "timing": timing,
     }
+    record.update(storage_attributes(discovery, pins))
+    return record
+
+
+def storage_attributes(discovery, pins):
+    """The storage group, and a clock gate's cell and pin attributes, added to pins in place."""
+    group = dict(discovery["group"])
+    gate = group.pop("clock_gate", None)
+    kind = group.pop("clock_gating_integrated_cell", None)
+    if gate is None:
+        if kind is not None:
+            raise MeasurementError(f"{discovery['cell']}: clock_gating_integrated_cell without its pins")
+        return {"group": group}
+    enables = [pin for pin, entry in discovery["pins"].items() if entry.get("role") == "clock_gate_enable"]
+    if kind != gate["type"] or not enables:
+        raise MeasurementError(f"{discovery['cell']}: garbled clock gate {gate}")
+    pins[gate["clock"]]["clock_gate_clock_pin"] = True
+    pins[gate["output"]]["clock_gate_out_pin"] = True
+    for pin in enables:
+        pins[pin]["clock_gate_enable_pin"] = True
+    return {"group": group, "clock_gating_integrated_cell": kind}
 

@@ -51,10 +51,10 @@ def command_characterize(args):
     header = read_header(kit.liberty(args.corner))
     timing_path, final_path = library_paths(args.build, args.corner)
     timing_path.parent.mkdir(parents=True, exist_ok=True)
-    keys = ("cell", "area", "pins", "group", "leakage", "cell_leakage_power", "timing")
+    keys = ("cell", "area", "pins", "group", "leakage", "cell_leakage_power", "timing", "clock_gating_integrated_cell")
     cells_out = []
     for record in records:
-        cell = {key: record[key] for key in keys}
+        cell = {key: record[key] for key in keys if key in record}
         cell["timing"] = [{k: v for k, v in group.items() if k != "screening"} for group in record["timing"]]
         cells_out.append(cell)
     write_library(header, kit.corner(args.corner), cells_out, timing_path)

@@ -179,3 +179,38 @@ def test_garbled_cell_fails(header, cells, change, message):
 def test_duplicate_cell_fails(header, cells):
     with pytest.raises(WriterError, match="twice"):
         library_text(header, "tt", cells + [copy.deepcopy(cells[0])])
+
+
+def test_clock_gate_written_as_latch_with_its_pin_attributes(header, cells, tmp_path):
+    from glean.characterize import storage_attributes
+    from glean.measure.timing import MeasurementError
+    from glean.recognition import discover
+
+    discovery = discover(kit.spice_netlist(), "sg13g2_lgcp_1")
+    pins = {"CLK": {"direction": "input", "clock": True, "capacitance": 2e-15},
+            "GATE": {"direction": "input", "capacitance": 2e-15},
+            "GCLK": {"direction": "output", "function": discovery["pins"]["GCLK"]["function"]}}
+    gate = {"cell": "sg13g2_lgcp_1", "area": 30.0, "pins": pins, "timing": []}
+    gate.update(storage_attributes(discovery, pins))
+    path = write_library(header, "tt", [gate], tmp_path / "gate.lib")
+    cell = parse_file(path).subgroup("cell", "sg13g2_lgcp_1")
+    assert cell.value("clock_gating_integrated_cell") == "latch_posedge"
+    latch = cell.subgroup("latch")
+    assert (latch.value("enable"), latch.value("data_in")) == ("!CLK", "GATE")
+    assert cell.subgroup("pin", "CLK").value("clock_gate_clock_pin") == "true"
+    assert cell.subgroup("pin", "GATE").value("clock_gate_enable_pin") == "true"
+    assert cell.subgroup("pin", "GCLK").value("clock_gate_out_pin") == "true"
+    assert cell.subgroup("pin", "GCLK").value("function") == "CLK*IQ"
+
+    # a plain flip-flop keeps its group and gets no clock-gate attribute
+    plain = {"CLK": {}, "D": {}, "Q": {}}
+    flop = {"cell": "flop", "group": {"type": "ff", "clocked_on": "CLK", "next_state": "D"}, "pins": {}}
+    assert storage_attributes(flop, plain) == {"group": flop["group"]} and plain == {"CLK": {}, "D": {}, "Q": {}}
+
+    garbled = copy.deepcopy(discovery)
+    garbled["group"]["clock_gating_integrated_cell"] = "latch_negedge"
+    with pytest.raises(MeasurementError, match="garbled clock gate"):
+        storage_attributes(garbled, copy.deepcopy(pins))
+    del garbled["group"]["clock_gate"]
+    with pytest.raises(MeasurementError, match="without its pins"):
+        storage_attributes(garbled, copy.deepcopy(pins))
