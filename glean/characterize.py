@@ -1,4 +1,3 @@
-import hashlib
 import json
 import time
 from pathlib import Path
@@ -101,13 +100,15 @@ def deck_text(kind, key, payload):
 
 
 def load_discovery(build, cell):
-    path = build / "discovery" / f"{cell}.json"
-    if not path.exists():
-        raise MeasurementError(f"{cell}: no discovery file {path}; run glean discover first")
-    return json.loads(path.read_text())
+    from glean.recognition import RecognitionError, read_discovery
+
+    try:
+        return read_discovery(build / "discovery" / f"{cell}.json")
+    except RecognitionError as error:
+        raise MeasurementError(f"{cell}: {error}") from None
 
 
-def require_confirmation(build, corner_name, cell):
+def require_confirmation(build, corner_name, cell, digest):
     path = build / "confirm" / corner_name / f"{cell}.json"
     if not path.exists():
         raise MeasurementError(f"{cell}: no confirmation record {path}; run glean confirm --corner {corner_name} first")
@@ -120,9 +121,8 @@ def require_confirmation(build, corner_name, cell):
         raise MeasurementError(f"{cell}: the confirmation record {path} is for another cell or corner")
     if passed is not True:
         raise MeasurementError(f"{cell}: arc confirmation failed at {corner_name} (see {path})")
-    discovery = build / "discovery" / f"{cell}.json"
-    if recorded != hashlib.sha256(discovery.read_bytes()).hexdigest():
-        raise MeasurementError(f"{cell}: {discovery} has changed since its arcs were confirmed at {corner_name}")
+    if recorded != digest:
+        raise MeasurementError(f"{cell}: its discovery file has changed since its arcs were confirmed at {corner_name}")
 
 
 def characterize(cells, corner_name, jobs, build=Path("build")):
@@ -136,8 +136,8 @@ def characterize(cells, corner_name, jobs, build=Path("build")):
 
     jobs_by_cell = {}
     for cell in cells:
-        discovery = load_discovery(build, cell)
-        require_confirmation(build, corner_name, cell)
+        discovery, digest = load_discovery(build, cell)
+        require_confirmation(build, corner_name, cell, digest)
         netlist = (build / "netlists" / f"{cell}.spice").resolve()
         if not netlist.exists():
             raise MeasurementError(f"{cell}: no flat netlist {netlist}")

@@ -306,6 +306,15 @@ def test_compare_that_cannot_run_fails(tmp_path, arguments):
     assert not (tmp_path / "reports" / "arcs_vs_kit.md").exists()
 
 
+def test_compare_with_a_garbled_discovery_fails(tmp_path, capsys):
+    write_discoveries(tmp_path, flop())
+    path = tmp_path / "discovery" / "flop.json"
+    path.write_text(path.read_text()[:100])
+    assert main(["--build", str(tmp_path), "compare", "arcs", "--kit-lib", str(LIBRARY), "flop"]) == 1
+    assert "is not JSON" in capsys.readouterr().err
+    assert not (tmp_path / "reports" / "arcs_vs_kit.md").exists()
+
+
 def test_compare_without_discoveries_fails(tmp_path):
     (tmp_path / "discovery").mkdir()
     assert main(["--build", str(tmp_path), "compare", "arcs", "--kit-lib", str(LIBRARY)]) == 1

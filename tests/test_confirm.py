@@ -216,8 +216,8 @@ def confirmed(tmp_path):
 
 
 def test_confirmed_cell_is_accepted(confirmed):
-    build, _, _ = confirmed
-    require_confirmation(build, "tt", "sg13g2_dlhq_1")
+    build, _, record = confirmed
+    require_confirmation(build, "tt", "sg13g2_dlhq_1", record["discovery_sha256"])
 
 
 def test_characterize_refuses_without_record(confirmed):

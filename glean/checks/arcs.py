@@ -1,4 +1,3 @@
-import json
 import re
 import sys
 from collections import Counter
@@ -378,13 +377,12 @@ def report_text(results, command, label):
 
 
 def read_discovery(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ArcsError(f"{path}: no discovery file")
+    from glean import recognition
+
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ArcsError(f"{path}: garbled discovery ({error})") from None
+        return recognition.read_discovery(path)[0]
+    except recognition.RecognitionError as error:
+        raise ArcsError(str(error)) from None
 
 
 def default_liberty(kit_lib):

@@ -1,13 +1,13 @@
-import hashlib
 import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from glean import kit
+from glean import kit, recognition
 from glean.characterize import thresholds_of
 from glean.liberty.header import cell_indices, read_header
 from glean.liberty.parse import LibertyError
+from glean.recognition import RecognitionError
 from glean.measure.stimulus import Event, event_time, final_hold, instance_lines, render, seconds
 from glean.measure.timing import (
     MAX_STEP, SETTLE_SECONDS, SETTLE_SECONDS_PER_FARAD, STEP, MeasurementError, input_ramp,
@@ -39,19 +39,14 @@ class ArcDeck:
 
 def read_discovery(path):
     """A cell's discovery and the SHA-256 of its file, after checking what confirmation reads."""
-    path = Path(path)
-    if not path.exists():
-        raise ConfirmError(f"no discovery file {path}; run glean discover first")
-    data = path.read_bytes()
     try:
-        discovery = json.loads(data)
-    except ValueError as error:
-        raise ConfirmError(f"{path} is not JSON ({error})") from None
-    try:
+        discovery, digest = recognition.read_discovery(path)
         check_discovery(discovery)
+    except RecognitionError as error:
+        raise ConfirmError(str(error)) from None
     except ConfirmError as error:
         raise ConfirmError(f"{path}: {error}") from None
-    return discovery, hashlib.sha256(data).hexdigest()
+    return discovery, digest
 
 
 def check_discovery(discovery):

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import sys
 from itertools import product
@@ -300,6 +301,21 @@ def discover(netlist_path: Path, cell: str, flat_dir: Path | None = None) -> dic
     if flat_dir is not None:
         write_flat(flat, flat_dir)
     return recognise(flat)
+
+
+def read_discovery(path: Path) -> tuple[dict, str]:
+    """A discovery file and the SHA-256 of its bytes."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecognitionError(f"no discovery file {path}; run glean discover first")
+    data = path.read_bytes()
+    try:
+        discovery = json.loads(data)
+    except ValueError as error:
+        raise RecognitionError(f"{path} is not JSON ({error})") from None
+    if not isinstance(discovery, dict):
+        raise RecognitionError(f"{path} holds no JSON object")
+    return discovery, hashlib.sha256(data).hexdigest()
 
 
 def write_discovery(discovery: dict, path: Path) -> Path:
