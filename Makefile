@@ -6,7 +6,7 @@ CORNER ?= tt
 # cells recognised, compared with the kit and confirmed in ngspice
 RECOGNISED ?= sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_sdfrbpq_1 sg13g2_lgcp_1 sg13g2_dlhq_1
 # cells characterised into the library
-CELLS ?= sg13g2_dlhq_1 sg13g2_dfrbp_2
+CELLS ?= $(RECOGNISED)
 JOBS ?= $(shell nproc)
 LIB := build/lib/$(CORNER)/glean_sg13g2_$(CORNER).lib
 
@@ -26,6 +26,7 @@ confirm: $(VENV)/installed
 characterize: $(VENV)/installed
 	$(GLEAN) characterize --corner $(CORNER) -j $(JOBS) $(CELLS)
 	$(GLEAN) report runtime --corner $(CORNER)
+	$(GLEAN) report timing --corner $(CORNER)
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BIN) -m venv $(VENV)

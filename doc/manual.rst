@@ -3,7 +3,7 @@ Glean manual
 
 Glean builds a Liberty model of a sequential SG13G2 cell from its transistor netlist. The netlist is the only input for the model's logic, and every table value comes from Glean's own ngspice runs. The kit's Liberty supplies the header figures that a library must share with the kit: units, delay and slew thresholds, and the index values of the tables.
 
-The first release covers the cells below. Only sg13g2_dlhq_1 and sg13g2_dfrbp_2 are built so far, at the tt corner.
+The first release covers the cells below. All six are built at the tt corner, with delay, transition, pin capacitance and leakage. Constraints and power are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -19,16 +19,16 @@ The first release covers the cells below. Only sg13g2_dlhq_1 and sg13g2_dfrbp_2 
      - built at tt
    * - sg13g2_dllrq_1
      - latch, enable low, clear
-     - not built
+     - built at tt
    * - sg13g2_sdfrbpq_1
      - scan flip-flop, clear, Q only
-     - not built
+     - built at tt
    * - sg13g2_sdfbbp_1
      - scan flip-flop, clear and preset, Q and Q_N
-     - not built
+     - built at tt
    * - sg13g2_lgcp_1
      - clock gate, latch and AND
-     - not built
+     - built at tt
 
 Flow
 ----
@@ -62,6 +62,10 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``glean report runtime``
      - ``build/results/tt/runtime.json``
      - ``build/reports/runtime_tt.md``
+   * - timing decisions
+     - ``glean report timing``
+     - ``build/results/tt/CELL.json``
+     - ``build/reports/timing_tt.md``
    * - pending list
      - ``glean pending signoff/pending``
      - ``signoff/pending``
@@ -85,7 +89,7 @@ Arcs are enumerated on the same model over every input, both edges and every ass
 
 Two edges of a clear or preset pin are not ``clear`` or ``preset`` arcs. Releasing one of clear and preset while the other is still active moves the outputs of sg13g2_sdfbbp_1, but that edge gives the ``non_seq_setup_*`` and ``non_seq_hold_*`` pair and no output arc. Releasing the clear of an open latch lets the data through (sg13g2_dllrq_1, RESET_B rising with GATE_N low and D high), so that edge is written as ``combinational_rise``, or ``combinational_fall`` where the output falls.
 
-A side condition is kept for ``when`` only where it says more than the arc already implies. A condition that only says that the output changes, that the other clear or preset is inactive, that the latch is open or that the clock gate holds its enable is dropped. The remaining conditions stay in the discovery file with their vectors, and the arc without ``when`` is always written.
+A side condition is kept for ``when`` only where it says more than the arc already implies. A condition that only says that the output changes, that the other clear or preset is inactive, that the latch is open or that the clock gate holds its enable is dropped. The remaining side levels stay in the discovery file with their vectors, and the measurement decides which of them are written (see Side states and ``when``).
 
 Comparison with the kit
 -----------------------
@@ -111,7 +115,7 @@ Results are cached in ``build/cache/`` under the SHA-256 of the deck with its in
 Measurement
 -----------
 
-Each deck instance receives its own input sources and its own supply. The measured output carries the grid point's load and every other output the smallest load index, because a load on Q_N makes Q of a flip-flop faster (20 ps for CLK to Q rise of sg13g2_dfrbp_2 at 1.263 ns and 78 fF). A setup sequence holds each vector for 1 ns with 20 ps edges. The vector before the measured edge is held 1 ns plus 20 ns per pF of the largest load in the deck, and the deck runs on for 2 ns plus 20 ns per pF after the input ramp. The thresholds and the index values are those of the kit's Liberty for the same corner; at tt these are 50% for delay and 20% to 80% for transitions, with ``slew_derate_from_library`` of 1.
+Each deck instance receives its own input sources and its own supply. The measured output carries the grid point's load and every other output the smallest load index, because a load on Q_N makes Q of a flip-flop faster. CLK to Q of sg13g2_dfrbp_2 at 18.6 ps and 129.6 fF takes 406.5 ps (rise) and 340.2 ps (fall) with Q_N at 1 fF, and 386.7 ps and 328.9 ps with Q_N at 129.6 fF, in single-point delay decks at tt. This is the slower convention, which setup analysis needs. signoff's delay runs load every output alike, so they read such arcs up to about 5% faster than the table. A setup sequence holds each vector for 1 ns with 20 ps edges. The vector before the measured edge is held 1 ns plus 20 ns per pF of the largest load in the deck, and the deck runs on for 2 ns plus 20 ns per pF after the input ramp. The thresholds and the index values are those of the kit's Liberty for the same corner; at tt these are 50% for delay and 20% to 80% for transitions, with ``slew_derate_from_library`` of 1.
 
 .. list-table::
    :header-rows: 1
@@ -125,13 +129,34 @@ Each deck instance receives its own input sources and its own supply. The measur
    * - output transition
      - output at 20% to 80%, or 80% to 20%; the output must end within 10% of its rail when the deck ends
    * - slowest side state
-     - every side vector of an arc and output direction is simulated at the smallest and at the largest grid point; the slowest at each is characterised in full, and where the two differ each entry takes the slower delay with its own transition
+     - every side vector of an arc and output direction is simulated at the smallest and at the largest grid point; the slowest at the smallest point is characterised in full, and the slowest at the largest point too where it is slower there by more than a tenth of the bound between points; each entry then takes the largest delay and the largest transition of the vectors characterised
    * - pin capacitance
      - the charge drawn from the pin's source over a ramp at the smallest transition index and 1 ns after it, divided by VDD, in every reachable state; ``rise_capacitance`` and ``fall_capacitance`` are the means with their ranges, ``capacitance`` the mean of the two
    * - leakage
      - the mean supply power over the last nanosecond of a 1 ms transient in every reachable state, which must agree within 2% with the mean halfway through; ``cell_leakage_power`` is the mean over the states
 
-A delay deck carries one cell instance for each load of a table row, so seven loads cost one transient. Delay and capacitance decks use Gear integration with ``trtol=0.15`` and ``reltol=1e-4``, a 10 ps print step and a 100 ps largest step. In a comparison run of the CLK to Q rise deck of sg13g2_dfrbp_2 (seven loads, at the smallest and at the largest input transition, ngspice 45, with only Q loaded), these settings gave delays within 0.5 ps and transitions within 1.2 ps (0.1%) of fixed 2 ps trapezoidal steps, in an eighth to a tenth of the run time. The 10 ps trapezoidal steps tried before gave small-load transitions 0.9 ps high. The leakage deck also uses Gear integration, because the trapezoidal rule rings in the supply current once the time steps grow long. Nodes between two off transistors settle through leakage alone, which takes tens of microseconds, so each state is held for 1 ms.
+Side states and ``when``
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The arc without ``when`` describes normal mode, in which no other clear or preset is active, and it is always written, from the slowest side state. Where the screening shows that the levels of one side pin separate the side states of normal mode, the arc is also written once for each level, with ``when`` and ``sdf_cond`` (``SCE == 1'b1``), each from the slowest side state at that level. A pin separates the states where the slowest delays of its two levels differ by more than the bound between points (5% or 2 ps) at either screening point, for either output direction. Of the pins that do, the one that leaves the least spread inside its levels is taken, so a pin that only follows the output's new value loses to the pin that causes the difference. One pin is taken for each arc.
+
+Side states in which another clear or preset is active are not normal mode. They are written as a group of their own whose ``when`` is that control's condition (``!RESET_B`` for SET_B of sg13g2_sdfbbp_1, where both set Q and Q_N to the ``clear_preset_var`` values), and they never enter the arc without ``when``.
+
+In the build at tt, RESET_B of sg13g2_dfrbp_2 is split by CLK (its side states differ by 27 ps at the smallest point and 119 ps at the largest). The CLK to Q arcs of both scan flip-flops are not split, because SCE moves their delays by less than 1 ps. ``glean report timing`` lists the screening, the groups and the grid of every arc.
+
+Between grid points
+~~~~~~~~~~~~~~~~~~~
+
+Each timing group is checked between grid points by simulating cell centres (the arithmetic midpoints of both axes) and comparing them with the bilinear interpolation of ``glean/liberty/table.py``, which follows OpenSTA's lookup. The first check runs the centres along the first load interval and along the last slew interval. A run of every centre of the six cells at tt (``glean characterize --every-centre``) found misses of up to 2.6 times the bound in the first load interval of the kit's grid and at most a third of the bound in every other cell, and the largest miss of each load interval in its last slew interval.
+
+Where a centre misses half the bound between points (2.5% or 1 ps) for delay or transition, the midpoint of one axis is added to the arc's index, on the axis whose second difference over the cell predicts the larger straight-line error. The other half of the bound is left for side states and for the difference between two simulations. The new row or column is simulated for every characterised vector of the arc, and the parts of the missed cells are checked again. After six rounds a group with a centre past the whole bound is left out of the library, and ``glean characterize`` prints it with the table value and the ngspice value. The added points belong to that arc's tables only, so they get their own template.
+
+Decks and run cost
+~~~~~~~~~~~~~~~~~~
+
+A delay deck carries one cell instance for each load of a table row, so seven loads cost one transient. A column of added loads is pooled into decks of up to seven instances at different slews, and so are cell centres of one slew. Pin-capacitance decks carry five reachable states each, because a deck of all 80 states of sg13g2_sdfbbp_1 cost 1.6 times as much CPU as decks of five (``doc/reports/transient_settings.md``).
+
+Delay and capacitance decks use Gear integration with ``trtol=0.15`` and ``reltol=1e-4``, a 10 ps print step and a 100 ps largest step. Against a 1 ps largest step on seven row decks of five cells and one screening deck, these settings gave delays within 0.5 ps and transitions within 1.2 ps (1.1%), at a twentieth of the CPU. A looser ``trtol`` of 0.5 saved a fifth of the CPU and moved transitions by up to 2.9%, and a 1 ns largest step saved nothing (``doc/reports/transient_settings.md``). The leakage deck also uses Gear integration, because the trapezoidal rule rings in the supply current once the time steps grow long. Nodes between two off transistors settle through leakage alone, which takes tens of microseconds, so each state is held for 1 ms.
 
 Liberty
 -------

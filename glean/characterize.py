@@ -4,13 +4,28 @@ from pathlib import Path
 
 from glean import kit
 from glean.liberty.header import cell_indices, read_header
-from glean.measure.static import capacitance_deck, leakage_deck, read_capacitance, read_leakage
-from glean.measure.timing import (
-    MeasurementError, Point, Thresholds, delay_deck, merge_tables, read_delays, slowest,
+from glean.measure.grid import centres, checked_cells, deviations, first_cells, misses, refine, split_axis, tables
+from glean.measure.sides import conditions, slowest, split_pin
+from glean.measure.static import (
+    capacitance_deck, capacitance_figures, capacitance_values, leakage_deck, read_leakage,
 )
+from glean.measure.timing import MeasurementError, Point, Thresholds, delay_deck, read_delays
 from glean.spice.runner import Deck, run_decks
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+# reachable states in one pin-capacitance deck
+STATES_PER_DECK = 5
+# midpoints are added where a cell centre misses half the bound, which leaves the other half
+# for side states and for the difference between two simulations; after the last round only
+# a centre past the whole bound leaves its group out
+REFINE_SHARE = 0.5
+REFINE_ROUNDS = 6
+STAGES = {
+    "rows": "delay and transition rows",
+    "centres": "cell centres",
+    "refine": "added rows and columns",
+    "recheck": "centres of the split cells",
+}
 
 
 def thresholds_of(header):
@@ -43,19 +58,21 @@ class CellJob:
         self.slews = slews
         self.loads = loads
         self.name = discovery["cell"]
+        self.vectors = {(index, edge): vectors for index, edge, vectors in arc_groups(discovery)}
 
-    def label(self, arc, edge, extra):
+    def label(self, index, edge, extra):
+        arc = self.discovery["arcs"][index]
         return f"{self.name} {arc['related_pin']}->{arc['pin']} {edge} {extra}"
 
     def screening_decks(self):
         decks = []
         ends = [Point(self.slews[0], self.loads[0]), Point(self.slews[-1], self.loads[-1])]
-        for index, edge, vectors in arc_groups(self.discovery):
+        for (index, edge), vectors in self.vectors.items():
             if len(vectors) < 2:
                 continue
             arc = self.discovery["arcs"][index]
             for number, vector in enumerate(vectors):
-                title = self.label(arc, edge, f"screen v{number}")
+                title = self.label(index, edge, f"screen v{number}")
                 row = delay_deck(
                     self.discovery, self.corner, self.netlist, arc, vector, ends, self.thresholds, title,
                     self.loads[0],
@@ -63,32 +80,53 @@ class CellJob:
                 decks.append(((index, edge, number), row, title))
         return decks
 
-    def row_decks(self, chosen):
+    def point_decks(self, index, edge, number, points, stage):
+        """Decks for the points of one vector: a deck for each slew, and the single points of a column pooled."""
+        arc = self.discovery["arcs"][index]
+        vector = self.vectors[(index, edge)][number]
+        by_slew = {}
+        for slew, load in sorted(points):
+            by_slew.setdefault(slew, []).append(Point(slew, load))
+        chunks = [row for row in by_slew.values() if len(row) > 1]
+        single = [row[0] for row in by_slew.values() if len(row) == 1]
+        size = len(self.loads)
+        chunks += [single[k:k + size] for k in range(0, len(single), size)]
         decks = []
-        for index, edge, vectors in arc_groups(self.discovery):
-            arc = self.discovery["arcs"][index]
-            for number in chosen.get((index, edge), [0]):
-                for slew_index, slew in enumerate(self.slews):
-                    points = [Point(slew, load) for load in self.loads]
-                    title = self.label(arc, edge, f"v{number} s{slew_index}")
-                    row = delay_deck(
-                        self.discovery, self.corner, self.netlist, arc, vectors[number], points,
-                        self.thresholds, title, self.loads[0],
-                    )
-                    decks.append(((index, edge, number, slew_index), row, title))
+        for count, chunk in enumerate(chunks):
+            title = self.label(index, edge, f"v{number} {stage} {count}")
+            row = delay_deck(
+                self.discovery, self.corner, self.netlist, arc, vector, chunk, self.thresholds, title, self.loads[0],
+            )
+            decks.append(((index, edge, number), row, title))
         return decks
 
     def static_decks(self):
         decks = []
+        states = self.discovery["states"]
         for pin in self.discovery["inputs"]:
-            title = f"{self.name} {pin}"
-            text, edges = capacitance_deck(
-                self.discovery, self.corner, self.netlist, pin, self.slews[0], self.thresholds, title,
-            )
-            decks.append((("capacitance", pin), (text, edges), title))
+            for start in range(0, len(states), STATES_PER_DECK):
+                title = f"{self.name} {pin} states {start}"
+                text, edges = capacitance_deck(
+                    self.discovery, self.corner, self.netlist, pin, self.slews[0], self.thresholds, title,
+                    states[start:start + STATES_PER_DECK],
+                )
+                decks.append((("capacitance", pin), (text, edges), title))
         title = f"{self.name} states"
         decks.append((("leakage",), leakage_deck(self.discovery, self.corner, self.netlist, title), title))
         return decks
+
+
+class ArcGrid:
+    """Index values of one arc's tables, and the centres still to check."""
+
+    def __init__(self, slews, loads, every_centre=False):
+        self.slews = list(slews)
+        self.loads = list(loads)
+        self.check = None if every_centre else first_cells(self.slews, self.loads)
+        self.misses = []
+
+    def points(self):
+        return {(slew, load) for slew in self.slews for load in self.loads}
 
 
 def deck_text(kind, key, payload):
@@ -125,7 +163,91 @@ def require_confirmation(build, corner_name, cell, digest):
         raise MeasurementError(f"{cell}: its discovery file has changed since its arcs were confirmed at {corner_name}")
 
 
-def characterize(cells, corner_name, jobs, build=Path("build")):
+def overriding(discovery, arc, vector):
+    """The conditions of the other clear and preset pins that a side vector holds active, joined by &."""
+    from glean.checks.arcs import ArcsError, evaluate
+
+    active = []
+    for pin, entry in sorted(discovery["pins"].items()):
+        role = entry.get("role")
+        if role not in ("clear", "preset") or pin == arc["related_pin"]:
+            continue
+        expression = discovery["group"].get(role)
+        if not expression:
+            raise MeasurementError(f"{discovery['cell']}: pin {pin} has role {role} but the group has no {role}")
+        try:
+            level = evaluate(expression, vector["side"])
+        except ArcsError as error:
+            raise MeasurementError(f"{discovery['cell']}: {error}") from None
+        if level is None:
+            raise MeasurementError(f"{discovery['cell']}: a side vector of {arc['related_pin']} lacks a pin of {expression}")
+        if level:
+            active.append(expression)
+    return "&".join(active)
+
+
+def sdf_condition(when):
+    """sdf_cond of a when that is a product of pin literals."""
+    terms = []
+    for literal in when.split("&"):
+        name = literal.strip().lstrip("!")
+        if not name.isidentifier() or literal.strip().count("!") > 1:
+            raise MeasurementError(f"cannot write sdf_cond for when {when!r}")
+        terms.append(f"{name} == 1'b{0 if literal.strip().startswith('!') else 1}")
+    return " && ".join(terms)
+
+
+def arc_plan(job, screened):
+    """Timing groups of each arc.
+
+    In normal mode (no other clear or preset active) the arc is written without when from its slowest
+    side state, and again for each level of a side pin that separates the side states. Side states that
+    hold another clear or preset active get a group with that condition as when.
+    """
+    def choose(index, numbers):
+        chosen = {}
+        for edge, candidates in numbers.items():
+            if len(candidates) == 1:
+                chosen[edge] = candidates
+            else:
+                chosen[edge] = slowest({number: screened[(index, edge)][number] for number in candidates})
+        return chosen
+
+    plans = {}
+    for index, arc in enumerate(job.discovery["arcs"]):
+        edges = {edge: vectors for (arc_index, edge), vectors in job.vectors.items() if arc_index == index}
+        if not edges:
+            continue
+        modes = {}
+        for edge, vectors in edges.items():
+            for number, vector in enumerate(vectors):
+                modes.setdefault(overriding(job.discovery, arc, vector), {}).setdefault(edge, []).append(number)
+        normal = modes.pop("", {})
+        groups = []
+        pin = None
+        if normal:
+            groups.append(("", "", choose(index, normal)))
+            sides = {
+                edge: {number: (edges[edge][number]["side"], screened[(index, edge)][number]) for number in numbers}
+                for edge, numbers in normal.items() if len(numbers) > 1
+            }
+            pin = split_pin(sides) if sides else None
+        if pin is not None:
+            for level, when, sdf_cond in conditions(pin):
+                numbers = {}
+                for edge, candidates in normal.items():
+                    kept = [number for number in candidates if edges[edge][number]["side"][pin] == level]
+                    if kept:
+                        numbers[edge] = kept
+                if numbers:
+                    groups.append((when, sdf_cond, choose(index, numbers)))
+        for when, numbers in sorted(modes.items()):
+            groups.append((when, sdf_condition(when), choose(index, numbers)))
+        plans[index] = {"split_pin": pin, "groups": groups}
+    return plans
+
+
+def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=False):
     corner = kit.corner(corner_name)
     kit_lib = kit.liberty(corner_name)
     header = read_header(kit_lib)
@@ -145,43 +267,106 @@ def characterize(cells, corner_name, jobs, build=Path("build")):
         slews = [value * time_scale for value in indices["delay"]["index_1"]]
         loads = [value * cap_scale for value in indices["delay"]["index_2"]]
         jobs_by_cell[cell] = CellJob(discovery, corner, str(netlist), thresholds, slews, loads)
+    batches = []
 
     # screening and the static figures share one batch
     first = []
     for job in jobs_by_cell.values():
         first += [(job, "screen", key, row, title) for key, row, title in job.screening_decks()]
         first += [(job, "static", key, payload, title) for key, payload, title in job.static_decks()]
-    results, stats_first = run_decks([Deck(title, deck_text(kind, key, payload)) for _, kind, key, payload, title in first],
-                                     jobs=jobs, build=build)
+    results, stats = run_decks([Deck(title, deck_text(kind, key, payload)) for _, kind, key, payload, title in first],
+                               jobs=jobs, build=build)
+    batches.append(dict(vars(stats), name="screening, capacitance and leakage"))
 
     screened = {cell: {} for cell in jobs_by_cell}
-    statics = {cell: {"pins": {}} for cell in jobs_by_cell}
+    statics = {cell: {"pins": {}, "charges": {}} for cell in jobs_by_cell}
     for (job, kind, key, payload, title), values in zip(first, results):
         if kind == "screen":
             index, edge, number = key
             delays = read_delays(payload, values, corner.vdd, title)
             screened[job.name].setdefault((index, edge), {})[number] = (delays[0][0], delays[1][0])
         elif key[0] == "capacitance":
-            statics[job.name]["pins"][key[1]] = read_capacitance(values, payload[1], corner.vdd, title)
+            charges = statics[job.name]["charges"].setdefault(key[1], {"rise": [], "fall": []})
+            for edge, figures in capacitance_values(values, payload[1], corner.vdd, title).items():
+                charges[edge] += figures
         else:
             rows, total = read_leakage(job.discovery, values, corner.vdd, title)
             statics[job.name]["leakage"] = rows
             statics[job.name]["cell_leakage_power"] = total
+    for cell, job in jobs_by_cell.items():
+        for pin, charges in statics[cell].pop("charges").items():
+            statics[cell]["pins"][pin] = capacitance_figures(charges, f"{cell} {pin}")
 
-    chosen = {cell: {key: slowest(values) for key, values in screened[cell].items()} for cell in jobs_by_cell}
-    second = []
-    for job in jobs_by_cell.values():
-        second += [(job, key, row, title) for key, row, title in job.row_decks(chosen[job.name])]
-    results, stats_second = run_decks([Deck(title, row.text) for _, _, row, title in second], jobs=jobs, build=build)
+    plans = {cell: arc_plan(job, screened[cell]) for cell, job in jobs_by_cell.items()}
+    vectors = {cell: {} for cell in jobs_by_cell}
+    grids = {cell: {} for cell in jobs_by_cell}
+    for cell, job in jobs_by_cell.items():
+        for index, plan in plans[cell].items():
+            grids[cell][index] = ArcGrid(job.slews, job.loads, every_centre)
+            for _, _, chosen in plan["groups"]:
+                for edge, numbers in chosen.items():
+                    for number in numbers:
+                        vectors[cell].setdefault((index, edge, number), {})
 
-    tables = {}
-    for (job, key, row, title), values in zip(second, results):
-        index, edge, number, slew_index = key
-        tables.setdefault((job.name, index, edge, number), {})[slew_index] = read_delays(row, values, corner.vdd, title)
+    def measure(stage, wanted):
+        """Run the points that each vector still lacks, and keep the results."""
+        batch = []
+        for cell, job in jobs_by_cell.items():
+            for (index, edge, number), points in sorted(vectors[cell].items()):
+                lacking = wanted(cell, index) - set(points)
+                if lacking:
+                    batch += [(job, key, row, title) for key, row, title in job.point_decks(index, edge, number, lacking, stage)]
+        if not batch:
+            return
+        results, stats = run_decks([Deck(title, row.text) for _, _, row, title in batch], jobs=jobs, build=build)
+        batches.append(dict(vars(stats), name=STAGES[stage.rstrip("0123456789")]))
+        for (job, key, row, title), values in zip(batch, results):
+            points = vectors[job.name][key]
+            for point, value in zip(row.points, read_delays(row, values, corner.vdd, title)):
+                points[(point.slew, point.load)] = value
+
+    def centre_points(cell, index):
+        grid = grids[cell][index]
+        return {point for _, point in centres(grid.slews, grid.loads, grid.check)}
+
+    measure("rows", lambda cell, index: grids[cell][index].points())
+    measure("centres", centre_points)
+
+    # midpoints where a centre misses the bound
+    for round_number in range(REFINE_ROUNDS + 1):
+        refined = False
+        for cell, job in jobs_by_cell.items():
+            for index, plan in plans[cell].items():
+                grid = grids[cell][index]
+                if grid.check == []:
+                    continue
+                found = []
+                for when, _, chosen in plan["groups"]:
+                    for edge, numbers in chosen.items():
+                        maps = {number: vectors[cell][(index, edge, number)] for number in numbers}
+                        label = job.label(index, edge, when or "no when")
+                        for miss in misses(edge, maps, grid.slews, grid.loads, grid.check, label, REFINE_SHARE):
+                            delay, transition = tables(maps, grid.slews, grid.loads, label)
+                            values = delay if miss.table == "delay" else transition
+                            found.append((when, miss, split_axis(grid.slews, grid.loads, values, miss.cell)))
+                if not found:
+                    grid.check = []
+                    grid.misses = []
+                elif round_number == REFINE_ROUNDS:
+                    grid.misses = [(when, miss) for when, miss, _ in found if miss.excess > 1.0]
+                else:
+                    grid.slews, grid.loads, grid.check = refine(
+                        grid.slews, grid.loads, [(axis, miss.cell) for _, miss, axis in found],
+                    )
+                    refined = True
+        if not refined:
+            break
+        measure(f"refine{round_number}", lambda cell, index: grids[cell][index].points() if grids[cell][index].check else set())
+        measure(f"recheck{round_number}", lambda cell, index: centre_points(cell, index) if grids[cell][index].check else set())
 
     written = []
     for cell, job in jobs_by_cell.items():
-        record = cell_record(job, chosen[cell], screened[cell], tables, statics[cell], corner)
+        record = cell_record(job, plans[cell], screened[cell], vectors[cell], grids[cell], statics[cell], corner)
         out = build / "results" / corner_name / f"{cell}.json"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
@@ -192,13 +377,13 @@ def characterize(cells, corner_name, jobs, build=Path("build")):
         "corner": corner_name,
         "jobs": jobs,
         "wall_seconds": time.time() - started,
-        "batches": [vars(stats_first), vars(stats_second)],
+        "batches": batches,
     }
     (build / "results" / corner_name / "runtime.json").write_text(json.dumps(stats, indent=1) + "\n")
     return written, stats
 
 
-def cell_record(job, chosen, screened, tables, statics, corner):
+def cell_record(job, plans, screened, vectors, grids, statics, corner):
     discovery = job.discovery
     pins = {}
     for pin in discovery["inputs"]:
@@ -216,35 +401,47 @@ def cell_record(job, chosen, screened, tables, statics, corner):
         }
 
     timing = []
-    for index, arc in enumerate(discovery["arcs"]):
-        group = {
-            "pin": arc["pin"], "related_pin": arc["related_pin"],
-            "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
-            "when": "", "sdf_cond": "", "index_1": job.slews, "index_2": job.loads,
-            "screening": {},
-        }
-        for edge in ("rise", "fall"):
-            numbers = chosen.get((index, edge))
-            if numbers is None:
-                if (job.name, index, edge, 0) not in tables:
+    left_out = []
+    for index, plan in sorted(plans.items()):
+        arc = discovery["arcs"][index]
+        grid = grids[index]
+        missed = {when for when, _ in grid.misses}
+        for miss_when, miss in grid.misses:
+            left_out.append({
+                "related_pin": arc["related_pin"], "pin": arc["pin"], "when": miss_when, "edge": miss.edge,
+                "table": miss.table, "slew": miss.point[0], "load": miss.point[1],
+                "interpolated": miss.interpolated, "simulated": miss.simulated,
+            })
+        for when, sdf_cond, chosen in plan["groups"]:
+            if when in missed:
+                continue
+            group = {
+                "pin": arc["pin"], "related_pin": arc["related_pin"],
+                "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
+                "when": when, "sdf_cond": sdf_cond, "index_1": grid.slews, "index_2": grid.loads,
+                "screening": {}, "centres": {},
+            }
+            for edge in ("rise", "fall"):
+                if edge not in chosen:
                     continue
-                numbers = [0]
-            candidates = []
-            for number in numbers:
-                rows = tables[(job.name, index, edge, number)]
-                delay = [[value[0] for value in rows[s]] for s in range(len(job.slews))]
-                transition = [[value[1] for value in rows[s]] for s in range(len(job.slews))]
-                candidates.append((delay, transition))
-            delay, transition = merge_tables(candidates)
-            delay_name, transition_name = TABLES[edge]
-            group[delay_name] = delay
-            group[transition_name] = transition
-            if (index, edge) in screened:
-                group["screening"][edge] = {
-                    str(number): list(values) for number, values in sorted(screened[(index, edge)].items())
+                maps = {number: vectors[(index, edge, number)] for number in chosen[edge]}
+                delay, transition = tables(maps, grid.slews, grid.loads, job.label(index, edge, when or "no when"))
+                delay_name, transition_name = TABLES[edge]
+                group[delay_name] = delay
+                group[transition_name] = transition
+                found = deviations(edge, maps, grid.slews, grid.loads, checked_cells(maps, grid.slews, grid.loads), "")
+                worst = max(found, key=lambda miss: miss.excess, default=None)
+                group["centres"][edge] = {
+                    "checked": len(found) // 2,
+                    "worst_excess": worst.excess if worst else None,
+                    "worst_at": [worst.table, *worst.point] if worst else None,
                 }
-                group["screening"][edge + "_chosen"] = numbers
-        timing.append(group)
+                if (index, edge) in screened:
+                    group["screening"][edge] = {
+                        str(number): list(values) for number, values in sorted(screened[(index, edge)].items())
+                    }
+                    group["screening"][edge + "_chosen"] = chosen[edge]
+            timing.append(group)
 
     record = {
         "cell": job.name,
@@ -254,6 +451,11 @@ def cell_record(job, chosen, screened, tables, statics, corner):
         "leakage": statics["leakage"],
         "cell_leakage_power": statics["cell_leakage_power"],
         "timing": timing,
+        "left_out": left_out,
+        "points": {
+            f"{index} {edge} v{number}": [[*point, *value] for point, value in sorted(points.items())]
+            for (index, edge, number), points in sorted(vectors.items())
+        },
     }
     record.update(storage_attributes(discovery, pins))
     return record

@@ -4,7 +4,9 @@ import shutil
 import sys
 from pathlib import Path
 
-DEFAULT_CELLS = ["sg13g2_dlhq_1", "sg13g2_dfrbp_2"]
+DEFAULT_CELLS = [
+    "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_sdfrbpq_1", "sg13g2_lgcp_1", "sg13g2_dlhq_1",
+]
 
 
 def library_paths(build, corner):
@@ -47,7 +49,7 @@ def command_characterize(args):
     from glean.liberty.writer import write_library
 
     cells = args.cells or DEFAULT_CELLS
-    records, _ = characterize(cells, args.corner, args.jobs, args.build)
+    records, _ = characterize(cells, args.corner, args.jobs, args.build, args.every_centre)
     header = read_header(kit.liberty(args.corner))
     timing_path, final_path = library_paths(args.build, args.corner)
     timing_path.parent.mkdir(parents=True, exist_ok=True)
@@ -55,9 +57,19 @@ def command_characterize(args):
     cells_out = []
     for record in records:
         cell = {key: record[key] for key in keys if key in record}
-        cell["timing"] = [{k: v for k, v in group.items() if k != "screening"} for group in record["timing"]]
+        cell["timing"] = [
+            {key: value for key, value in group.items() if key not in ("screening", "centres")} for group in record["timing"]
+        ]
         cells_out.append(cell)
     write_library(header, kit.corner(args.corner), cells_out, timing_path)
+    for record in records:
+        for miss in record["left_out"]:
+            when = f" when {miss['when']}" if miss["when"] else ""
+            print(
+                f"left out: {record['cell']} {miss['related_pin']}->{miss['pin']}{when}, {miss['edge']} {miss['table']}"
+                f" at slew {miss['slew'] * 1e12:.1f} ps, load {miss['load'] * 1e15:.1f} fF: the table gives"
+                f" {miss['interpolated'] * 1e12:.1f} ps, ngspice {miss['simulated'] * 1e12:.1f} ps"
+            )
     # power groups are not added yet, so the timing library is the library
     shutil.copyfile(timing_path, final_path)
     print(f"wrote {final_path}")
@@ -65,10 +77,15 @@ def command_characterize(args):
 
 
 def command_report(args):
-    from glean.reports import runtime_report
+    from glean.reports import runtime_report, timing_report
 
-    text = runtime_report(args.build, args.corner)
-    out = args.build / "reports" / f"runtime_{args.corner}.md"
+    make = {"runtime": runtime_report, "timing": timing_report}[args.kind]
+    try:
+        text = make(args.build, args.corner)
+    except (OSError, ValueError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    out = args.build / "reports" / f"{args.kind}_{args.corner}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(text, end="")
@@ -107,11 +124,15 @@ def main(argv=None):
     characterize = commands.add_parser("characterize", help="timing runs and the timing library")
     characterize.add_argument("--corner", default="tt")
     characterize.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    characterize.add_argument(
+        "--every-centre", action="store_true",
+        help="check interpolation at the centre of every grid cell, not only along the first load and last slew interval",
+    )
     characterize.add_argument("cells", nargs="*")
     characterize.set_defaults(run=command_characterize)
 
     report = commands.add_parser("report", help="short reports from the last build")
-    report.add_argument("kind", choices=["runtime"])
+    report.add_argument("kind", choices=["runtime", "timing"])
     report.add_argument("--corner", default="tt")
     report.set_defaults(run=command_report)
 

@@ -1,6 +1,14 @@
 import json
+import math
 import platform
 import os
+
+from glean.liberty.table import TableError, lookup
+from glean.measure.grid import centres
+from glean.measure.sides import tolerance
+
+DECK_FIGURES = ("cpu_seconds", "wall_seconds", "analysis_seconds")
+CELL_FIGURES = ("decks", "cache_hits", "runs") + DECK_FIGURES
 
 
 def runtime_report(build, corner):
@@ -11,8 +19,9 @@ def runtime_report(build, corner):
     batches = stats["batches"]
     counts = ("decks", "cache_hits", "runs", "cpu_seconds", "analysis_seconds")
     sizes = ("largest_rows", "largest_rows_limit", "largest_rows_deck")
+    lists = ("runs_by_deck", "cached_decks")
     for batch in batches:
-        missing = [key for key in counts + sizes if key not in batch]
+        missing = [key for key in ("name", "wall_seconds") + counts + sizes + lists if key not in batch]
         if missing:
             raise ValueError(f"{path}: a batch has no {', '.join(missing)}; run glean characterize again")
     total = {key: sum(batch[key] for batch in batches) for key in counts}
@@ -27,10 +36,9 @@ def runtime_report(build, corner):
         "| batch | decks | cache hits | ngspice runs | CPU s | analysis s | wall s | most rows / limit | in deck |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    names = ["screening, capacitance and leakage", "delay and transition rows"]
-    for name, batch in zip(names, batches):
+    for batch in batches:
         lines.append(
-            f"| {name} | {batch['decks']} | {batch['cache_hits']} | {batch['runs']} | {batch['cpu_seconds']:.1f}"
+            f"| {batch['name']} | {batch['decks']} | {batch['cache_hits']} | {batch['runs']} | {batch['cpu_seconds']:.1f}"
             f" | {batch['analysis_seconds']:.1f} | {batch['wall_seconds']:.1f} | {_rows(batch)} |"
         )
     lines.append(
@@ -43,8 +51,64 @@ def runtime_report(build, corner):
         " Row counts come from the runs of this call only, so a batch taken wholly from the cache shows none."
     )
     lines.append("")
+    lines += cell_lines(path, stats)
     lines += confirmation_lines(build, corner)
     return "\n".join(lines)
+
+
+def cell_lines(path, stats):
+    cells = {cell: dict.fromkeys(CELL_FIGURES, 0) for cell in stats["cells"]}
+
+    def owner(deck):
+        cell = deck.split(" ", 1)[0]
+        if cell not in cells:
+            raise ValueError(f"{path}: the deck {deck!r} belongs to none of the cells {', '.join(cells)}")
+        return cells[cell]
+
+    # add up each cell's decks
+    for batch in stats["batches"]:
+        runs, cached = batch["runs_by_deck"], batch["cached_decks"]
+        if (len(runs), len(cached), len(runs) + len(cached)) != (batch["runs"], batch["cache_hits"], batch["decks"]):
+            raise ValueError(
+                f"{path}: batch {batch['name']!r} lists {len(runs)} runs and {len(cached)} cache hits"
+                f" against {batch['runs']} and {batch['cache_hits']} of {batch['decks']} decks"
+            )
+        for deck in cached:
+            figures = owner(deck)
+            figures["decks"] += 1
+            figures["cache_hits"] += 1
+        for run in runs:
+            missing = [key for key in ("deck",) + DECK_FIGURES if key not in run]
+            if missing:
+                raise ValueError(f"{path}: a run in batch {batch['name']!r} has no {', '.join(missing)}")
+            figures = owner(run["deck"])
+            figures["decks"] += 1
+            figures["runs"] += 1
+            for key in DECK_FIGURES:
+                figures[key] += run[key]
+
+    total = {key: sum(figures[key] for figures in cells.values()) for key in CELL_FIGURES}
+    lines = [
+        "## By cell",
+        "",
+        "| cell | decks | cache hits | ngspice runs | CPU s | wall s | analysis s | analysis / wall |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, figures in list(cells.items()) + [("total", total)]:
+        lines.append(
+            f"| {name} | {figures['decks']} | {figures['cache_hits']} | {figures['runs']} | {figures['cpu_seconds']:.1f}"
+            f" | {figures['wall_seconds']:.1f} | {figures['analysis_seconds']:.1f} | {_share(figures)} |"
+        )
+    lines.append("")
+    lines.append(
+        "Wall time here is the sum of the times the cell's decks took inside the ngspice workers, so with more"
+        " than one worker it can exceed the wall time of the batches above. Analysis time is the total analysis"
+        " time that ngspice reports for each run. It is elapsed time, not CPU time (on a loaded machine it exceeds the"
+        " worker's CPU time), so it is given as a share of the decks' wall time inside the workers."
+        " A deck whose text repeats an earlier deck of the same batch counts as a cache hit."
+    )
+    lines.append("")
+    return lines
 
 
 def confirmation_lines(build, corner):
@@ -81,7 +145,336 @@ def confirmation_lines(build, corner):
     return lines
 
 
+def _share(figures):
+    if not figures["runs"]:
+        return "none run"
+    return f"{100 * figures['analysis_seconds'] / figures['wall_seconds']:.1f} %"
+
+
 def _rows(batch):
     if not batch["largest_rows"]:
-        return "none run | |"
+        return "none run |"
     return f"{batch['largest_rows']} / {batch['largest_rows_limit']} | {batch['largest_rows_deck']}"
+
+
+EDGES = ("rise", "fall")
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+RECORD_KEYS = ("cell", "corner", "timing", "points", "left_out")
+GROUP_KEYS = ("pin", "related_pin", "timing_type", "when", "index_1", "index_2", "screening", "centres")
+
+
+def kit_grid(corner):
+    """Slews and loads of a cell's kit delay tables, in seconds and farads."""
+    from glean import kit
+    from glean.liberty.header import cell_indices, read_header
+
+    path = kit.liberty(corner)
+    units = read_header(path).units
+
+    def grid(cell):
+        delay = cell_indices(path, cell)["delay"]
+        return ([value * units["time"] for value in delay["index_1"]],
+                [value * units["capacitance"] for value in delay["index_2"]])
+
+    return grid
+
+
+def timing_report(build, corner, grid_of=None):
+    folder = build / "results" / corner
+    runtime = folder / "runtime.json"
+    if not runtime.exists():
+        raise FileNotFoundError(f"{runtime}: no runtime record; run glean characterize first")
+    try:
+        cells = json.loads(runtime.read_text())["cells"]
+    except (ValueError, KeyError, TypeError):
+        raise ValueError(f"{runtime}: garbled runtime record, no list of cells") from None
+    records = [read_record(folder / f"{cell}.json", cell, corner) for cell in cells]
+    if grid_of is None:
+        grid_of = kit_grid(corner)
+    grids = {cell: grid_of(cell) for cell in cells}
+
+    lines = [
+        f"# Timing characterisation at {corner}",
+        "",
+        f"Generated by `glean report timing` from `runtime.json` in `{folder.as_posix()}` and the records of the"
+        f" cells it lists ({', '.join(f'`{path.name}`' for path, _ in records)}).",
+        "",
+        "An arc edge with more than one side vector is screened at the smallest and the largest grid point, and the"
+        " spread is the largest minus the smallest of the screened delays there. An edge with a single side vector is"
+        " not screened and that vector is characterised. A group with when shows the screening of every side vector"
+        " of its arc edge, not only of those at its level. Midpoints count the index values that the kit grid lacks."
+        " The centre excess is the larger of the delay and transition miss of bilinear interpolation at a cell"
+        " centre, as a share of the bound (5 % of the ngspice value or 2 ps, whichever is larger).",
+        "",
+    ]
+    for path, record in records:
+        lines += guarded(path, cell_lines_timing, record, grids[record["cell"]])
+    lines += left_out_lines([(record["cell"], guarded(path, left_out_rows, record)) for path, record in records])
+    lines += interpolation_map(
+        [(path.name, guarded(path, record_centres, record, grids[record["cell"]])) for path, record in records],
+        grids,
+    )
+    return "\n".join(lines)
+
+
+def read_record(path, cell, corner):
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no characterisation record for {cell}; run glean characterize first")
+    try:
+        record = json.loads(path.read_text())
+    except ValueError:
+        raise ValueError(f"{path}: garbled record, not JSON") from None
+    if not isinstance(record, dict):
+        raise ValueError(f"{path}: garbled record, not a JSON object")
+    missing = [key for key in RECORD_KEYS if key not in record]
+    if missing:
+        raise ValueError(f"{path}: the record has no {', '.join(missing)}; run glean characterize again")
+    if record["cell"] != cell or record["corner"] != corner:
+        raise ValueError(f"{path}: the record is for {record['cell']} at {record['corner']}, not {cell} at {corner}")
+    for number, group in enumerate(record["timing"]):
+        missing = [key for key in GROUP_KEYS if key not in group]
+        if missing:
+            raise ValueError(f"{path}: timing group {number} has no {', '.join(missing)}; run glean characterize again")
+    return path, record
+
+
+def guarded(path, make, *args):
+    # a missing key or wrong type deep inside a record is reported against its file
+    try:
+        return make(*args)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    except (KeyError, TypeError, IndexError, AttributeError, TableError) as error:
+        raise ValueError(f"{path}: garbled record ({type(error).__name__}: {error})") from None
+
+
+def cell_lines_timing(record, grid):
+    vectors = len(record["points"])
+    points = sum(len(rows) for rows in record["points"].values())
+    lines = [
+        f"## {record['cell']}",
+        "",
+        f"{plural(len(record['timing']), 'timing group')} from {points} simulated points"
+        f" of {plural(vectors, 'characterised side vector')}.",
+        "",
+        "| arc | timing type | when | side vectors screened | spread at smallest / largest point (ps)"
+        " | characterised | grid | midpoints slew / load | centres checked | worst centre | at |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for group in record["timing"]:
+        lines.append(group_row(group, grid))
+    lines.append("")
+    return lines
+
+
+def group_row(group, grid):
+    edges = [edge for edge in EDGES if edge in group["centres"]]
+    if not edges:
+        raise ValueError(f"{arc_name(group)}: no edge has a centre record")
+    for edge in edges:
+        missing = [name for name in EDGE_TABLES[edge] if name not in group]
+        if missing:
+            raise ValueError(f"{arc_name(group)}: the {edge} edge has no {', '.join(missing)} table")
+    unknown = [key for key in group["screening"] if key.removesuffix("_chosen") not in edges]
+    if unknown:
+        raise ValueError(f"{arc_name(group)}: screening of an edge without tables ({', '.join(unknown)})")
+
+    screened, spread, chosen, checked = [], [], [], []
+    for edge in edges:
+        vectors = group["screening"].get(edge)
+        if vectors is None:
+            screened.append(f"{edge} none")
+            spread.append(f"{edge} none")
+            chosen.append(f"{edge} the only one")
+        else:
+            small, large = spreads(vectors)
+            screened.append(f"{edge} {len(vectors)}")
+            spread.append(f"{edge} {small * 1e12:.2f} / {large * 1e12:.2f}")
+            chosen.append(f"{edge} " + " ".join(f"v{number}" for number in group["screening"][edge + "_chosen"]))
+        checked.append(f"{edge} {group['centres'][edge]['checked']}")
+
+    results = [(group["centres"][edge]["worst_excess"], edge) for edge in edges]
+    results = [(excess, edge) for excess, edge in results if excess is not None]
+    if results:
+        excess, edge = max(results)
+        table, slew, load = group["centres"][edge]["worst_at"]
+        worst = f"{100 * excess:.0f} %"
+        where = f"{edge} {table} at {slew * 1e12:.1f} ps, {load * 1e15:.1f} fF"
+    else:
+        worst, where = "none checked", ""
+
+    slews, loads = grid
+    added_slews = added(group["index_1"], slews, "index_1", group)
+    added_loads = added(group["index_2"], loads, "index_2", group)
+    when = group["when"] or "none"
+    return (
+        f"| {arc_name(group)} | {group['timing_type']} | {when} | {', '.join(screened)} | {', '.join(spread)}"
+        f" | {', '.join(chosen)} | {len(group['index_1'])} x {len(group['index_2'])} | {added_slews} / {added_loads}"
+        f" | {', '.join(checked)} | {worst} | {where} |"
+    )
+
+
+def plural(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def arc_name(group):
+    return f"{group['related_pin']} -> {group['pin']}"
+
+
+def spreads(vectors):
+    """Largest minus smallest screened delay at the smallest and at the largest grid point."""
+    ends = list(vectors.values())
+    if not ends or any(len(delays) != 2 for delays in ends):
+        raise ValueError(f"screened delays {vectors} are not pairs")
+    return tuple(max(delays[end] for delays in ends) - min(delays[end] for delays in ends) for end in (0, 1))
+
+
+def same(first, second):
+    return math.isclose(first, second, rel_tol=1e-9, abs_tol=0.0)
+
+
+def added(index, kit_index, name, group):
+    """Count of index values that are not on the kit grid; every kit value must be there."""
+    lacking = [value for value in kit_index if not any(same(value, own) for own in index)]
+    if lacking:
+        raise ValueError(f"{arc_name(group)}: {name} lacks the kit grid value {lacking[0]:g}")
+    return len(index) - len(kit_index)
+
+
+def left_out_rows(record):
+    rows = []
+    for miss in record["left_out"]:
+        error = miss["interpolated"] - miss["simulated"]
+        rows.append(
+            f"| {record['cell']} | {arc_name(miss)} | {miss['when'] or 'none'} | {miss['edge']} | {miss['table']}"
+            f" | {miss['slew'] * 1e12:.1f} | {miss['load'] * 1e15:.1f} | {miss['interpolated'] * 1e12:.2f}"
+            f" | {miss['simulated'] * 1e12:.2f} | {error * 1e12:+.2f} | {100 * error / miss['simulated']:+.1f} % |"
+        )
+    return rows
+
+
+def left_out_lines(cells):
+    rows = [row for _, cell_rows in cells for row in cell_rows]
+    lines = ["## Groups left out", ""]
+    if not rows:
+        return lines + ["No group was left out.", ""]
+    return lines + [
+        "These cell centres still missed the bound after the last round of midpoints, so their groups are not in"
+        " the library. The error is the table value less the ngspice value.",
+        "",
+        "| cell | arc | when | edge | table | slew (ps) | load (fF) | table value (ps) | ngspice (ps) | error (ps) | error |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ] + rows + [""]
+
+
+def point_results(key, rows):
+    parts = key.split(" ")
+    if len(parts) != 3 or not parts[0].isdigit() or parts[1] not in EDGES or not parts[2].startswith("v"):
+        raise ValueError(f"garbled point map key {key!r}")
+    if any(len(row) != 4 for row in rows):
+        raise ValueError(f"a point of {key!r} is not slew, load, delay and transition")
+    return rows
+
+
+def result_at(rows, point):
+    for slew, load, delay, transition in rows:
+        if same(slew, point[0]) and same(load, point[1]):
+            return delay, transition
+    return None
+
+
+def vector_excess(key, rows, slews, loads):
+    """Worst excess at each kit cell centre that the vector has a result for."""
+    found = {}
+    for cell, point in centres(slews, loads):
+        result = result_at(rows, point)
+        if result is not None:
+            found[cell] = (point, result)
+    if not found:
+        return {}
+
+    tables = ([], [])
+    for slew in slews:
+        row = []
+        for load in loads:
+            result = result_at(rows, (slew, load))
+            if result is None:
+                raise ValueError(f"{key} has no result at the kit grid point slew {slew:g} s, load {load:g} F")
+            row.append(result)
+        tables[0].append([value[0] for value in row])
+        tables[1].append([value[1] for value in row])
+
+    worst = {}
+    for cell, (point, result) in found.items():
+        misses = [abs(lookup(slews, loads, table, *point) - value) / tolerance(value)
+                  for table, value in zip(tables, result)]
+        worst[cell] = max(misses)
+    return worst
+
+
+def record_centres(record, grid):
+    """Worst excess at each kit cell centre over the record's vectors, and the count of vector centres."""
+    worst = {}
+    count = 0
+    for key, rows in record["points"].items():
+        rows = point_results(key, rows)
+        for cell, excess in vector_excess(key, rows, *grid).items():
+            worst[cell] = max(worst.get(cell, 0.0), excess)
+            count += 1
+    return worst, count
+
+
+def interpolation_map(results, grids):
+    worst = {}
+    for _, (cells, _) in results:
+        for cell, excess in cells.items():
+            worst[cell] = max(worst.get(cell, 0.0), excess)
+
+    slew_count = max(len(slews) for slews, _ in grids.values()) - 1
+    load_count = max(len(loads) for _, loads in grids.values()) - 1
+    shared = len({json.dumps(grid) for grid in grids.values()}) == 1
+    if shared:
+        slews, loads = next(iter(grids.values()))
+        columns = [f"{loads[j] * 1e15:.1f} to {loads[j + 1] * 1e15:.1f} fF" for j in range(load_count)]
+        rows = [f"{slews[i] * 1e12:.1f} to {slews[i + 1] * 1e12:.1f} ps" for i in range(slew_count)]
+    else:
+        columns = [f"load {j}" for j in range(load_count)]
+        rows = [f"slew {i}" for i in range(slew_count)]
+
+    lines = [
+        "## Interpolation on the kit grid",
+        "",
+        "Each entry is the worst centre excess, as a share of the bound, over every arc, edge, side vector and table"
+        " with an ngspice result at the centre of that kit grid cell. The interpolated value comes from the"
+        " vector's own results at the kit grid points, so added midpoints play no part here.",
+        "",
+        "| slew \\ load | " + " | ".join(columns) + " |",
+        "|---" * (load_count + 1) + "|",
+    ]
+    for i, name in enumerate(rows):
+        entries = [f"{100 * worst[(i, j)]:.0f} %" if (i, j) in worst else "not run" for j in range(load_count)]
+        lines.append(f"| {name} | " + " | ".join(entries) + " |")
+    lines.append("")
+    used = [f"`{name}` ({count} results)" for name, (_, count) in results if count]
+    unused = [f"`{name}`" for name, (_, count) in results if not count]
+    if used:
+        lines.append(f"Made from {', '.join(used)}, counting one result for each vector and kit cell centre.")
+    else:
+        lines.append("No record has a result at a kit grid cell centre, so every entry is not run.")
+    if used and unused:
+        lines.append(f"The records {', '.join(unused)} have no result at a kit grid cell centre.")
+    if not shared:
+        lines += ["", "The cells do not share one kit grid, so intervals are numbered from the smallest value.", ""]
+        lines += ["| cells | kit slews (ps) | kit loads (fF) |", "|---|---|---|"]
+        owners = {}
+        for cell, grid in grids.items():
+            owners.setdefault(json.dumps(grid), []).append(cell)
+        for key, cells in owners.items():
+            slews, loads = json.loads(key)
+            lines.append(
+                f"| {', '.join(cells)} | {', '.join(f'{slew * 1e12:.1f}' for slew in slews)}"
+                f" | {', '.join(f'{load * 1e15:.1f}' for load in loads)} |"
+            )
+    lines.append("")
+    return lines

@@ -48,14 +48,14 @@ def test_environment():
 
 @pytest.mark.parametrize("cell, area", [("sg13g2_dfrbp_2", 54.432), ("sg13g2_dlhq_1", 30.8448)])
 def test_area_from_lef(cell, area):
-    assert kit.cell_area(cell) == pytest.approx(area, rel=1e-12)
+    assert kit.cell_area(cell) == pytest.approx(area, rel=1e-12, abs=0)
     library = parse_file(kit.liberty("tt"))
-    assert kit.cell_area(cell) == pytest.approx(library.subgroup("cell", cell).number("area"), rel=1e-9)
+    assert kit.cell_area(cell) == pytest.approx(library.subgroup("cell", cell).number("area"), rel=1e-9, abs=0)
 
 
 def test_area_errors():
     lef = f"{CASES}/lef_no_size.lef"
-    assert kit.cell_area("sample_sized", lef) == pytest.approx(5.67)
+    assert kit.cell_area("sample_sized", lef) == pytest.approx(5.67, rel=1e-6, abs=0)
     with pytest.raises(kit.KitError, match="no SIZE"):
         kit.cell_area("sample_unsized", lef)
     with pytest.raises(kit.KitError, match="no macro"):

@@ -15,8 +15,8 @@ def test_kit_header():
                 "current": ("1uA", 1e-6), "leakage_power": ("1pW", 1e-12), "resistance": ("1kohm", 1e3)}
     for kind, (text, scale) in expected.items():
         assert header.unit_text[kind] == text
-        assert header.units[kind] == pytest.approx(scale)
-    assert header.scale("energy") == pytest.approx(1e-12)
+        assert header.units[kind] == pytest.approx(scale, rel=1e-6, abs=0)
+    assert header.scale("energy") == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert header.thresholds["input_threshold_pct_rise"] == 50
     assert header.thresholds["output_threshold_pct_fall"] == 50
     assert header.thresholds["slew_lower_threshold_pct_rise"] == 20
@@ -33,15 +33,15 @@ def test_kit_header():
 
 def test_slow_header():
     header = read_header(kit.liberty("ss"))
-    assert header.nominal["voltage"] == pytest.approx(1.08)
-    assert header.nominal["temperature"] == pytest.approx(125)
+    assert header.nominal["voltage"] == pytest.approx(1.08, rel=1e-6, abs=0)
+    assert header.nominal["temperature"] == pytest.approx(125, rel=1e-6, abs=0)
 
 
 def test_small_header():
     header = read_header("tests/cases/liberty_small.lib")
-    assert header.units["capacitance"] == pytest.approx(1e-15)
-    assert header.units["current"] == pytest.approx(1e-3)
-    assert header.units["resistance"] == pytest.approx(1.0)
+    assert header.units["capacitance"] == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert header.units["current"] == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert header.units["resistance"] == pytest.approx(1.0, rel=1e-6, abs=0)
     assert header.thresholds["slew_lower_threshold_pct_fall"] == 30
     assert header.thresholds["slew_derate_from_library"] == 0.5
 
@@ -62,8 +62,8 @@ def test_missing_threshold_fails():
 
 
 def test_units():
-    assert parse_unit("10ps", "s").scale == pytest.approx(1e-11)
-    assert parse_unit("1FF", "f").scale == pytest.approx(1e-15)
+    assert parse_unit("10ps", "s").scale == pytest.approx(1e-11, rel=1e-6, abs=0)
+    assert parse_unit("1FF", "f").scale == pytest.approx(1e-15, rel=1e-6, abs=0)
     for text, base in (("1parsec", "s"), ("1xV", "V"), ("ns", "s"), ("0ns", "s"), ("1mf", "f"), ("1pA", "V")):
         with pytest.raises(LibertyError):
             parse_unit(text, base)

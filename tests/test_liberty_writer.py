@@ -41,25 +41,25 @@ def test_round_trip(header, cells, tmp_path):
     assert written.nominal == {"process": 1.0, "voltage": 1.2, "temperature": 25.0}
 
     cell = library.subgroup("cell", "sg13g2_dfrbp_2")
-    assert cell.number("area") == pytest.approx(54.432)
-    assert cell.number("cell_leakage_power") == pytest.approx(696.66)
+    assert cell.number("area") == pytest.approx(54.432, rel=1e-6, abs=0)
+    assert cell.number("cell_leakage_power") == pytest.approx(696.66, rel=1e-6, abs=0)
     assert [group.name for group in cell.subgroups("pin")] == ["CLK", "D", "Q", "Q_N", "RESET_B"]
     ff = cell.subgroup("ff")
     assert ff.args == ["IQ", "IQN"]
     assert (ff.value("clocked_on"), ff.value("next_state"), ff.value("clear")) == ("CLK", "D", "!RESET_B")
     clock = cell.subgroup("pin", "CLK")
     assert clock.value("clock") == "true"
-    assert clock.number("capacitance") == pytest.approx(0.0028)
-    assert [float(value) for value in clock.attribute("rise_capacitance_range").values] == pytest.approx([0.00266, 0.00322])
+    assert clock.number("capacitance") == pytest.approx(0.0028, rel=1e-6, abs=0)
+    assert [float(value) for value in clock.attribute("rise_capacitance_range").values] == pytest.approx([0.00266, 0.00322], rel=1e-6, abs=0)
     leakage = [group for group in cell.subgroups("leakage_power") if group.value("when") == "!CLK&!D&RESET_B&Q&!Q_N"]
-    assert leakage[0].number("value") == pytest.approx(760.0)
+    assert leakage[0].number("value") == pytest.approx(760.0, rel=1e-6, abs=0)
 
     timing = [group for group in cell.subgroup("pin", "Q").subgroups("timing") if group.value("related_pin") == "CLK"]
     assert timing[0].value("timing_type") == "rising_edge"
     table = timing[0].subgroup("cell_rise")
     rows = [numbers(row) for row in table.attribute("values").values]
     source = next(arc for arc in cells[0]["timing"] if arc["pin"] == "Q" and arc["related_pin"] == "CLK")
-    assert rows[2][3] == pytest.approx(source["cell_rise"][2][3] / 1e-9, rel=1e-5)
+    assert rows[2][3] == pytest.approx(source["cell_rise"][2][3] / 1e-9, rel=1e-5, abs=0)
     assert table.name == "delay_7x7_c0p6"
     clear = [group for group in cell.subgroup("pin", "Q").subgroups("timing") if group.value("timing_type") == "clear"]
     assert [group.type for group in clear[0].groups] == ["cell_fall", "fall_transition"]
@@ -121,10 +121,10 @@ def test_clock_gate_and_power(header, cells):
     assert cell.value("clock_gating_integrated_cell") == "latch_posedge"
     assert cell.subgroup("statetable").args == ["CLK GATE", "int_GATE"]
     power = cell.subgroup("pin", "GCLK").subgroup("internal_power").subgroup("rise_power")
-    assert numbers(power.attribute("values").values[2])[3] == pytest.approx(0.0105)
+    assert numbers(power.attribute("values").values[2])[3] == pytest.approx(0.0105, rel=1e-6, abs=0)
     hidden = cell.subgroup("pin", "GATE").subgroup("internal_power")
     assert hidden.value("when") == "!CLK"
-    assert numbers(hidden.subgroup("rise_power").value("values")) == pytest.approx([0.001 * (1 + n) for n in range(7)])
+    assert numbers(hidden.subgroup("rise_power").value("values")) == pytest.approx([0.001 * (1 + n) for n in range(7)], rel=1e-6, abs=0)
 
 
 def test_number_format():

@@ -7,8 +7,7 @@ from glean.measure.stimulus import (
     pwl_points, seconds, vector_times,
 )
 from glean.measure.timing import (
-    MeasurementError, Point, RowDeck, Thresholds, delay_deck, input_ramp, merge_tables, read_delays, settle_seconds,
-    slowest,
+    MeasurementError, Point, RowDeck, Thresholds, delay_deck, input_ramp, read_delays, settle_seconds,
 )
 
 VDD = 1.2
@@ -25,28 +24,6 @@ def results(pre, end, delay=1e-10, slew=5e-11, count=2):
     for k in range(count):
         values.update({f"dly{k}": delay, f"slw{k}": slew, f"pre{k}": pre, f"end{k}": end})
     return values
-
-
-def test_screening_slowest_in_both_orders():
-    assert slowest({0: (1.0, 2.0), 1: (1.5, 2.5)}) == [1]
-    assert slowest({0: (1.5, 2.5), 1: (1.0, 2.0)}) == [0]
-
-
-def test_screening_keeps_both_when_order_changes():
-    assert slowest({0: (1.0, 3.0), 1: (1.5, 2.5)}) == [0, 1]
-    assert slowest({0: (1.5, 2.5), 1: (1.0, 3.0)}) == [0, 1]
-
-
-def test_screening_without_vectors_fails():
-    with pytest.raises(MeasurementError):
-        slowest({})
-
-
-def test_merge_takes_slowest_entry_with_its_transition():
-    first = ([[1.0, 4.0]], [[10.0, 40.0]])
-    second = ([[2.0, 3.0]], [[20.0, 30.0]])
-    assert merge_tables([first, second]) == ([[2.0, 4.0]], [[20.0, 40.0]])
-    assert merge_tables([second, first]) == ([[2.0, 4.0]], [[20.0, 40.0]])
 
 
 def test_delays_read_when_both_rails_hold():
@@ -81,10 +58,10 @@ def test_capacitance_mean_and_range():
     # rising ramps draw charge from the source, falling ramps return it
     values = {"q0": -2.4e-15, "q1": -3.6e-15, "q2": 1.2e-15}
     figures = read_capacitance(values, ["rise", "rise", "fall"], VDD, "deck")
-    assert figures["rise_capacitance"] == pytest.approx(2.5e-15)
-    assert figures["rise_capacitance_range"] == pytest.approx([2e-15, 3e-15])
-    assert figures["fall_capacitance"] == pytest.approx(1e-15)
-    assert figures["capacitance"] == pytest.approx(1.75e-15)
+    assert figures["rise_capacitance"] == pytest.approx(2.5e-15, rel=1e-6, abs=0)
+    assert figures["rise_capacitance_range"] == pytest.approx([2e-15, 3e-15], rel=1e-6, abs=0)
+    assert figures["fall_capacitance"] == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert figures["capacitance"] == pytest.approx(1.75e-15, rel=1e-6, abs=0)
 
 
 def test_capacitance_with_wrong_sign_fails():
@@ -109,8 +86,8 @@ def leakage_results(last0=-3e-10, prior0=-3e-10, q0=1.2):
 
 def test_leakage_mean():
     rows, total = read_leakage(DISCOVERY, leakage_results(), VDD, "deck")
-    assert [row["value"] for row in rows] == pytest.approx([3.6e-10, 1.2e-10])
-    assert total == pytest.approx(2.4e-10)
+    assert [row["value"] for row in rows] == pytest.approx([3.6e-10, 1.2e-10], rel=1e-6, abs=0)
+    assert total == pytest.approx(2.4e-10, rel=1e-6, abs=0)
 
 
 def test_leakage_drift_just_past_limit_fails():
@@ -122,6 +99,14 @@ def test_leakage_drift_just_past_limit_fails():
 def test_leakage_state_not_reached_fails():
     with pytest.raises(MeasurementError):
         read_leakage(DISCOVERY, leakage_results(q0=1.07), VDD, "deck")
+
+
+def test_leakage_missing_supply_current_fails():
+    for key in ("last1", "prior1"):
+        results = leakage_results()
+        del results[key]
+        with pytest.raises(MeasurementError, match="supply current"):
+            read_leakage(DISCOVERY, results, VDD, "deck")
 
 
 def test_pwl_changes_only_where_the_level_changes():
@@ -138,12 +123,12 @@ def test_last_vector_is_held_longer_for_a_large_load():
     large = Event([{"A": 0}], "A", "rise", 1e-11, {"Y": 6e-13})
     assert final_hold([small]) < final_hold([large])
     assert final_hold([small, large]) == final_hold([large, small])
-    assert final_hold([large]) - final_hold([small]) == pytest.approx(HOLD_SECONDS_PER_FARAD * (6e-13 - 1e-15))
+    assert final_hold([large]) - final_hold([small]) == pytest.approx(HOLD_SECONDS_PER_FARAD * (6e-13 - 1e-15), rel=1e-6, abs=0)
 
 
 def test_vector_times_end_one_hold_before_the_event():
     times = vector_times(4, 10e-9, 3e-9)
-    assert times == pytest.approx([7e-9 - 2 * STEP_SECONDS, 7e-9 - STEP_SECONDS, 7e-9])
+    assert times == pytest.approx([7e-9 - 2 * STEP_SECONDS, 7e-9 - STEP_SECONDS, 7e-9], rel=1e-6, abs=0)
 
 
 CORNER = Corner("tt", "mos_tt", 1.2, 25, "typ_1p20V_25C")
@@ -162,7 +147,7 @@ def test_shorter_sequences_end_at_the_event():
     short = Event([{"A": 0}], "A", "rise", 1e-11, {})
     t_event = event_time([long, short])
     hold = final_hold([long, short])
-    assert t_event == pytest.approx(3 * STEP_SECONDS + hold)
+    assert t_event == pytest.approx(3 * STEP_SECONDS + hold, rel=1e-6, abs=0)
     event = seconds(t_event)
     lines = instance_lines(1, short, "cell", PORTS, ["A"], "VDD", "VSS", CORNER, t_event, hold, 1e-11)
     assert lines[1] == f"vi1_A i1_A 0 pwl(0.0000p 0 {event} 0 {seconds(t_event + 1e-11)} 1.2)"
@@ -199,5 +184,5 @@ def test_deck_runs_longer_for_a_larger_load():
 
 def test_input_ramp_follows_each_edge_thresholds():
     thresholds = Thresholds(slew_lower_rise=20, slew_upper_rise=80, slew_lower_fall=10, slew_upper_fall=90)
-    assert input_ramp(thresholds, "rise", 60e-12) == pytest.approx(100e-12)
-    assert input_ramp(thresholds, "fall", 80e-12) == pytest.approx(100e-12)
+    assert input_ramp(thresholds, "rise", 60e-12) == pytest.approx(100e-12, rel=1e-6, abs=0)
+    assert input_ramp(thresholds, "fall", 80e-12) == pytest.approx(100e-12, rel=1e-6, abs=0)

@@ -15,7 +15,7 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/s
      ("4k", 4e3), ("5g", 5e9), ("6f", 6e-15), ("7p", 7e-12), ("1.5e-13", 1.5e-13), (".5u", 0.5e-6), ("42", 42.0)],
 )
 def test_suffixes(text, value):
-    assert parse_value(text) == pytest.approx(value, rel=1e-12)
+    assert parse_value(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "u", "1.2x", "1uu", "1.2.3", "1e"])
@@ -78,8 +78,8 @@ def test_structural_errors_name_their_line(tmp_path, text, message):
 def test_continuation_lines_join():
     cell = load_cell(CASES / "netlist_nested.spice", "nest_inv")
     pmos = next(device for device in cell.devices if device.name == "XP1")
-    assert pmos.value("w") == pytest.approx(1.12e-6)
-    assert pmos.value("l") == pytest.approx(130e-9)
+    assert pmos.value("w") == pytest.approx(1.12e-6, rel=1e-6, abs=0)
+    assert pmos.value("l") == pytest.approx(130e-9, rel=1e-6, abs=0)
     assert pmos.value("m") == 1
 
 

@@ -119,7 +119,7 @@ def limit(text: str) -> int:
      ("10ps", 10e-12), ("1e-9", 1e-9), (".5", 0.5), ("3", 3.0)],
 )
 def test_spice_number_reads_scale_suffixes(text, value):
-    assert spice_number(text) == pytest.approx(value)
+    assert spice_number(text) == pytest.approx(value, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "p", "1x", "1nn", "1..2", "{tstop}"])

@@ -29,13 +29,31 @@ def rc_delay(tau: float, rise: float = 1e-12) -> float:
 def test_rc_crossing_matches_the_analytic_value(tmp_path):
     results, stats = run_decks([rc_deck("1k")], build=tmp_path, progress=False)
 
-    assert results[0]["cross"] - 1e-9 == pytest.approx(rc_delay(1e-9), rel=0.005)
-    assert results[0]["peak"] == pytest.approx(1 - math.exp(-5), rel=0.005)
+    assert results[0]["cross"] - 1e-9 == pytest.approx(rc_delay(1e-9), rel=0.005, abs=0)
+    assert results[0]["peak"] == pytest.approx(1 - math.exp(-5), rel=0.005, abs=0)
     assert (stats.decks, stats.cache_hits, stats.runs) == (1, 0, 1)
-    assert 0 < stats.analysis_seconds <= stats.cpu_seconds
+    # ngspice's analysis time is elapsed time, so under load it can pass the worker's CPU time
+    assert 0 < stats.analysis_seconds <= stats.wall_seconds
     assert stats.cpu_seconds < stats.wall_seconds
     assert stats.largest_rows_deck == "rc 1k"
     assert 6000 < stats.largest_rows < stats.largest_rows_limit
+
+
+def test_only_decks_that_ngspice_ran_get_a_record(tmp_path):
+    _, first = run_decks([rc_deck("1k")], build=tmp_path, progress=False)
+    _, second = run_decks([rc_deck("1k")], build=tmp_path, progress=False)
+    _, repeated = run_decks([Deck("rc first", rc_deck("2k").text), Deck("rc again", rc_deck("2k").text)],
+                            build=tmp_path, progress=False)
+
+    (record,) = first.runs_by_deck
+    assert record["deck"] == "rc 1k"
+    assert (record["cpu_seconds"], record["analysis_seconds"]) == (first.cpu_seconds, first.analysis_seconds)
+    assert record["rows"] == first.largest_rows
+    assert 0 < record["wall_seconds"] < first.wall_seconds
+    assert first.cached_decks == []
+    assert (second.runs_by_deck, second.cached_decks) == ([], ["rc 1k"])
+    assert [run["deck"] for run in repeated.runs_by_deck] == ["rc first"]
+    assert repeated.cached_decks == ["rc again"]
 
 
 def test_two_workers_return_results_in_deck_order(tmp_path):
@@ -44,7 +62,7 @@ def test_two_workers_return_results_in_deck_order(tmp_path):
 
     for value, result in zip(resistances, results):
         tau = float(value[:-1]) * 1e3 * 1e-12
-        assert result["cross"] - 1e-9 == pytest.approx(rc_delay(tau), rel=0.005)
+        assert result["cross"] - 1e-9 == pytest.approx(rc_delay(tau), rel=0.005, abs=0)
     assert stats.runs == 4
     assert sorted(folder.name for folder in (tmp_path / "run").glob("worker-*")) == ["worker-0", "worker-1"]
     assert (tmp_path / "run" / "worker-1" / ".spiceinit").read_text() == ngspice.kit().spiceinit.read_text()
@@ -99,7 +117,7 @@ def test_deck_past_its_limit_raises_naming_it(tmp_path):
 def test_deck_inside_its_limit_gives_its_row_count(tmp_path):
     results, stats = run_decks([Deck("limit inside", case("deck_limit_inside.sp"))], build=tmp_path, progress=False)
     print(f"limit inside: {stats.largest_rows} rows, limit {stats.largest_rows_limit}")
-    assert results[0]["peak"] == pytest.approx(0.5, rel=1e-6)
+    assert results[0]["peak"] == pytest.approx(0.5, rel=1e-6, abs=0)
     assert (stats.largest_rows, stats.largest_rows_limit, stats.largest_rows_deck) == (1990, 2000, "limit inside")
 
 
@@ -108,9 +126,13 @@ def test_largest_row_count_is_kept_in_either_order(order):
     stats = RunStats(2, 0, 0, 0.0, 0.0, 0.0)
     runs = [("short", Result({}, 0.5, 300, 4000)), ("long", Result({}, 0.25, 900, 2000))]
     for name, result in runs[::order]:
-        stats.add(name, result, 1.0)
+        stats.add(name, result, 1.0, 1.5)
     assert (stats.largest_rows, stats.largest_rows_limit, stats.largest_rows_deck) == (900, 2000, "long")
     assert (stats.runs, stats.cpu_seconds, stats.analysis_seconds) == (2, 2.0, 0.75)
+    assert sorted((record["deck"], record["analysis_seconds"], record["rows"]) for record in stats.runs_by_deck) == [
+        ("long", 0.25, 900), ("short", 0.5, 300)
+    ]
+    assert {(record["cpu_seconds"], record["wall_seconds"]) for record in stats.runs_by_deck} == {(1.0, 1.5)}
 
 
 def test_deck_without_tran_raises_before_any_run(tmp_path):

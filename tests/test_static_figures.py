@@ -27,7 +27,7 @@ def test_capacitance_of_a_known_capacitor(tmp_path):
     (results,), _ = run_decks([Deck("capacitor", text)], jobs=1, build=tmp_path, progress=False)
     figures = read_capacitance(results, edges, TT.vdd, "capacitor")
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        assert figures[key] == pytest.approx(10e-15, rel=0.01)
+        assert figures[key] == pytest.approx(10e-15, rel=0.01, abs=0)
 
 
 def test_leakage_transient_against_operating_point(tmp_path):
@@ -55,4 +55,4 @@ def test_leakage_transient_against_operating_point(tmp_path):
         [Deck("transient", transient), Deck("operating point", operating)], jobs=1, build=tmp_path, progress=False,
     )
     rows, _ = read_leakage(single, first, TT.vdd, "transient")
-    assert rows[0]["value"] == pytest.approx(-second["supply"] * TT.vdd, rel=0.01)
+    assert rows[0]["value"] == pytest.approx(-second["supply"] * TT.vdd, rel=0.01, abs=0)

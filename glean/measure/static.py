@@ -14,10 +14,10 @@ LEAKAGE_WINDOW_SECONDS = 1e-9
 LEAKAGE_DRIFT = 0.02
 
 
-def capacitance_deck(discovery, corner, netlist, pin, slew, thresholds, title):
-    """One instance per reachable state, each ramping the pin away from its level there."""
+def capacitance_deck(discovery, corner, netlist, pin, slew, thresholds, title, states=None):
+    """One instance per reachable state (or per state given), each ramping the pin away from its level there."""
     events = []
-    for state in discovery["states"]:
+    for state in discovery["states"] if states is None else states:
         edge = "fall" if state["inputs"][pin] else "rise"
         events.append(Event(state["sequence"], pin, edge, slew, {}))
     t_event = event_time(events)
@@ -44,6 +44,11 @@ def capacitance_deck(discovery, corner, netlist, pin, slew, thresholds, title):
 
 def read_capacitance(results, edges, vdd, name):
     """Charge over swing for each state, as mean and range per input edge."""
+    return capacitance_figures(capacitance_values(results, edges, vdd, name), name)
+
+
+def capacitance_values(results, edges, vdd, name):
+    """Charge over swing of each instance, by the edge of its ramp."""
     values = {"rise": [], "fall": []}
     for k, edge in enumerate(edges):
         key = f"q{k}"
@@ -53,6 +58,10 @@ def read_capacitance(results, edges, vdd, name):
         if charge <= 0:
             raise MeasurementError(f"{name}: instance {k} draws charge {charge:g} C on a {edge} ramp")
         values[edge].append(charge / vdd)
+    return values
+
+
+def capacitance_figures(values, name):
     for edge in ("rise", "fall"):
         if not values[edge]:
             raise MeasurementError(f"{name}: no state ramps the pin on its {edge} edge")
@@ -112,8 +121,11 @@ def read_leakage(discovery, results, vdd, name):
                 raise MeasurementError(
                     f"{name}: state {state['when']} leaves {pin} at {results[key]:.3f} V"
                 )
-        last = -results[f"last{k}"] * vdd
-        prior = -results[f"prior{k}"] * vdd
+        try:
+            last = -results[f"last{k}"] * vdd
+            prior = -results[f"prior{k}"] * vdd
+        except KeyError as missing:
+            raise MeasurementError(f"{name}: no supply current {missing} for state {state['when']}") from None
         if last <= 0:
             raise MeasurementError(f"{name}: state {state['when']} draws {last:g} W from the supply")
         if abs(last - prior) > LEAKAGE_DRIFT * last:

@@ -144,30 +144,3 @@ def read_delays(deck, results, vdd, name):
             raise MeasurementError(f"{name}: instance {k} gives delay {delay:g} s and transition {slew:g} s")
         values.append((delay, slew))
     return values
-
-
-def slowest(screened):
-    """Vectors to characterise in full, from delays at the smallest and largest points.
-
-    screened maps a vector key to (delay at the smallest point, delay at the largest point).
-    The slowest at each end is kept, so two keys come back where the order changes.
-    """
-    if not screened:
-        raise MeasurementError("no side vector to screen")
-    small = max(screened, key=lambda key: (screened[key][0], key))
-    large = max(screened, key=lambda key: (screened[key][1], key))
-    return sorted({small, large})
-
-
-def merge_tables(candidates):
-    """Entry by entry, the delay of the slowest candidate with its own transition."""
-    first = candidates[0]
-    rows, columns = len(first[0]), len(first[0][0])
-    delay = [[0.0] * columns for _ in range(rows)]
-    transition = [[0.0] * columns for _ in range(rows)]
-    for i in range(rows):
-        for j in range(columns):
-            best = max(candidates, key=lambda table: table[0][i][j])
-            delay[i][j] = best[0][i][j]
-            transition[i][j] = best[1][i][j]
-    return delay, transition

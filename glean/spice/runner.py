@@ -8,7 +8,7 @@ import tempfile
 import time
 from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from concurrent.futures.process import BrokenProcessPool
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from glean.spice import cache as result_cache
@@ -36,8 +36,17 @@ class RunStats:
     largest_rows: int = 0
     largest_rows_limit: int = 0
     largest_rows_deck: str = ""
+    runs_by_deck: list[dict] = field(default_factory=list)
+    cached_decks: list[str] = field(default_factory=list)
 
-    def add(self, name: str, result: Result, cpu_seconds: float) -> None:
+    def add(self, name: str, result: Result, cpu_seconds: float, wall_seconds: float) -> None:
+        self.runs_by_deck.append({
+            "deck": name,
+            "cpu_seconds": cpu_seconds,
+            "wall_seconds": wall_seconds,
+            "analysis_seconds": result.analysis_seconds,
+            "rows": result.rows,
+        })
         self.runs += 1
         self.cpu_seconds += cpu_seconds
         self.analysis_seconds += result.analysis_seconds
@@ -89,7 +98,7 @@ def run_decks(
     # cache look-up
     results: list[dict[str, float] | None] = [None] * len(decks)
     pending: dict[str, list[int]] = {}
-    hits = 0
+    hits = []
     for index, deck in enumerate(decks):
         try:
             names = measure_names(deck.text)
@@ -102,16 +111,16 @@ def run_decks(
         cached = cache.load(key, names, deck.name)
         if cached is not None:
             results[index] = cached
-            hits += 1
+            hits.append(deck.name)
         elif key in pending:
             pending[key].append(index)
-            hits += 1
+            hits.append(deck.name)
         else:
             pending[key] = [index]
 
-    stats = RunStats(len(decks), hits, 0, 0.0, 0.0, 0.0)
+    stats = RunStats(len(decks), len(hits), 0, 0.0, 0.0, 0.0, cached_decks=hits)
     reporter = _Progress(len(decks), progress, start)
-    reporter.update(hits, hits)
+    reporter.update(stats.cache_hits, stats.cache_hits)
 
     if pending:
         run = build / "run"
@@ -149,13 +158,13 @@ def _simulate(decks, pending, results, stats, cache, run, workers, reporter) -> 
                     key = futures[future]
                     deck = decks[pending[key][0]]
                     try:
-                        result, cpu_seconds = future.result()
+                        result, cpu_seconds, wall_seconds = future.result()
                     except BrokenProcessPool as error:
                         raise SimulationError(f"an ngspice worker crashed while running {_crashed(run)}") from error
                     cache.store(key, deck.name, result.measures)
                     for index in pending[key]:
                         results[index] = result.measures
-                    stats.add(deck.name, result, cpu_seconds)
+                    stats.add(deck.name, result, cpu_seconds, wall_seconds)
                     done += len(pending[key])
                 reporter.update(done, stats.cache_hits)
         except BaseException:
@@ -221,14 +230,15 @@ def _start_worker(slots, run: str) -> None:
         _startup_error = error
 
 
-def _run_deck(name: str, text: str) -> tuple[Result, float]:
+def _run_deck(name: str, text: str) -> tuple[Result, float, float]:
     if _startup_error is not None:
         raise SimulationError(f"{name}: {_startup_error}")
     marker = _session.folder / "running"
     marker.write_text(f"{os.getpid()}\n{name}\n")
     try:
-        start = time.process_time()
+        cpu_start = time.process_time()
+        wall_start = time.perf_counter()
         result = _session.run(text, name)
-        return result, time.process_time() - start
+        return result, time.process_time() - cpu_start, time.perf_counter() - wall_start
     finally:
         marker.unlink()

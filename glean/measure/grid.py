@@ -1,0 +1,125 @@
+from dataclasses import dataclass
+
+from glean.liberty.table import lookup
+from glean.measure.sides import tolerance
+from glean.measure.timing import MeasurementError
+
+
+@dataclass(frozen=True)
+class Miss:
+    """A cell centre where the table's interpolation misses the simulation."""
+
+    edge: str
+    table: str
+    cell: tuple
+    point: tuple
+    interpolated: float
+    simulated: float
+
+    @property
+    def excess(self):
+        return abs(self.interpolated - self.simulated) / tolerance(self.simulated)
+
+
+def midpoint(index, position):
+    return (index[position] + index[position + 1]) / 2
+
+
+def centres(slews, loads, cells=None):
+    """(cell, point) for the centre of every grid cell, or of the cells given."""
+    if cells is None:
+        cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+    return [((i, j), (midpoint(slews, i), midpoint(loads, j))) for i, j in cells]
+
+
+def first_cells(slews, loads):
+    """Cells along the first load interval and along the last slew interval.
+
+    Bilinear interpolation of the delay tables misses most there: the output stage
+    bends most below the second load, and the miss grows with the input slew.
+    """
+    along_load = {(i, 0) for i in range(len(slews) - 1)}
+    along_slew = {(len(slews) - 2, j) for j in range(len(loads) - 1)}
+    return sorted(along_load | along_slew)
+
+
+def worst_at(maps, point, label):
+    """Largest delay and largest transition over the vectors at a point."""
+    values = []
+    for number, points in sorted(maps.items()):
+        if point not in points:
+            raise MeasurementError(f"{label}: vector {number} has no result at slew {point[0]:g} s, load {point[1]:g} F")
+        values.append(points[point])
+    return max(value[0] for value in values), max(value[1] for value in values)
+
+
+def tables(maps, slews, loads, label):
+    """Delay and transition tables, each the worst over the vectors at every grid point."""
+    delay = []
+    transition = []
+    for slew in slews:
+        row = [worst_at(maps, (slew, load), label) for load in loads]
+        delay.append([value[0] for value in row])
+        transition.append([value[1] for value in row])
+    return delay, transition
+
+
+def deviations(edge, maps, slews, loads, cells, label):
+    """Interpolated against simulated delay and transition at the centres of the cells."""
+    delay, transition = tables(maps, slews, loads, label)
+    found = []
+    for cell, point in centres(slews, loads, cells):
+        simulated = worst_at(maps, point, label)
+        for name, values, value in (("delay", delay, simulated[0]), ("transition", transition, simulated[1])):
+            found.append(Miss(edge, name, cell, point, lookup(slews, loads, values, *point), value))
+    return found
+
+
+def misses(edge, maps, slews, loads, cells, label, share=1.0):
+    """Centres where bilinear interpolation of the tables is off by more than a share of the bound."""
+    return [miss for miss in deviations(edge, maps, slews, loads, cells, label) if miss.excess > share]
+
+
+def checked_cells(maps, slews, loads):
+    """Cells whose centre every vector has a result for."""
+    return [cell for cell, point in centres(slews, loads) if all(point in points for points in maps.values())]
+
+
+def curvature(index, values, position):
+    """Midpoint error that a straight line over one interval predicts from its neighbour."""
+    if len(index) < 3:
+        return 0.0
+    start = min(position, len(index) - 3)
+    x0, x1, x2 = index[start:start + 3]
+    y0, y1, y2 = values[start:start + 3]
+    second = 2 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+    width = index[position + 1] - index[position]
+    return abs(second) * width * width / 8
+
+
+def split_axis(slews, loads, values, cell):
+    """The axis whose curvature over the cell predicts the larger midpoint error."""
+    i, j = cell
+    along_slew = max(curvature(slews, [row[k] for row in values], i) for k in (j, j + 1))
+    along_load = max(curvature(loads, values[k], j) for k in (i, i + 1))
+    return "slew" if along_slew >= along_load else "load"
+
+
+def refine(slews, loads, splits):
+    """Indices with the midpoints of the split cells, and the parts of those cells to check again.
+
+    splits lists (axis, cell) pairs, axis being "slew" or "load". A cell that passed is split too
+    where a midpoint crosses it, but its parts are not checked again.
+    """
+    new_slews = {midpoint(slews, cell[0]) for axis, cell in splits if axis == "slew"}
+    new_loads = {midpoint(loads, cell[1]) for axis, cell in splits if axis == "load"}
+    slews_out = sorted(set(slews) | new_slews)
+    loads_out = sorted(set(loads) | new_loads)
+    recheck = set()
+    for _, (i, j) in splits:
+        for a in range(len(slews_out) - 1):
+            for b in range(len(loads_out) - 1):
+                if (slews[i] <= slews_out[a] and slews_out[a + 1] <= slews[i + 1]
+                        and loads[j] <= loads_out[b] and loads_out[b + 1] <= loads[j + 1]):
+                    recheck.add((a, b))
+    return slews_out, loads_out, sorted(recheck)

@@ -1,0 +1,96 @@
+import pytest
+
+from glean.measure.grid import centres, curvature, first_cells, midpoint, misses, refine, worst_at, split_axis, tables
+from glean.measure.timing import MeasurementError
+
+PS = 1e-12
+SLEWS = [10 * PS, 50 * PS, 200 * PS, 800 * PS]
+LOADS = [1e-15, 40e-15, 100e-15]
+
+
+def plane(slew, load):
+    return 100 * PS + 0.3 * slew + 2e3 * load
+
+
+def points(function, slews=SLEWS, loads=LOADS, transition=lambda s, c: 20 * PS):
+    grid = {(s, c): (function(s, c), transition(s, c)) for s in slews for c in loads}
+    for _, point in centres(slews, loads):
+        grid[point] = (function(*point), transition(*point))
+    return grid
+
+
+def test_a_plane_interpolates_exactly():
+    assert misses("rise", {0: points(plane)}, SLEWS, LOADS, None, "plane") == []
+
+
+def bumped(centre, factor):
+    grid = points(plane)
+    delay, transition = grid[centre]
+    grid[centre] = (delay * factor, transition)
+    return grid
+
+
+def test_centre_just_past_the_bound():
+    _, centre = centres(SLEWS, LOADS, [(2, 1)])[0]
+    found = misses("rise", {0: bumped(centre, 1 / 1.051)}, SLEWS, LOADS, None, "plane")
+    assert [(miss.cell, miss.table) for miss in found] == [((2, 1), "delay")]
+    assert found[0].excess > 1
+    assert misses("rise", {0: bumped(centre, 1 / 1.049)}, SLEWS, LOADS, None, "plane") == []
+
+
+def test_centre_just_past_half_the_bound():
+    _, centre = centres(SLEWS, LOADS, [(2, 1)])[0]
+    assert len(misses("rise", {0: bumped(centre, 1 / 1.0251)}, SLEWS, LOADS, None, "plane", 0.5)) == 1
+    assert misses("rise", {0: bumped(centre, 1 / 1.0249)}, SLEWS, LOADS, None, "plane", 0.5) == []
+
+
+def test_only_the_cells_asked_for_are_checked():
+    _, centre = centres(SLEWS, LOADS, [(2, 1)])[0]
+    assert misses("rise", {0: bumped(centre, 0.5)}, SLEWS, LOADS, [(0, 0), (1, 1)], "plane") == []
+
+
+def test_tables_take_the_largest_delay_and_transition_apart():
+    first = {(1.0, 1.0): (2.0, 10.0), (1.0, 2.0): (3.0, 40.0)}
+    second = {(1.0, 1.0): (1.0, 20.0), (1.0, 2.0): (4.0, 30.0)}
+    assert tables({0: first, 1: second}, [1.0], [1.0, 2.0], "t") == ([[2.0, 4.0]], [[20.0, 40.0]])
+    assert tables({0: second, 1: first}, [1.0], [1.0, 2.0], "t") == ([[2.0, 4.0]], [[20.0, 40.0]])
+
+
+def test_a_missing_point_fails():
+    with pytest.raises(MeasurementError):
+        worst_at({0: {(1.0, 1.0): (2.0, 20.0)}}, (1.0, 2.0), "t")
+
+
+def test_curvature_of_a_parabola():
+    index = [0.0, 1.0, 3.0, 4.0]
+    values = [x * x for x in index]
+    # a straight line over [1, 3] is off by f''/8 h^2 = 2/8 * 4 at the midpoint
+    assert curvature(index, values, 1) == pytest.approx(1.0, rel=1e-6, abs=0)
+    # the last interval uses the last three points
+    assert curvature(index, values, 2) == pytest.approx(0.25, rel=1e-6, abs=0)
+    assert curvature([0.0, 1.0], [0.0, 1.0], 0) == 0.0
+
+
+def test_split_axis_follows_the_bent_axis():
+    bent_in_slew = [[(s * 1e12) ** 2 * PS + c * 1e3 for c in LOADS] for s in SLEWS]
+    bent_in_load = [[s + (c * 1e15) ** 2 * PS for c in LOADS] for s in SLEWS]
+    assert split_axis(SLEWS, LOADS, bent_in_slew, (1, 0)) == "slew"
+    assert split_axis(SLEWS, LOADS, bent_in_load, (1, 0)) == "load"
+    assert split_axis(SLEWS, LOADS, bent_in_load, (2, 1)) == "load"
+
+
+def test_refine_adds_midpoints_and_lists_the_parts_of_the_split_cells():
+    slews, loads, recheck = refine(SLEWS, LOADS, [("slew", (1, 0)), ("load", (2, 1))])
+    assert slews == [SLEWS[0], SLEWS[1], midpoint(SLEWS, 1), SLEWS[2], SLEWS[3]]
+    assert loads == [LOADS[0], LOADS[1], midpoint(LOADS, 1), LOADS[2]]
+    # cell (1, 0) becomes (1, 0) and (2, 0), cell (2, 1) becomes (3, 1) and (3, 2)
+    assert recheck == [(1, 0), (2, 0), (3, 1), (3, 2)]
+
+
+def test_refine_of_one_cell_on_both_axes():
+    _, _, recheck = refine(SLEWS, LOADS, [("slew", (0, 0)), ("load", (0, 0))])
+    assert recheck == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_first_cells_follow_the_first_load_and_last_slew_interval():
+    assert first_cells(SLEWS, LOADS) == [(0, 0), (1, 0), (2, 0), (2, 1)]

@@ -1,0 +1,161 @@
+import pytest
+
+from glean.measure.sides import conditions, excess, slowest, split_pin
+from glean.measure.timing import MeasurementError
+
+PS = 1e-12
+
+
+def scan_vectors(slow_sce, fast_sce):
+    """CLK->Q rise of a scan flop: the level of SCE sets the delay, D and SCD follow the data."""
+    sides = [
+        {"SCE": 0, "D": 1, "SCD": 0}, {"SCE": 0, "D": 1, "SCD": 1},
+        {"SCE": 1, "D": 0, "SCD": 1}, {"SCE": 1, "D": 1, "SCD": 1},
+    ]
+    vectors = {}
+    for number, side in enumerate(sides):
+        base = slow_sce if side["SCE"] else fast_sce
+        vectors[number] = (side, (base + number * 0.1 * PS, 2 * base + number * 0.1 * PS))
+    return {"rise": vectors}
+
+
+def test_split_on_the_pin_that_causes_the_difference():
+    assert split_pin(scan_vectors(330 * PS, 300 * PS)) == "SCE"
+    assert split_pin(scan_vectors(300 * PS, 330 * PS)) == "SCE"
+
+
+def test_no_split_within_the_bound():
+    assert split_pin(scan_vectors(301 * PS, 300 * PS)) is None
+
+
+def edge(first, second):
+    return {"rise": {0: ({"A": 0}, first), 1: ({"A": 1}, second)}}
+
+
+def test_two_picoseconds_just_past_and_inside():
+    assert split_pin(edge((30 * PS, 30 * PS), (32.1 * PS, 30 * PS))) == "A"
+    assert split_pin(edge((30 * PS, 30 * PS), (31.9 * PS, 30 * PS))) is None
+
+
+def test_five_percent_just_past_and_inside():
+    assert split_pin(edge((400 * PS, 400 * PS), (400 * PS, 421.1 * PS))) == "A"
+    assert split_pin(edge((400 * PS, 400 * PS), (400 * PS, 420.9 * PS))) is None
+    assert split_pin(edge((421.1 * PS, 400 * PS), (400 * PS, 400 * PS))) == "A"
+
+
+def test_difference_at_the_largest_point_only():
+    assert split_pin(edge((100 * PS, 900 * PS), (100 * PS, 990 * PS))) == "A"
+
+
+def test_least_spread_wins_in_both_orders():
+    # B leaves 40 ps inside one level, A leaves 100 ps
+    vectors = {
+        0: ({"A": 0, "B": 0}, (300 * PS, 300 * PS)),
+        1: ({"A": 0, "B": 1}, (400 * PS, 400 * PS)),
+        2: ({"A": 1, "B": 1}, (400 * PS, 400 * PS)),
+        3: ({"A": 1, "B": 0}, (302 * PS, 302 * PS)),
+        4: ({"A": 1, "B": 1}, (440 * PS, 440 * PS)),
+    }
+    assert split_pin({"fall": vectors}) == "B"
+    renamed = {number: ({"A": side["B"], "B": side["A"]}, delays) for number, (side, delays) in vectors.items()}
+    assert split_pin({"fall": renamed}) == "A"
+
+
+def test_a_pin_with_one_level_per_edge_never_splits():
+    edges = {"rise": {0: ({"A": 1}, (300 * PS, 300 * PS))}, "fall": {0: ({"A": 0}, (500 * PS, 500 * PS))}}
+    assert split_pin(edges) is None
+
+
+def test_garbled_screening_fails():
+    with pytest.raises(MeasurementError):
+        split_pin({})
+    with pytest.raises(MeasurementError):
+        split_pin({"rise": {0: ({"A": 0}, (1 * PS,)), 1: ({"A": 1}, (2 * PS, 3 * PS))}})
+    with pytest.raises(MeasurementError):
+        split_pin({"rise": {0: ({"A": 0}, (1 * PS, 1 * PS)), 1: ({"B": 1}, (2 * PS, 3 * PS))}})
+
+
+def test_excess_is_symmetric():
+    assert excess(400 * PS, 430 * PS) == excess(430 * PS, 400 * PS) == pytest.approx(30 / 21.5, rel=1e-6, abs=0)
+
+
+def test_conditions_name_both_levels():
+    assert conditions("SCE") == [(1, "SCE", "SCE == 1'b1"), (0, "!SCE", "SCE == 1'b0")]
+
+
+def test_screening_slowest_in_both_orders():
+    assert slowest({0: (100 * PS, 200 * PS), 1: (150 * PS, 250 * PS)}) == [1]
+    assert slowest({0: (150 * PS, 250 * PS), 1: (100 * PS, 200 * PS)}) == [0]
+
+
+def test_screening_keeps_both_when_order_changes():
+    assert slowest({0: (100 * PS, 300 * PS), 1: (150 * PS, 250 * PS)}) == [0, 1]
+    assert slowest({0: (150 * PS, 250 * PS), 1: (100 * PS, 300 * PS)}) == [0, 1]
+
+
+def test_screening_change_of_order_just_past_a_tenth_of_the_bound():
+    # at 1 ns the bound is 50 ps, so the second vector counts from 5 ps up
+    assert slowest({0: (150 * PS, 1000 * PS), 1: (100 * PS, 1004.9 * PS)}) == [0]
+    assert slowest({0: (150 * PS, 1000 * PS), 1: (100 * PS, 1005.1 * PS)}) == [0, 1]
+    assert slowest({0: (100 * PS, 1005.1 * PS), 1: (150 * PS, 1000 * PS)}) == [0, 1]
+
+
+def test_screening_without_vectors_fails():
+    with pytest.raises(MeasurementError):
+        slowest({})
+    with pytest.raises(MeasurementError):
+        slowest({0: (1 * PS,)})
+
+
+from types import SimpleNamespace
+
+from glean.characterize import arc_plan, overriding, sdf_condition
+
+BOTH = {
+    "cell": "both", "group": {"clear": "!R", "preset": "!S"},
+    "pins": {"R": {"role": "clear"}, "S": {"role": "preset"}, "A": {"role": "data"}},
+}
+
+
+def preset_vector(reset, data, edge="fall"):
+    return {"output_edge": edge, "side": {"R": reset, "A": data}}
+
+
+def test_overriding_names_the_other_active_control():
+    arc = {"related_pin": "S"}
+    assert overriding(BOTH, arc, preset_vector(1, 0)) == ""
+    assert overriding(BOTH, arc, preset_vector(0, 0)) == "!R"
+    with pytest.raises(MeasurementError):
+        overriding(BOTH, arc, {"side": {"A": 0}})
+
+
+def test_sdf_condition_of_literals():
+    assert sdf_condition("!RESET_B") == "RESET_B == 1'b0"
+    assert sdf_condition("SCE&!D") == "SCE == 1'b1 && D == 1'b0"
+    with pytest.raises(MeasurementError):
+        sdf_condition("A|B")
+
+
+def plan_of(screened, vectors):
+    discovery = dict(BOTH, arcs=[{"related_pin": "S", "pin": "Q", "vectors": vectors}])
+    job = SimpleNamespace(discovery=discovery, vectors={(0, "fall"): vectors})
+    return arc_plan(job, {(0, "fall"): screened})[0]
+
+
+def test_plan_keeps_the_other_control_out_of_the_arc_without_when():
+    vectors = [preset_vector(1, 0), preset_vector(1, 1), preset_vector(0, 0), preset_vector(0, 1)]
+    screened = {0: (100 * PS, 500 * PS), 1: (101 * PS, 501 * PS), 2: (300 * PS, 900 * PS), 3: (301 * PS, 901 * PS)}
+    plan = plan_of(screened, vectors)
+    assert plan["split_pin"] is None
+    assert plan["groups"] == [("", "", {"fall": [1]}), ("!R", "R == 1'b0", {"fall": [3]})]
+
+
+def test_plan_splits_normal_mode_by_a_side_pin():
+    vectors = [preset_vector(1, 0), preset_vector(1, 1), preset_vector(0, 0)]
+    screened = {0: (100 * PS, 500 * PS), 1: (150 * PS, 600 * PS), 2: (300 * PS, 900 * PS)}
+    plan = plan_of(screened, vectors)
+    assert plan["split_pin"] == "A"
+    assert plan["groups"] == [
+        ("", "", {"fall": [1]}), ("A", "A == 1'b1", {"fall": [1]}), ("!A", "A == 1'b0", {"fall": [0]}),
+        ("!R", "R == 1'b0", {"fall": [2]}),
+    ]
