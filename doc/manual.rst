@@ -147,16 +147,16 @@ In the build at tt, RESET_B of sg13g2_dfrbp_2 is split by CLK (its side states d
 Between grid points
 ~~~~~~~~~~~~~~~~~~~
 
-Each timing group is checked between grid points by simulating cell centres (the arithmetic midpoints of both axes) and comparing them with the bilinear interpolation of ``glean/liberty/table.py``, which follows OpenSTA's lookup. The first check runs the centres along the first load interval and along the last slew interval. A run of every centre of the six cells at tt (``glean characterize --every-centre``) found misses of up to 2.6 times the bound in the first load interval of the kit's grid and at most a third of the bound in every other cell, and the largest miss of each load interval in its last slew interval.
+Each timing group is checked between grid points by simulating cell centres (the arithmetic midpoints of both axes) and comparing them with the bilinear interpolation of ``glean/liberty/table.py``, which follows OpenSTA's lookup. The first check runs the centres along the first load interval and along the last slew interval. A run of every centre of the six cells at tt (``glean characterize --every-centre``, ``doc/reports/interpolation_tt.md``) found misses of up to 2.5 times the bound in the first load interval of the kit's grid and at most a third of the bound in every other cell, with the largest miss of each load interval in its last slew interval.
 
 Where a centre misses half the bound between points (2.5% or 1 ps) for delay or transition, the midpoint of one axis is added to the arc's index, on the axis whose second difference over the cell predicts the larger straight-line error. The other half of the bound is left for side states and for the difference between two simulations. The new row or column is simulated for every characterised vector of the arc, and the parts of the missed cells are checked again. After six rounds a group with a centre past the whole bound is left out of the library, and ``glean characterize`` prints it with the table value and the ngspice value. The added points belong to that arc's tables only, so they get their own template.
 
 Decks and run cost
 ~~~~~~~~~~~~~~~~~~
 
-A delay deck carries one cell instance for each load of a table row, so seven loads cost one transient. A column of added loads is pooled into decks of up to seven instances at different slews, and so are cell centres of one slew. Pin-capacitance decks carry five reachable states each, because a deck of all 80 states of sg13g2_sdfbbp_1 cost 1.6 times as much CPU as decks of five (``doc/reports/transient_settings.md``).
+A delay deck carries one cell instance for each load of a table row, so seven loads cost one transient. A column of added loads is pooled into decks of up to seven instances at different slews, and so are cell centres of one slew. Pin-capacitance decks carry five reachable states each, because a deck of all 80 states of sg13g2_sdfbbp_1 cost 1.6 times as much CPU as decks of five, with charges within 0.006 fF (``doc/reports/transient_settings.md``).
 
-Delay and capacitance decks use Gear integration with ``trtol=0.15`` and ``reltol=1e-4``, a 10 ps print step and a 100 ps largest step. Against a 1 ps largest step on seven row decks of five cells and one screening deck, these settings gave delays within 0.5 ps and transitions within 1.2 ps (1.1%), at a twentieth of the CPU. A looser ``trtol`` of 0.5 saved a fifth of the CPU and moved transitions by up to 2.9%, and a 1 ns largest step saved nothing (``doc/reports/transient_settings.md``). The leakage deck also uses Gear integration, because the trapezoidal rule rings in the supply current once the time steps grow long. Nodes between two off transistors settle through leakage alone, which takes tens of microseconds, so each state is held for 1 ms.
+Delay and capacitance decks use Gear integration with ``trtol=0.15`` and ``reltol=1e-4``, a 10 ps print step and a 100 ps largest step. Against a 1 ps largest step on six row decks of five cells and one screening deck, these settings gave delays within 0.5 ps and transitions within 1.2 ps (1.1%), at a twenty-fifth of the CPU. A looser ``trtol`` of 0.5 saved a seventh of the CPU and moved transitions by up to 3.4%, and a 1 ns largest step saved less than a tenth (``doc/reports/transient_settings.md``). The leakage deck also uses Gear integration, because the trapezoidal rule rings in the supply current once the time steps grow long. Nodes between two off transistors settle through leakage alone, which takes tens of microseconds, so each state is held for 1 ms.
 
 Liberty
 -------
