@@ -54,12 +54,12 @@ First review
      - About 16,000 transient runs for six cells at tt, 67 minutes on 2 cores before sign-off and tests.
      - blocks the release
      - One deck carries a cell instance for each load of a row, each with its own supply; constraint brackets start from the neighbouring point; energy comes from the timing decks.
-     - ``doc/reports/runtime.md``, from the build of sg13g2_dlhq_1 and sg13g2_dfrbp_2 at tt
+     - ``doc/reports/runtime.md``, from the build of the six cells at tt in the clean-clone CI run on commit 5fe0730 (57.4 CPU-minutes for their timing, a miss of the 20 CPU-minute budget that stands in ``signoff/pending``)
    * - 9
      - The RESET_B to Q_N arc of sg13g2_dfrbp_2 spreads 327 to 359 ps across side states, so a table from one side vector misses the slowest-side-state rule by 32 ps.
      - check cannot pass
      - Screen every side vector at the smallest and largest grid points, characterise the slowest, and both where the order changes.
-     - ``tests/test_measure.py`` (screening in both orders and with the order changing), and the ``arcs`` check of ``signoff run`` on the RESET_B arcs
+     - ``tests/test_screening.py`` (screening in both orders, with the order changing, and just past a tenth of the bound), and the ``arcs`` check of ``signoff run`` on the arcs with several side states
    * - 10
      - A fault build that reruns a whole cell and checks every cell pushes the sign-off step past its budget on 2 cores.
      - blocks the release

@@ -108,7 +108,7 @@ Simulation
 
 libngspice is loaded through ctypes once in each worker process, and parallel runs are separate processes with one ngspice thread each. Each worker owns the run folder ``build/run/worker-K``, which holds a copy of the kit's ``.spiceinit``; the worker changes into it before ``ngSpice_Init`` and sets ``PDK=ihp-sg13g2``. Decks are the templates in ``glean/decks/``, which load the corner with ``.lib cornerMOSlv.lib mos_CORNER`` and include the flat cell. Every ``.meas`` must give a value, and a failed measurement, a failed run or an output that is not at the expected rail is an error. No value is ever defaulted.
 
-Every run is limited by a count of time points, so that a run that hangs halts and fails instead of holding its worker. The limit is 24 times the sum of the deck's stop time over its largest step and the number of PWL corners of its sources, and ngspice's ``stop after`` halts the run there. A halted run fails with the deck's name, the limit and the count. In the clean-clone CI run on commit 75d14a3 (``doc/reports/runtime.md``) the largest count was 915 points against a limit of 10,291, in a delay row of sg13g2_dfrbp_2, and the largest share of its limit was 600 of 2,562 points, in a confirmation deck of the same cell.
+Every run is limited by a count of time points, so that a run that hangs halts and fails instead of holding its worker. The limit is 24 times the sum of the deck's stop time over its largest step and the number of PWL corners of its sources, and ngspice's ``stop after`` halts the run there. A halted run fails with the deck's name, the limit and the count. In the clean-clone CI run on commit 5fe0730 (``doc/reports/runtime.md``) the largest count was 1,030 points against a limit of 4,761, in an added column of sg13g2_dfrbp_2, and a confirmation deck of the same cell took 600 of its 2,562 points.
 
 Results are cached in ``build/cache/`` under the SHA-256 of the deck with its included netlists expanded, the ngspice version, the kit's ``versions.txt`` and the ``.spiceinit`` text. Only successful runs are cached.
 

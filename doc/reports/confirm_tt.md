@@ -8,18 +8,18 @@ An instance passes when its output starts within 10% of VDD of one rail and ends
 
 | cell | arcs | directions | vectors | decks | passed | failed | CPU s | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 4 | 6 | 12 | 6 | 12 | 0 | 9.1 | confirmed |
-| sg13g2_dllrq_1 | 4 | 6 | 8 | 6 | 8 | 0 | 2.8 | confirmed |
-| sg13g2_sdfbbp_1 | 6 | 8 | 112 | 8 | 112 | 0 | 74.5 | confirmed |
-| sg13g2_sdfrbpq_1 | 2 | 3 | 24 | 3 | 24 | 0 | 19.3 | confirmed |
-| sg13g2_lgcp_1 | 1 | 2 | 3 | 2 | 3 | 0 | 0.9 | confirmed |
-| sg13g2_dlhq_1 | 2 | 4 | 4 | 4 | 4 | 0 | 1.3 | confirmed |
+| sg13g2_dfrbp_2 | 4 | 6 | 12 | 6 | 12 | 0 | 10.9 | confirmed |
+| sg13g2_dllrq_1 | 4 | 6 | 8 | 6 | 8 | 0 | 3.0 | confirmed |
+| sg13g2_sdfbbp_1 | 6 | 8 | 112 | 8 | 112 | 0 | 101.7 | confirmed |
+| sg13g2_sdfrbpq_1 | 2 | 3 | 24 | 3 | 24 | 0 | 26.4 | confirmed |
+| sg13g2_lgcp_1 | 1 | 2 | 3 | 2 | 3 | 0 | 1.6 | confirmed |
+| sg13g2_dlhq_1 | 2 | 4 | 4 | 4 | 4 | 0 | 2.2 | confirmed |
 
 ## sg13g2_dfrbp_2
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `cc35e75c4f59570b528f871ab4580fefeceee28c20fb8ac6942f65a927765f10`.
 
-6 decks, 6 ngspice runs, 0 from the cache, 9.1 CPU s, 3.6 s wall time.
+6 decks, 6 ngspice runs, 0 from the cache, 10.9 CPU s, 4.4 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `202ac1dd40084a79b021399731add2db019668f84b00b3cacdac2bfdec9fc292`.
 
-6 decks, 6 ngspice runs, 0 from the cache, 2.8 CPU s, 1.1 s wall time.
+6 decks, 6 ngspice runs, 0 from the cache, 3.0 CPU s, 1.1 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `fe5d9a145e284833b8af94206376c37e33c01453d859699b460b7b158136b333`.
 
-8 decks, 8 ngspice runs, 0 from the cache, 74.5 CPU s, 22.3 s wall time.
+8 decks, 8 ngspice runs, 0 from the cache, 101.7 CPU s, 35.2 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `2601ca0c721e583cb0bedcdd37bdfadc3cba3eb4343481251a1e41a98a485d0a`.
 
-3 decks, 3 ngspice runs, 0 from the cache, 19.3 CPU s, 14.8 s wall time.
+3 decks, 3 ngspice runs, 0 from the cache, 26.4 CPU s, 19.0 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `a3ac2066d86c6828c494e9dad73f939d483627820fdd86c3bdd1f7e4a710ed2c`.
 
-2 decks, 2 ngspice runs, 0 from the cache, 0.9 CPU s, 0.9 s wall time.
+2 decks, 2 ngspice runs, 0 from the cache, 1.6 CPU s, 1.5 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `13dbf1302bfae7069a353a7e69e4e0c3034eb334f227526998cb3c40dbf441a4`.
 
-4 decks, 4 ngspice runs, 0 from the cache, 1.3 CPU s, 0.5 s wall time.
+4 decks, 4 ngspice runs, 0 from the cache, 2.2 CPU s, 1.0 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -100,4 +100,4 @@ Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `13dbf1302bfae7069a3
 
 Every arc moved its output as its sense predicts.
 
-This copy comes from the clean-clone run of `.ci/run` on commit 75d14a3.
+This copy comes from the clean-clone run of `.ci/run` on commit 5fe0730.
