@@ -345,8 +345,11 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
                     for edge, numbers in chosen.items():
                         maps = {number: vectors[cell][(index, edge, number)] for number in numbers}
                         label = job.label(index, edge, when or "no when")
-                        for miss in misses(edge, maps, grid.slews, grid.loads, grid.check, label, REFINE_SHARE):
-                            delay, transition = tables(maps, grid.slews, grid.loads, label)
+                        missed = misses(edge, maps, grid.slews, grid.loads, grid.check, label, REFINE_SHARE)
+                        if not missed:
+                            continue
+                        delay, transition = tables(maps, grid.slews, grid.loads, label)
+                        for miss in missed:
                             values = delay if miss.table == "delay" else transition
                             found.append((when, miss, split_axis(grid.slews, grid.loads, values, miss.cell)))
                 if not found:
