@@ -10,7 +10,7 @@ CELLS ?= $(RECOGNISED)
 JOBS ?= $(shell nproc)
 LIB := build/lib/$(CORNER)/glean_sg13g2_$(CORNER).lib
 
-.PHONY: lib discover compare confirm characterize test check signoff pending clean
+.PHONY: lib discover compare confirm characterize checks test check signoff pending clean
 
 lib: discover compare confirm characterize
 
@@ -27,6 +27,10 @@ characterize: $(VENV)/installed
 	$(GLEAN) characterize --corner $(CORNER) -j $(JOBS) $(CELLS)
 	$(GLEAN) report runtime --corner $(CORNER)
 	$(GLEAN) report timing --corner $(CORNER)
+
+# the project's own checks of what signoff does not simulate
+checks: $(VENV)/installed
+	$(GLEAN) check constraints --corner $(CORNER) -j $(JOBS) $(CELLS)
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BIN) -m venv $(VENV)
@@ -45,7 +49,8 @@ pending: $(VENV)/installed
 
 # the pending list is printed whatever signoff said
 check: test lib
-	status=0; signoff run signoff/glean.toml || status=$$?; \
+	status=0; $(GLEAN) check constraints --corner $(CORNER) -j $(JOBS) $(CELLS) || status=1; \
+	signoff run signoff/glean.toml || status=1; \
 	$(GLEAN) pending signoff/pending || status=1; \
 	exit $$status
 

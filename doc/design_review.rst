@@ -23,8 +23,8 @@ First review
    * - 2
      - Removal, latch setup and hold against the closing edge, a disabled clock gate and the failing side of every bisection move no output, so a push-out criterion has no reference delay.
      - blocks the release
-     - Push-out only where an output edge is expected; otherwise the output must settle at the intended level within 10% of its rail 2 ns after the later edge.
-     - plan step 4 (constraints)
+     - Push-out only where an output edge is expected. Every run is judged on its whole trajectory: a held output never leaves 10% of its rail, and an expected missing crossing is a result, not an error.
+     - ``tests/test_constraints.py``: ``test_a_held_output_fails_once_it_leaves_its_rail_by_ten_percent``, ``test_a_removal_that_swings_past_half_and_returns_fails``, and the ngspice tests of failed ``may_`` measurements in ``tests/test_spice_ngspice.py``; ``tests/test_constraint_runs.py``: ``test_flip_flop_removal_fails_when_reset_is_released_before_the_clock``; the ``removal`` and ``setup`` items of sg13g2_dfrbp_2 and sg13g2_dlhq_1 in ``signoff run``
    * - 3
      - Only 10 of the kit's 37 output power tables book half of C_load VDD^2, so adding it to all of them puts 41% of entries over 40% before any modelling error.
      - check cannot pass
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. Each concerns a part that is not built yet. Its rule is given in the fix column and in the manual's description of that part, and the case stands in ``signoff/pending`` until the part is built.
+These cases were found by reading the plan. Each concerned a part that was not built then. Its rule is given in the fix column and in the manual's description of that part, and a case whose part is still not built stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ These cases were found by reading the plan. Each concerns a part that is not bui
      - sg13g2_lgcp_1: GATE falls just before CLK rises, GCLK starts to rise and returns to 0. GCLK is within 10% of its rail 2 ns later, so a setup time that lets a runt clock pulse through is accepted.
      - wrong model shipped
      - For a disabled gate, the GCLK peak must stay below 10% of VDD over the whole window; for an enabled gate, the CLK to GCLK delay may grow by at most 10%.
-     - plan step 4, pending row ``project:review:gate-runt``
+     - ``tests/test_constraints.py``: ``test_a_runt_pulse_on_a_held_clock_output_fails_past_ten_percent`` (an ngspice run of a stand-in output peaking at 9.9% and 10.1% of VDD, judged by the constraint deck's own measurements); ``tests/test_constraint_runs.py``: ``test_clock_gate_hold_fails_on_a_truncated_clock``; the ``setup`` and ``hold`` items of sg13g2_lgcp_1 in ``signoff run``
    * - 2
      - One CLK edge of sg13g2_dfrbp_2 moves Q and Q_N. The whole event energy is written on both output arcs, and OpenSTA adds them, so report_power counts the event twice.
      - wrong model shipped
@@ -99,12 +99,42 @@ These cases were found by reading the plan. Each concerns a part that is not bui
      - sg13g2_dlhq_1: D rises just before GATE falls. Q still rises, later and later as the offset shrinks, and the settled-level rule accepts offsets at the edge of metastability.
      - wrong model shipped
      - Define latch setup, and latch recovery where Q moves, by 10% growth of the delay to Q over its value at a long offset; keep the settled level for hold and removal.
-     - plan step 4, pending row ``project:review:latch-setup-delay``
+     - ``tests/test_constraints.py``: ``test_a_moving_output_passes_up_to_ten_percent_push_out``; ``tests/test_constraint_runs.py``: ``test_search_agrees_with_bisection`` at the latch setup of sg13g2_dlhq_1; the ``setup`` and ``recovery`` items of sg13g2_dlhq_1 and sg13g2_dllrq_1 in ``signoff run``
    * - 5
      - sg13g2_dfrbp_2, CLK low, RESET_B falls: D = 0 and D = 1 give nearly equal delays but different energy, because D = 1 also flips the master. Screening by delay alone merges them into one energy table.
      - wrong model shipped
      - Screen side states for energy as well as delay, write an internal_power ``when`` wherever energy differs by more than 5% or 1 fJ, and check every merged state by a direct run.
      - plan step 5, pending row ``project:review:energy-screening``
+
+Third review
+------------
+
+A reader who had no part in the plan read the specification and the plan after the changes above, looking at constraints, power and the CPU budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Recounted from the plan's own figures, constraints alone take 38 to 65 CPU-minutes, because a held-output search has a bistable measure and stays a bisection, and a deck of several probes pays for every instance's fine steps.
+     - blocks the release
+     - Measure one whole table and one batched step deck first; bisection on held outputs; one long-offset reference for each transition of the moving edge; neighbour seeds; batching only where it measures cheaper.
+     - ``doc/reports/constraint_batching.md`` (seven probes cost more in one deck than in seven), ``doc/reports/runtime.md`` (the constraint batch of the CI build), and the budget row in ``signoff/pending``
+   * - 2
+     - sg13g2_lgcp_1 hold: GATE falls inside the latch's closing delay, GCLK rises on time and falls tens of ps later, so a delay-growth rule passes a truncated clock. The same holds for a flip-flop hold at which Q crosses and reverts, and a removal at which Q swings past 50% and returns.
+     - wrong model shipped
+     - Judge every run on its whole trajectory: each of 10%, 50% and 90% of VDD crossed once per expected move and never more, the first crossing within 1.1 times the reference, the intended rail at the end.
+     - ``tests/test_constraints.py``: ``test_a_hold_that_reverts_fails``, ``test_a_removal_that_swings_past_half_and_returns_fails``; ``tests/test_constraint_runs.py``: ``test_clock_gate_hold_fails_on_a_truncated_clock`` (at the smallest transitions GATE falling 42 ps before CLK gives a GCLK that crosses 50% and returns, and fails; a fall 5 ps after CLK leaves GCLK whole)
+   * - 3
+     - sg13g2_dlhq_1 with GATE high: a D edge is the D to Q arc, so a hidden power deck either stops the build or books the whole event again on D.
+     - wrong model shipped
+     - Hidden states come from the switch-level enumeration (no output changes) and must be reachable; every hidden deck fails when an output moves by more than 10% of VDD.
+     - plan step 6, pending row ``project:unbuilt:hidden-power``
 
 Review of the first build's measurement changes
 -----------------------------------------------

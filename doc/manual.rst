@@ -3,7 +3,7 @@ Glean manual
 
 Glean builds a Liberty model of a sequential SG13G2 cell from its transistor netlist. The netlist is the only input for the model's logic, and every table value comes from Glean's own ngspice runs. The kit's Liberty supplies the header figures that a library must share with the kit: units, delay and slew thresholds, and the index values of the tables.
 
-The first release covers the cells below. All six are built at the tt corner, with delay, transition, pin capacitance and leakage. Constraints and power are not built yet.
+The first release covers the cells below. All six are built at the tt corner, with delay, transition, constraint, pin capacitance and leakage tables. Power is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,15 @@ Each stage reads the files of the stage before, so any stage can be run again al
    * - characterisation
      - ``glean characterize --corner tt -j N CELL...``
      - discovery, flat netlist, kit Liberty header and index values, kit LEF
-     - ``build/results/tt/CELL.json``, ``build/lib/tt/timing/glean_sg13g2_tt.lib``, ``build/lib/tt/glean_sg13g2_tt.lib``
+     - ``build/results/tt/CELL.json``, ``build/results/tt/CELL.constraints.json``, ``build/lib/tt/timing/glean_sg13g2_tt.lib``, ``build/lib/tt/glean_sg13g2_tt.lib``
+   * - constraints alone
+     - ``glean constrain --corner tt -j N CELL...``
+     - discovery, flat netlist, kit Liberty header and index values
+     - ``build/results/tt/CELL.constraints.json``
+   * - constraint check
+     - ``glean check constraints --corner tt -j N CELL...``
+     - discovery, constraint results, the kit's SPICE netlist as shipped, ``signoff/pending``
+     - ``build/checks/tt/constraints.json``, ``build/reports/constraints_tt.md``
    * - run time
      - ``glean report runtime``
      - ``build/results/tt/runtime.json``
@@ -158,6 +166,41 @@ A delay deck carries one cell instance for each load of a table row, so seven lo
 
 Delay and capacitance decks use Gear integration with ``trtol=0.15`` and ``reltol=1e-4``, a 10 ps print step and a 100 ps largest step. Against a 1 ps largest step on six row decks of five cells and one screening deck, these settings gave delays within 0.5 ps and transitions within 1.2 ps (1.1%), at a twenty-fifth of the CPU. A looser ``trtol`` of 0.5 saved a seventh of the CPU and moved transitions by up to 3.4%, and a 1 ns largest step saved less than a tenth (``doc/reports/transient_settings.md``). The leakage deck also uses Gear integration, because the trapezoidal rule rings in the supply current once the time steps grow long. Nodes between two off transistors settle through leakage alone, which takes tens of microseconds, so each state is held for 1 ms.
 
+Constraints
+~~~~~~~~~~~
+
+Each constraint is measured as an experiment of two edges on one cell instance. For ``setup_*``, ``recovery_*`` and ``non_seq_setup_*`` the constrained pin moves first and the related pin second, for ``hold_*``, ``removal_*`` and ``non_seq_hold_*`` the order is reversed, and a ``min_pulse_width`` is a pulse on one pin. The offset is the time from the 50% point of the first edge to that of the second, so larger offsets always pass, and the written value is the smallest passing offset (negative where the order may swap). Recognition lists the experiments of each constraint: every reachable start state in which the order of the two edges changes the outputs, or in which a pulse moves an output, with the pin sequence that reaches it and the outputs before, between and after the edges. A start state whose outputs hold at a long offset gives a held experiment, and one whose outputs move gives a moving experiment. The constrained pin's transition is ``index_1`` and the related pin's ``index_2`` of the kit header's 4 by 4 template (both edges of a pulse take ``index_1`` of the 4-point template), and every output carries the smallest load index.
+
+Every run is judged on the whole output trajectory after the first ramp starts. Each output must cross 10%, 50% and 90% of VDD exactly as often as it is expected to move (none for a held output, which therefore stays within 10% of its rail), and must end within 10% of VDD of its final rail. An output that moves must reach 50% within 1.1 times its delay at a long offset, measured from the 50% point of the edge that moves it. A long-offset run (both ramps and 2 ns more) gives that delay for each transition of the moving edge, and must itself do what recognition predicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - the value is the offset at which
+   * - flip-flop setup and recovery
+     - the clock-to-output delay has grown by 10% over its long-offset value (moving start states), or the output still holds (held start states)
+   * - latch setup and recovery against the closing edge
+     - the delay to Q from the data or clear edge has grown by 10%; Q still moves, later and later, as the offset shrinks
+   * - hold and removal
+     - the output still does what the long offset gives: a held output stays within 10% of its rail, and a moving output moves once, in time, and never returns
+   * - clock-gate setup and hold
+     - enabled: the CLK to GCLK delay has grown by at most 10% and GCLK, once above 90% of VDD, stays there; disabled: GCLK never reaches 10% of VDD, so that no runt pulse passes
+   * - ``min_pulse_width``
+     - the stored value after the pulse is correct and an output that the pulse moves does so within 1.1 times its delay for a long pulse
+   * - ``non_seq_setup_*`` and ``non_seq_hold_*``
+     - the outputs settle to the level set by the later release
+
+A pulse shorter than its ramps is a triangle whose 50% points are still the given width apart.
+
+A search starts from a bracket whose two ends are both run first. A bracket that does not hold the boundary is widened towards the failing side by four times its width, six times at most, and then the search fails with the constraint's name. Inside the bracket each step is a secant step on the push-out less 1.1 where both ends carry a push-out (an end kept while the other moves counts half for each step it was kept), and a bisection otherwise, because a held output's measure is bistable. A search ends when its bracket is 1 ps wide, and the passing end is written. The first point of a table is searched from a bracket of the ramps' half-widths plus 300 ps, and every other point from a seed predicted by its done neighbours (bilinear from three, linear along an axis from two), 3 ps wide plus 15% of the change it predicts.
+
+Side states are screened at the smallest and the largest point of each table. There, the first experiment is searched in full and every other one is run once at its value. An experiment that fails there is searched upwards from that value, so the worst experiment and its value are exact, while an experiment that passes is known not to be worse. The worst at each point is characterised over the whole table, and where the worst differs between the two points both are, and each entry takes the larger value.
+
+Each probe runs in a deck of its own. One deck of seven offsets of the sg13g2_dfrbp_2 setup experiment cost more CPU than seven decks of one, because the time step is global and every instance is solved at the fine steps of every other instance's edges (``doc/reports/constraint_batching.md``).
+
+``glean check constraints`` runs every table at one interior point (index 1 of the constrained transition and index 2 of the related one, or index 2 of a pulse table), which no screening run touched, with decks that include the kit's SPICE file as shipped. Every experiment of the table must pass at the table value, and the experiment that set the value must fail 5 ps inside it (``doc/reports/constraints_tt.md``). The ``non_seq`` pair is checked there too, and signoff does not simulate it.
+
 Liberty
 -------
 
@@ -177,8 +220,6 @@ Rules for parts not built yet
 
 The parts below are not built. Their rules come from the design review and are kept here so that the parts are built to them.
 
-* Clock-gate setup and hold: for a disabled gate the GCLK peak must stay below 10% of VDD over the whole window, and for an enabled gate the CLK to GCLK delay may grow by at most 10%.
-* Latch setup, and latch recovery where Q moves: 10% growth of the delay to Q over its value at a long offset. Hold and removal keep the settled-level rule.
 * Internal power of an event that switches several outputs is shared between them after the load energy of every rising output is subtracted, each with its own load, so that a tool that adds the outputs counts the event once.
 * Clock hidden power is written for each clock edge in every state where the outputs hold, including data unequal to the stored value and clear or preset active.
 * Side states are screened for energy as well as delay, and an ``internal_power`` group with ``when`` is written wherever energy differs by more than 5% or 1 fJ.

@@ -2,6 +2,7 @@ import argparse
 import os
 import shutil
 import sys
+import time
 from pathlib import Path
 
 DEFAULT_CELLS = [
@@ -42,16 +43,14 @@ def command_confirm(args):
         return 1
 
 
-def command_characterize(args):
+def write_timing_library(build, corner_name, records, constraints):
     from glean import kit
-    from glean.characterize import characterize
+    from glean.constrain import constraint_groups
     from glean.liberty.header import read_header
     from glean.liberty.writer import write_library
 
-    cells = args.cells or DEFAULT_CELLS
-    records, _ = characterize(cells, args.corner, args.jobs, args.build, args.every_centre)
-    header = read_header(kit.liberty(args.corner))
-    timing_path, final_path = library_paths(args.build, args.corner)
+    header = read_header(kit.liberty(corner_name))
+    timing_path, final_path = library_paths(build, corner_name)
     timing_path.parent.mkdir(parents=True, exist_ok=True)
     keys = ("cell", "area", "pins", "group", "leakage", "cell_leakage_power", "timing", "clock_gating_integrated_cell")
     cells_out = []
@@ -59,9 +58,26 @@ def command_characterize(args):
         cell = {key: record[key] for key in keys if key in record}
         cell["timing"] = [
             {key: value for key, value in group.items() if key not in ("screening", "centres")} for group in record["timing"]
-        ]
+        ] + constraint_groups(constraints[record["cell"]])
         cells_out.append(cell)
-    write_library(header, kit.corner(args.corner), cells_out, timing_path)
+    write_library(header, kit.corner(corner_name), cells_out, timing_path)
+    # power groups are not added yet, so the timing library is the library
+    shutil.copyfile(timing_path, final_path)
+    return final_path
+
+
+def command_characterize(args):
+    from glean.characterize import characterize
+    from glean.constrain import add_to_runtime, constrain
+
+    cells = args.cells or DEFAULT_CELLS
+    records, _ = characterize(cells, args.corner, args.jobs, args.build, args.every_centre)
+    started = time.time()
+    constraints, stats = constrain(cells, args.corner, args.jobs, args.build)
+    add_to_runtime(args.build, args.corner, stats, time.time() - started)
+    final_path = write_timing_library(
+        args.build, args.corner, records, {record["cell"]: record for record in constraints}
+    )
     for record in records:
         for miss in record["left_out"]:
             when = f" when {miss['when']}" if miss["when"] else ""
@@ -70,9 +86,22 @@ def command_characterize(args):
                 f" at slew {miss['slew'] * 1e12:.1f} ps, load {miss['load'] * 1e15:.1f} fF: the table gives"
                 f" {miss['interpolated'] * 1e12:.1f} ps, ngspice {miss['simulated'] * 1e12:.1f} ps"
             )
-    # power groups are not added yet, so the timing library is the library
-    shutil.copyfile(timing_path, final_path)
     print(f"wrote {final_path}")
+    return 0
+
+
+def command_constrain(args):
+    from glean.constrain import constrain
+    from glean.measure.timing import MeasurementError
+
+    try:
+        records, stats = constrain(args.cells or DEFAULT_CELLS, args.corner, args.jobs, args.build)
+    except MeasurementError as error:
+        print(f"constrain: {error}", file=sys.stderr)
+        return 1
+    for record in records:
+        print(f"{record['cell']}: {len(record['tables'])} constraint tables")
+    print(f"{stats.runs} runs, {stats.cache_hits} cached, {stats.cpu_seconds:.0f} CPU s")
     return 0
 
 
@@ -96,6 +125,15 @@ def command_compare(args):
     from glean.checks.arcs import compare_command
 
     return compare_command(args.build, args.kit_lib, args.cells)
+
+
+def command_check(args):
+    from glean.checks.constraints import check_constraints
+
+    cells = args.cells or DEFAULT_CELLS
+    build = "" if args.build == Path("build") else f" --build {args.build}"
+    command = f"glean{build} check constraints --corner {args.corner} {' '.join(cells)}"
+    return check_constraints(cells, args.corner, args.jobs, args.build, args.pending, command)
 
 
 def command_pending(args):
@@ -131,6 +169,12 @@ def main(argv=None):
     characterize.add_argument("cells", nargs="*")
     characterize.set_defaults(run=command_characterize)
 
+    constrain = commands.add_parser("constrain", help="setup, hold, recovery, removal, pulse width and non_seq tables")
+    constrain.add_argument("--corner", default="tt")
+    constrain.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    constrain.add_argument("cells", nargs="*")
+    constrain.set_defaults(run=command_constrain)
+
     report = commands.add_parser("report", help="short reports from the last build")
     report.add_argument("kind", choices=["runtime", "timing"])
     report.add_argument("--corner", default="tt")
@@ -142,6 +186,16 @@ def main(argv=None):
     arcs.add_argument("--kit-lib", type=Path, help="Liberty file (default: the kit's typical library)")
     arcs.add_argument("cells", nargs="*")
     arcs.set_defaults(run=command_compare)
+
+    check = commands.add_parser("check", help="Glean's own checks against direct runs")
+    checks = check.add_subparsers(dest="kind", required=True)
+    constraints = checks.add_parser("constraints", help="each constraint table at one point, at its value and 5 ps inside")
+    constraints.add_argument("--corner", default="tt")
+    constraints.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    constraints.add_argument("--pending", type=Path, default=Path("signoff/pending"),
+                             help="the list whose project:constraint-check rows name known misses")
+    constraints.add_argument("cells", nargs="*")
+    constraints.set_defaults(run=command_check)
 
     pending = commands.add_parser("pending", help="print the pending list and reject gate rows")
     pending.add_argument("path", type=Path)

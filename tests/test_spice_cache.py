@@ -130,6 +130,7 @@ def test_failed_run_leaves_no_cache_entry(tmp_path):
         '{"measures": {"cross": 1e-9}}',
         '{"measures": {"cross": 1e-9, "peak": 1.0, "extra": 2.0}}',
         '{"measures": {"cross": NaN, "peak": 1.0}}',
+        '{"measures": {"cross": null, "peak": 1.0}}',
     ],
 )
 def test_garbled_cache_entry_raises(tmp_path, content):
@@ -138,3 +139,27 @@ def test_garbled_cache_entry_raises(tmp_path, content):
     (tmp_path / "cache" / f"{cache_key(deck.text)}.json").write_text(content)
     with pytest.raises(SimulationError, match="cache entry"):
         run_decks([deck], build=tmp_path, progress=False)
+
+
+def optional_deck(name):
+    text = (CASES / name).read_text().replace(".end", ".meas tran may_never when v(out)=2 rise=1\n.end")
+    return Deck("rc may", text)
+
+
+def test_a_failed_optional_measurement_is_cached_as_null(tmp_path):
+    deck = optional_deck("deck_rc.sp")
+    first, _ = run_decks([deck], build=tmp_path, progress=False)
+    second, stats = run_decks([deck], build=tmp_path, progress=False)
+
+    assert first[0]["may_never"] is None
+    assert first[0]["cross"] > 1e-9
+    assert second == first and stats.cache_hits == 1
+    entry = tmp_path / "cache" / f"{cache_key(deck.text)}.json"
+    assert json.loads(entry.read_text())["measures"]["may_never"] is None
+
+
+def test_a_failed_plain_measurement_raises_beside_an_optional_one(tmp_path):
+    deck = optional_deck("deck_rc_never.sp")
+    with pytest.raises(SimulationError, match="measurement never failed") as error:
+        run_decks([deck], build=tmp_path, progress=False)
+    assert "may_never" not in str(error.value)

@@ -57,6 +57,27 @@ def test_read_measures_names_a_failed_measurement():
         read_measures(printed, ["cross", "peak"], "rc")
 
 
+def test_read_measures_gives_none_for_a_failed_optional_measurement():
+    printed = output(
+        ("stdout", "Measurements for Transient Analysis"),
+        ("stderr", ".meas tran may_i0_q_10_1 when v(i0_q)=0.12 cross=1 td=3020.0000p failed!"),
+        ("stdout", "peak                =  9.998765e-01 at=  6.000000e-09"),
+    )
+    assert read_measures(printed, ["may_i0_q_10_1", "peak"], "held") == {"may_i0_q_10_1": None, "peak": 0.9998765}
+    assert printed.errors() == []
+
+
+def test_read_measures_names_only_the_failed_plain_measurement():
+    printed = output(
+        ("stdout", "Measurements for Transient Analysis"),
+        ("stderr", ".meas tran may_i0_q_10_1 when v(i0_q)=0.12 cross=1 td=3020.0000p failed!"),
+        ("stderr", ".meas tran end_i0_q find v(i0_q) at=6302.3333p failed!"),
+    )
+    with pytest.raises(SimulationError, match="^held: measurement end_i0_q failed\n") as error:
+        read_measures(printed, ["may_i0_q_10_1", "end_i0_q"], "held")
+    assert "measurement may_i0_q_10_1" not in str(error.value)
+    assert printed.errors() == [".meas tran end_i0_q find v(i0_q) at=6302.3333p failed!"]
+
 def test_read_measures_rejects_a_missing_result():
     printed = output(("stdout", "Measurements for Transient Analysis"), ("stdout", "peak = 1.0"))
     with pytest.raises(SimulationError, match="measurement cross gave no result"):

@@ -7,6 +7,7 @@ from pathlib import Path
 from glean.logic import X, condition_text, function_text, minimise, negative_literals
 from glean.netlist import Cell, NetlistError, load_cell, write_flat
 from glean.recognition.arcs import arc_table, explore, transitions
+from glean.recognition.constraints import with_experiments
 from glean.recognition.storage import (
     choose_cut,
     feedback_loops,
@@ -208,7 +209,9 @@ def recognise(cell: Cell) -> dict:
         },
         "states": ordered_states,
         "arcs": arcs,
-        "constraints": constraints(kind, clock, clock_level, clock_gate, roles, controls, model.inputs),
+        "constraints": with_experiments(
+            model, reach, constraints(kind, clock, clock_level, clock_gate, roles, controls, model.inputs), roles, controls,
+        ),
     }
 
 
@@ -343,7 +346,10 @@ def summary(discovery: dict) -> str:
             f"  {len(arc['vectors'])} vectors{extra}"
         )
     for constraint in discovery["constraints"]:
-        lines.append(f"  constraint {constraint['pin']} / {constraint['related_pin']}  {constraint['timing_type']}")
+        lines.append(
+            f"  constraint {constraint['pin']} / {constraint['related_pin']}  {constraint['timing_type']}"
+            f"  {len(constraint.get('vectors', []))} vectors"
+        )
     return "\n".join(lines)
 
 

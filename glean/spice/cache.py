@@ -5,7 +5,7 @@ import os
 import re
 from pathlib import Path
 
-from glean.spice.ngspice import SimulationError
+from glean.spice.ngspice import SimulationError, optional
 
 _INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(?P<path>\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE)
 
@@ -51,16 +51,18 @@ class Cache:
     def path(self, key: str) -> Path:
         return self.folder / f"{key}.json"
 
-    def load(self, key: str, names: list[str], label: str) -> dict[str, float] | None:
+    def load(self, key: str, names: list[str], label: str) -> dict[str, float | None] | None:
         path = self.path(key)
         if not path.exists():
             return None
         try:
             measures = json.loads(path.read_text())["measures"]
-            values = {name: float(measures[name]) for name in names}
+            values = {
+                name: None if measures[name] is None and optional(name) else float(measures[name]) for name in names
+            }
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise SimulationError(f"{label}: cache entry {path} is unreadable ({error}); delete it") from error
-        if set(measures) != set(names) or not all(math.isfinite(value) for value in values.values()):
+        if set(measures) != set(names) or not all(value is None or math.isfinite(value) for value in values.values()):
             raise SimulationError(f"{label}: cache entry {path} does not match the deck's measurements; delete it")
         return values
 

@@ -10,6 +10,8 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 LIBRARY_NAMES = ("ngspice", "libngspice.so.0")
 MEASURE_PRECISION = 12
+# a measurement whose name starts with this may find nothing (an expected missing crossing), and reads None
+OPTIONAL_PREFIX = "may_"
 
 # one point per pwl corner gave the narrowest spread of rows over estimate in a full build
 POINTS_PER_CORNER = 1
@@ -214,7 +216,10 @@ class Output:
         return "\n".join(line for _, line in self.lines)
 
     def errors(self) -> list[str]:
-        return [line for stream, line in self.lines if stream == "stderr" and _ERROR_LINE.search(line)] + [
+        return [
+            line for stream, line in self.lines
+            if stream == "stderr" and _ERROR_LINE.search(line) and not _optional_failure(line)
+        ] + [
             line
             for stream, line in self.lines
             if stream == "stdout"
@@ -222,7 +227,16 @@ class Output:
         ]
 
 
-def read_measures(output: Output, names: list[str], label: str) -> dict[str, float]:
+def optional(name: str) -> bool:
+    return name.lower().startswith(OPTIONAL_PREFIX)
+
+
+def _optional_failure(line: str) -> bool:
+    match = _FAILED_CARD.match(line.strip())
+    return bool(match) and optional(match.group(1))
+
+
+def read_measures(output: Output, names: list[str], label: str) -> dict[str, float | None]:
     failed = []
     for stream, line in output.lines:
         match = _FAILED_CARD.match(line.strip())
@@ -239,7 +253,9 @@ def read_measures(output: Output, names: list[str], label: str) -> dict[str, flo
     measures = {}
     for name in names:
         found = values.get(name, [])
-        if name in failed:
+        if name in failed and optional(name) and not found:
+            measures[name] = None
+        elif name in failed:
             problems.append(f"measurement {name} failed")
         elif not found:
             problems.append(f"measurement {name} gave no result")

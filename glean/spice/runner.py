@@ -5,8 +5,9 @@ import os
 import queue
 import sys
 import tempfile
+import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_EXCEPTION, Future, ProcessPoolExecutor, wait
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,9 +15,12 @@ from pathlib import Path
 from glean.spice import cache as result_cache
 from glean.spice.ngspice import Result, Session, SimulationError, kit, library_path, measure_names, point_limit
 
-__all__ = ["Deck", "RunStats", "SimulationError", "cache_key", "ngspice_version", "run_decks"]
+__all__ = ["Deck", "RunStats", "SimulationError", "Workers", "cache_key", "ngspice_version", "run_decks"]
 
 PROGRESS_INTERVAL = 2.0
+# ngspice 45 grows slower with every deck that one instance runs (0.45 s a deck at first, 1.9 s after 180
+# decks of sg13g2_dllrq_1), so the pool is replaced after this many decks a worker
+DECKS_PER_WORKER = 15
 
 
 @dataclass(frozen=True)
@@ -81,95 +85,205 @@ def _library_banner() -> str:
     return banner
 
 
-def run_decks(
-    decks: list[Deck], jobs: int = 1, build: Path = Path("build"), progress: bool = True
-) -> tuple[list[dict[str, float]], RunStats]:
-    start = time.perf_counter()
-    if jobs < 1:
-        raise ValueError(f"jobs must be at least 1, not {jobs}")
-    setup = kit()
-    library_path()
-    build = Path(build).resolve()
-    cache = result_cache.Cache(build / "cache")
-    versions_text = setup.versions.read_text()
-    spiceinit_text = setup.spiceinit.read_text()
-    banner = _banner()
+class Workers:
+    """ngspice worker processes, each with its own run folder, behind the result cache.
 
-    # cache look-up
-    results: list[dict[str, float] | None] = [None] * len(decks)
-    pending: dict[str, list[int]] = {}
-    hits = []
-    for index, deck in enumerate(decks):
+    Decks can be submitted one at a time while others run, so a search can send its next step as soon
+    as its last one is back. The pool starts with the first deck that misses the cache.
+    """
+
+    def __init__(self, jobs: int = 1, build: Path = Path("build")):
+        if jobs < 1:
+            raise ValueError(f"jobs must be at least 1, not {jobs}")
+        setup = kit()
+        library_path()
+        self.jobs = jobs
+        self.build = Path(build).resolve()
+        self.cache = result_cache.Cache(self.build / "cache")
+        self.versions_text = setup.versions.read_text()
+        self.spiceinit_text = setup.spiceinit.read_text()
+        self.banner = _banner()
+        self.run = self.build / "run"
+        self.stats = RunStats(0, 0, 0, 0.0, 0.0, 0.0)
+        self.pool = None
+        self.slots = None
+        self.in_pool = 0
+        self.inflight = 0
+        self.rotating = False
+        self.rotation = None
+        self.deferred = []
+        self.lock = None
+        self.pending: dict[str, Future] = {}
+        self.guard = threading.RLock()
+        self.started = time.perf_counter()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close(cancel=error is not None)
+        return False
+
+    def close(self, cancel: bool = False) -> None:
+        if self.rotation is not None:
+            self.rotation.join()
+        with self.guard:
+            deferred, self.deferred = self.deferred, []
+        for _, _, result in deferred:
+            result.set_exception(SimulationError("the run was stopped before this deck started"))
+        if self.pool is not None:
+            self.pool.shutdown(wait=True, cancel_futures=cancel)
+            self.pool = None
+        if self.lock is not None:
+            self.lock.close()
+            self.lock = None
+        self.stats.wall_seconds = time.perf_counter() - self.started
+
+    def _start(self) -> None:
+        if self.lock is None:
+            self.run.mkdir(parents=True, exist_ok=True)
+            self.lock = open(self.run / "lock", "w")
+            fcntl.flock(self.lock, fcntl.LOCK_EX)
+            for marker in self.run.glob("worker-*/running"):
+                marker.unlink()
+        context = multiprocessing.get_context("spawn")
+        # workers start as decks come, so the queue is kept as long as its pool
+        self.slots = context.Queue()
+        for index in range(self.jobs):
+            self.slots.put(index)
+        self.in_pool = 0
+        self.pool = ProcessPoolExecutor(
+            self.jobs, mp_context=context, initializer=_start_worker, initargs=(self.slots, str(self.run))
+        )
+
+    def check(self, deck: Deck) -> tuple[list[str], str]:
+        """The deck's measurement names and cache key, or an error before anything runs."""
         try:
             names = measure_names(deck.text)
             if not names:
                 raise SimulationError("the deck has no .meas line")
-            key = result_cache.key(deck.text, banner, versions_text, spiceinit_text)
+            key = result_cache.key(deck.text, self.banner, self.versions_text, self.spiceinit_text)
         except SimulationError as error:
             raise SimulationError(f"{deck.name}: {error}") from error
         point_limit(deck.text, deck.name)
-        cached = cache.load(key, names, deck.name)
-        if cached is not None:
-            results[index] = cached
-            hits.append(deck.name)
-        elif key in pending:
-            pending[key].append(index)
-            hits.append(deck.name)
+        return names, key
+
+    def submit(self, deck: Deck) -> Future:
+        """A future of the deck's measurements."""
+        names, key = self.check(deck)
+        with self.guard:
+            self.stats.decks += 1
+            cached = self.cache.load(key, names, deck.name)
+            if cached is not None or key in self.pending:
+                self.stats.cache_hits += 1
+                self.stats.cached_decks.append(deck.name)
+            if cached is not None:
+                done = Future()
+                done.set_result(cached)
+                return done
+            if key in self.pending:
+                return _copy(self.pending[key])
+            result = Future()
+            self.pending[key] = result
+            if self.pool is None:
+                self._start()
+            if self.rotating or self.in_pool >= self.jobs * DECKS_PER_WORKER:
+                self.deferred.append((deck, key, result))
+                self._retire()
+            else:
+                self._dispatch(deck, key, result)
+        return result
+
+    def _dispatch(self, deck, key, result) -> None:
+        self.in_pool += 1
+        self.inflight += 1
+        running = self.pool.submit(_run_deck, deck.name, deck.text)
+        running.add_done_callback(lambda future: self._finish(future, key, deck.name, result))
+
+    def _retire(self) -> None:
+        # the pool takes no more decks; once its last one is back, a fresh pool takes the deferred ones
+        self.rotating = True
+        if self.inflight == 0 and (self.rotation is None or not self.rotation.is_alive()):
+            self.rotation = threading.Thread(target=self._rotate)
+            self.rotation.start()
+
+    def _rotate(self) -> None:
+        self.pool.shutdown(wait=True)
+        with self.guard:
+            deferred, self.deferred = self.deferred, []
+            self.rotating = False
+            try:
+                self._start()
+            except BaseException as error:
+                for _, _, result in deferred:
+                    result.set_exception(error)
+                return
+            for position, (deck, key, result) in enumerate(deferred):
+                if self.in_pool >= self.jobs * DECKS_PER_WORKER:
+                    self.deferred = deferred[position:] + self.deferred
+                    self.rotating = True
+                    break
+                self._dispatch(deck, key, result)
+
+    def _finish(self, future, key, name, result) -> None:
+        try:
+            outcome, cpu_seconds, wall_seconds = future.result()
+        except BrokenProcessPool:
+            outcome = SimulationError(f"an ngspice worker crashed while running {_crashed(self.run)}")
+        except BaseException as error:
+            outcome = error
+        with self.guard:
+            self.inflight -= 1
+            self.pending.pop(key, None)
+            if not isinstance(outcome, BaseException):
+                self.cache.store(key, name, outcome.measures)
+                self.stats.add(name, outcome, cpu_seconds, wall_seconds)
+            if self.rotating and self.inflight == 0:
+                self.rotation = threading.Thread(target=self._rotate)
+                self.rotation.start()
+        if isinstance(outcome, BaseException):
+            result.set_exception(outcome)
         else:
-            pending[key] = [index]
+            result.set_result(outcome.measures)
 
-    stats = RunStats(len(decks), len(hits), 0, 0.0, 0.0, 0.0, cached_decks=hits)
+
+def _copy(future: Future) -> Future:
+    copy = Future()
+
+    def forward(source):
+        error = source.exception()
+        if error is not None:
+            copy.set_exception(error)
+        else:
+            copy.set_result(dict(source.result()))
+
+    future.add_done_callback(forward)
+    return copy
+
+
+def run_decks(
+    decks: list[Deck], jobs: int = 1, build: Path = Path("build"), progress: bool = True
+) -> tuple[list[dict[str, float]], RunStats]:
+    start = time.perf_counter()
     reporter = _Progress(len(decks), progress, start)
-    reporter.update(stats.cache_hits, stats.cache_hits)
-
-    if pending:
-        run = build / "run"
-        run.mkdir(parents=True, exist_ok=True)
-        with open(run / "lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            _simulate(decks, pending, results, stats, cache, run, min(jobs, len(pending)), reporter)
-
+    with Workers(jobs, build) as workers:
+        for deck in decks:
+            workers.check(deck)
+        futures = [workers.submit(deck) for deck in decks]
+        reporter.update(sum(future.done() for future in futures), workers.stats.cache_hits)
+        remaining = set(futures)
+        while remaining:
+            finished, remaining = wait(remaining, timeout=PROGRESS_INTERVAL, return_when=FIRST_EXCEPTION)
+            for future in finished:
+                error = future.exception()
+                if error is not None:
+                    raise error
+            reporter.update(len(futures) - len(remaining), workers.stats.cache_hits)
+        results = [dict(future.result()) for future in futures]
+    stats = workers.stats
     stats.wall_seconds = time.perf_counter() - start
     reporter.finish(len(decks), stats.cache_hits)
-    return [dict(result) for result in results], stats
-
-
-def _simulate(decks, pending, results, stats, cache, run, workers, reporter) -> None:
-    for marker in run.glob("worker-*/running"):
-        marker.unlink()
-    context = multiprocessing.get_context("spawn")
-    slots = context.Queue()
-    for index in range(workers):
-        slots.put(index)
-
-    done = stats.cache_hits
-    with ProcessPoolExecutor(
-        workers, mp_context=context, initializer=_start_worker, initargs=(slots, str(run))
-    ) as pool:
-        futures = {}
-        for key, indices in pending.items():
-            deck = decks[indices[0]]
-            futures[pool.submit(_run_deck, deck.name, deck.text)] = key
-        try:
-            remaining = set(futures)
-            while remaining:
-                finished, remaining = wait(remaining, timeout=PROGRESS_INTERVAL, return_when=FIRST_EXCEPTION)
-                for future in finished:
-                    key = futures[future]
-                    deck = decks[pending[key][0]]
-                    try:
-                        result, cpu_seconds, wall_seconds = future.result()
-                    except BrokenProcessPool as error:
-                        raise SimulationError(f"an ngspice worker crashed while running {_crashed(run)}") from error
-                    cache.store(key, deck.name, result.measures)
-                    for index in pending[key]:
-                        results[index] = result.measures
-                    stats.add(deck.name, result, cpu_seconds, wall_seconds)
-                    done += len(pending[key])
-                reporter.update(done, stats.cache_hits)
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
+    return results, stats
 
 
 def _crashed(run: Path) -> str:

@@ -1,0 +1,484 @@
+import json
+import queue
+import sys
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from glean import kit
+from glean.characterize import load_discovery, thresholds_of
+from glean.liberty.header import cell_indices, read_header
+from glean.measure.constraints import (
+    Probe, Search, SearchError, cause_of, constraint_deck, edge_ramp, judge_probe, long_offset, moves_of,
+    read_traces, reference_delays,
+)
+from glean.measure.timing import MeasurementError
+from glean.recognition.constraints import kind_of
+from glean.spice.runner import Deck, Workers
+
+# the first search of a table spans this much beyond half of both ramps
+FIRST_REACH = 300e-12
+FIRST_SHORT = 100e-12
+# a search seeded from done points starts this wide on each side, at least
+SEED_WIDTH = 3e-12
+# and wider by this share of the change that the seed predicts from its nearest neighbour, or of the
+# slew step where one lone neighbour gives no slope
+SEED_SHARE = 0.15
+SLEW_SHARE = 0.15
+# a vector that fails at the leading vector's value is searched from there up, this far at first
+TOURNAMENT_WIDTH = 20e-12
+# the shortest pulse that a deck can hold
+SHORTEST_PULSE = 2e-12
+
+
+@dataclass
+class Table:
+    """One constraint table of one cell: a constraint, its constrained edge and the experiments for it."""
+
+    cell: str
+    number: int
+    constraint: dict
+    edge: str
+    vectors: list
+    index_1: list
+    index_2: list
+
+    @property
+    def pulse(self):
+        return self.constraint["timing_type"] == "min_pulse_width"
+
+    @property
+    def label(self):
+        c = self.constraint
+        return f"{self.cell} {c['pin']}/{c['related_pin']} {c['timing_type']} {self.edge}"
+
+    def points(self):
+        return [(i, j) for i in range(len(self.index_1)) for j in range(len(self.index_2))]
+
+    def slews(self, vector, point):
+        """Slews of the first and second edges of a vector's experiment at a table point."""
+        i, j = point
+        constrained, related = self.index_1[i], self.index_2[j]
+        if self.pulse:
+            return constrained, constrained
+        experiment = self.vectors[vector]
+        if experiment["first"][0] == self.constraint["pin"]:
+            return constrained, related
+        return related, constrained
+
+
+class Context:
+    def __init__(self, discovery, corner, netlist, thresholds, load):
+        self.discovery = discovery
+        self.corner = corner
+        self.netlist = netlist
+        self.thresholds = thresholds
+        self.load = load
+        self.references = {}
+        self.runs = 0
+
+    def deck(self, probe, title):
+        return constraint_deck(self.discovery, self.corner, self.netlist, [probe], self.thresholds, self.load, title)
+
+
+def reference_key(table, vector, point):
+    """References depend on the slew of the edge that moves the outputs only."""
+    experiment = table.vectors[vector]
+    causes = {cause_of(levels) for levels in experiment["outputs"].values()} - {None}
+    if not causes:
+        return None
+    if len(causes) > 1:
+        raise MeasurementError(f"{table.label}: outputs of vector {vector} move at different edges")
+    cause = causes.pop()
+    slews = table.slews(vector, point)
+    return (table.number, table.edge, vector, cause, slews[cause])
+
+
+def reference_probe(context, table, vector, key):
+    cause, slew = key[3], key[4]
+    if table.pulse:
+        first, second = slew, slew
+    else:
+        other = min(table.index_1 + table.index_2)
+        first, second = (slew, other) if cause == 0 else (other, slew)
+    experiment = table.vectors[vector]
+    return Probe(experiment, first, second, long_offset(experiment, first, second, context.thresholds))
+
+
+def references(context, table, wanted):
+    """Long-offset runs for the (vector, point) pairs given that lack one."""
+    keys = {}
+    for vector, point in wanted:
+        key = reference_key(table, vector, point)
+        if key is not None and key not in context.references:
+            keys.setdefault(key, vector)
+    if not keys:
+        return
+    order = sorted(keys)
+    probes = [reference_probe(context, table, keys[key], key) for key in order]
+    decks = [context.deck(probe, f"{table.label} v{keys[key]} long offset") for key, probe in zip(order, probes)]
+    measures = yield decks
+    for key, deck, values in zip(order, decks, measures):
+        experiment = table.vectors[keys[key]]
+        traces = read_traces(deck, values, context.discovery["outputs"])[0]
+        delays = reference_delays(experiment, traces, deck.cause_times[0])
+        passed, _, reason = judge_probe(experiment, traces, deck.cause_times[0], delays, context.corner.vdd)
+        if not passed:
+            raise MeasurementError(f"{table.label} v{keys[key]}: at a long offset the cell does not do what"
+                                   f" recognition predicts ({reason})")
+        context.references[key] = delays
+
+
+def probe_at(context, table, vector, point, offset):
+    first, second = table.slews(vector, point)
+    return Probe(table.vectors[vector], first, second, offset)
+
+
+def run_searches(context, table, searches):
+    """Run searches, given as {(vector, point): Search}, step by step together until all end."""
+    while True:
+        requests = []
+        for (vector, point), search in searches.items():
+            for offset in search.wanted():
+                requests.append((vector, point, search, offset))
+        if not requests:
+            return
+        decks = []
+        for vector, point, search, offset in requests:
+            probe = probe_at(context, table, vector, point, offset)
+            decks.append(context.deck(probe, f"{table.label} v{vector} {point} {offset * 1e12:.3f} ps"))
+        measures = yield decks
+        for (vector, point, search, offset), deck, values in zip(requests, decks, measures):
+            passed, push = verdict(context, table, vector, point, deck, values)
+            search.update(offset, passed, push)
+
+
+def verdict(context, table, vector, point, deck, values):
+    experiment = table.vectors[vector]
+    traces = read_traces(deck, values, context.discovery["outputs"])[0]
+    key = reference_key(table, vector, point)
+    delays = context.references[key] if key is not None else {}
+    passed, push, _ = judge_probe(experiment, traces, deck.cause_times[0], delays, context.corner.vdd)
+    context.runs += 1
+    return passed, push
+
+
+def first_bracket(context, table, vector, point):
+    first, second = table.slews(vector, point)
+    experiment = table.vectors[vector]
+    half = (edge_ramp(context.thresholds, experiment["first"][1], first)
+            + edge_ramp(context.thresholds, experiment["second"][1], second)) / 2
+    if table.pulse:
+        return SHORTEST_PULSE, half / 2 + FIRST_REACH, SHORTEST_PULSE
+    return -half / 2 - FIRST_SHORT, half / 2 + FIRST_REACH, None
+
+
+def new_search(context, table, vector, point, low=None, high=None):
+    start_low, start_high, floor = first_bracket(context, table, vector, point)
+    low = start_low if low is None else low
+    high = start_high if high is None else high
+    if floor is not None:
+        low = max(low, floor)
+    return Search(f"{table.label} v{vector} at {point}", low, high, floor)
+
+
+def screen(context, table, point):
+    """The worst vector at one point: the first is searched, the others probed at its value, and those
+    that fail there searched upwards from it."""
+    vectors = list(range(len(table.vectors)))
+    yield from references(context, table, [(vector, point) for vector in vectors])
+    leader = vectors[0]
+    searches = {(leader, point): new_search(context, table, leader, point)}
+    yield from run_searches(context, table, searches)
+    value = searches[(leader, point)].value
+    found = {leader: searches[(leader, point)]}
+
+    others = vectors[1:]
+    failing = []
+    if others:
+        decks = [context.deck(probe_at(context, table, vector, point, value), f"{table.label} v{vector} {point} at leader")
+                 for vector in others]
+        measures = yield decks
+        for vector, deck, values in zip(others, decks, measures):
+            passed, push = verdict(context, table, vector, point, deck, values)
+            if not passed:
+                failing.append((vector, push))
+    searches = {}
+    for vector, push in failing:
+        search = new_search(context, table, vector, point, low=value, high=value + TOURNAMENT_WIDTH)
+        search.low_state = (False, push)
+        searches[(vector, point)] = search
+    yield from run_searches(context, table, searches)
+    for (vector, _), search in searches.items():
+        found[vector] = search
+    worst = max(found, key=lambda vector: (found[vector].value, -vector))
+    return worst, {vector: search.value for vector, search in found.items()}, {
+        vector: search.steps for vector, search in found.items()
+    } | {vector: 1 for vector in others if vector not in found} | {
+        vector: found[vector].steps + 1 for vector in found if vector != leader
+    }
+
+
+def predicted(table, point, done):
+    """A seed for a point from done points: bilinear from three, linear along an axis from two, or the
+    nearest one, with the change it predicts from its nearest neighbour."""
+    i, j = point
+    x, y = table.index_1, table.index_2
+    for di in (-1, 1):
+        for dj in (-1, 1):
+            corner = (i + di, j + dj)
+            across, along = (i + di, j), (i, j + dj)
+            if corner in done and across in done and along in done:
+                guess = done[across] + done[along] - done[corner]
+                return guess, abs(guess - done[across]) + abs(guess - done[along]), False
+    best = None
+    for axis, index in ((0, x), (1, y)):
+        for step in (-1, 1):
+            near = (i + step, j) if axis == 0 else (i, j + step)
+            far = (i + 2 * step, j) if axis == 0 else (i, j + 2 * step)
+            if near not in done:
+                continue
+            distance = abs(index[point[axis]] - index[near[axis]])
+            if far in done:
+                slope = (done[near] - done[far]) / (index[near[axis]] - index[far[axis]])
+                guess = done[near] + slope * (index[point[axis]] - index[near[axis]])
+                candidate = (0, distance, guess, abs(guess - done[near]), False)
+            else:
+                candidate = (1, distance, done[near], distance, True)
+            if best is None or candidate[:2] < best[:2]:
+                best = candidate
+    if best is None:
+        return None
+    return best[2], best[3], best[4]
+
+
+def fill(context, table, vector, done):
+    """Every point of one vector's table, in waves seeded from done neighbours."""
+    runs = {}
+    while True:
+        remaining = [point for point in table.points() if point not in done]
+        if not remaining:
+            return runs
+        ready = {}
+        for point in remaining:
+            seed = predicted(table, point, done)
+            if seed is not None:
+                ready[point] = seed
+        if not ready:
+            ready = {remaining[0]: None}
+        yield from references(context, table, [(vector, point) for point in ready])
+        searches = {}
+        for point, seed in ready.items():
+            if seed is None:
+                searches[(vector, point)] = new_search(context, table, vector, point)
+                continue
+            guess, change, lone = seed
+            width = SEED_WIDTH + (SLEW_SHARE if lone else SEED_SHARE) * change
+            searches[(vector, point)] = new_search(context, table, vector, point, guess - width, guess + width)
+        yield from run_searches(context, table, searches)
+        for (_, point), search in searches.items():
+            done[point] = search.value
+            runs[point] = search.steps
+
+
+def table_task(context, table):
+    points = table.points()
+    ends = [points[0], points[-1]]
+    screened = {}
+    for point in ends:
+        screened[point] = yield from screen(context, table, point)
+    chosen = sorted({screened[point][0] for point in ends})
+    values = {}
+    runs = {}
+    for vector in chosen:
+        done = {point: screened[point][1][vector] for point in ends if vector in screened[point][1]}
+        filled = yield from fill(context, table, vector, done)
+        values[vector] = done
+        runs[vector] = filled
+    entries = [[max(values[vector][(i, j)] for vector in chosen) for j in range(len(table.index_2))]
+               for i in range(len(table.index_1))]
+    return {
+        "pin": table.constraint["pin"],
+        "related_pin": table.constraint["related_pin"],
+        "timing_type": table.constraint["timing_type"],
+        "edge": table.edge,
+        "index_1": table.index_1,
+        "index_2": None if table.pulse else table.index_2,
+        "values": entries,
+        "chosen": chosen,
+        "by_vector": {str(vector): [[values[vector][(i, j)] for j in range(len(table.index_2))]
+                                    for i in range(len(table.index_1))] for vector in chosen},
+        "screening": {
+            f"{point[0]} {point[1]}": {
+                "worst": screened[point][0],
+                "values": {str(vector): value for vector, value in sorted(screened[point][1].items())},
+                "runs": {str(vector): count for vector, count in sorted(screened[point][2].items())},
+            }
+            for point in ends
+        },
+        "runs": {str(vector): {f"{i} {j}": count for (i, j), count in sorted(counts.items())}
+                 for vector, counts in runs.items()},
+        "vectors": {str(vector): table.vectors[vector] for vector in chosen},
+    }
+
+
+def drive(tasks, workers, progress=None):
+    """Run generator tasks, each yielding decks and getting their measurements back, until all return."""
+    results = {}
+    waiting = {}
+    ready = queue.Queue()
+    guard = threading.Lock()
+
+    def arrived(name):
+        with guard:
+            waiting[name][2] -= 1
+            complete = waiting[name][2] == 0
+        if complete:
+            ready.put(name)
+
+    def advance(name, task, measures):
+        try:
+            decks = task.send(measures)
+        except StopIteration as stop:
+            results[name] = stop.value
+            if progress is not None:
+                progress(name, len(results), len(tasks))
+            return
+        futures = [workers.submit(Deck(deck.title, deck.text)) for deck in decks]
+        with guard:
+            waiting[name] = [task, futures, len(futures)]
+        if not futures:
+            ready.put(name)
+        for future in futures:
+            future.add_done_callback(lambda _, name=name: arrived(name))
+
+    for name, task in tasks.items():
+        advance(name, task, None)
+    while waiting:
+        name = ready.get()
+        with guard:
+            task, futures, _ = waiting.pop(name)
+        advance(name, task, [future.result() for future in futures])
+    return results
+
+
+def tables_of(discovery, indices, time_scale):
+    found = []
+    index_1 = [value * time_scale for value in indices["constraint"]["index_1"]]
+    index_2 = [value * time_scale for value in indices["constraint"]["index_2"]]
+    pulse = [value * time_scale for value in indices["pulse_width"]["index_1"]]
+    for number, constraint in enumerate(discovery["constraints"]):
+        edges = sorted({vector["constrained_edge"] for vector in constraint["vectors"]})
+        for edge in edges:
+            vectors = [vector for vector in constraint["vectors"] if vector["constrained_edge"] == edge]
+            if constraint["timing_type"] == "min_pulse_width":
+                found.append(Table(discovery["cell"], number, constraint, edge, vectors, pulse, [None]))
+            else:
+                kind_of(constraint["timing_type"])
+                found.append(Table(discovery["cell"], number, constraint, edge, vectors, index_1, index_2))
+    return found
+
+
+def constrain(cells, corner_name, jobs, build=Path("build")):
+    corner = kit.corner(corner_name)
+    kit_lib = kit.liberty(corner_name)
+    header = read_header(kit_lib)
+    thresholds = thresholds_of(header)
+    time_scale = header.units["time"]
+    cap_scale = header.units["capacitance"]
+    started = time.time()
+
+    tasks, contexts, tables = {}, {}, {}
+    for cell in cells:
+        discovery, _ = load_discovery(build, cell)
+        netlist = (build / "netlists" / f"{cell}.spice").resolve()
+        if not netlist.exists():
+            raise MeasurementError(f"{cell}: no flat netlist {netlist}")
+        indices = cell_indices(kit_lib, cell)
+        for needed in ("constraint", "pulse_width", "delay"):
+            if needed not in indices:
+                raise MeasurementError(f"{cell}: the kit's header has no {needed} template")
+        load = indices["delay"]["index_2"][0] * cap_scale
+        context = Context(discovery, corner, str(netlist), thresholds, load)
+        contexts[cell] = context
+        for table in tables_of(discovery, indices, time_scale):
+            name = (cell, table.number, table.edge)
+            tables[name] = table
+            tasks[name] = table_task(context, table)
+
+    def progress(name, done, total):
+        print(f"constraints {done}/{total}: {tables[name].label}, {workers.stats.runs} runs,"
+              f" {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+
+    with Workers(jobs, build) as workers:
+        results = drive(tasks, workers, progress)
+    stats = workers.stats
+
+    written = []
+    for cell, context in contexts.items():
+        record = {
+            "cell": cell,
+            "corner": corner_name,
+            "load": context.load,
+            "tables": [results[name] for name in sorted(results) if name[0] == cell],
+        }
+        out = build / "results" / corner_name / f"{cell}.constraints.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+        written.append(record)
+    summary = dict(vars(stats), name="constraints", cells=list(contexts), wall=time.time() - started)
+    summary.pop("runs_by_deck", None)
+    summary.pop("cached_decks", None)
+    (build / "results" / corner_name / "constraints_runtime.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return written, stats
+
+
+def constraint_groups(record):
+    """Liberty timing groups of one cell's constraint tables: rise_constraint and fall_constraint by the
+    constrained edge."""
+    groups = {}
+    for table in record["tables"]:
+        key = (table["pin"], table["related_pin"], table["timing_type"])
+        group = groups.setdefault(key, {
+            "pin": table["pin"], "related_pin": table["related_pin"], "timing_type": table["timing_type"],
+            "index_1": table["index_1"],
+        })
+        name = f"{table['edge']}_constraint"
+        if name in group:
+            raise MeasurementError(f"{record['cell']}: two {name} tables for {key}")
+        if group["index_1"] != table["index_1"] or group.get("index_2", table["index_2"]) != table["index_2"]:
+            raise MeasurementError(f"{record['cell']}: the tables of {key} differ in their indices")
+        if table["index_2"] is not None:
+            group["index_2"] = table["index_2"]
+        if table["index_2"] is None:
+            group[name] = [row[0] for row in table["values"]]
+        else:
+            group[name] = table["values"]
+    return [groups[key] for key in sorted(groups)]
+
+
+def read_constraints(build, corner_name, cell):
+    path = Path(build) / "results" / corner_name / f"{cell}.constraints.json"
+    if not path.is_file():
+        raise MeasurementError(f"{cell}: no constraint results {path}; run glean constrain first")
+    try:
+        record = json.loads(path.read_text())
+        tables = record["tables"]
+    except (ValueError, KeyError, TypeError):
+        raise MeasurementError(f"{cell}: garbled constraint results {path}") from None
+    if record.get("cell") != cell or record.get("corner") != corner_name or not isinstance(tables, list):
+        raise MeasurementError(f"{cell}: {path} is for another cell or corner, or holds no tables")
+    return record
+
+
+def add_to_runtime(build, corner_name, stats, wall_seconds):
+    """The constraint runs as a batch of the characterisation's run-time record."""
+    path = Path(build) / "results" / corner_name / "runtime.json"
+    try:
+        runtime = json.loads(path.read_text())
+        runtime["batches"].append(dict(vars(stats), name="constraints"))
+        runtime["wall_seconds"] += wall_seconds
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise MeasurementError(f"cannot add the constraint runs to {path}: {error}") from None
+    path.write_text(json.dumps(runtime, indent=1) + "\n")
