@@ -247,22 +247,31 @@ def arc_plan(job, screened):
     return plans
 
 
-def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=False):
+def corner_setup(corner_name):
+    """The corner, the kit's Liberty for it, its header, thresholds and time and capacitance units."""
     corner = kit.corner(corner_name)
     kit_lib = kit.liberty(corner_name)
     header = read_header(kit_lib)
-    thresholds = thresholds_of(header)
-    time_scale = header.units["time"]
-    cap_scale = header.units["capacitance"]
+    return corner, kit_lib, header, thresholds_of(header), header.units["time"], header.units["capacitance"]
+
+
+def confirmed_cell(build, corner_name, cell):
+    """A cell's discovery and flat netlist, once its arcs are confirmed at the corner."""
+    discovery, digest = load_discovery(build, cell)
+    require_confirmation(build, corner_name, cell, digest)
+    netlist = (build / "netlists" / f"{cell}.spice").resolve()
+    if not netlist.exists():
+        raise MeasurementError(f"{cell}: no flat netlist {netlist}")
+    return discovery, netlist
+
+
+def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=False):
+    corner, kit_lib, header, thresholds, time_scale, cap_scale = corner_setup(corner_name)
     started = time.time()
 
     jobs_by_cell = {}
     for cell in cells:
-        discovery, digest = load_discovery(build, cell)
-        require_confirmation(build, corner_name, cell, digest)
-        netlist = (build / "netlists" / f"{cell}.spice").resolve()
-        if not netlist.exists():
-            raise MeasurementError(f"{cell}: no flat netlist {netlist}")
+        discovery, netlist = confirmed_cell(build, corner_name, cell)
         indices = cell_indices(kit_lib, cell)
         slews = [value * time_scale for value in indices["delay"]["index_1"]]
         loads = [value * cap_scale for value in indices["delay"]["index_2"]]

@@ -1,4 +1,5 @@
 import json
+import math
 import queue
 import sys
 import threading
@@ -6,12 +7,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from glean import kit
-from glean.characterize import load_discovery, thresholds_of
-from glean.liberty.header import cell_indices, read_header
+from glean.characterize import confirmed_cell, corner_setup
+from glean.liberty.header import cell_indices
 from glean.measure.constraints import (
-    Probe, Search, SearchError, cause_of, constraint_deck, edge_ramp, judge_probe, long_offset, moves_of,
-    read_traces, reference_delays,
+    Probe, Search, cause_of, constraint_deck, edge_ramp, judge_probe, long_offset, read_traces, reference_delays,
 )
 from glean.measure.timing import MeasurementError
 from glean.recognition.constraints import kind_of
@@ -22,10 +21,10 @@ FIRST_REACH = 300e-12
 FIRST_SHORT = 100e-12
 # a search seeded from done points starts this wide on each side, at least
 SEED_WIDTH = 3e-12
-# and wider by this share of the change that the seed predicts from its nearest neighbour, or of the
-# slew step where one lone neighbour gives no slope
-SEED_SHARE = 0.15
-SLEW_SHARE = 0.15
+# and wider by this share of the change that the seed predicts from its nearest neighbour, or, where one
+# lone neighbour gives no slope, by this many seconds per root second of the step to it
+SEED_SHARE = 0.02
+SLEW_SHARE = 1e-6
 # a vector that fails at the leading vector's value is searched from there up, this far at first
 TOURNAMENT_WIDTH = 20e-12
 # the shortest pulse that a deck can hold
@@ -178,53 +177,81 @@ def new_search(context, table, vector, point, low=None, high=None):
     start_low, start_high, floor = first_bracket(context, table, vector, point)
     low = start_low if low is None else low
     high = start_high if high is None else high
-    if floor is not None:
-        low = max(low, floor)
+    if floor is not None and low < floor:
+        high = max(high, floor + (high - low) / 2)
+        low = floor
     return Search(f"{table.label} v{vector} at {point}", low, high, floor)
 
 
-def screen(context, table, point):
-    """The worst vector at one point: the first is searched, the others probed at its value, and those
-    that fail there searched upwards from it."""
+def gather(tasks):
+    """Run several generators of one table side by side, and return their results in order."""
+    tasks = list(tasks)
+    results = [None] * len(tasks)
+    active = {}
+    for number, task in enumerate(tasks):
+        try:
+            active[number] = task.send(None)
+        except StopIteration as stop:
+            results[number] = stop.value
+    while active:
+        order = sorted(active)
+        measures = yield [deck for number in order for deck in active[number]]
+        following = {}
+        position = 0
+        for number in order:
+            count = len(active[number])
+            try:
+                following[number] = tasks[number].send(measures[position:position + count])
+            except StopIteration as stop:
+                results[number] = stop.value
+            position += count
+        active = following
+    return results
+
+
+def tournament(context, table, point, leader, bracket=None):
+    """The worst vector at one point: the leader is searched, every other vector is run once at its
+    value, and each that fails there is searched upwards from it, so the largest value is exact."""
     vectors = list(range(len(table.vectors)))
     yield from references(context, table, [(vector, point) for vector in vectors])
-    leader = vectors[0]
-    searches = {(leader, point): new_search(context, table, leader, point)}
+    low, high = bracket if bracket is not None else (None, None)
+    searches = {(leader, point): new_search(context, table, leader, point, low, high)}
     yield from run_searches(context, table, searches)
     value = searches[(leader, point)].value
-    found = {leader: searches[(leader, point)]}
+    found = {leader: value}
+    runs = searches[(leader, point)].steps
 
-    others = vectors[1:]
-    failing = []
-    if others:
-        decks = [context.deck(probe_at(context, table, vector, point, value), f"{table.label} v{vector} {point} at leader")
-                 for vector in others]
-        measures = yield decks
-        for vector, deck, values in zip(others, decks, measures):
-            passed, push = verdict(context, table, vector, point, deck, values)
-            if not passed:
-                failing.append((vector, push))
+    others = [vector for vector in vectors if vector != leader]
+    decks = [context.deck(probe_at(context, table, vector, point, value), f"{table.label} v{vector} {point} at leader")
+             for vector in others]
+    measures = yield decks
+    runs += len(decks)
     searches = {}
-    for vector, push in failing:
-        search = new_search(context, table, vector, point, low=value, high=value + TOURNAMENT_WIDTH)
-        search.low_state = (False, push)
-        searches[(vector, point)] = search
+    for vector, deck, values in zip(others, decks, measures):
+        passed, push = verdict(context, table, vector, point, deck, values)
+        if not passed:
+            search = new_search(context, table, vector, point, value, value + TOURNAMENT_WIDTH)
+            search.low_state = (False, push)
+            searches[(vector, point)] = search
     yield from run_searches(context, table, searches)
     for (vector, _), search in searches.items():
-        found[vector] = search
-    worst = max(found, key=lambda vector: (found[vector].value, -vector))
-    return worst, {vector: search.value for vector, search in found.items()}, {
-        vector: search.steps for vector, search in found.items()
-    } | {vector: 1 for vector in others if vector not in found} | {
-        vector: found[vector].steps + 1 for vector in found if vector != leader
-    }
+        found[vector] = search.value
+        runs += search.steps
+    worst = max(found, key=lambda vector: (found[vector], -vector))
+    return {"worst": worst, "value": found[worst], "values": found, "runs": runs}
 
 
 def predicted(table, point, done):
     """A seed for a point from done points: bilinear from three, linear along an axis from two, or the
-    nearest one, with the change it predicts from its nearest neighbour."""
+    nearest one, with the change it predicts from its nearest neighbour.
+
+    The axes are the square roots of the transitions, along which the tables of the six cells at tt bend
+    least: seeds taken so from the other entries of those tables missed by 9 ps at the median, and by
+    47 ps along the transitions themselves.
+    """
     i, j = point
-    x, y = table.index_1, table.index_2
+    x = [math.sqrt(value) for value in table.index_1]
+    y = [math.sqrt(value) for value in table.index_2 if value is not None] or [0.0]
     for di in (-1, 1):
         for dj in (-1, 1):
             corner = (i + di, j + dj)
@@ -253,51 +280,33 @@ def predicted(table, point, done):
     return best[2], best[3], best[4]
 
 
-def fill(context, table, vector, done):
-    """Every point of one vector's table, in waves seeded from done neighbours."""
-    runs = {}
-    while True:
-        remaining = [point for point in table.points() if point not in done]
-        if not remaining:
-            return runs
-        ready = {}
-        for point in remaining:
+def table_task(context, table):
+    """Every point of a table, the smallest and largest first, then in waves seeded from done neighbours,
+    each point the worst over every vector."""
+    points = table.points()
+    ends = [points[0], points[-1]]
+    found = dict(zip(ends, (yield from gather(tournament(context, table, point, 0) for point in ends))))
+    while len(found) < len(points):
+        done = {point: result["value"] for point, result in found.items()}
+        wave = []
+        for point in points:
+            if point in found:
+                continue
             seed = predicted(table, point, done)
-            if seed is not None:
-                ready[point] = seed
-        if not ready:
-            ready = {remaining[0]: None}
-        yield from references(context, table, [(vector, point) for point in ready])
-        searches = {}
-        for point, seed in ready.items():
             if seed is None:
-                searches[(vector, point)] = new_search(context, table, vector, point)
                 continue
             guess, change, lone = seed
             width = SEED_WIDTH + (SLEW_SHARE if lone else SEED_SHARE) * change
-            searches[(vector, point)] = new_search(context, table, vector, point, guess - width, guess + width)
-        yield from run_searches(context, table, searches)
-        for (_, point), search in searches.items():
-            done[point] = search.value
-            runs[point] = search.steps
+            nearest = min(found, key=lambda other: (abs(other[0] - point[0]) + abs(other[1] - point[1]), other))
+            wave.append((point, found[nearest]["worst"], (guess - width, guess + width)))
+        if not wave:
+            point = next(point for point in points if point not in found)
+            wave = [(point, 0, None)]
+        results = yield from gather(tournament(context, table, point, leader, bracket) for point, leader, bracket in wave)
+        for (point, _, _), result in zip(wave, results):
+            found[point] = result
 
-
-def table_task(context, table):
-    points = table.points()
-    ends = [points[0], points[-1]]
-    screened = {}
-    for point in ends:
-        screened[point] = yield from screen(context, table, point)
-    chosen = sorted({screened[point][0] for point in ends})
-    values = {}
-    runs = {}
-    for vector in chosen:
-        done = {point: screened[point][1][vector] for point in ends if vector in screened[point][1]}
-        filled = yield from fill(context, table, vector, done)
-        values[vector] = done
-        runs[vector] = filled
-    entries = [[max(values[vector][(i, j)] for vector in chosen) for j in range(len(table.index_2))]
-               for i in range(len(table.index_1))]
+    rows, columns = len(table.index_1), len(table.index_2)
     return {
         "pin": table.constraint["pin"],
         "related_pin": table.constraint["related_pin"],
@@ -305,21 +314,14 @@ def table_task(context, table):
         "edge": table.edge,
         "index_1": table.index_1,
         "index_2": None if table.pulse else table.index_2,
-        "values": entries,
-        "chosen": chosen,
-        "by_vector": {str(vector): [[values[vector][(i, j)] for j in range(len(table.index_2))]
-                                    for i in range(len(table.index_1))] for vector in chosen},
-        "screening": {
-            f"{point[0]} {point[1]}": {
-                "worst": screened[point][0],
-                "values": {str(vector): value for vector, value in sorted(screened[point][1].items())},
-                "runs": {str(vector): count for vector, count in sorted(screened[point][2].items())},
-            }
+        "values": [[found[(i, j)]["value"] for j in range(columns)] for i in range(rows)],
+        "worst": [[found[(i, j)]["worst"] for j in range(columns)] for i in range(rows)],
+        "runs": [[found[(i, j)]["runs"] for j in range(columns)] for i in range(rows)],
+        "vectors": len(table.vectors),
+        "corners": {
+            f"{point[0]} {point[1]}": {str(vector): value for vector, value in sorted(found[point]["values"].items())}
             for point in ends
         },
-        "runs": {str(vector): {f"{i} {j}": count for (i, j), count in sorted(counts.items())}
-                 for vector, counts in runs.items()},
-        "vectors": {str(vector): table.vectors[vector] for vector in chosen},
     }
 
 
@@ -381,20 +383,12 @@ def tables_of(discovery, indices, time_scale):
 
 
 def constrain(cells, corner_name, jobs, build=Path("build")):
-    corner = kit.corner(corner_name)
-    kit_lib = kit.liberty(corner_name)
-    header = read_header(kit_lib)
-    thresholds = thresholds_of(header)
-    time_scale = header.units["time"]
-    cap_scale = header.units["capacitance"]
+    corner, kit_lib, header, thresholds, time_scale, cap_scale = corner_setup(corner_name)
     started = time.time()
 
     tasks, contexts, tables = {}, {}, {}
     for cell in cells:
-        discovery, _ = load_discovery(build, cell)
-        netlist = (build / "netlists" / f"{cell}.spice").resolve()
-        if not netlist.exists():
-            raise MeasurementError(f"{cell}: no flat netlist {netlist}")
+        discovery, netlist = confirmed_cell(build, corner_name, cell)
         indices = cell_indices(kit_lib, cell)
         for needed in ("constraint", "pulse_width", "delay"):
             if needed not in indices:

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from glean import constrain, kit
-from glean.constrain import Table, constraint_groups, predicted, read_constraints, screen, table_task
+from glean.constrain import Table, constraint_groups, predicted, read_constraints, tournament, table_task
 from glean.measure.constraints import (
     PUSH_OUT, RESOLUTION, WIDENINGS, Probe, Search, SearchError, Trace, constraint_deck, judge, judge_probe,
     moves_of, pulse_points, read_traces,
@@ -315,8 +315,9 @@ def grid(index_1, index_2):
                  "rise", [], index_1, index_2)
 
 
-INDEX_1 = [10 * PS, 40 * PS, 160 * PS]
-INDEX_2 = [20 * PS, 50 * PS, 300 * PS]
+# square numbers of ps, so that the seeds, taken along the square roots of the transitions, come out round
+INDEX_1 = [9 * PS, 36 * PS, 144 * PS]
+INDEX_2 = [16 * PS, 49 * PS, 289 * PS]
 
 
 def test_a_seed_is_bilinear_from_three_done_points():
@@ -334,9 +335,10 @@ def test_a_seed_is_bilinear_from_three_done_points():
 @pytest.mark.parametrize(
     "done, point, near, expected",
     [
-        ({(0, 0): 30 * PS, (1, 0): 25 * PS}, (2, 0), (1, 0), 5 * PS),
-        ({(2, 0): 5 * PS, (1, 0): 25 * PS}, (0, 0), (1, 0), 30 * PS),
-        ({(0, 0): 30 * PS, (0, 1): 37 * PS}, (0, 2), (0, 1), 37 * PS + 7 / 30 * 250 * PS),
+        # root transitions 3, 6 and 12 along the first axis, 4, 7 and 17 along the second
+        ({(0, 0): 30 * PS, (1, 0): 25 * PS}, (2, 0), (1, 0), 15 * PS),
+        ({(2, 0): 5 * PS, (1, 0): 25 * PS}, (0, 0), (1, 0), 35 * PS),
+        ({(0, 0): 30 * PS, (0, 1): 37 * PS}, (0, 2), (0, 1), 37 * PS + 7 / 3 * 10 * PS),
     ],
 )
 def test_a_seed_is_linear_along_an_axis_from_two_done_points(done, point, near, expected):
@@ -347,13 +349,14 @@ def test_a_seed_is_linear_along_an_axis_from_two_done_points(done, point, near, 
 
 
 @pytest.mark.parametrize(
-    "index_2, nearest", [([20 * PS, 50 * PS, 300 * PS], (1, 0)), ([20 * PS, 270 * PS, 300 * PS], (1, 2))]
+    "index_2, nearest", [([16 * PS, 49 * PS, 289 * PS], (1, 0)), ([16 * PS, 256 * PS, 289 * PS], (1, 2))]
 )
 def test_a_seed_from_lone_points_takes_the_nearest(index_2, nearest):
     done = {(1, 0): 44 * PS, (1, 2): 71 * PS}
     guess, change, lone = predicted(grid(INDEX_1, index_2), (1, 1), done)
     assert guess == done[nearest]
-    assert change == pytest.approx(30 * PS)
+    # the step to the nearest point, in root seconds: 3 or 1 root ps
+    assert change == pytest.approx((3 if nearest == (1, 0) else 1) * 1e-6)
     assert lone
 
 
@@ -413,38 +416,55 @@ def d_table():
 
 
 @pytest.mark.parametrize("values, worst", [((50 * PS, 80 * PS), 1), ((80 * PS, 50 * PS), 0)])
-def test_screen_picks_the_vector_with_the_larger_boundary(boundaries, values, worst):
+def test_a_tournament_picks_the_vector_with_the_larger_boundary(boundaries, values, worst):
     boundaries.update({vector: (lambda point, value=value: value) for vector, value in enumerate(values)})
-    found, searched, runs = finish(screen(Planned(), d_table(), (0, 0)))
-    assert found == worst
-    assert values[worst] <= searched[worst] <= values[worst] + RESOLUTION
+    result = finish(tournament(Planned(), d_table(), (0, 0), 0))
+    assert result["worst"] == worst
+    assert values[worst] <= result["value"] <= values[worst] + RESOLUTION
     if worst == 0:
-        assert list(searched) == [0]
-        assert runs[1] == 1
+        # the other vector passes at the leader's value, so it is run once and never searched
+        assert list(result["values"]) == [0]
     else:
-        assert values[0] <= searched[0] <= values[0] + RESOLUTION
+        assert values[0] <= result["values"][0] <= values[0] + RESOLUTION
 
 
-def test_equal_boundaries_pick_the_first_vector(boundaries):
+@pytest.mark.parametrize("leader", [0, 1])
+def test_the_worst_vector_wins_whichever_vector_leads(boundaries, leader):
+    boundaries.update({0: lambda point: 50 * PS, 1: lambda point: 80 * PS})
+    result = finish(tournament(Planned(), d_table(), (0, 0), leader))
+    assert result["worst"] == 1
+    assert 80 * PS <= result["value"] <= 80 * PS + RESOLUTION
+
+
+def test_equal_boundaries_pick_the_leader(boundaries):
     boundaries.update({0: lambda point: 50 * PS, 1: lambda point: 50 * PS})
-    found, searched, _ = finish(screen(Planned(), d_table(), (0, 0)))
-    assert found == 0 and list(searched) == [0]
+    result = finish(tournament(Planned(), d_table(), (0, 0), 0))
+    assert result["worst"] == 0 and list(result["values"]) == [0]
 
 
 def test_a_table_takes_the_larger_of_two_vectors_at_every_point(boundaries):
-    # vector 0 is the worse at the smallest slews and vector 1 at the largest
+    # vector 0 is the worse at the smallest transitions and vector 1 at the largest
     boundaries[0] = lambda point: (60 - 10 * (point[0] + point[1])) * PS
     boundaries[1] = lambda point: (40 + 15 * (point[0] + point[1])) * PS
     result = finish(table_task(Planned(), d_table()))
 
-    assert result["chosen"] == [0, 1]
-    assert result["screening"]["0 0"]["worst"] == 0
-    assert result["screening"]["2 2"]["worst"] == 1
-    assert set(result["runs"]) == {"0", "1"}
+    assert result["worst"][0][0] == 0
+    assert result["worst"][2][2] == 1
     for i, row in enumerate(result["values"]):
         for j, value in enumerate(row):
             larger = max(boundaries[0]((i, j)), boundaries[1]((i, j)))
             assert larger <= value <= larger + RESOLUTION
+            assert result["worst"][i][j] == (0 if boundaries[0]((i, j)) > boundaries[1]((i, j)) else 1)
+
+
+def test_a_vector_worst_only_inside_the_table_sets_those_entries(boundaries):
+    # vector 1 is the worse at the centre alone, which screening at the two ends cannot see
+    boundaries[0] = lambda point: 50 * PS
+    boundaries[1] = lambda point: (70 if point == (1, 1) else 30) * PS
+    result = finish(table_task(Planned(), d_table()))
+    assert result["worst"][1][1] == 1
+    assert 70 * PS <= result["values"][1][1] <= 70 * PS + RESOLUTION
+    assert all(result["worst"][i][j] == 0 for i in range(3) for j in range(3) if (i, j) != (1, 1))
 
 
 # liberty groups and stored results

@@ -3,10 +3,10 @@ import sys
 from pathlib import Path
 
 from glean import kit
-from glean.characterize import load_discovery, thresholds_of
+from glean.characterize import corner_setup, load_discovery
 from glean.checks.confirm import subckt_ports
 from glean.constrain import Context, drive, probe_at, read_constraints, references, tables_of, verdict
-from glean.liberty.header import cell_indices, read_header
+from glean.liberty.header import cell_indices
 from glean.measure.timing import MeasurementError
 from glean.spice.runner import SimulationError, Workers
 
@@ -26,8 +26,7 @@ def check_task(context, table, entry, point):
     """Every side vector at the table value, and the vector that set the value 5 ps inside it."""
     i, j = point
     value = entry["values"][i][j]
-    by_vector = {int(vector): values[i][j] for vector, values in entry["by_vector"].items()}
-    worst = max(by_vector, key=lambda vector: (by_vector[vector], -vector))
+    worst = entry["worst"][i][j]
     vectors = list(range(len(table.vectors)))
     yield from references(context, table, [(vector, point) for vector in vectors])
     runs = [(vector, value) for vector in vectors] + [(worst, value - INSIDE)]
@@ -50,7 +49,8 @@ def check_task(context, table, entry, point):
         problems.append(f"vector {worst} still passes {INSIDE * 1e12:g} ps inside the table value")
     return {
         "point": list(point),
-        "slews": list(table.slews(worst, point)),
+        "constrained_slew": table.index_1[i],
+        "related_slew": None if table.pulse else table.index_2[j],
         "value": value,
         "vectors": len(vectors),
         "passing_at_value": len(vectors) - len(failing),
@@ -61,14 +61,14 @@ def check_task(context, table, entry, point):
     }
 
 
-def check_cell_tasks(build, corner, cell, thresholds, time_scale, kit_lib, netlist):
+def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_unit, kit_lib, netlist):
     discovery, _ = load_discovery(build, cell)
     record = read_constraints(build, corner.name, cell)
     ports = subckt_ports(netlist.read_text(), cell)
     if [port.lower() for port in ports] != [port.lower() for port in discovery["ports"]]:
         raise MeasurementError(f"{cell}: the kit netlist orders the ports {' '.join(ports)} differently")
     indices = cell_indices(kit_lib, cell)
-    load = indices["delay"]["index_2"][0] * record_scale(kit_lib)
+    load = indices["delay"]["index_2"][0] * capacitance_unit
     if abs(load - record["load"]) > 1e-18:
         raise MeasurementError(f"{cell}: the constraint results were measured with another load")
     context = Context(discovery, corner, str(netlist), thresholds, load)
@@ -85,10 +85,6 @@ def check_cell_tasks(build, corner, cell, thresholds, time_scale, kit_lib, netli
     if tables:
         raise MeasurementError(f"{cell}: no results for the constraint tables {sorted(tables)}")
     return tasks
-
-
-def record_scale(kit_lib):
-    return read_header(kit_lib).units["capacitance"]
 
 
 def pending_items(path):
@@ -112,13 +108,16 @@ def report_text(results, command, corner):
         " the kit's SPICE file as shipped. Every side vector that the discovery lists must meet the definition at"
         f" the table value, and the vector that set the value must fail it {INSIDE * 1e12:g} ps inside the value.",
         "",
-        "| cell | pin | related pin | timing_type | edge | slews (ps) | value (ps) | vectors passing at value"
+        "| cell | pin | related pin | timing_type | edge | constrained, related transition (ps) | value (ps)"
+        " | vectors passing at value"
         f" | {INSIDE * 1e12:g} ps inside | result |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (cell, name), result in sorted(results.items()):
         _, pin, related, timing_type, edge = name.split("/")
-        slews = ", ".join(f"{slew * 1e12:.1f}" for slew in result["slews"])
+        slews = f"{result['constrained_slew'] * 1e12:.1f}"
+        if result["related_slew"] is not None:
+            slews += f", {result['related_slew'] * 1e12:.1f}"
         lines.append(
             f"| {cell} | {pin} | {related} | {timing_type} | {edge} | {slews} | {result['value'] * 1e12:.1f}"
             f" | {result['passing_at_value']} of {result['vectors']}"
@@ -130,15 +129,14 @@ def report_text(results, command, corner):
 
 def check_constraints(cells, corner_name, jobs, build, pending, command):
     build = Path(build)
-    corner = kit.corner(corner_name)
-    kit_lib = kit.liberty(corner_name)
-    header = read_header(kit_lib)
-    thresholds = thresholds_of(header)
+    corner, kit_lib, header, thresholds, _, _ = corner_setup(corner_name)
     netlist = kit.spice_netlist()
     tasks = {}
     try:
         for cell in cells:
-            tasks.update(check_cell_tasks(build, corner, cell, thresholds, header.units["time"], kit_lib, netlist))
+            tasks.update(check_cell_tasks(
+                build, corner, cell, thresholds, header.units["time"], header.units["capacitance"], kit_lib, netlist,
+            ))
         with Workers(jobs, build) as workers:
             results = drive(tasks, workers)
     except (MeasurementError, SimulationError) as error:

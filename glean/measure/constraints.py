@@ -16,8 +16,8 @@ SETTLE_SECONDS = 3e-9
 LEAD_SECONDS = 1e-9
 # the search stops when its bracket is this narrow
 RESOLUTION = 1e-12
-# a bracket that holds no answer is widened this many times, then the search fails
-WIDENINGS = 6
+# a bracket that holds no answer is widened, twice as wide each time, this many times, then the search fails
+WIDENINGS = 8
 # and the step count of one search is bounded
 STEPS = 40
 
@@ -375,14 +375,14 @@ class Search:
         width = self.high - self.low
         if low_passed:
             self.high, self.high_state = self.low, self.low_state
-            self.low, self.low_state = self.low - 4 * width, None
+            self.low, self.low_state = self.low - 2 * width, None
             if self.floor is not None and self.low < self.floor:
                 if self.high <= self.floor:
                     raise SearchError(f"{self.name}: passes at the shortest offset {self.floor * 1e12:.1f} ps")
                 self.low = self.floor
         else:
             self.low, self.low_state = self.high, self.high_state
-            self.high, self.high_state = self.high + 4 * width, None
+            self.high, self.high_state = self.high + 2 * width, None
 
     @property
     def value(self):

@@ -19,7 +19,7 @@ def kind_of(timing_type):
     return stem, "rise" if edge == "rising" else "fall"
 
 
-def constrained_edges(constraint, roles, controls):
+def constrained_edges(constraint, controls):
     """Edges of the constrained pin: the release of a clear or preset, its active edge for a pulse."""
     kind, _ = kind_of(constraint["timing_type"])
     pin = constraint["pin"]
@@ -51,14 +51,14 @@ def apply(model, vector, state, pin, edge):
     return changed, state, model.outputs_of(values)
 
 
-def experiments(model, reach, constraint, roles, controls):
+def experiments(model, reach, constraint, controls):
     """Every reachable start state in which the order of the two edges decides the outputs.
 
     A pulse is kept where it moves an output. Each entry holds the pin-only sequence to its start state
     and the outputs before, between and after the two edges.
     """
     found = {}
-    for constrained_edge in constrained_edges(constraint, roles, controls):
+    for constrained_edge in constrained_edges(constraint, controls):
         (first_pin, first_edge), (second_pin, second_edge) = edges_of(constraint, constrained_edge)
         for key in reach.settled():
             vector, state = key
@@ -102,10 +102,10 @@ def experiments(model, reach, constraint, roles, controls):
     return [found[signature] for signature in sorted(found)]
 
 
-def with_experiments(model, reach, listed, roles, controls):
+def with_experiments(model, reach, listed, controls):
     result = []
     for constraint in listed:
-        entries = experiments(model, reach, constraint, roles, controls)
+        entries = experiments(model, reach, constraint, controls)
         if not entries:
             raise RecognitionError(
                 f"no reachable state shows the {constraint['timing_type']} of {constraint['pin']}"

@@ -210,7 +210,7 @@ def recognise(cell: Cell) -> dict:
         "states": ordered_states,
         "arcs": arcs,
         "constraints": with_experiments(
-            model, reach, constraints(kind, clock, clock_level, clock_gate, roles, controls, model.inputs), roles, controls,
+            model, reach, constraints(kind, clock, clock_level, clock_gate, roles, controls, model.inputs), controls,
         ),
     }
 

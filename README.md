@@ -9,7 +9,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
 | command | does |
 |---|---|
 | `make lib` | recognises the six cells, compares their arcs with the kit's, confirms every arc in ngspice, and builds the default library, `build/lib/tt/glean_sg13g2_tt.lib`, with the six cells at tt |
-| `make check` | runs the tests, builds the library, runs `signoff run signoff/glean.toml` and prints `signoff/pending` |
+| `make check` | runs the tests, builds the library, runs `glean check constraints` and `signoff run signoff/glean.toml`, and prints `signoff/pending` |
 
 Both create a Python 3.11 virtual environment in `.venv` and install the package with its dependencies (numpy, scipy, networkx, lark, pytest) on first use. `.ci/run` installs the system packages it needs and calls `make check`.
 
@@ -30,7 +30,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | import and recognition | `glean discover CELL...` | `build/netlists/CELL.spice`, `build/discovery/CELL.json` |
 | comparison with the kit's arc sets | `glean compare arcs CELL...` | `build/reports/arcs_vs_kit.md` |
 | arc confirmation in ngspice | `glean confirm --corner tt -j N CELL...` | `build/confirm/tt/CELL.json`, `build/reports/confirm_tt.md` |
-| characterisation | `glean characterize --corner tt -j N CELL...` | `build/results/tt/CELL.json`, `build/lib/tt/timing/glean_sg13g2_tt.lib`, `build/lib/tt/glean_sg13g2_tt.lib` |
+| characterisation: delays, transitions, capacitance, leakage, then constraints | `glean characterize --corner tt -j N CELL...` | `build/results/tt/CELL.json`, `build/results/tt/CELL.constraints.json`, `build/lib/tt/timing/glean_sg13g2_tt.lib`, `build/lib/tt/glean_sg13g2_tt.lib` |
+| constraints alone | `glean constrain --corner tt -j N CELL...` | `build/results/tt/CELL.constraints.json` |
+| constraint check against direct runs | `glean check constraints --corner tt -j N CELL...` | `build/checks/tt/constraints.json`, `build/reports/constraints_tt.md` |
 | run time | `glean report runtime` | `build/reports/runtime_tt.md` |
 | timing decisions | `glean report timing` | `build/reports/timing_tt.md` |
 
