@@ -52,8 +52,45 @@ def runtime_report(build, corner):
     )
     lines.append("")
     lines += cell_lines(path, stats)
+    lines += constraint_lines(build, corner, stats["cells"])
     lines += confirmation_lines(build, corner)
     return "\n".join(lines)
+
+
+def constraint_lines(build, corner, cells):
+    """Runs of the constraint searches per table entry, from each cell's constraint results."""
+    folder = build / "results" / corner
+    lines = [
+        f"## Constraint searches at {corner}",
+        "",
+        f"From the constraint results in `{folder.as_posix()}`. Runs count every probe of an entry's search and of"
+        " its other side states, whether it ran or came from the cache; long-offset references are not included.",
+        "",
+        "| cell | tables | entries | runs | runs an entry |",
+        "|---|---|---|---|---|",
+    ]
+    total = {"tables": 0, "entries": 0, "runs": 0}
+    for cell in cells:
+        path = folder / f"{cell}.constraints.json"
+        if not path.exists():
+            raise FileNotFoundError(f"{path}: no constraint results for {cell}; run glean characterize first")
+        try:
+            tables = json.loads(path.read_text())["tables"]
+            runs = [count for table in tables for row in table["runs"] for count in row]
+        except (ValueError, KeyError, TypeError):
+            raise ValueError(f"{path}: garbled constraint results") from None
+        figures = {"tables": len(tables), "entries": len(runs), "runs": sum(runs)}
+        for key in total:
+            total[key] += figures[key]
+        for name, row in ((cell, figures),):
+            lines.append(f"| {name} | {row['tables']} | {row['entries']} | {row['runs']} | {_per(row)} |")
+    lines.append(f"| total | {total['tables']} | {total['entries']} | {total['runs']} | {_per(total)} |")
+    lines.append("")
+    return lines
+
+
+def _per(figures):
+    return f"{figures['runs'] / figures['entries']:.1f}" if figures["entries"] else "none"
 
 
 def cell_lines(path, stats):

@@ -36,10 +36,33 @@ def two_batches():
     return [first, second]
 
 
-def write_runtime(build, batches, cells=("one",)):
+def write_runtime(build, batches, cells=("one",), runs=((9, 7), (5, 3))):
     path = build / "results" / "tt" / "runtime.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"cells": list(cells), "corner": "tt", "jobs": 2, "wall_seconds": 9.0, "batches": batches}))
+    for cell in cells:
+        tables = [{"runs": [list(row) for row in runs]}, {"runs": [[4], [6]]}]
+        (path.parent / f"{cell}.constraints.json").write_text(json.dumps({"cell": cell, "tables": tables}))
+
+
+def test_constraint_runs_are_counted_an_entry(tmp_path):
+    write_runtime(tmp_path, two_batches(), CELLS)
+    rows = table_rows(runtime_report(tmp_path, "tt"), "## Constraint searches at tt")
+    # two tables of four and two entries, 34 runs in all, for each of the three cells
+    assert rows[0] == "| sg13g2_dlhq_1 | 2 | 6 | 34 | 5.7 |"
+    assert rows[-1] == "| total | 6 | 18 | 102 | 5.7 |"
+
+
+@pytest.mark.parametrize("text", [None, "{}", "not json"])
+def test_missing_or_garbled_constraint_results_fail(tmp_path, text):
+    write_runtime(tmp_path, two_batches(), CELLS)
+    path = tmp_path / "results" / "tt" / "sg13g2_dllrq_1.constraints.json"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises((FileNotFoundError, ValueError), match="constraint results"):
+        runtime_report(tmp_path, "tt")
 
 
 def write_confirmation(build, cell, stats):

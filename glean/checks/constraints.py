@@ -4,10 +4,12 @@ from pathlib import Path
 
 from glean import kit
 from glean.characterize import corner_setup, load_discovery
-from glean.checks.confirm import subckt_ports
+from glean.checks.confirm import ConfirmError, subckt_ports
+from glean.checks.pending import PendingError, read_pending
 from glean.constrain import Context, drive, probe_at, read_constraints, references, tables_of, verdict
 from glean.liberty.header import cell_indices
 from glean.measure.timing import MeasurementError
+from glean.recognition import RecognitionError
 from glean.spice.runner import SimulationError, Workers
 
 # an interior point that the screening runs at the table corners never touch
@@ -22,11 +24,24 @@ def item_name(cell, table):
     return f"{cell}/{table['pin']}/{table['related_pin']}/{table['timing_type']}/{table['edge']}"
 
 
+def entry_at(cell, table, entry, point):
+    """The value and the worst vector of a result entry at a point, after checking both."""
+    i, j = point
+    try:
+        value = float(entry["values"][i][j])
+        worst = entry["worst"][i][j]
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise MeasurementError(f"{cell}: the results of {table.label} hold no value and worst vector at {point}") from None
+    if not isinstance(worst, int) or isinstance(worst, bool) or not 0 <= worst < len(table.vectors):
+        raise MeasurementError(f"{cell}: the worst vector {worst!r} of {table.label} at {point} is not one of its"
+                               f" {len(table.vectors)} vectors")
+    return value, worst
+
+
 def check_task(context, table, entry, point):
     """Every side vector at the table value, and the vector that set the value 5 ps inside it."""
     i, j = point
-    value = entry["values"][i][j]
-    worst = entry["worst"][i][j]
+    value, worst = entry_at(table.cell, table, entry, point)
     vectors = list(range(len(table.vectors)))
     yield from references(context, table, [(vector, point) for vector in vectors])
     runs = [(vector, value) for vector in vectors] + [(worst, value - INSIDE)]
@@ -68,6 +83,9 @@ def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_un
     if [port.lower() for port in ports] != [port.lower() for port in discovery["ports"]]:
         raise MeasurementError(f"{cell}: the kit netlist orders the ports {' '.join(ports)} differently")
     indices = cell_indices(kit_lib, cell)
+    for needed in ("constraint", "pulse_width", "delay"):
+        if needed not in indices:
+            raise MeasurementError(f"{cell}: the kit's header has no {needed} template")
     load = indices["delay"]["index_2"][0] * capacitance_unit
     if abs(load - record["load"]) > 1e-18:
         raise MeasurementError(f"{cell}: the constraint results were measured with another load")
@@ -81,6 +99,7 @@ def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_un
             raise MeasurementError(f"{cell}: the results hold a table {key} that the discovery does not list")
         table = tables.pop(key)
         point = PULSE_POINT if table.pulse else CHECK_POINT
+        entry_at(cell, table, entry, point)
         tasks[(cell, item_name(cell, entry))] = check_task(context, table, entry, point)
     if tables:
         raise MeasurementError(f"{cell}: no results for the constraint tables {sorted(tables)}")
@@ -88,12 +107,15 @@ def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_un
 
 
 def pending_items(path):
-    """Items of the own constraint check that the pending list holds."""
+    """Items of the own constraint check that the pending list holds, each CELL/PIN/RELATED/TIMING_TYPE/EDGE."""
     items = set()
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith(PENDING_KEY + ":"):
-            items.add(words[0][len(PENDING_KEY) + 1:])
+    for key, _ in read_pending(path):
+        if not key.startswith(PENDING_KEY + ":"):
+            continue
+        item = key[len(PENDING_KEY) + 1:]
+        if len(item.split("/")) != 5 or not all(item.split("/")):
+            raise PendingError(f"{path}: {key} does not name CELL/PIN/RELATED_PIN/TIMING_TYPE/EDGE")
+        items.add(item)
     return items
 
 
@@ -133,17 +155,17 @@ def check_constraints(cells, corner_name, jobs, build, pending, command):
     netlist = kit.spice_netlist()
     tasks = {}
     try:
+        listed = pending_items(pending)
         for cell in cells:
             tasks.update(check_cell_tasks(
                 build, corner, cell, thresholds, header.units["time"], header.units["capacitance"], kit_lib, netlist,
             ))
         with Workers(jobs, build) as workers:
             results = drive(tasks, workers)
-    except (MeasurementError, SimulationError) as error:
+    except (MeasurementError, SimulationError, PendingError, ConfirmError, RecognitionError) as error:
         print(f"check constraints: {error}", file=sys.stderr)
         return 1
 
-    listed = pending_items(pending)
     status = 0
     names = {name for _, name in results}
     for (cell, name), result in sorted(results.items()):
