@@ -124,7 +124,7 @@ A reader who had no part in the plan read the specification and the plan after t
      - Recounted from the plan's own figures, constraints alone take 38 to 65 CPU-minutes, because a held-output search has a bistable measure and stays a bisection, and a deck of several probes pays for every instance's fine steps.
      - blocks the release
      - Measure one whole table and one batched step deck first; bisection on held outputs; one long-offset reference for each transition of the moving edge; neighbour seeds; batching only where it measures cheaper.
-     - ``doc/reports/constraint_batching.md`` (seven probes cost more in one deck than in seven), ``doc/reports/runtime.md`` (the constraint batch of the CI build), and the budget row in ``signoff/pending``
+     - ``doc/reports/constraint_batching.md`` (in five pairs, one deck of seven probes cost 1.15 times the CPU of seven decks of one), ``doc/reports/runtime.md`` (154.9 CPU-minutes for the constraint tables in the CI build on commit 082dc95), and the budget rows in ``signoff/pending``
    * - 2
      - sg13g2_lgcp_1 hold: GATE falls inside the latch's closing delay, GCLK rises on time and falls tens of ps later, so a delay-growth rule passes a truncated clock. The same holds for a flip-flop hold at which Q crosses and reverts, and a removal at which Q swings past 50% and returns.
      - wrong model shipped
@@ -135,6 +135,46 @@ A reader who had no part in the plan read the specification and the plan after t
      - wrong model shipped
      - Hidden states come from the switch-level enumeration (no output changes) and must be reachable; every hidden deck fails when an output moves by more than 10% of VDD.
      - plan step 6, pending row ``project:unbuilt:hidden-power``
+
+Review of the constraint step's changes
+---------------------------------------
+
+The constraint step changed the plan in seven ways: every entry is the worst over all side states at its own point (two-point screening missed an interior point of the SCE hold of sg13g2_sdfbbp_1 by 17 ps in signoff), the trajectory rule counts crossings of 10%, 50% and 90% of VDD, the search and its seeds, single-instance decks, worker processes replaced every 15 decks, a CPU total above the budget, and the own check at one interior point. A reader who had no part in the plan was given the specification, the plan and a summary of these changes, and worked cases through them with ngspice runs of its own on the kit's cells, without reading the project's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - sg13g2_sdfbbp_1, SCE hold for a falling SCE at SCE 1263 ps and CLK 18.6 ps: at an offset of -262.5 ps the transient stops with "Timestep too small" and prints no measurement. Read as "no crossing", the probe fails inside the passing region, and the entry comes out 25 ps pessimistic.
+     - wrong model shipped
+     - None needed in the build: a failed run is an error, and a ``may_`` measurement may only be missing where ngspice printed its card as failed, so an aborted probe stops the build instead of being read. No run of the CI build on commit 082dc95 aborted.
+     - ``tests/test_spice_ngspice.py``: ``test_an_optional_measurement_that_prints_nothing_is_no_missing_crossing``, and the non-converging deck test
+   * - 2
+     - Constraints at about 165 CPU-minutes, with the plan's other shares, come to about 210 CPU-minutes, which cannot end within 60 minutes on 2 cores, and the plan's fall-back to a committed library is not taken.
+     - blocks the release
+     - Not fixed in this step. The measured CI total is 233.7 CPU-minutes (40 min 34 s on 8 cores), and the locked sign-off configuration names the library that CI builds, so the fall-back cannot be taken without a new lock.
+     - ``doc/reports/runtime.md``; pending rows ``project:budget:constraints-tt`` and ``project:budget:ci-total``
+   * - 3
+     - sg13g2_lgcp_1 GATE hold at CLK 516.36 ps, GATE 18.6 ps: at +64.0 ps GCLK rises on time, reaches 90% and falls back below 50% while CLK stays high; under a rule that expects two moves of a pulse that the output follows, this passes.
+     - minor
+     - The hold experiment keeps CLK high to the end of the deck, so GCLK is expected to move once, and two crossings of each level fail. For an output that follows a pulse (the CLK pulse widths of sg13g2_lgcp_1) the delay of the second edge and the level between the edges are not checked yet.
+     - ``tests/test_constraints.py``: ``test_a_hold_that_reverts_fails``; pending row ``project:review:pulse-follow``
+   * - 4
+     - The same clock-gate point with a bracket of +60 to +80 ps: both ends move GCLK on time, so both push-outs lie below 1.1, and a secant step through them lands at -209 ps.
+     - minor
+     - None needed in the build: a secant step is taken only where the two push-outs lie on opposite sides of 1.1, and every step is kept inside the bracket.
+     - ``tests/test_constraints.py``: ``test_push_outs_on_one_side_of_the_limit_give_a_bisection``, ``test_a_secant_step_stays_inside_its_bracket``
+   * - 5
+     - With ngspice's default tolerances, one deck of seven offsets of sg13g2_dfrbp_2 was cheaper than seven decks of one in 15 of 16 pairs, so one sample cannot decide against batching.
+     - minor
+     - Decide on interleaved pairs with the product's deck settings. In five such pairs one deck of seven cost 1.15 times the CPU of seven decks of one, so single decks are kept.
+     - ``doc/reports/constraint_batching.md``
 
 Review of the first build's measurement changes
 -----------------------------------------------

@@ -118,6 +118,8 @@ libngspice is loaded through ctypes once in each worker process, and parallel ru
 
 Every run is limited by a count of time points, so that a run that hangs halts and fails instead of holding its worker. The limit is 24 times the sum of the deck's stop time over its largest step and the number of PWL corners of its sources, and ngspice's ``stop after`` halts the run there. A halted run fails with the deck's name, the limit and the count. In the clean-clone CI run on commit 5fe0730 (``doc/reports/runtime.md``) the largest count was 1,030 points against a limit of 4,761, in an added column of sg13g2_dfrbp_2, and a confirmation deck of the same cell took 600 of its 2,562 points.
 
+ngspice 45 grows slower with every deck that one instance runs: one sg13g2_dllrq_1 constraint deck took 0.45 CPU s in a fresh worker and 1.9 CPU s after 180 decks in the same worker. The pool of workers is therefore replaced after 15 decks a worker. New decks wait until the old pool's last deck is back, and then a fresh pool takes them. Searches submit each step as soon as their last one is back, so one pool serves every table of every cell.
+
 Results are cached in ``build/cache/`` under the SHA-256 of the deck with its included netlists expanded, the ngspice version, the kit's ``versions.txt`` and the ``.spiceinit`` text. Only successful runs are cached.
 
 Measurement
@@ -197,7 +199,7 @@ A search starts from a bracket whose two ends are both run first. A bracket that
 
 Every entry is the worst over all side states at its own point. One experiment leads: it is searched, every other experiment is run once at its value, and each that fails there is searched upwards from it, so the largest value is exact and an experiment that passes is known not to be worse. The smallest and the largest point of a table come first, led by the first experiment, from a bracket that runs from a quarter of the sum of both ramps plus 100 ps before the related edge to a quarter of that sum plus 300 ps after it (from 2 ps to half a ramp plus 300 ps for a pulse). Every other point follows in waves, led by the experiment that was worst at its nearest done point, from a seed predicted by its done neighbours (bilinear from three, linear along an axis from two, or the nearest one) along the square roots of the transitions, 3 ps wide on each side plus 2% of the change it predicts. The tables of the six cells bend least along those axes, where a seed from the other entries missed by 9 ps at the median, against 47 ps along the transitions. Two-point screening alone was not enough: in sg13g2_sdfbbp_1 the SCE hold for a falling SCE is set by one side state at both table ends and by another at an interior point, where signoff found the cell failing 17 ps above a table written from the first.
 
-Each probe runs in a deck of its own. One deck of seven offsets of the sg13g2_dfrbp_2 setup experiment cost more CPU than seven decks of one, because the time step is global and every instance is solved at the fine steps of every other instance's edges (``doc/reports/constraint_batching.md``).
+Each probe runs in a deck of its own. In five interleaved pairs of seven offsets of the sg13g2_dfrbp_2 setup experiment, with the product's deck settings on an otherwise idle machine, one deck of seven cost 1.15 times the CPU of seven decks of one in all, and more in four of the five pairs, because the time step is global and every instance is solved at the fine steps of every other instance's edges (``doc/reports/constraint_batching.md``).
 
 ``glean check constraints`` runs every table at one interior point (index 1 of the constrained transition and index 2 of the related one, or index 2 of a pulse table), which no screening run touched, with decks that include the kit's SPICE file as shipped. Every experiment of the table must pass at the table value, and the experiment that set the value must fail 5 ps inside it (``doc/reports/constraints_tt.md``). The ``non_seq`` pair is checked there too, and signoff does not simulate it.
 
@@ -212,6 +214,8 @@ Sign-off
 --------
 
 ``signoff run signoff/glean.toml`` judges the written library (kind ``models``). Its ``logic``, ``liberty``, ``arcs`` and ``reference`` checks read the Liberty with OpenSTA and Yosys, simulate the cells' logic, re-simulate delays and slews on and between grid points, and compare them with the kit's tables. Glean writes no check of its own for any of these. Only a last line of ``SIGNOFF PASS`` is signed off.
+
+signoff's ``arcs`` check also runs each setup, hold, recovery, removal and pulse width table at one grid point and only compares roughly. It does not simulate the ``non_seq`` pair of sg13g2_sdfbbp_1, and it notes that no input sequence it allows shows the high pulse width of CLK of sg13g2_lgcp_1, whose output follows the pulse. ``glean check constraints`` runs every table, those three included, against Glean's own definitions.
 
 ``signoff/pending`` lists every figure and part that is not met or not built yet. ``glean pending`` prints it and fails when a row would waive an accuracy gate (signoff's ``reference`` and ``arcs`` checks, and Glean's own power and timed-path bounds).
 

@@ -75,7 +75,6 @@ class Context:
         self.thresholds = thresholds
         self.load = load
         self.references = {}
-        self.runs = 0
 
     def deck(self, probe, title):
         return constraint_deck(self.discovery, self.corner, self.netlist, [probe], self.thresholds, self.load, title)
@@ -159,7 +158,6 @@ def verdict(context, table, vector, point, deck, values):
     key = reference_key(table, vector, point)
     delays = context.references[key] if key is not None else {}
     passed, push, _ = judge_probe(experiment, traces, deck.cause_times[0], delays, context.corner.vdd)
-    context.runs += 1
     return passed, push
 
 

@@ -12,32 +12,12 @@ from glean.checks.constraints import (
 from glean.constrain import Table
 from glean.measure.timing import MeasurementError, Thresholds
 
+from constraint_fakes import Planned, finish, no_references
+
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
 
 
-class Planned:
-    """A context whose decks are the probes themselves, so that a fake verdict can read their offsets."""
-
-    def __init__(self, *args):
-        pass
-
-    def deck(self, probe, title):
-        return probe
-
-
-def no_references(context, table, wanted):
-    yield from ()
-
-
-def finish(task):
-    measures = None
-    while True:
-        try:
-            decks = task.send(measures)
-        except StopIteration as stop:
-            return stop.value
-        measures = [{} for _ in decks]
 
 
 class Bench:

@@ -15,6 +15,8 @@ from glean.recognition import discover
 from glean.spice.ngspice import measure_names
 from glean.spice.runner import Deck, run_decks
 
+from constraint_fakes import Planned, finish, no_references
+
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 PS = 1e-12
@@ -244,6 +246,24 @@ def test_secant_ends_within_a_picosecond_in_no_more_steps_than_bisection(push_ou
     assert secant.steps <= bisection.steps
 
 
+@pytest.mark.parametrize("pushes", [(1.0036, 0.9964), (1.3, 1.2)])
+def test_push_outs_on_one_side_of_the_limit_give_a_bisection(pushes):
+    # both ends of a clock-gate hold bracket can move GCLK on time (one then falls back), so their push-outs
+    # both lie below 1.1, and a secant step through them would leave the bracket
+    search = Search("one side", 60 * PS, 80 * PS)
+    search.update(60 * PS, False, pushes[0])
+    search.update(80 * PS, True, pushes[1])
+    assert search.wanted() == [pytest.approx(70 * PS)]
+
+
+def test_a_secant_step_stays_inside_its_bracket():
+    search = Search("steep", 60 * PS, 80 * PS)
+    search.update(60 * PS, False, 50.0)
+    search.update(80 * PS, True, 1.0999999)
+    (offset,) = search.wanted()
+    assert 60 * PS < offset < 80 * PS
+
+
 def test_a_bracket_below_the_boundary_is_widened_upwards():
     boundary = 900 * PS
     search = run(Search("held", -100 * PS, 400 * PS), held_at(boundary))
@@ -375,27 +395,6 @@ D_RISE = [
 SLEWS = [20 * PS, 100 * PS, 300 * PS]
 
 
-class Planned:
-    """A context whose decks are the probes themselves, so that a fake verdict can read their offsets."""
-
-    thresholds = Thresholds()
-
-    def deck(self, probe, title):
-        return probe
-
-
-def no_references(context, table, wanted):
-    yield from ()
-
-
-def finish(task):
-    measures = None
-    while True:
-        try:
-            decks = task.send(measures)
-        except StopIteration as stop:
-            return stop.value
-        measures = [{} for _ in decks]
 
 
 @pytest.fixture

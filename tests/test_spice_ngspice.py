@@ -67,6 +67,17 @@ def test_read_measures_gives_none_for_a_failed_optional_measurement():
     assert printed.errors() == []
 
 
+def test_an_optional_measurement_that_prints_nothing_is_no_missing_crossing():
+    # an aborted transient prints no measurement lines at all, which must not read as "no crossing"
+    printed = output(
+        ("stderr", "doAnalyses: TRAN:  Timestep too small; time = 3.0895e-09, timestep = 1.25e-22: trouble with node vss#branch"),
+        ("stdout", "peak                =  9.998765e-01 at=  6.000000e-09"),
+    )
+    with pytest.raises(SimulationError, match="measurement may_i0_q_10_1 gave no result"):
+        read_measures(printed, ["may_i0_q_10_1", "peak"], "aborted")
+    assert printed.errors()
+
+
 def test_read_measures_names_only_the_failed_plain_measurement():
     printed = output(
         ("stdout", "Measurements for Transient Analysis"),

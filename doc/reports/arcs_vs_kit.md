@@ -98,5 +98,3 @@ All 10 arcs are in both, and the groups agree.
 | enable | `GATE` | `GATE` |
 
 All 5 arcs are in both, and the groups agree.
-
-This copy comes from the clean-clone run of `.ci/run` on commit 75d14a3. The clean-clone run on commit 5fe0730 gave the same comparison.

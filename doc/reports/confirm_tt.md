@@ -8,18 +8,18 @@ An instance passes when its output starts within 10% of VDD of one rail and ends
 
 | cell | arcs | directions | vectors | decks | passed | failed | CPU s | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 4 | 6 | 12 | 6 | 12 | 0 | 10.9 | confirmed |
-| sg13g2_dllrq_1 | 4 | 6 | 8 | 6 | 8 | 0 | 3.0 | confirmed |
-| sg13g2_sdfbbp_1 | 6 | 8 | 112 | 8 | 112 | 0 | 101.7 | confirmed |
-| sg13g2_sdfrbpq_1 | 2 | 3 | 24 | 3 | 24 | 0 | 26.4 | confirmed |
-| sg13g2_lgcp_1 | 1 | 2 | 3 | 2 | 3 | 0 | 1.6 | confirmed |
-| sg13g2_dlhq_1 | 2 | 4 | 4 | 4 | 4 | 0 | 2.2 | confirmed |
+| sg13g2_dfrbp_2 | 4 | 6 | 12 | 6 | 12 | 0 | 11.1 | confirmed |
+| sg13g2_dllrq_1 | 4 | 6 | 8 | 6 | 8 | 0 | 3.4 | confirmed |
+| sg13g2_sdfbbp_1 | 6 | 8 | 112 | 8 | 112 | 0 | 84.7 | confirmed |
+| sg13g2_sdfrbpq_1 | 2 | 3 | 24 | 3 | 24 | 0 | 25.4 | confirmed |
+| sg13g2_lgcp_1 | 1 | 2 | 3 | 2 | 3 | 0 | 1.4 | confirmed |
+| sg13g2_dlhq_1 | 2 | 4 | 4 | 4 | 4 | 0 | 2.3 | confirmed |
 
 ## sg13g2_dfrbp_2
 
-Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `cc35e75c4f59570b528f871ab4580fefeceee28c20fb8ac6942f65a927765f10`.
+Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `fa1caceb5899a5678529cd36cc65bf6450bc7a0573d435379fbd21a63e04a192`.
 
-6 decks, 6 ngspice runs, 0 from the cache, 10.9 CPU s, 4.4 s wall time.
+6 decks, 6 ngspice runs, 0 from the cache, 11.1 CPU s, 5.3 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -32,9 +32,9 @@ Every arc moved its output as its sense predicts.
 
 ## sg13g2_dllrq_1
 
-Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `202ac1dd40084a79b021399731add2db019668f84b00b3cacdac2bfdec9fc292`.
+Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `82d0b3c93bce8fb629f34922431826b9ec93d2fc1526bfdf4305b8aef0174753`.
 
-6 decks, 6 ngspice runs, 0 from the cache, 3.0 CPU s, 1.1 s wall time.
+6 decks, 6 ngspice runs, 0 from the cache, 3.4 CPU s, 1.4 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -47,9 +47,9 @@ Every arc moved its output as its sense predicts.
 
 ## sg13g2_sdfbbp_1
 
-Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `fe5d9a145e284833b8af94206376c37e33c01453d859699b460b7b158136b333`.
+Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `36348ac90886b10fc8836746ccca30496f51a99b4b9b1bcfdb7de0d9a793cfce`.
 
-8 decks, 8 ngspice runs, 0 from the cache, 101.7 CPU s, 35.2 s wall time.
+8 decks, 8 ngspice runs, 0 from the cache, 84.7 CPU s, 25.6 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -64,9 +64,9 @@ Every arc moved its output as its sense predicts.
 
 ## sg13g2_sdfrbpq_1
 
-Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `2601ca0c721e583cb0bedcdd37bdfadc3cba3eb4343481251a1e41a98a485d0a`.
+Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `b8076125381b4c61eb112e43c28771856e5c7eadbf92a17d2d525a2528740ebc`.
 
-3 decks, 3 ngspice runs, 0 from the cache, 26.4 CPU s, 19.0 s wall time.
+3 decks, 3 ngspice runs, 0 from the cache, 25.4 CPU s, 20.4 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -77,9 +77,9 @@ Every arc moved its output as its sense predicts.
 
 ## sg13g2_lgcp_1
 
-Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `a3ac2066d86c6828c494e9dad73f939d483627820fdd86c3bdd1f7e4a710ed2c`.
+Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `e50039f4ba69b6a4c56d694d95b9ef7289ae5c4f66bd0362ad92c337cc2584ec`.
 
-2 decks, 2 ngspice runs, 0 from the cache, 1.6 CPU s, 1.5 s wall time.
+2 decks, 2 ngspice runs, 0 from the cache, 1.4 CPU s, 1.2 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -89,9 +89,9 @@ Every arc moved its output as its sense predicts.
 
 ## sg13g2_dlhq_1
 
-Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `13dbf1302bfae7069a353a7e69e4e0c3034eb334f227526998cb3c40dbf441a4`.
+Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `879f867952fe535eb056cd146cbb5e47aff783b8bcf8c169b1f26bf058cb3652`.
 
-4 decks, 4 ngspice runs, 0 from the cache, 2.2 CPU s, 1.0 s wall time.
+4 decks, 4 ngspice runs, 0 from the cache, 2.3 CPU s, 1.1 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -99,5 +99,3 @@ Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `13dbf1302bfae7069a3
 | GATE -> Q | rising_edge | non_unate | fall, rise | 2 | 2 | 0 |
 
 Every arc moved its output as its sense predicts.
-
-This copy comes from the clean-clone run of `.ci/run` on commit 5fe0730.

@@ -96,5 +96,3 @@ The cells do not share one kit grid, so intervals are numbered from the smallest
 |---|---|---|
 | sg13g2_dfrbp_2 | 18.6, 96.6, 174.0, 329.4, 640.8, 1263.0, 2507.4 | 1.0, 46.8, 78.0, 129.6, 216.0, 360.0, 600.0 |
 | sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_sdfrbpq_1, sg13g2_lgcp_1, sg13g2_dlhq_1 | 18.6, 96.6, 174.0, 329.4, 640.8, 1263.0, 2507.4 | 1.0, 23.4, 39.0, 64.8, 108.0, 180.0, 300.0 |
-
-This copy comes from the clean-clone run of `.ci/run` on commit 5fe0730.
