@@ -129,7 +129,7 @@ A reader who had no part in the plan read the specification and the plan after t
      - sg13g2_lgcp_1 hold: GATE falls inside the latch's closing delay, GCLK rises on time and falls tens of ps later, so a delay-growth rule passes a truncated clock. The same holds for a flip-flop hold at which Q crosses and reverts, and a removal at which Q swings past 50% and returns.
      - wrong model shipped
      - Judge every run on its whole trajectory: each of 10%, 50% and 90% of VDD crossed once per expected move and never more, the first crossing within 1.1 times the reference, the intended rail at the end.
-     - ``tests/test_constraints.py``: ``test_a_hold_that_reverts_fails``, ``test_a_removal_that_swings_past_half_and_returns_fails``; ``tests/test_constraint_runs.py``: ``test_clock_gate_hold_fails_on_a_truncated_clock`` (at the smallest transitions GATE falling 42 ps before CLK gives a GCLK that crosses 50% and returns, and fails; a fall 5 ps after CLK leaves GCLK whole)
+     - ``tests/test_constraints.py``: ``test_a_hold_that_reverts_fails``, ``test_a_removal_that_swings_past_half_and_returns_fails``; ``tests/test_constraint_runs.py``: ``test_clock_gate_hold_fails_when_gate_falls_inside_the_closing_delay_after_clk`` (with CLK at 516.36 ps, GATE falling 64 ps after CLK's 50% point lets GCLK reach 90% and fall back, and fails) and ``test_clock_gate_hold_fails_on_a_truncated_clock`` (at the smallest transitions the latch closes before CLK's 50% point: GATE falling 42 ps before it truncates GCLK and fails, and a fall 5 ps after it leaves GCLK whole)
    * - 3
      - sg13g2_dlhq_1 with GATE high: a D edge is the D to Q arc, so a hidden power deck either stops the build or books the whole event again on D.
      - wrong model shipped
@@ -164,7 +164,7 @@ The constraint step changed the plan in seven ways: every entry is the worst ove
      - sg13g2_lgcp_1 GATE hold at CLK 516.36 ps, GATE 18.6 ps: at +64.0 ps GCLK rises on time, reaches 90% and falls back below 50% while CLK stays high; under a rule that expects two moves of a pulse that the output follows, this passes.
      - minor
      - The hold experiment keeps CLK high to the end of the deck, so GCLK is expected to move once, and two crossings of each level fail. For an output that follows a pulse (the CLK pulse widths of sg13g2_lgcp_1) the delay of the second edge and the level between the edges are not checked yet.
-     - ``tests/test_constraints.py``: ``test_a_hold_that_reverts_fails``; pending row ``project:review:pulse-follow``
+     - ``tests/test_constraints.py``: ``test_a_hold_that_reverts_fails``; ``tests/test_constraint_runs.py``: ``test_clock_gate_hold_fails_when_gate_falls_inside_the_closing_delay_after_clk`` (the reviewer's point at +64 ps); pending row ``project:review:pulse-follow``
    * - 4
      - The same clock-gate point with a bracket of +60 to +80 ps: both ends move GCLK on time, so both push-outs lie below 1.1, and a secant step through them lands at -209 ps.
      - minor

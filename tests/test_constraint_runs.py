@@ -160,6 +160,28 @@ def test_clock_gate_hold_fails_on_a_truncated_clock(workers, table_of):
     assert long
 
 
+def test_clock_gate_hold_fails_when_gate_falls_inside_the_closing_delay_after_clk(workers, table_of):
+    # with a slow CLK (516.36 ps) the latch closes well after CLK's 50% point: GATE falling 64 ps after it
+    # lets GCLK rise on time, reach 90% and fall back below 50% while CLK stays high, which must fail
+    context, table = table_of("sg13g2_lgcp_1", "GATE", "CLK", "hold_rising", "fall")
+    vector = vector_of(table, "GCLK", [0, 1, 1])
+    point = (0, 1)
+
+    def probes():
+        yield from references(context, table, [(vector, point)])
+        offsets = [64 * PS, long_offset(table.vectors[vector], *table.slews(vector, point), context.thresholds)]
+        decks = [context.deck(probe_at(context, table, vector, point, offset), f"{table.label} {offset / PS:.1f} ps")
+                 for offset in offsets]
+        measures = yield decks
+        return [(verdict(context, table, vector, point, deck, values)[0],
+                 read_traces(deck, values, context.discovery["outputs"])[0]) for deck, values in zip(decks, measures)]
+
+    (truncated, inside), (long, _) = drive({"gate": probes()}, workers)["gate"]
+    assert len(inside["GCLK"].crossings[90]) == 2
+    assert not truncated
+    assert long
+
+
 def test_flip_flop_removal_fails_when_reset_is_released_before_the_clock(workers, table_of):
     context, table = table_of("sg13g2_dfrbp_2", "RESET_B", "CLK", "removal_rising", "rise")
     vector = vector_of(table, "Q", [0, 0, 0])
