@@ -7,10 +7,17 @@ CORNER ?= tt
 RECOGNISED ?= sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_sdfrbpq_1 sg13g2_lgcp_1 sg13g2_dlhq_1
 # cells characterised into the library
 CELLS ?= $(RECOGNISED)
+# cells that make check characterises afresh and splices into the committed library
+SAMPLE ?= sg13g2_dlhq_1 sg13g2_lgcp_1 sg13g2_dfrbp_2
 JOBS ?= $(shell nproc)
 LIB := build/lib/$(CORNER)/glean_sg13g2_$(CORNER).lib
+COMMITTED := lib/glean_sg13g2_$(CORNER).lib
+RUN ?= glean characterize
+TIMES := build/reports/check_times.tsv
+# wall, user and system seconds of one part of make check, its children included
+timed = /usr/bin/time -a -o $(TIMES) -f "$(1)\t%e\t%U\t%S" $(2)
 
-.PHONY: lib discover compare confirm characterize checks test check signoff pending clean
+.PHONY: lib discover compare confirm characterize splice checks test check release signoff pending clean
 
 lib: discover compare confirm characterize
 
@@ -24,13 +31,17 @@ confirm: $(VENV)/installed
 	$(GLEAN) confirm --corner $(CORNER) -j $(JOBS) $(RECOGNISED)
 
 characterize: $(VENV)/installed
-	$(GLEAN) characterize --corner $(CORNER) -j $(JOBS) $(CELLS)
+	$(GLEAN) characterize --corner $(CORNER) -j $(JOBS) --run "$(RUN)" $(CELLS)
 	$(GLEAN) report runtime --corner $(CORNER)
 	$(GLEAN) report timing --corner $(CORNER)
 
-# the project's own checks of what signoff does not simulate
+# the fresh sample cells in place of their groups in the committed library
+splice: $(VENV)/installed
+	$(GLEAN) splice $(COMMITTED) $(LIB) -o $(LIB) $(SAMPLE)
+
+# the project's own checks of what signoff does not simulate, on every cell of the built library
 checks: $(VENV)/installed
-	$(GLEAN) check constraints --corner $(CORNER) -j $(JOBS) $(CELLS)
+	$(GLEAN) check constraints --corner $(CORNER) -j $(JOBS) $(RECOGNISED)
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BIN) -m venv $(VENV)
@@ -47,9 +58,29 @@ signoff:
 pending: $(VENV)/installed
 	$(GLEAN) pending signoff/pending
 
-# the pending list is printed whatever signoff said
-check: test lib
-	status=0; $(GLEAN) check constraints --corner $(CORNER) -j $(JOBS) $(CELLS) || status=1; \
+# the pending list and the time of each part are printed whatever the checks and signoff said
+check:
+	mkdir -p $(dir $(TIMES)) && rm -f $(TIMES)
+	$(call timed,install,$(MAKE) --no-print-directory $(VENV)/installed)
+	$(call timed,tests,$(MAKE) --no-print-directory test)
+	$(call timed,recognition and confirmation,$(MAKE) --no-print-directory discover compare confirm)
+	$(call timed,sample characterisation,$(MAKE) --no-print-directory characterize CELLS="$(SAMPLE)")
+	$(call timed,splice,$(MAKE) --no-print-directory splice)
+	status=0; \
+	$(call timed,own checks,$(MAKE) --no-print-directory checks) || status=1; \
+	$(call timed,signoff,signoff run signoff/glean.toml) || status=1; \
+	$(GLEAN) pending signoff/pending || status=1; \
+	$(GLEAN) report check --corner $(CORNER) || status=1; \
+	exit $$status
+
+# all cells from an empty cache into the committed library, then the same checks
+release: $(VENV)/installed
+	rm -rf build/cache build/results build/lib build/checks build/confirm
+	$(MAKE) --no-print-directory discover compare confirm
+	$(MAKE) --no-print-directory characterize RUN="make release on commit $$(git describe --always --dirty), $$(date -u +%F)"
+	cp $(LIB) $(COMMITTED)
+	status=0; \
+	$(MAKE) --no-print-directory checks || status=1; \
 	signoff run signoff/glean.toml || status=1; \
 	$(GLEAN) pending signoff/pending || status=1; \
 	exit $$status

@@ -136,6 +136,46 @@ A reader who had no part in the plan read the specification and the plan after t
      - Hidden states come from the switch-level enumeration (no output changes) and must be reachable; every hidden deck fails when an output moves by more than 10% of VDD.
      - plan step 6, pending row ``project:unbuilt:hidden-power``
 
+Fourth review (CI sample, add-on)
+---------------------------------
+
+A reader who had no part in the plan read the specification and the plan after CI was moved to a fixed sample of cells and the add-on was made the path by which the shipped library is built. A byte-for-byte tie between the sample and the committed library was also suspected to fail where the release and CI run on different machines, and the fix of case 2 replaces that tie by signoff's ``[[rebuilt]]`` item, which allows 1% or 0.5 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - sg13g2_dfrbp_2 in a timing-only seed: CLK has only ``min_pulse_width``, RESET_B to Q is split only by CLK, and the templates carry inserted midpoints. The seed holds no hidden-power state, no energy split by D, no input sequence and no power grid, so an add-on that takes these from the seed writes too few groups.
+     - wrong model shipped
+     - The seed decides where groups go. Experiments, energy splits and hidden states come from the discovery, a seed arc or ``when`` that the discovery lacks stops the run, thresholds and units must equal the kit's, and power grids come from the kit's power templates.
+     - plan step 7 (add-on), pending row ``project:unbuilt:addon``
+   * - 2
+     - The ``non_seq`` pair of sg13g2_sdfbbp_1, SCE hidden power, and the recovery and removal of the clear of sg13g2_dllrq_1 are judged on no landing when Glean's own checks run on a three-cell sample, and signoff does not simulate ``non_seq``.
+     - check cannot pass
+     - CI's library is the committed full library with the fresh sample groups spliced in, and signoff and the own checks read it. Where no fresh result names the side state that set a constraint value, the own check runs every side state 5 ps inside the value and at least one must fail.
+     - ``tests/test_splice.py``; ``tests/test_constraint_check.py``: ``test_without_a_worst_vector_every_vector_runs_inside_and_one_must_fail``, ``test_a_table_without_a_result_runs_every_vector_inside``; ``glean check constraints`` over all 67 tables in the clean-clone run (``doc/reports/constraints_tt.md``)
+   * - 3
+     - The energy-units fault patches the writer, so the build rewrites only the sample library, and a signoff that reads the committed library sees no change.
+     - check cannot pass
+     - As case 2: signoff and the own checks read the spliced library, which carries the fault in the sample cells.
+     - ``tests/test_splice.py`` (``test_changed_cell_replaced_and_other_bytes_kept``); the ``energy_units`` ``[[fault]]`` entry comes with plan step 5, pending row ``project:unbuilt:fault-energy-units``
+   * - 4
+     - signoff copies the project into another folder. The decks name the netlist by its absolute path and the cache hashed that text, so no fault copy hit the cache, and each power fault on sg13g2_dfrbp_2 would rerun about 17 CPU-minutes of decks.
+     - blocks the release
+     - The cache key names an included file by the SHA-256 of its content, not by its path.
+     - ``tests/test_spice_cache.py``: ``test_one_deck_from_two_folders_shares_one_entry``; the fault builds' times in ``doc/reports/runtime.md``
+   * - 5
+     - Adding ss and ff to the tt configuration: the three-cell sample costs 40 CPU-minutes at tt and more at ss, two more corners add about 80 CPU-minutes and two signoff runs, and a corner in the locked tt limits file is judged by ``glean.toml`` too, because included files add up.
+     - blocks the release
+     - A separate locked limits file and configuration for the corners, with only sg13g2_dlhq_1 built afresh at ss and ff and spliced, and CI's CPU time recounted by part before the corners are added.
+     - CI's CPU time by part in ``doc/reports/runtime.md`` (``glean report check``); the corners are plan step 9, pending rows ``project:unbuilt:corner-ss`` and ``project:unbuilt:corner-ff``
+
 Review of the constraint step's changes
 ---------------------------------------
 

@@ -63,9 +63,13 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - discovery, flat netlist, kit Liberty header and index values
      - ``build/results/tt/CELL.constraints.json``
    * - constraint check
-     - ``glean check constraints --corner tt -j N CELL...``
-     - discovery, constraint results, the kit's SPICE netlist as shipped, ``signoff/pending``
+     - ``glean check constraints --corner tt [--library FILE] -j N CELL...``
+     - discovery, ``build/lib/tt/glean_sg13g2_tt.lib``, constraint results where present, the kit's SPICE netlist as shipped, ``signoff/pending``
      - ``build/checks/tt/constraints.json``, ``build/reports/constraints_tt.md``
+   * - splice
+     - ``glean splice COMMITTED FRESH -o OUT CELL...``
+     - ``lib/glean_sg13g2_tt.lib``, the fresh library of the sample cells
+     - ``build/lib/tt/glean_sg13g2_tt.lib``
    * - run time
      - ``glean report runtime``
      - ``build/results/tt/runtime.json``
@@ -74,6 +78,10 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``glean report timing``
      - ``build/results/tt/CELL.json``
      - ``build/reports/timing_tt.md``
+   * - run time of ``make check``
+     - ``glean report check``
+     - ``build/reports/check_times.tsv``, ``build/signoff/glean/report.json``
+     - ``build/reports/check_tt.md``
    * - pending list
      - ``glean pending signoff/pending``
      - ``signoff/pending``
@@ -120,7 +128,7 @@ Every run is limited by a count of time points, so that a run that hangs halts a
 
 ngspice 45 grows slower with every deck that one instance runs: one sg13g2_dllrq_1 constraint deck took 0.45 CPU s in a fresh worker and 1.9 CPU s after 180 decks in the same worker. The pool of workers is therefore replaced after 15 decks a worker. New decks wait until the old pool's last deck is back, and then a fresh pool takes them. Searches submit each step as soon as their last one is back, so one pool serves every table of every cell.
 
-Results are cached in ``build/cache/`` under the SHA-256 of the deck with its included netlists expanded, the ngspice version, the kit's ``versions.txt`` and the ``.spiceinit`` text. Only successful runs are cached.
+Results are cached in ``build/cache/`` under the SHA-256 of the deck with its included netlists expanded, the ngspice version, the kit's ``versions.txt`` and the ``.spiceinit`` text. An included file enters the key by its content and the SHA-256 of that content, never by its path, so a copy of the project in another folder (signoff's fault copies) reuses every run whose deck and netlist it has not changed. Only successful runs are cached.
 
 Measurement
 -----------
@@ -201,7 +209,7 @@ Every entry is the worst over all side states at its own point. One experiment l
 
 Each probe runs in a deck of its own. In five interleaved pairs of seven offsets of the sg13g2_dfrbp_2 setup experiment, with the product's deck settings on an otherwise idle machine, one deck of seven cost 1.15 times the CPU of seven decks of one in all, and more in four of the five pairs, because the time step is global and every instance is solved at the fine steps of every other instance's edges (``doc/reports/constraint_batching.md``).
 
-``glean check constraints`` runs every table at one interior point (index 1 of the constrained transition and index 2 of the related one, or index 2 of a pulse table), which no screening run touched, with decks that include the kit's SPICE file as shipped. Every experiment of the table must pass at the table value, and the experiment that set the value must fail 5 ps inside it (``doc/reports/constraints_tt.md``). The ``non_seq`` pair is checked there too, and signoff does not simulate it.
+``glean check constraints`` runs every constraint table of the built library (``build/lib/tt/glean_sg13g2_tt.lib``, or the file given by ``--library``) at one interior point (index 1 of the constrained transition and index 2 of the related one, or index 2 of a pulse table), which no screening run touched, with decks that include the kit's SPICE file as shipped. The value is read from the library, and the library's transitions at that point must be the kit template's. Every table that the discovery lists must be in the library, and the library may hold no other constraint group. Every experiment of the table must pass at the table value. Where this build's constraint results hold the same value to the writer's 6 significant digits, the experiment that set it must fail 5 ps inside it. Otherwise, as for the cells that CI takes from the committed library, every experiment is run 5 ps inside, and at least one must fail. The report names the rule used for each table (``doc/reports/constraints_tt.md``). The ``non_seq`` pair is checked there too, and signoff does not simulate it.
 
 Liberty
 -------
@@ -218,6 +226,15 @@ Sign-off
 signoff's ``arcs`` check also runs each setup, hold, recovery, removal and pulse width table at one grid point and only compares roughly. It does not simulate the ``non_seq`` pair of sg13g2_sdfbbp_1, and it notes that no input sequence it allows shows the high pulse width of CLK of sg13g2_lgcp_1, whose output follows the pulse. ``glean check constraints`` runs every table, those three included, against Glean's own definitions.
 
 ``signoff/pending`` lists every figure and part that is not met or not built yet. ``glean pending`` prints it and fails when a row would waive an accuracy gate (signoff's ``reference`` and ``arcs`` checks, and Glean's own power and timed-path bounds).
+
+Continuous integration
+----------------------
+
+Characterising the six cells at tt takes more than the 100 CPU-minutes that everything CI runs may take, so ``make check`` characterises a fixed sample afresh: sg13g2_dlhq_1 (a latch), sg13g2_lgcp_1 (the clock gate) and sg13g2_dfrbp_2 (a flip-flop with clear and two outputs). The sample is set once, in the Makefile. Recognition, the comparison with the kit and the confirmation in ngspice still run on all six cells.
+
+``glean splice`` then writes ``build/lib/tt/glean_sg13g2_tt.lib`` as the committed ``lib/glean_sg13g2_tt.lib`` with each sample cell's group replaced by the fresh one. Every other byte of the committed library is kept. A template that a fresh group needs is matched by its content with the committed templates, and where none is equal it is added to the header at the place where the writer would have put it, under a free name. The two headers must agree in every attribute but the comment. A sample cell missing from either library, a library that does not parse or a header difference stops the build with a one-line error.
+
+signoff and ``glean check constraints`` both read this spliced library, so every table of all six cells is judged on every landing, and a planted fault in the writer or the measurement reaches the library that they read. signoff's ``[[rebuilt]]`` item compares the spliced library with the committed one within 1% or 0.5 ps, which ties the committed library to what the code now produces. A change that moves a sample figure fails there until ``make release`` is run. ``make release`` characterises all six cells from an empty cache, writes ``lib/glean_sg13g2_tt.lib``, whose comment names the commit and the date of the run, and runs the own checks and signoff. ``make check`` writes the CPU and wall time of each of its parts to ``build/reports/check_times.tsv``, and ``glean report check`` tabulates them with signoff's time by check.
 
 Rules for parts not built yet
 -----------------------------

@@ -1,15 +1,17 @@
 import json
+import os
 import time
 from pathlib import Path
 
 from glean import kit
-from glean.liberty.header import cell_indices, read_header
+from glean.context import confirmed_cell, corner_setup
+from glean.liberty.header import cell_indices
 from glean.measure.grid import centres, checked_cells, deviations, first_cells, misses, refine, split_axis, tables
 from glean.measure.sides import conditions, slowest, split_pin
 from glean.measure.static import (
     capacitance_deck, capacitance_figures, capacitance_values, leakage_deck, read_leakage,
 )
-from glean.measure.timing import MeasurementError, Point, Thresholds, delay_deck, read_delays
+from glean.measure.timing import MeasurementError, Point, delay_deck, read_delays
 from glean.spice.runner import Deck, run_decks
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -28,16 +30,6 @@ STAGES = {
 }
 
 
-def thresholds_of(header):
-    if float(header.thresholds.get("slew_derate_from_library", 1.0)) != 1.0:
-        raise MeasurementError("only slew_derate_from_library 1 is supported")
-    names = {
-        "input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
-        "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
-        "slew_lower_rise": "slew_lower_threshold_pct_rise", "slew_upper_rise": "slew_upper_threshold_pct_rise",
-        "slew_lower_fall": "slew_lower_threshold_pct_fall", "slew_upper_fall": "slew_upper_threshold_pct_fall",
-    }
-    return Thresholds(**{key: float(header.thresholds[attribute]) for key, attribute in names.items()})
 
 
 def arc_groups(discovery):
@@ -137,30 +129,8 @@ def deck_text(kind, key, payload):
     return payload
 
 
-def load_discovery(build, cell):
-    from glean.recognition import RecognitionError, read_discovery
-
-    try:
-        return read_discovery(build / "discovery" / f"{cell}.json")
-    except RecognitionError as error:
-        raise MeasurementError(f"{cell}: {error}") from None
 
 
-def require_confirmation(build, corner_name, cell, digest):
-    path = build / "confirm" / corner_name / f"{cell}.json"
-    if not path.exists():
-        raise MeasurementError(f"{cell}: no confirmation record {path}; run glean confirm --corner {corner_name} first")
-    try:
-        record = json.loads(path.read_text())
-        passed, recorded = record["passed"], record["discovery_sha256"]
-    except (ValueError, KeyError, TypeError):
-        raise MeasurementError(f"{cell}: garbled confirmation record {path}") from None
-    if record.get("cell") != cell or record.get("corner") != corner_name:
-        raise MeasurementError(f"{cell}: the confirmation record {path} is for another cell or corner")
-    if passed is not True:
-        raise MeasurementError(f"{cell}: arc confirmation failed at {corner_name} (see {path})")
-    if recorded != digest:
-        raise MeasurementError(f"{cell}: its discovery file has changed since its arcs were confirmed at {corner_name}")
 
 
 def overriding(discovery, arc, vector):
@@ -247,25 +217,11 @@ def arc_plan(job, screened):
     return plans
 
 
-def corner_setup(corner_name):
-    """The corner, the kit's Liberty for it, its header, thresholds and time and capacitance units."""
-    corner = kit.corner(corner_name)
-    kit_lib = kit.liberty(corner_name)
-    header = read_header(kit_lib)
-    return corner, kit_lib, header, thresholds_of(header), header.units["time"], header.units["capacitance"]
 
 
-def confirmed_cell(build, corner_name, cell):
-    """A cell's discovery and flat netlist, once its arcs are confirmed at the corner."""
-    discovery, digest = load_discovery(build, cell)
-    require_confirmation(build, corner_name, cell, digest)
-    netlist = (build / "netlists" / f"{cell}.spice").resolve()
-    if not netlist.exists():
-        raise MeasurementError(f"{cell}: no flat netlist {netlist}")
-    return discovery, netlist
 
 
-def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=False):
+def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=False, run="glean characterize"):
     corner, kit_lib, header, thresholds, time_scale, cap_scale = corner_setup(corner_name)
     started = time.time()
 
@@ -387,7 +343,9 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     stats = {
         "cells": list(jobs_by_cell),
         "corner": corner_name,
+        "run": run,
         "jobs": jobs,
+        "cores": len(os.sched_getaffinity(0)),
         "wall_seconds": time.time() - started,
         "batches": batches,
     }

@@ -43,7 +43,7 @@ def command_confirm(args):
         return 1
 
 
-def write_timing_library(build, corner_name, records, constraints):
+def write_timing_library(build, corner_name, records, constraints, run):
     from glean import kit
     from glean.constrain import constraint_groups
     from glean.liberty.header import read_header
@@ -60,7 +60,7 @@ def write_timing_library(build, corner_name, records, constraints):
             {key: value for key, value in group.items() if key not in ("screening", "centres")} for group in record["timing"]
         ] + constraint_groups(constraints[record["cell"]])
         cells_out.append(cell)
-    write_library(header, kit.corner(corner_name), cells_out, timing_path)
+    write_library(header, kit.corner(corner_name), cells_out, timing_path, run)
     # power groups are not added yet, so the timing library is the library
     shutil.copyfile(timing_path, final_path)
     return final_path
@@ -71,12 +71,12 @@ def command_characterize(args):
     from glean.constrain import add_to_runtime, constrain
 
     cells = args.cells or DEFAULT_CELLS
-    records, _ = characterize(cells, args.corner, args.jobs, args.build, args.every_centre)
+    records, _ = characterize(cells, args.corner, args.jobs, args.build, args.every_centre, args.run_name)
     started = time.time()
     constraints, stats = constrain(cells, args.corner, args.jobs, args.build)
     add_to_runtime(args.build, args.corner, stats, time.time() - started)
     final_path = write_timing_library(
-        args.build, args.corner, records, {record["cell"]: record for record in constraints}
+        args.build, args.corner, records, {record["cell"]: record for record in constraints}, args.run_name,
     )
     for record in records:
         for miss in record["left_out"]:
@@ -106,9 +106,9 @@ def command_constrain(args):
 
 
 def command_report(args):
-    from glean.reports import runtime_report, timing_report
+    from glean.reports import check_report, runtime_report, timing_report
 
-    make = {"runtime": runtime_report, "timing": timing_report}[args.kind]
+    make = {"runtime": runtime_report, "timing": timing_report, "check": check_report}[args.kind]
     try:
         text = make(args.build, args.corner)
     except (OSError, ValueError) as error:
@@ -132,8 +132,21 @@ def command_check(args):
 
     cells = args.cells or DEFAULT_CELLS
     build = "" if args.build == Path("build") else f" --build {args.build}"
-    command = f"glean{build} check constraints --corner {args.corner} {' '.join(cells)}"
-    return check_constraints(cells, args.corner, args.jobs, args.build, args.pending, command)
+    library = f" --library {args.library}" if args.library else ""
+    command = f"glean{build} check constraints --corner {args.corner}{library} {' '.join(cells)}"
+    return check_constraints(cells, args.corner, args.jobs, args.build, args.pending, command, args.library)
+
+
+def command_splice(args):
+    from glean.liberty.splice import SpliceError, splice_files
+
+    try:
+        out = splice_files(args.committed, args.fresh, args.output, args.cells)
+    except SpliceError as error:
+        print(f"splice: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {out} with {', '.join(sorted(args.cells))} from {args.fresh}")
+    return 0
 
 
 def command_pending(args):
@@ -166,6 +179,8 @@ def main(argv=None):
         "--every-centre", action="store_true",
         help="check interpolation at the centre of every grid cell, not only along the first load and last slew interval",
     )
+    characterize.add_argument("--run", dest="run_name", default="glean characterize",
+                              help="the run that the library's comment names")
     characterize.add_argument("cells", nargs="*")
     characterize.set_defaults(run=command_characterize)
 
@@ -176,7 +191,7 @@ def main(argv=None):
     constrain.set_defaults(run=command_constrain)
 
     report = commands.add_parser("report", help="short reports from the last build")
-    report.add_argument("kind", choices=["runtime", "timing"])
+    report.add_argument("kind", choices=["runtime", "timing", "check"])
     report.add_argument("--corner", default="tt")
     report.set_defaults(run=command_report)
 
@@ -194,8 +209,17 @@ def main(argv=None):
     constraints.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     constraints.add_argument("--pending", type=Path, default=Path("signoff/pending"),
                              help="the list whose project:constraint-check rows name known misses")
+    constraints.add_argument("--library", type=Path,
+                             help="the library to check (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
     constraints.add_argument("cells", nargs="*")
     constraints.set_defaults(run=command_check)
+
+    splice = commands.add_parser("splice", help="fresh cells in place of their groups in a committed library")
+    splice.add_argument("committed", type=Path, help="the committed library")
+    splice.add_argument("fresh", type=Path, help="the library that holds the fresh cells")
+    splice.add_argument("-o", "--output", type=Path, required=True, help="the spliced library (may be the fresh one)")
+    splice.add_argument("cells", nargs="+")
+    splice.set_defaults(run=command_splice)
 
     pending = commands.add_parser("pending", help="print the pending list and reject gate rows")
     pending.add_argument("path", type=Path)

@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from glean.characterize import confirmed_cell, corner_setup
+from glean.context import confirmed_cell, corner_setup
 from glean.liberty.header import cell_indices
 from glean.measure.constraints import (
     Probe, Search, cause_of, constraint_deck, edge_ramp, judge_probe, long_offset, read_traces, reference_delays,

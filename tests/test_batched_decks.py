@@ -1,7 +1,7 @@
 import pytest
 
 from glean import kit
-from glean.characterize import thresholds_of
+from glean.context import thresholds_of
 from glean.liberty.header import cell_indices, read_header
 from glean.measure.static import capacitance_deck, leakage_deck, read_capacitance, read_leakage
 from glean.measure.timing import Point, delay_deck, read_delays

@@ -7,10 +7,11 @@ import pytest
 
 from glean import kit
 from glean.checks import confirm
-from glean.characterize import characterize, require_confirmation
+from glean.characterize import characterize
 from glean.checks.confirm import (
     ConfirmError, arc_decks, confirm_cell, confirm_command, judge, judge_arcs, read_discovery, subckt_ports,
 )
+from glean.context import require_confirmation
 from glean.measure.timing import MeasurementError, Thresholds
 from glean.recognition import discover_command
 from glean.spice.runner import SimulationError

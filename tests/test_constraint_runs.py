@@ -1,7 +1,7 @@
 import pytest
 
 from glean import kit
-from glean.characterize import thresholds_of
+from glean.context import thresholds_of
 from glean.constrain import Context, drive, probe_at, references, run_searches, tables_of, verdict
 from glean.liberty.header import cell_indices, read_header
 from glean.measure.constraints import RESOLUTION, Search, long_offset, read_traces

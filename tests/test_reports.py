@@ -3,7 +3,7 @@ import json
 import pytest
 
 from glean import cli, reports
-from glean.reports import runtime_report, timing_report
+from glean.reports import check_report, runtime_report, timing_report
 
 CELLS = ["sg13g2_dlhq_1", "sg13g2_dfrbp_2", "sg13g2_dllrq_1"]
 
@@ -39,7 +39,10 @@ def two_batches():
 def write_runtime(build, batches, cells=("one",), runs=((9, 7), (5, 3))):
     path = build / "results" / "tt" / "runtime.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cells": list(cells), "corner": "tt", "jobs": 2, "wall_seconds": 9.0, "batches": batches}))
+    path.write_text(json.dumps({
+        "cells": list(cells), "corner": "tt", "run": "make release on commit 1234567", "jobs": 2, "cores": 2,
+        "wall_seconds": 9.0, "batches": batches,
+    }))
     for cell in cells:
         tables = [{"runs": [list(row) for row in runs]}, {"runs": [[4], [6]]}]
         (path.parent / f"{cell}.constraints.json").write_text(json.dumps({"cell": cell, "tables": tables}))
@@ -147,6 +150,68 @@ def test_missing_or_old_runtime_record_fails(tmp_path):
     write_runtime(tmp_path, batches, CELLS)
     with pytest.raises(ValueError, match="largest_rows"):
         runtime_report(tmp_path, "tt")
+
+
+def test_runtime_report_names_the_run(tmp_path):
+    write_runtime(tmp_path, two_batches(), CELLS)
+    assert "(the run `make release on commit 1234567` for sg13g2_dlhq_1" in runtime_report(tmp_path, "tt")
+
+
+@pytest.mark.parametrize("key", ["run", "cores"])
+def test_runtime_record_without_its_run_fails(tmp_path, key):
+    write_runtime(tmp_path, two_batches(), CELLS)
+    path = tmp_path / "results" / "tt" / "runtime.json"
+    record = json.loads(path.read_text())
+    del record[key]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError, match=f"the record has no {key}"):
+        runtime_report(tmp_path, "tt")
+
+
+def write_check_times(build, lines, checks=None):
+    path = build / "reports" / "check_times.tsv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(line + "\n" for line in lines))
+    if checks is not None:
+        report = build / "signoff" / "glean" / "report.json"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(checks if isinstance(checks, str) else json.dumps({"checks": checks}))
+
+
+def test_check_report_adds_user_and_system_time_of_each_part(tmp_path):
+    write_check_times(tmp_path, ["tests\t100.0\t150.0\t6.0", "sample characterisation\t600.0\t2400.0\t60.0"],
+                      {"arcs": {"seconds": 64.4}, "faults": {"seconds": 5.2}})
+    text = check_report(tmp_path, "tt")
+    assert "| tests | 100.0 | 156.0 | 2.6 |" in text
+    assert "| sample characterisation | 600.0 | 2460.0 | 41.0 |" in text
+    assert "| total | 700.0 | 2616.0 | 43.6 |" in text
+    assert text.index("| arcs | 64.4 |") < text.index("| faults | 5.2 |")
+
+
+@pytest.mark.parametrize("line", ["tests\t100.0\t150.0", "tests\t100.0\tabc\t6.0", "\t1\t2\t3"])
+def test_garbled_part_time_fails(tmp_path, line):
+    write_check_times(tmp_path, ["install\t1\t1\t0", line], {"arcs": {"seconds": 1.0}})
+    with pytest.raises(ValueError, match="line 2: expected a part"):
+        check_report(tmp_path, "tt")
+
+
+@pytest.mark.parametrize("checks, error, message", [
+    (None, FileNotFoundError, "no signoff report"),
+    ("not json", ValueError, "garbled signoff report"),
+    ({"arcs": {"status": "pass"}}, ValueError, "garbled signoff report"),
+])
+def test_check_report_without_a_readable_signoff_report_fails(tmp_path, checks, error, message):
+    write_check_times(tmp_path, ["install\t1\t1\t0"], checks)
+    with pytest.raises(error, match=message):
+        check_report(tmp_path, "tt")
+
+
+def test_check_report_without_part_times_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no part times"):
+        check_report(tmp_path, "tt")
+    write_check_times(tmp_path, [], {"arcs": {"seconds": 1.0}})
+    with pytest.raises(ValueError, match="no part was timed"):
+        check_report(tmp_path, "tt")
 
 
 @pytest.mark.parametrize("key", ["name", "runs_by_deck", "cached_decks"])

@@ -163,3 +163,21 @@ def test_a_failed_plain_measurement_raises_beside_an_optional_one(tmp_path):
     with pytest.raises(SimulationError, match="measurement never failed") as error:
         run_decks([deck], build=tmp_path, progress=False)
     assert "may_never" not in str(error.value)
+
+
+def test_one_deck_from_two_folders_shares_one_entry(tmp_path):
+    build = tmp_path / "build"
+    decks = []
+    for folder in ("project", "copy"):
+        netlist = tmp_path / folder / "build" / "netlists" / "rcload.sp"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text((CASES / "deck_rc_netlist.sp").read_text())
+        decks.append(Deck(f"rc from {folder}", DECK.format(netlist=netlist)))
+    assert decks[0].text != decks[1].text
+
+    first, first_stats = run_decks(decks[:1], build=build, progress=False)
+    second, second_stats = run_decks(decks[1:], build=build, progress=False)
+
+    assert second == first
+    assert (first_stats.runs, second_stats.cache_hits, second_stats.runs) == (1, 1, 0)
+    assert len(list((build / "cache").glob("*.json"))) == 1

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from glean import kit
-from glean.characterize import load_discovery, thresholds_of
+from glean.context import load_discovery, thresholds_of
 from glean.liberty.header import cell_indices, read_header
 from glean.measure.constraints import Probe, constraint_deck
 from glean.spice.runner import Deck, run_decks

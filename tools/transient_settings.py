@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from glean import kit
-from glean.characterize import load_discovery, thresholds_of
+from glean.context import load_discovery, thresholds_of
 from glean.liberty.header import cell_indices, read_header
 from glean.measure.static import capacitance_deck, read_capacitance
 from glean.measure.timing import MAX_STEP, STEP, MeasurementError, Point, delay_deck, read_delays

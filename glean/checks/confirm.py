@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glean import kit, recognition
-from glean.characterize import thresholds_of
+from glean.context import thresholds_of
 from glean.liberty.header import cell_indices, read_header
 from glean.liberty.parse import LibertyError
 from glean.recognition import RecognitionError

@@ -1,13 +1,16 @@
 import json
+import math
 import sys
 from pathlib import Path
 
 from glean import kit
-from glean.characterize import corner_setup, load_discovery
 from glean.checks.confirm import ConfirmError, subckt_ports
 from glean.checks.pending import PendingError, read_pending
 from glean.constrain import Context, drive, probe_at, read_constraints, references, tables_of, verdict
-from glean.liberty.header import cell_indices
+from glean.context import corner_setup, load_discovery
+from glean.liberty.header import CONSTRAINT_TABLES, cell_indices, read_header
+from glean.liberty.parse import LibertyError, numbers, parse_file
+from glean.liberty.writer import number
 from glean.measure.timing import MeasurementError
 from glean.recognition import RecognitionError
 from glean.spice.runner import SimulationError, Workers
@@ -18,10 +21,18 @@ PULSE_POINT = (2, 0)
 # the run inside the table value is this much shorter
 INSIDE = 5e-12
 PENDING_KEY = "project:constraint-check"
+# which vectors run inside the value
+WORST_RULE = "worst from results"
+EVERY_RULE = "every vector inside"
 
 
-def item_name(cell, table):
-    return f"{cell}/{table['pin']}/{table['related_pin']}/{table['timing_type']}/{table['edge']}"
+def item_name(cell, key):
+    return "/".join((cell,) + key)
+
+
+def printed(value, scale):
+    """A time as the writer prints it in the library's unit, to 6 significant digits."""
+    return number(value / scale)
 
 
 def entry_at(cell, table, entry, point):
@@ -32,36 +43,37 @@ def entry_at(cell, table, entry, point):
         worst = entry["worst"][i][j]
     except (KeyError, IndexError, TypeError, ValueError):
         raise MeasurementError(f"{cell}: the results of {table.label} hold no value and worst vector at {point}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{cell}: the results of {table.label} hold {value} at {point}")
     if not isinstance(worst, int) or isinstance(worst, bool) or not 0 <= worst < len(table.vectors):
         raise MeasurementError(f"{cell}: the worst vector {worst!r} of {table.label} at {point} is not one of its"
                                f" {len(table.vectors)} vectors")
     return value, worst
 
 
-def check_task(context, table, entry, point):
-    """Every side vector at the table value, and the vector that set the value 5 ps inside it."""
+def check_task(context, table, value, point, worst=None):
+    """Every side vector at the table value, and 5 ps inside it the vector that set the value, or every
+    vector where no fresh result names that one."""
     i, j = point
-    value, worst = entry_at(table.cell, table, entry, point)
     vectors = list(range(len(table.vectors)))
+    inside = vectors if worst is None else [worst]
     yield from references(context, table, [(vector, point) for vector in vectors])
-    runs = [(vector, value) for vector in vectors] + [(worst, value - INSIDE)]
+    runs = [(vector, value) for vector in vectors] + [(vector, value - INSIDE) for vector in inside]
     decks = [context.deck(probe_at(context, table, vector, point, offset),
                           f"{table.label} v{vector} {point} check {offset * 1e12:.3f} ps") for vector, offset in runs]
     measures = yield decks
-    passed = {}
-    inside = None
-    for (vector, offset), deck, values in zip(runs, decks, measures):
-        result, _ = verdict(context, table, vector, point, deck, values)
-        if offset == value:
-            passed[vector] = result
-        else:
-            inside = result
-    failing = sorted(vector for vector, result in passed.items() if not result)
+    verdicts = [verdict(context, table, vector, point, deck, values)[0]
+                for (vector, _), deck, values in zip(runs, decks, measures)]
+    failing = [vector for vector, result in zip(vectors, verdicts) if not result]
+    failing_inside = [vector for vector, result in zip(inside, verdicts[len(vectors):]) if not result]
+
     problems = []
     if failing:
         problems.append(f"fails at the table value for vectors {failing}")
-    if inside:
+    if worst is not None and not failing_inside:
         problems.append(f"vector {worst} still passes {INSIDE * 1e12:g} ps inside the table value")
+    if worst is None and not failing_inside:
+        problems.append(f"all {len(inside)} vectors still pass {INSIDE * 1e12:g} ps inside the table value")
     return {
         "point": list(point),
         "constrained_slew": table.index_1[i],
@@ -69,16 +81,100 @@ def check_task(context, table, entry, point):
         "value": value,
         "vectors": len(vectors),
         "passing_at_value": len(vectors) - len(failing),
+        "rule": EVERY_RULE if worst is None else WORST_RULE,
         "worst": worst,
-        "inside_fails": not inside,
+        "vectors_inside": len(inside),
+        "failing_inside": len(failing_inside),
+        "inside_fails": bool(failing_inside),
         "passed": not problems,
         "problems": problems,
     }
 
 
-def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_unit, kit_lib, netlist):
+def library_table(group, scale):
+    """Indices and values of one constraint table in seconds, a one-dimensional table as rows of one."""
+    index_1 = numbers(group.require("index_1"), group.line)
+    attribute = group.attribute("index_2")
+    index_2 = None if attribute is None else numbers(attribute.value, attribute.line)
+    attribute = group.attribute("values")
+    if attribute is None:
+        raise LibertyError(f"line {group.line}: {group.type} has no values")
+    rows = [numbers(text, attribute.line) for text in attribute.values]
+    if index_2 is None:
+        rows = [[value] for row in rows for value in row]
+        shape = len(index_1), 1
+    else:
+        shape = len(index_1), len(index_2)
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        raise LibertyError(f"line {attribute.line}: {group.type} values do not fill its {shape[0]} by {shape[1]}"
+                           f" indices")
+    if not all(math.isfinite(value) for value in index_1 + (index_2 or []) + [value for row in rows for value in row]):
+        raise LibertyError(f"line {group.line}: {group.type} holds a number that is not finite")
+    return {
+        "index_1": [value * scale for value in index_1],
+        "index_2": None if index_2 is None else [value * scale for value in index_2],
+        "values": [[value * scale for value in row] for row in rows],
+    }
+
+
+def library_tables(path, cell):
+    """The library's time unit and a cell's constraint tables in it, by pin, related pin, timing type and
+    constrained edge."""
+    try:
+        library = parse_file(path)
+        scale = read_header(path).units["time"]
+        found = library.subgroups("cell", cell)
+        if not found:
+            raise MeasurementError(f"{cell}: the library {path} has no such cell")
+        if len(found) > 1:
+            raise MeasurementError(f"{cell}: the library {path} holds the cell {len(found)} times")
+        tables = {}
+        for pin in found[0].subgroups("pin"):
+            for timing in pin.subgroups("timing"):
+                for group in timing.groups:
+                    if group.type not in CONSTRAINT_TABLES:
+                        continue
+                    related = timing.require("related_pin")
+                    timing_type = timing.value("timing_type", "combinational")
+                    edge = group.type.removesuffix("_constraint")
+                    for name in pin.args:
+                        key = (name, related, timing_type, edge)
+                        if key in tables:
+                            raise MeasurementError(f"{cell}: the library {path} holds two tables {key}")
+                        tables[key] = library_table(group, scale)
+    except LibertyError as error:
+        raise MeasurementError(f"{cell}: {path}: {error}") from None
+    return scale, tables
+
+
+def library_value(cell, table, found, point, scale):
+    """The library's value at a point, once its own transitions there are the kit template's."""
+    i, j = point
+    if (found["index_2"] is None) != table.pulse:
+        raise MeasurementError(f"{cell}: the library's {table.label} table has "
+                               f"{'an index_2' if table.pulse else 'no index_2'}")
+    pairs = [(found["index_1"], table.index_1, i)]
+    if not table.pulse:
+        pairs.append((found["index_2"], table.index_2, j))
+    own = [index[position] if position < len(index) else None for index, _, position in pairs]
+    template = [index[position] for _, index, position in pairs]
+    if None in own or [printed(value, scale) for value in own] != [printed(value, scale) for value in template]:
+        shown = ", ".join("none" if value is None else f"{value * 1e12:g}" for value in own)
+        raise MeasurementError(f"{cell}: the library's {table.label} table has transitions {shown} ps at {point},"
+                               f" where the kit template has {', '.join(f'{value * 1e12:g}' for value in template)} ps")
+    return found["values"][i][j]
+
+
+def fresh_results(build, corner_name, cell):
+    """The cell's constraint results, or None where this build has not measured the cell."""
+    path = Path(build) / "results" / corner_name / f"{cell}.constraints.json"
+    if not path.exists():
+        return None
+    return read_constraints(build, corner_name, cell)
+
+
+def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_unit, kit_lib, netlist, library):
     discovery, _ = load_discovery(build, cell)
-    record = read_constraints(build, corner.name, cell)
     ports = subckt_ports(netlist.read_text(), cell)
     if [port.lower() for port in ports] != [port.lower() for port in discovery["ports"]]:
         raise MeasurementError(f"{cell}: the kit netlist orders the ports {' '.join(ports)} differently")
@@ -87,23 +183,46 @@ def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_un
         if needed not in indices:
             raise MeasurementError(f"{cell}: the kit's header has no {needed} template")
     load = indices["delay"]["index_2"][0] * capacitance_unit
-    if abs(load - record["load"]) > 1e-18:
-        raise MeasurementError(f"{cell}: the constraint results were measured with another load")
     context = Context(discovery, corner, str(netlist), thresholds, load)
-    tables = {(table.constraint["pin"], table.constraint["related_pin"], table.constraint["timing_type"], table.edge): table
-              for table in tables_of(discovery, indices, time_scale)}
+    tables = {}
+    for table in tables_of(discovery, indices, time_scale):
+        constraint = table.constraint
+        tables[(constraint["pin"], constraint["related_pin"], constraint["timing_type"], table.edge)] = table
+
+    # library tables
+    library_time, built = library_tables(library, cell)
+    unlisted = sorted(set(built) - set(tables))
+    if unlisted:
+        raise MeasurementError(f"{cell}: the library {library} holds constraint tables {unlisted} that the discovery"
+                               f" does not list")
+    missing = sorted(set(tables) - set(built))
+    if missing:
+        raise MeasurementError(f"{cell}: the library {library} lacks the constraint tables {missing}")
+
+    # fresh results
+    record = fresh_results(build, corner.name, cell)
+    entries = {}
+    if record is not None:
+        for entry in record["tables"]:
+            key = (entry["pin"], entry["related_pin"], entry["timing_type"], entry["edge"])
+            if key not in tables:
+                raise MeasurementError(f"{cell}: the results hold a table {key} that the discovery does not list")
+            entries[key] = entry
+
     tasks = {}
-    for entry in record["tables"]:
-        key = (entry["pin"], entry["related_pin"], entry["timing_type"], entry["edge"])
-        if key not in tables:
-            raise MeasurementError(f"{cell}: the results hold a table {key} that the discovery does not list")
-        table = tables.pop(key)
+    for key in sorted(tables):
+        table = tables[key]
         point = PULSE_POINT if table.pulse else CHECK_POINT
-        entry_at(cell, table, entry, point)
-        tasks[(cell, item_name(cell, entry))] = check_task(context, table, entry, point)
-    if tables:
-        raise MeasurementError(f"{cell}: no results for the constraint tables {sorted(tables)}")
-    return tasks
+        value = library_value(cell, table, built[key], point, library_time)
+        worst = None
+        if key in entries:
+            recorded, recorded_worst = entry_at(cell, table, entries[key], point)
+            if printed(recorded, library_time) == printed(value, library_time):
+                worst = recorded_worst
+        tasks[(cell, item_name(cell, key))] = (table, value, point, worst)
+    if any(worst is not None for *_, worst in tasks.values()) and abs(load - record["load"]) > 1e-18:
+        raise MeasurementError(f"{cell}: the constraint results were measured with another load")
+    return {name: check_task(context, *task) for name, task in tasks.items()}
 
 
 def pending_items(path):
@@ -119,21 +238,23 @@ def pending_items(path):
     return items
 
 
-def report_text(results, command, corner):
+def report_text(results, command, corner, library):
     lines = [
         f"# Constraints against direct runs at {corner.name}",
         "",
-        f"Generated by `{command}` at the {corner.name} corner ({corner.vdd:g} V, {corner.temperature:g} °C).",
+        f"Generated by `{command}` at the {corner.name} corner ({corner.vdd:g} V, {corner.temperature:g} °C)"
+        f" from the tables of `{library}`.",
         "",
         "Each constraint table is checked at one interior point (constrained pin transition index 1, related pin"
         " transition index 2, and index 2 of a pulse width table) that no screening run touched. Every deck includes"
         " the kit's SPICE file as shipped. Every side vector that the discovery lists must meet the definition at"
-        f" the table value, and the vector that set the value must fail it {INSIDE * 1e12:g} ps inside the value.",
+        " the library's value. Where this build's constraint results hold the same value, the vector that set it"
+        f" must fail {INSIDE * 1e12:g} ps inside the value ({WORST_RULE}). Elsewhere every vector is run"
+        f" {INSIDE * 1e12:g} ps inside, and at least one of them must fail ({EVERY_RULE}).",
         "",
         "| cell | pin | related pin | timing_type | edge | constrained, related transition (ps) | value (ps)"
-        " | vectors passing at value"
-        f" | {INSIDE * 1e12:g} ps inside | result |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        f" | vectors passing at value | rule | failing {INSIDE * 1e12:g} ps inside | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (cell, name), result in sorted(results.items()):
         _, pin, related, timing_type, edge = name.split("/")
@@ -142,15 +263,16 @@ def report_text(results, command, corner):
             slews += f", {result['related_slew'] * 1e12:.1f}"
         lines.append(
             f"| {cell} | {pin} | {related} | {timing_type} | {edge} | {slews} | {result['value'] * 1e12:.1f}"
-            f" | {result['passing_at_value']} of {result['vectors']}"
-            f" | {'fails' if result['inside_fails'] else 'passes'} | {'pass' if result['passed'] else 'miss'} |"
+            f" | {result['passing_at_value']} of {result['vectors']} | {result['rule']}"
+            f" | {result['failing_inside']} of {result['vectors_inside']} | {'pass' if result['passed'] else 'miss'} |"
         )
     lines.append("")
     return "\n".join(lines)
 
 
-def check_constraints(cells, corner_name, jobs, build, pending, command):
+def check_constraints(cells, corner_name, jobs, build, pending, command, library=None):
     build = Path(build)
+    library = Path(library) if library else build / "lib" / corner_name / f"glean_sg13g2_{corner_name}.lib"
     corner, kit_lib, header, thresholds, _, _ = corner_setup(corner_name)
     netlist = kit.spice_netlist()
     tasks = {}
@@ -159,6 +281,7 @@ def check_constraints(cells, corner_name, jobs, build, pending, command):
         for cell in cells:
             tasks.update(check_cell_tasks(
                 build, corner, cell, thresholds, header.units["time"], header.units["capacitance"], kit_lib, netlist,
+                library,
             ))
         with Workers(jobs, build) as workers:
             results = drive(tasks, workers)
@@ -191,7 +314,9 @@ def check_constraints(cells, corner_name, jobs, build, pending, command):
                               indent=1, sort_keys=True) + "\n")
     report = build / "reports" / f"constraints_{corner_name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(results, command, corner))
+    report.write_text(report_text(results, command, corner, library))
     passed = sum(result["passed"] for result in results.values())
-    print(f"{passed} of {len(results)} constraint tables meet their definition at the table value; wrote {report}")
+    every = sum(result["rule"] == EVERY_RULE for result in results.values())
+    print(f"{passed} of {len(results)} constraint tables meet their definition at the table value"
+          f" ({len(results) - every} {WORST_RULE}, {every} {EVERY_RULE}); wrote {report}")
     return status

@@ -29,9 +29,11 @@ def expand_includes(text: str, origin: Path | None = None, stack: tuple[Path, ..
             content = path.read_text()
         except OSError as error:
             raise SimulationError(f"included file {path} cannot be read: {error}") from error
-        lines.append(f"* begin {path}")
+        # name the file by its content, so that a copy of the project in another folder shares the key
+        digest = hashlib.sha256(content.encode()).hexdigest()
+        lines.append(f"* begin {digest}")
         lines.append(expand_includes(content, path, stack + (path,)))
-        lines.append(f"* end {path}")
+        lines.append(f"* end {digest}")
     return "\n".join(lines)
 
 

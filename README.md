@@ -9,9 +9,11 @@ On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
 | command | does |
 |---|---|
 | `make lib` | recognises the six cells, compares their arcs with the kit's, confirms every arc in ngspice, and builds the default library, `build/lib/tt/glean_sg13g2_tt.lib`, with the six cells at tt |
-| `make check` | runs the tests, builds the library, runs `glean check constraints` and `signoff run signoff/glean.toml`, and prints `signoff/pending` |
+| `make check` | runs the tests, recognises, compares and confirms the six cells, characterises a fixed sample of three cells afresh and splices them into the committed library, runs `glean check constraints` on all six cells and `signoff run signoff/glean.toml`, and prints `signoff/pending` and the run time of each part |
 
 Both create a Python 3.11 virtual environment in `.venv` and install the package with its dependencies (numpy, scipy, networkx, lark, pytest) on first use. `.ci/run` installs the system packages it needs and calls `make check`.
+
+The library that CI judges, `build/lib/tt/glean_sg13g2_tt.lib`, is the committed `lib/glean_sg13g2_tt.lib` with the groups of sg13g2_dlhq_1, sg13g2_lgcp_1 and sg13g2_dfrbp_2 replaced by fresh ones, because characterising all six cells takes more than CI's CPU budget. signoff's `[[rebuilt]]` item fails when a fresh group differs from the committed one by more than 1% or 0.5 ps. `make release` then characterises all six cells from an empty cache, writes `lib/glean_sg13g2_tt.lib` and runs the same checks, and must be run whenever a change moves a figure.
 
 ## Tools
 
@@ -32,8 +34,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | arc confirmation in ngspice | `glean confirm --corner tt -j N CELL...` | `build/confirm/tt/CELL.json`, `build/reports/confirm_tt.md` |
 | characterisation: delays, transitions, capacitance, leakage, then constraints | `glean characterize --corner tt -j N CELL...` | `build/results/tt/CELL.json`, `build/results/tt/CELL.constraints.json`, `build/lib/tt/timing/glean_sg13g2_tt.lib`, `build/lib/tt/glean_sg13g2_tt.lib` |
 | constraints alone | `glean constrain --corner tt -j N CELL...` | `build/results/tt/CELL.constraints.json` |
-| constraint check against direct runs | `glean check constraints --corner tt -j N CELL...` | `build/checks/tt/constraints.json`, `build/reports/constraints_tt.md` |
+| constraint check of the built library against direct runs | `glean check constraints --corner tt [--library FILE] -j N CELL...` | `build/checks/tt/constraints.json`, `build/reports/constraints_tt.md` |
+| sample cells into the committed library | `glean splice lib/glean_sg13g2_tt.lib build/lib/tt/glean_sg13g2_tt.lib -o build/lib/tt/glean_sg13g2_tt.lib CELL...` | `build/lib/tt/glean_sg13g2_tt.lib` |
 | run time | `glean report runtime` | `build/reports/runtime_tt.md` |
+| run time of `make check` by part | `glean report check` | `build/reports/check_tt.md` |
 | timing decisions | `glean report timing` | `build/reports/timing_tt.md` |
 
 The manual is in `doc/`. A sample of the written library is committed in `lib/`.
