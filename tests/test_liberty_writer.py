@@ -1,5 +1,4 @@
 import copy
-import json
 
 import pytest
 
@@ -7,19 +6,6 @@ from glean import kit
 from glean.liberty.header import cell_arcs, cell_indices, read_header
 from glean.liberty.parse import numbers, parse_file, parse_liberty
 from glean.liberty.writer import WriterError, library_text, number, write_library
-
-CELLS = "tests/cases/liberty_cells.json"
-
-
-@pytest.fixture(scope="module")
-def header():
-    return read_header(kit.liberty("tt"))
-
-
-@pytest.fixture
-def cells():
-    with open(CELLS) as file:
-        return json.load(file)
 
 
 def test_same_input_same_bytes(header, cells, tmp_path):

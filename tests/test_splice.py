@@ -1,27 +1,16 @@
 import copy
-import json
 import re
 
 import pytest
 
-from glean import kit
-from glean.liberty.header import read_header
 from glean.liberty.parse import numbers, parse_liberty
 from glean.liberty.splice import SpliceError, splice_files, splice_text
 from glean.liberty.writer import DELAY_TABLES, library_text, write_library
 
-CELLS = "tests/cases/liberty_cells.json"
-
-
-@pytest.fixture(scope="module")
-def header():
-    return read_header(kit.liberty("tt"))
-
 
 @pytest.fixture
-def cells():
-    with open(CELLS) as file:
-        return {cell["cell"]: cell for cell in json.load(file)}
+def cells(cells):
+    return {cell["cell"]: cell for cell in cells}
 
 
 def scaled(cell, factor):
