@@ -199,7 +199,7 @@ The constraint step changed the plan in seven ways: every entry is the worst ove
      - Constraints at about 165 CPU-minutes, with the plan's other shares, come to about 210 CPU-minutes, which cannot end within 60 minutes on 2 cores, and the plan's fall-back to a committed library is not taken.
      - blocks the release
      - The CI total was 233.7 CPU-minutes (40 min 34 s on 8 cores) on commit 082dc95. CI now characterises a fixed sample of three cells and splices them into the committed library, which is the library that the lock names, as in the fourth review above. The constraints of the full build still miss their provisional budget.
-     - ``doc/reports/runtime.md`` (74.8 CPU-minutes and 40 min 15 s for the clean-clone CI run on 2 cores, commit bf6309c); pending row ``project:budget:constraints-tt``
+     - ``doc/reports/runtime.md`` (69.4 CPU-minutes and 37 min 0 s for the clean-clone CI run on 2 cores, commit 0e786db); pending row ``project:budget:constraints-tt``
    * - 3
      - sg13g2_lgcp_1 GATE hold at CLK 516.36 ps, GATE 18.6 ps: at +64.0 ps GCLK rises on time, reaches 90% and falls back below 50% while CLK stays high; under a rule that expects two moves of a pulse that the output follows, this passes.
      - minor
