@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import pytest
 
 from glean import kit
-from glean.liberty.header import cell_arcs, cell_indices, parse_unit, read_header
+from glean.liberty.header import cell_arcs, cell_indices, cell_tables, parse_unit, read_header
 from glean.liberty.parse import LibertyError
 
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -99,3 +101,26 @@ def test_arcs():
     assert clear["timing_sense"] == "positive_unate"
     assert clear["tables"] == ["cell_fall", "fall_transition"]
     assert all("values" not in arc for arc in arcs)
+
+
+def test_cell_tables_take_missing_indices_from_the_template():
+    [table] = cell_tables("tests/cases/liberty_small.lib", "buffer", ("cell_rise",))
+    assert (table["pin"], table["related_pin"], table["timing_type"]) == ("Y", "A", "combinational")
+    assert table["index_1"] == [0.1, 0.2] and table["index_2"] == [1, 2, 4]
+    assert table["values"] == [[0.11, 0.12, 0.14], [0.21, 0.22, 0.24]]
+
+
+def test_a_pulse_width_table_is_a_column():
+    tables = cell_tables(kit.liberty("tt"), "sg13g2_dfrbp_2", ("rise_constraint", "fall_constraint"))
+    pulses = [table for table in tables if table["timing_type"] == "min_pulse_width" and table["pin"] == "CLK"]
+    assert pulses and all(table["index_2"] is None for table in pulses)
+    assert all(len(table["values"]) == len(table["index_1"]) == 4 for table in pulses)
+    assert all(len(row) == 1 for table in pulses for row in table["values"])
+
+
+def test_values_that_do_not_fill_the_indices_fail(tmp_path):
+    text = Path("tests/cases/liberty_small.lib").read_text().replace('"0.21, 0.22, 0.24"', '"0.21, 0.22"')
+    path = tmp_path / "short.lib"
+    path.write_text(text)
+    with pytest.raises(LibertyError, match="do not fill"):
+        cell_tables(path, "buffer", ("cell_rise",))

@@ -8,8 +8,8 @@ from glean.checks.confirm import ConfirmError, subckt_ports
 from glean.checks.pending import PendingError, read_pending
 from glean.constrain import Context, drive, probe_at, read_constraints, references, tables_of, verdict
 from glean.context import corner_setup, load_discovery
-from glean.liberty.header import CONSTRAINT_TABLES, cell_indices, read_header
-from glean.liberty.parse import LibertyError, numbers, parse_file
+from glean.liberty.header import CONSTRAINT_TABLES, cell_indices, cell_tables, read_header
+from glean.liberty.parse import LibertyError, parse_file
 from glean.liberty.writer import number
 from glean.measure.timing import MeasurementError
 from glean.recognition import RecognitionError
@@ -91,59 +91,32 @@ def check_task(context, table, value, point, worst=None):
     }
 
 
-def library_table(group, scale):
-    """Indices and values of one constraint table in seconds, a one-dimensional table as rows of one."""
-    index_1 = numbers(group.require("index_1"), group.line)
-    attribute = group.attribute("index_2")
-    index_2 = None if attribute is None else numbers(attribute.value, attribute.line)
-    attribute = group.attribute("values")
-    if attribute is None:
-        raise LibertyError(f"line {group.line}: {group.type} has no values")
-    rows = [numbers(text, attribute.line) for text in attribute.values]
-    if index_2 is None:
-        rows = [[value] for row in rows for value in row]
-        shape = len(index_1), 1
-    else:
-        shape = len(index_1), len(index_2)
-    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-        raise LibertyError(f"line {attribute.line}: {group.type} values do not fill its {shape[0]} by {shape[1]}"
-                           f" indices")
-    if not all(math.isfinite(value) for value in index_1 + (index_2 or []) + [value for row in rows for value in row]):
-        raise LibertyError(f"line {group.line}: {group.type} holds a number that is not finite")
-    return {
-        "index_1": [value * scale for value in index_1],
-        "index_2": None if index_2 is None else [value * scale for value in index_2],
-        "values": [[value * scale for value in row] for row in rows],
-    }
-
-
 def library_tables(path, cell):
-    """The library's time unit and a cell's constraint tables in it, by pin, related pin, timing type and
-    constrained edge."""
+    """The library's time unit and a cell's constraint tables in it in seconds, by pin, related pin, timing
+    type and constrained edge."""
     try:
-        library = parse_file(path)
+        count = len(parse_file(path).subgroups("cell", cell))
+        if count != 1:
+            raise MeasurementError(f"{cell}: the library {path} " + ("has no such cell" if count == 0
+                                   else f"holds the cell {count} times"))
         scale = read_header(path).units["time"]
-        found = library.subgroups("cell", cell)
-        if not found:
-            raise MeasurementError(f"{cell}: the library {path} has no such cell")
-        if len(found) > 1:
-            raise MeasurementError(f"{cell}: the library {path} holds the cell {len(found)} times")
-        tables = {}
-        for pin in found[0].subgroups("pin"):
-            for timing in pin.subgroups("timing"):
-                for group in timing.groups:
-                    if group.type not in CONSTRAINT_TABLES:
-                        continue
-                    related = timing.require("related_pin")
-                    timing_type = timing.value("timing_type", "combinational")
-                    edge = group.type.removesuffix("_constraint")
-                    for name in pin.args:
-                        key = (name, related, timing_type, edge)
-                        if key in tables:
-                            raise MeasurementError(f"{cell}: the library {path} holds two tables {key}")
-                        tables[key] = library_table(group, scale)
+        found = cell_tables(path, cell, CONSTRAINT_TABLES)
     except LibertyError as error:
         raise MeasurementError(f"{cell}: {path}: {error}") from None
+    tables = {}
+    for entry in found:
+        key = (entry["pin"], entry["related_pin"], entry["timing_type"], entry["table"].removesuffix("_constraint"))
+        if key in tables:
+            raise MeasurementError(f"{cell}: the library {path} holds two tables {key}")
+        figures = entry["index_1"] + (entry["index_2"] or []) + [value for row in entry["values"] for value in row]
+        if not all(math.isfinite(value) for value in figures):
+            raise MeasurementError(f"{cell}: {path} line {entry['line']}: {entry['table']} holds a number that is"
+                                   f" not finite")
+        tables[key] = {
+            "index_1": [value * scale for value in entry["index_1"]],
+            "index_2": None if entry["index_2"] is None else [value * scale for value in entry["index_2"]],
+            "values": [[value * scale for value in row] for row in entry["values"]],
+        }
     return scale, tables
 
 

@@ -106,7 +106,8 @@ def _units(library):
     return units
 
 
-def _template(group):
+def template_of(group):
+    """Kind, name, variables and indices of a template group."""
     variables = []
     for number in (1, 2, 3):
         value = group.value(f"variable_{number}")
@@ -127,7 +128,7 @@ def _templates(library):
     templates = {}
     for kind in ("lu_table_template", "power_lut_template"):
         for group in library.subgroups(kind):
-            templates[group.name] = _template(group)
+            templates[group.name] = template_of(group)
     return templates
 
 
@@ -214,6 +215,40 @@ def cell_indices(path, cell):
                         note("hidden_power", table)
                     else:
                         note("power", table)
+    return found
+
+
+def cell_tables(path, cell, types):
+    """Tables of the given types in a cell's timing groups, with their indices and values as rows in the
+    library's own units; a one-dimensional table is a column of rows of one."""
+    library = parse_file(path)
+    templates = _templates(library)
+    found = []
+    for name, pin in _pins(_cell(library, cell)):
+        for timing in pin.subgroups("timing"):
+            for table in timing.groups:
+                if table.type not in types:
+                    continue
+                indices = _table_indices(table, templates)
+                attribute = table.attribute("values")
+                if attribute is None:
+                    raise LibertyError(f"line {table.line}: {table.type} has no values")
+                rows = [numbers(text, attribute.line) for text in attribute.values]
+                if len(indices) == 1:
+                    rows = [[value] for row in rows for value in row]
+                shape = [len(index) for index in indices] + [1] * (2 - len(indices))
+                if len(indices) not in (1, 2) or len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+                    raise LibertyError(f"line {attribute.line}: {table.type} values do not fill its indices")
+                found.append({
+                    "pin": name,
+                    "related_pin": timing.require("related_pin"),
+                    "timing_type": timing.value("timing_type", "combinational"),
+                    "table": table.type,
+                    "index_1": indices[0],
+                    "index_2": indices[1] if len(indices) == 2 else None,
+                    "values": rows,
+                    "line": table.line,
+                })
     return found
 
 

@@ -3,7 +3,8 @@ import re
 import tempfile
 from pathlib import Path
 
-from glean.liberty.parse import Attribute, LibertyError, numbers, parse_liberty
+from glean.liberty.header import template_of
+from glean.liberty.parse import Attribute, LibertyError, parse_liberty
 
 
 class SpliceError(Exception):
@@ -23,20 +24,11 @@ def _is_template(group):
 
 
 def _content(group, label):
-    variables, indices = [], []
-    for attribute in group.attributes:
-        match = re.fullmatch(r"(variable|index)_(\d+)", attribute.name)
-        if match is None:
-            continue
-        if match.group(1) == "variable":
-            variables.append((int(match.group(2)), tuple(attribute.values)))
-        else:
-            try:
-                values = tuple(numbers(", ".join(attribute.values), attribute.line))
-            except LibertyError as error:
-                raise SpliceError(f"{label}: {error}") from None
-            indices.append((int(match.group(2)), values))
-    return group.type, tuple(sorted(variables)), tuple(sorted(indices))
+    try:
+        template = template_of(group)
+    except LibertyError as error:
+        raise SpliceError(f"{label}: {error}") from None
+    return template.kind, tuple(template.variables), tuple(tuple(index) for index in template.indices)
 
 
 def _header(library):
