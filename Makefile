@@ -17,7 +17,7 @@ TIMES := build/reports/check_times.tsv
 # wall, user and system seconds of one part of make check, its children included
 timed = /usr/bin/time -a -o $(TIMES) -f "$(1)\t%e\t%U\t%S" $(2)
 
-.PHONY: lib discover compare confirm characterize splice checks test check release signoff pending clean
+.PHONY: lib discover compare confirm characterize write rewrite splice check-power checks test check release signoff pending clean
 
 lib: discover compare confirm characterize
 
@@ -35,13 +35,28 @@ characterize: $(VENV)/installed
 	$(GLEAN) report runtime --corner $(CORNER)
 	$(GLEAN) report timing --corner $(CORNER)
 
+# the libraries again from the results, with no simulation
+write: $(VENV)/installed
+	$(GLEAN) write --corner $(CORNER) $(CELLS)
+
 # the fresh sample cells in place of their groups in the committed library
 splice: $(VENV)/installed
 	$(GLEAN) splice $(COMMITTED) $(LIB) -o $(LIB) $(SAMPLE)
 
+# the spliced library again from the sample's results, as the planted writer faults need it
+rewrite: $(VENV)/installed
+	$(MAKE) --no-print-directory write CELLS="$(SAMPLE)"
+	$(MAKE) --no-print-directory splice
+
 # the project's own checks of what signoff does not simulate, on every cell of the built library
+check-power: $(VENV)/installed
+	$(GLEAN) check power --corner $(CORNER) -j $(JOBS) $(RECOGNISED)
+
 checks: $(VENV)/installed
-	$(GLEAN) check constraints --corner $(CORNER) -j $(JOBS) $(RECOGNISED)
+	status=0; \
+	$(GLEAN) check constraints --corner $(CORNER) -j $(JOBS) $(RECOGNISED) || status=1; \
+	$(MAKE) --no-print-directory check-power || status=1; \
+	exit $$status
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BIN) -m venv $(VENV)

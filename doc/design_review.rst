@@ -49,7 +49,7 @@ First review
      - At ss and 0.6 pF the output of sg13g2_dfrbp_2 is still 16 to 25 mV short of VDD 2 ns after its 80% crossing, so subtracting a full C_load VDD^2 errs by 11 to 32 fJ.
      - wrong model shipped
      - Subtract C_load VDD dV with dV the output's rise inside the window, close the window 1 mV from the rail, and test a doubled margin at the slowest point.
-     - plan step 5 (internal power)
+     - ``tests/test_energy_runs.py``: ``test_window_floor_doubled_moves_flop_energy_little`` (CLK to Q fall of sg13g2_dfrbp_2 at 2.5074 ns and 0.6 pF at tt, the only corner built so far: +0.037% with the floor doubled); ``tests/test_energy.py``: ``test_output_just_inside_the_band_settles`` and ``test_output_just_past_the_band_fails``; ``test_ideal_inverter_spends_nothing_inside`` (the load term equals C VDD dV in an ngspice run of a switch inverter)
    * - 8
      - About 16,000 transient runs for six cells at tt, 67 minutes on 2 cores before sign-off and tests.
      - blocks the release
@@ -89,7 +89,7 @@ These cases were found by reading the plan. Each concerned a part that was not b
      - One CLK edge of sg13g2_dfrbp_2 moves Q and Q_N. The whole event energy is written on both output arcs, and OpenSTA adds them, so report_power counts the event twice.
      - wrong model shipped
      - Share an event's energy between the outputs that switch, after the load energy of every rising output is subtracted, and compare report_power of one two-output flip-flop with its simulated supply energy.
-     - plan step 5, pending row ``project:review:shared-energy``
+     - ``tests/test_energy.py``: ``test_shares`` (one, two and no switching outputs); the sum of the shares against the whole event's direct run in ``glean check power`` (``doc/reports/power_tt.md``); the comparison of ``report_power`` with a simulation waits for plan step 8 (pending row ``project:unbuilt:yosys-power``)
    * - 3
      - The inactive clock edge with D unequal to Q, and a clock toggling while clear is active, move no output but switch the clock inverters and the master. Clock hidden power written only for data equal to the stored value books these edges as zero.
      - wrong model shipped
@@ -104,7 +104,7 @@ These cases were found by reading the plan. Each concerned a part that was not b
      - sg13g2_dfrbp_2, CLK low, RESET_B falls: D = 0 and D = 1 give nearly equal delays but different energy, because D = 1 also flips the master. Screening by delay alone merges them into one energy table.
      - wrong model shipped
      - Screen side states for energy as well as delay, write an internal_power ``when`` wherever energy differs by more than 5% or 1 fJ, and check every merged state by a direct run.
-     - plan step 5, pending row ``project:review:energy-screening``
+     - ``tests/test_energy.py``: ``test_differ_in_both_orders``, ``test_classes_of_unequal_states_in_both_orders`` and ``test_plan_split``; in the build at tt the four RESET_B states of sg13g2_dfrbp_2 fall into three energy classes and are written with ``when``; every merged state is run directly by ``glean check power``
 
 Third review
 ------------
@@ -164,7 +164,7 @@ A reader who had no part in the plan read the specification and the plan after C
      - The energy-units fault patches the writer, so the build rewrites only the sample library, and a signoff that reads the committed library sees no change.
      - check cannot pass
      - As case 2: signoff and the own checks read the spliced library, which carries the fault in the sample cells.
-     - ``tests/test_splice.py`` (``test_changed_cell_replaced_and_other_bytes_kept``); the ``energy_units`` ``[[fault]]`` entry comes with plan step 5, pending row ``project:unbuilt:fault-energy-units``
+     - ``tests/test_splice.py`` (``test_changed_cell_replaced_and_other_bytes_kept``); and the ``energy_units`` ``[[fault]]`` entry, whose copy writes the library again from the sample's results and fails ``glean check power``
    * - 4
      - signoff copies the project into another folder. The decks name the netlist by its absolute path and the cache hashed that text, so no fault copy hit the cache, and each power fault on sg13g2_dfrbp_2 would rerun about 17 CPU-minutes of decks.
      - blocks the release
@@ -234,7 +234,7 @@ The first build changed three things in the plan's measurement: the load on the 
      - With every output at the point's load, a CLK edge of sg13g2_dfrbp_2 that makes Q fall makes Q_N rise and charge its own 78 fF from VDD. Only the measured output's load is subtracted, so Q's fall energy is 145.0 fJ against 32.0 fJ with Q_N open.
      - wrong model shipped
      - The other outputs carry the smallest load index, and the energy rule subtracts C_load VDD dV for every output that rises in the window, each with its own load.
-     - ``tests/test_measure.py`` (``test_other_output_carries_the_smallest_load``); the energy rule is written in the manual and waits for plan step 5 (pending row ``project:review:shared-energy``)
+     - ``tests/test_measure.py`` (``test_other_output_carries_the_smallest_load``); the energy rule is in ``glean/measure/energy.py`` (``tests/test_energy.py``: ``test_only_the_rising_output_loses_its_load`` and ``test_shares``)
    * - 2
      - With Q_N at 78 fF, CLK to Q rise of sg13g2_dfrbp_2 at 18.6 ps takes 316.4 ps against 336.1 ps with Q_N open, so the table is 5.9% fast for a Q_N that is barely loaded, as in most designs.
      - wrong model shipped

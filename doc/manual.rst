@@ -3,7 +3,7 @@ Glean manual
 
 Glean builds a Liberty model of a sequential SG13G2 cell from its transistor netlist. The netlist is the only input for the model's logic, and every table value comes from Glean's own ngspice runs. The kit's Liberty supplies the header figures that a library must share with the kit: units, delay and slew thresholds, and the index values of the tables.
 
-The first release covers the cells below. All six are built at the tt corner, with delay, transition, constraint, pin capacitance and leakage tables. Power is not built yet.
+The first release covers the cells below. All six are built at the tt corner, with delay, transition, constraint, pin capacitance, leakage and internal power tables. Hidden power (input edges that move no output) is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +62,14 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``glean constrain --corner tt -j N CELL...``
      - discovery, flat netlist, kit Liberty header and index values
      - ``build/results/tt/CELL.constraints.json``
+   * - libraries from the results
+     - ``glean write --corner tt CELL...``
+     - ``build/results/tt/CELL.json``, ``build/results/tt/CELL.constraints.json``, ``build/results/tt/runtime.json``
+     - ``build/lib/tt/timing/glean_sg13g2_tt.lib``, ``build/lib/tt/glean_sg13g2_tt.lib``
+   * - power check
+     - ``glean check power --corner tt [--library FILE] -j N CELL...``
+     - discovery, ``build/lib/tt/glean_sg13g2_tt.lib``, power results, the kit's SPICE netlist as shipped, ``signoff/pending``
+     - ``build/checks/tt/power.json``, ``build/reports/power_tt.md``
    * - constraint check
      - ``glean check constraints --corner tt [--library FILE] -j N CELL...``
      - discovery, ``build/lib/tt/glean_sg13g2_tt.lib``, constraint results where present, the kit's SPICE netlist as shipped, ``signoff/pending``
@@ -87,7 +95,7 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``signoff/pending``
      - the list on standard output
 
-The power add-on is not built yet, so the library in ``build/lib/tt/`` is a byte copy of the timing library.
+``glean characterize`` writes the timing library, and then the library in ``build/lib/tt/`` with the same groups and the ``internal_power`` groups of the output pins. ``glean write`` writes both again from the results alone, with no simulation. The separate add-on step is not built yet.
 
 Import
 ------
@@ -176,6 +184,29 @@ A delay deck carries one cell instance for each load of a table row, so seven lo
 
 Delay and capacitance decks use Gear integration with ``trtol=0.15`` and ``reltol=1e-4``, a 10 ps print step and a 100 ps largest step. Against a 1 ps largest step on six row decks of five cells and one screening deck, these settings gave delays within 0.5 ps and transitions within 1.2 ps (1.1%), at a twenty-fifth of the CPU. A looser ``trtol`` of 0.5 saved a seventh of the CPU and moved transitions by up to 3.4%, and a 1 ns largest step saved less than a tenth (``doc/reports/transient_settings.md``). The leakage deck also uses Gear integration, because the trapezoidal rule rings in the supply current once the time steps grow long. Nodes between two off transistors settle through leakage alone, which takes tens of microseconds, so each state is held for 1 ms.
 
+Internal power
+~~~~~~~~~~~~~~
+
+The energy of an output event comes from the same delay decks as its delay and transition. Each instance has its own supply, and a current-controlled source copies that supply's current into a 1 F capacitor, so the capacitor's voltage is the charge drawn since the operating point. The event window opens when the input ramp starts. It closes when every output that switches is within 1 mV of its final rail (the last crossing of that band, and the output must still be inside it when the deck ends), and no earlier than 2 ns after the ramp ends. An output switches where its level at the end of the deck differs from its level at the edge by more than half the swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - supply energy
+     - VDD times the charge drawn over the window
+   * - internal energy of the event
+     - the supply energy, less the leakage of the state that the event ends in (from the leakage decks, matched by the inputs after the edge and the outputs at the end of the deck) over the window, less C_load VDD dV for every output that rises inside the window, with its own load and its own dV
+   * - ``rise_power`` or ``fall_power`` of an output
+     - the event's internal energy divided by the number of outputs that switch in it, so that a tool that adds every output's ``internal_power`` counts the event once
+
+A falling output discharges its load into VSS and draws nothing from VDD for it, so only a rising output's load is taken off. The energy that the input source spends on the pin capacitance never passes through VDD and is in neither figure. The tables are on the kit's 7 by 7 power template, with the cell's own load index, in pJ (the header's voltage unit times its capacitance unit), and the inserted midpoints of the delay tables are not used.
+
+Every side state of an output pin and related pin is screened for energy at the smallest and the largest grid point in the same screening decks as for delay. States whose energies agree within 5% or 1 fJ, the larger, at both points share one measured table, which belongs to the first of them, taking the states that timing characterises anyway first. Where the states of an output edge do not all agree, an ``internal_power`` group with ``when`` is written for every state, and the group without ``when`` carries the mean over the states. Otherwise the group without ``when`` is the only one. The ``when`` of a state is the arc's condition, or the levels of its side pins where the arc has none. A representative that timing does not characterise is run on the kit's grid only.
+
+``glean check power`` interpolates every ``internal_power`` table of the built library at two points off the grid in both axes, one inside an interior grid cell and one in the last interval, and compares each with direct runs of the same event on decks that include the kit's SPICE file as shipped. The bound is 5% or 1 fJ, the larger. The check reads nothing from the characterisation results, so it judges cells taken from the committed library as well as fresh ones. The states behind a table come from the discovery file. A table with ``when`` holds the one side state of its edge whose ``when`` is the same, and the table without ``when`` holds every side state of its edge. Each table must match at least one state, a ``when`` must match exactly one, and every pin, related pin and edge that moves an output must have a table without ``when``. The leakage taken off over each event window comes from the cell's own ``leakage_power`` groups in the library, so a cell without them fails. The table value times the number of outputs that switch in the direct runs is compared with the whole event's energy, averaged over the table's states, and every state of a table must switch the same number of outputs at both points. Where a table holds a single state, or the pin has no group with ``when``, every state is also compared alone, so every state that was merged into another is run directly. A table that misses stands in ``signoff/pending`` as ``project:power-check:CELL/PIN/RELATED/WHEN/EDGE`` with its error, and the check fails on a miss that is not listed and on a listed row that passes.
+
 Constraints
 ~~~~~~~~~~~
 
@@ -241,6 +272,5 @@ Rules for parts not built yet
 
 The parts below are not built. Their rules come from the design review and are kept here so that the parts are built to them.
 
-* Internal power of an event that switches several outputs is shared between them after the load energy of every rising output is subtracted, each with its own load, so that a tool that adds the outputs counts the event once.
 * Clock hidden power is written for each clock edge in every state where the outputs hold, including data unequal to the stored value and clear or preset active.
-* Side states are screened for energy as well as delay, and an ``internal_power`` group with ``when`` is written wherever energy differs by more than 5% or 1 fJ.
+

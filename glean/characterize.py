@@ -6,11 +6,13 @@ from pathlib import Path
 from glean import kit
 from glean.context import confirmed_cell, corner_setup
 from glean.liberty.header import cell_indices
+from glean.measure import energy as energy_module
 from glean.measure.grid import centres, checked_cells, deviations, first_cells, misses, refine, split_axis, tables
 from glean.measure.sides import conditions, slowest, split_pin
 from glean.measure.static import (
     capacitance_deck, capacitance_figures, capacitance_values, leakage_deck, read_leakage,
 )
+from glean.measure.power import groups as power_groups, mean_table, pin_plan, state_when
 from glean.measure.timing import MeasurementError, Point, delay_deck, read_delays
 from glean.spice.runner import Deck, run_decks
 
@@ -24,6 +26,7 @@ REFINE_SHARE = 0.5
 REFINE_ROUNDS = 6
 STAGES = {
     "rows": "delay and transition rows",
+    "power": "energy rows of states that timing does not run",
     "centres": "cell centres",
     "refine": "added rows and columns",
     "recheck": "centres of the split cells",
@@ -131,6 +134,29 @@ def deck_text(kind, key, payload):
 
 
 
+
+
+def power_plans(job, screened_energy, timing_keys):
+    """For each output pin and related pin: the states of each edge, their representatives, and the split."""
+    by_pin = {}
+    for (index, edge), vectors in job.vectors.items():
+        arc = job.discovery["arcs"][index]
+        states = by_pin.setdefault((arc["pin"], arc["related_pin"]), {"states": {}, "screened": {}})
+        keyed = states["states"].setdefault(edge, {})
+        for number, vector in enumerate(vectors):
+            keyed[(index, edge, number)] = state_when(vector)
+        if (index, edge) in screened_energy:
+            states["screened"].setdefault(edge, {}).update(
+                {(index, edge, number): values for number, values in screened_energy[(index, edge)].items()}
+            )
+    plans = {}
+    for key, entry in sorted(by_pin.items()):
+        split, classes = pin_plan(entry["states"], entry["screened"], timing_keys)
+        plans[key] = {
+            "states": entry["states"], "classes": classes, "split": split,
+            "groups": power_groups(entry["states"], classes, split),
+        }
+    return plans
 
 
 def overriding(discovery, arc, vector):
@@ -244,12 +270,16 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     batches.append(dict(vars(stats), name="screening, capacitance and leakage"))
 
     screened = {cell: {} for cell in jobs_by_cell}
+    screened_energy = {cell: {} for cell in jobs_by_cell}
+    shared_count = {cell: {} for cell in jobs_by_cell}
     statics = {cell: {"pins": {}, "charges": {}} for cell in jobs_by_cell}
+    screen_results = []
     for (job, kind, key, payload, title), values in zip(first, results):
         if kind == "screen":
             index, edge, number = key
             delays = read_delays(payload, values, corner.vdd, title)
             screened[job.name].setdefault((index, edge), {})[number] = (delays[0][0], delays[1][0])
+            screen_results.append((job, key, payload, values, title))
         elif key[0] == "capacitance":
             charges = statics[job.name]["charges"].setdefault(key[1], {"rise": [], "fall": []})
             for edge, figures in capacitance_values(values, payload[1], corner.vdd, title).items():
@@ -261,9 +291,23 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     for cell, job in jobs_by_cell.items():
         for pin, charges in statics[cell].pop("charges").items():
             statics[cell]["pins"][pin] = capacitance_figures(charges, f"{cell} {pin}")
+    for job, (index, edge, number), row, values, title in screen_results:
+        found = energy_module.row_energies(job.discovery, corner.vdd, row, values, statics[job.name]["leakage"], title)
+        if found[0][2] != found[1][2]:
+            raise MeasurementError(f"{title}: {found[0][2]} and {found[1][2]} outputs switch at the two screening points")
+        screened_energy[job.name].setdefault((index, edge), {})[number] = (found[0][0], found[1][0])
+        shared_count[job.name].setdefault((index, edge), set()).add(found[0][2])
+
+    # states are compared by their shares, so every state of an edge must share its event alike
+    for cell, counts in shared_count.items():
+        for (index, edge), found in counts.items():
+            if len(found) > 1:
+                raise MeasurementError(f"{jobs_by_cell[cell].label(index, edge, '')}: side states switch"
+                                       f" {' or '.join(str(count) for count in sorted(found))} outputs")
 
     plans = {cell: arc_plan(job, screened[cell]) for cell, job in jobs_by_cell.items()}
     vectors = {cell: {} for cell in jobs_by_cell}
+    energies = {cell: {} for cell in jobs_by_cell}
     grids = {cell: {} for cell in jobs_by_cell}
     for cell, job in jobs_by_cell.items():
         for index, plan in plans[cell].items():
@@ -272,12 +316,24 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
                 for edge, numbers in chosen.items():
                     for number in numbers:
                         vectors[cell].setdefault((index, edge, number), {})
+    # the representatives of the energy classes that timing does not measure get rows on the kit's grid only
+    power = {cell: power_plans(job, screened_energy[cell], set(vectors[cell])) for cell, job in jobs_by_cell.items()}
+    power_only = {cell: set() for cell in jobs_by_cell}
+    for cell, plans_of_cell in power.items():
+        for entry in plans_of_cell.values():
+            for classes in entry["classes"].values():
+                for representative in set(classes.values()):
+                    if representative not in vectors[cell]:
+                        power_only[cell].add(representative)
+                        vectors[cell][representative] = {}
 
     def measure(stage, wanted):
         """Run the points that each vector still lacks, and keep the results."""
         batch = []
         for cell, job in jobs_by_cell.items():
             for (index, edge, number), points in sorted(vectors[cell].items()):
+                if ((index, edge, number) in power_only[cell]) != (stage == "power"):
+                    continue
                 lacking = wanted(cell, index) - set(points)
                 if lacking:
                     batch += [(job, key, row, title) for key, row, title in job.point_decks(index, edge, number, lacking, stage)]
@@ -289,12 +345,24 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
             points = vectors[job.name][key]
             for point, value in zip(row.points, read_delays(row, values, corner.vdd, title)):
                 points[(point.slew, point.load)] = value
+            # energy is tabulated on the kit's grid only, which the rows cover
+            if stage in ("rows", "power"):
+                found = energies[job.name].setdefault(key, {})
+                leakage = statics[job.name]["leakage"]
+                for point, energy in zip(
+                    row.points, energy_module.row_energies(job.discovery, corner.vdd, row, values, leakage, title),
+                ):
+                    found[(point.slew, point.load)] = energy
+
+    def job_grid(job):
+        return {(slew, load) for slew in job.slews for load in job.loads}
 
     def centre_points(cell, index):
         grid = grids[cell][index]
         return {point for _, point in centres(grid.slews, grid.loads, grid.check)}
 
     measure("rows", lambda cell, index: grids[cell][index].points())
+    measure("power", lambda cell, index: job_grid(jobs_by_cell[cell]))
     measure("centres", centre_points)
 
     # midpoints where a centre misses the bound
@@ -335,6 +403,9 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     written = []
     for cell, job in jobs_by_cell.items():
         record = cell_record(job, plans[cell], screened[cell], vectors[cell], grids[cell], statics[cell], corner)
+        record.update(power_record(job, power[cell], screened_energy[cell], energies[cell]))
+        for key in power_only[cell]:
+            record["points"].pop(f"{key[0]} {key[1]} v{key[2]}", None)
         out = build / "results" / corner_name / f"{cell}.json"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
@@ -429,6 +500,58 @@ def cell_record(job, plans, screened, vectors, grids, statics, corner):
     }
     record.update(storage_attributes(discovery, pins))
     return record
+
+
+def power_record(job, plans, screened_energy, energies):
+    """internal_power groups of every output pin on the kit's grid, with the states behind each table."""
+    label = lambda key: f"{key[0]} {key[1]} v{key[2]}"
+
+    def table(key):
+        found = energies.get(key, {})
+        rows = []
+        for slew in job.slews:
+            row = []
+            for load in job.loads:
+                if (slew, load) not in found:
+                    raise MeasurementError(f"{job.label(key[0], key[1], f'v{key[2]}')}: no energy at slew {slew:g} s, load {load:g} F")
+                row.append(found[(slew, load)][0])
+            rows.append(row)
+        return rows
+
+    def shared(key):
+        counts = {value[2] for value in energies[key].values()}
+        if len(counts) != 1:
+            raise MeasurementError(f"{job.label(key[0], key[1], f'v{key[2]}')}: the outputs that switch differ between points")
+        return counts.pop()
+
+    written = []
+    for (pin, related), plan in sorted(plans.items()):
+        for when, edges in plan["groups"]:
+            group = {"pin": pin, "related_pin": related, "when": when, "index_1": job.slews, "index_2": job.loads,
+                     "states": {}, "shared": {}}
+            for edge, keys in sorted(edges.items()):
+                representatives = [plan["classes"][edge][key] for key in keys]
+                group[f"{edge}_power"] = mean_table([table(key) for key in representatives])
+                group["states"][edge] = [
+                    {"state": label(key), "when": plan["states"][edge][key], "representative": label(plan["classes"][edge][key])}
+                    for key in keys
+                ]
+                counts = {shared(key) for key in representatives}
+                if len(counts) != 1:
+                    raise MeasurementError(f"{job.name} {related}->{pin} {edge}: states of one group switch different outputs")
+                group["shared"][edge] = counts.pop()
+            written.append(group)
+    return {
+        "internal_power": written,
+        "energy_screening": {
+            f"{index} {edge}": {str(number): list(values) for number, values in sorted(found.items())}
+            for (index, edge), found in sorted(screened_energy.items())
+        },
+        "energies": {
+            label(key): [[*point, *value] for point, value in sorted(found.items())]
+            for key, found in sorted(energies.items())
+        },
+    }
 
 
 def storage_attributes(discovery, pins):

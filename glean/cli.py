@@ -1,6 +1,5 @@
 import argparse
 import os
-import shutil
 import sys
 import time
 from pathlib import Path
@@ -61,8 +60,13 @@ def write_timing_library(build, corner_name, records, constraints, run):
         ] + constraint_groups(constraints[record["cell"]])
         cells_out.append(cell)
     write_library(header, kit.corner(corner_name), cells_out, timing_path, run)
-    # power groups are not added yet, so the timing library is the library
-    shutil.copyfile(timing_path, final_path)
+    for cell, record in zip(cells_out, records):
+        cell["pins"] = {name: dict(pin) for name, pin in cell["pins"].items()}
+        for group in record.get("internal_power", []):
+            entry = {key: group[key] for key in ("related_pin", "when", "index_1", "index_2", "rise_power", "fall_power")
+                     if key in group}
+            cell["pins"][group["pin"]].setdefault("internal_power", []).append(entry)
+    write_library(header, kit.corner(corner_name), cells_out, final_path, run)
     return final_path
 
 
@@ -86,6 +90,25 @@ def command_characterize(args):
                 f" at slew {miss['slew'] * 1e12:.1f} ps, load {miss['load'] * 1e15:.1f} fF: the table gives"
                 f" {miss['interpolated'] * 1e12:.1f} ps, ngspice {miss['simulated'] * 1e12:.1f} ps"
             )
+    print(f"wrote {final_path}")
+    return 0
+
+
+def command_write(args):
+    import json
+
+    from glean.liberty.writer import WriterError
+
+    cells = args.cells or DEFAULT_CELLS
+    folder = args.build / "results" / args.corner
+    try:
+        records = [json.loads((folder / f"{cell}.json").read_text()) for cell in cells]
+        constraints = {cell: json.loads((folder / f"{cell}.constraints.json").read_text()) for cell in cells}
+        run = json.loads((folder / "runtime.json").read_text())["run"]
+        final_path = write_timing_library(args.build, args.corner, records, constraints, run)
+    except (OSError, ValueError, KeyError, TypeError, WriterError) as error:
+        print(f"write: {error}", file=sys.stderr)
+        return 1
     print(f"wrote {final_path}")
     return 0
 
@@ -135,6 +158,17 @@ def command_check(args):
     library = f" --library {args.library}" if args.library else ""
     command = f"glean{build} check constraints --corner {args.corner}{library} {' '.join(cells)}"
     return check_constraints(cells, args.corner, args.jobs, args.build, args.pending, command, args.library)
+
+
+def command_check_power(args):
+    from glean.checks.power import check_power
+
+    cells = args.cells or DEFAULT_CELLS
+    build = "" if args.build == Path("build") else f" --build {args.build}"
+    library = f" --library {args.library}" if args.library else ""
+    pending = "" if args.pending == Path("signoff/pending") else f" --pending {args.pending}"
+    command = f"glean{build} check power --corner {args.corner}{library}{pending} {' '.join(cells)}"
+    return check_power(cells, args.corner, args.jobs, args.build, args.pending, command, args.library)
 
 
 def command_splice(args):
@@ -190,6 +224,11 @@ def main(argv=None):
     constrain.add_argument("cells", nargs="*")
     constrain.set_defaults(run=command_constrain)
 
+    write = commands.add_parser("write", help="the timing library and the library with power from the results alone")
+    write.add_argument("--corner", default="tt")
+    write.add_argument("cells", nargs="*")
+    write.set_defaults(run=command_write)
+
     report = commands.add_parser("report", help="short reports from the last build")
     report.add_argument("kind", choices=["runtime", "timing", "check"])
     report.add_argument("--corner", default="tt")
@@ -213,6 +252,15 @@ def main(argv=None):
                              help="the library to check (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
     constraints.add_argument("cells", nargs="*")
     constraints.set_defaults(run=command_check)
+    power = checks.add_parser("power", help="each internal_power table at two points off the grid against direct runs")
+    power.add_argument("--corner", default="tt")
+    power.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    power.add_argument("--pending", type=Path, default=Path("signoff/pending"),
+                       help="the list whose project:power-check rows name known misses")
+    power.add_argument("--library", type=Path,
+                       help="the library to check (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
+    power.add_argument("cells", nargs="*")
+    power.set_defaults(run=command_check_power)
 
     splice = commands.add_parser("splice", help="fresh cells in place of their groups in a committed library")
     splice.add_argument("committed", type=Path, help="the committed library")

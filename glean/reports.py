@@ -362,6 +362,32 @@ def cell_lines_timing(record, grid):
     for group in record["timing"]:
         lines.append(group_row(group, grid))
     lines.append("")
+    if "internal_power" in record:
+        lines += power_lines(record)
+    return lines
+
+
+def power_lines(record):
+    """The internal_power groups of a cell, with the states behind each table."""
+    lines = [
+        "| output | related pin | when | edge | side states | measured tables | outputs sharing the event"
+        " | smallest / largest entry (fJ) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for group in record["internal_power"]:
+        for edge in EDGES:
+            table = group.get(f"{edge}_power")
+            if table is None:
+                continue
+            states = group["states"][edge]
+            representatives = {state["representative"] for state in states}
+            values = [value for row in table for value in row]
+            lines.append(
+                f"| {group['pin']} | {group['related_pin']} | {group['when'] or '(none)'} | {edge} | {len(states)}"
+                f" | {len(representatives)} | {group['shared'][edge]}"
+                f" | {min(values) * 1e15:.2f} / {max(values) * 1e15:.2f} |"
+            )
+    lines.append("")
     return lines
 
 

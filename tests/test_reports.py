@@ -479,3 +479,24 @@ def test_report_command_writes_the_timing_report(tmp_path, monkeypatch, capsys):
     text = (tmp_path / "reports" / "timing_tt.md").read_text()
     assert text.startswith("# Timing characterisation at tt")
     assert capsys.readouterr().out == text
+
+
+def test_timing_report_lists_internal_power_groups(tmp_path):
+    record = timing_record()
+    table = [[2e-15, 3e-15], [4e-15, 9e-15]]
+    record["internal_power"] = [
+        {"pin": "Q", "related_pin": "RESET_B", "when": "", "fall_power": table, "shared": {"fall": 1},
+         "states": {"fall": [{"state": "2 fall v0", "when": "!D", "representative": "2 fall v0"},
+                             {"state": "2 fall v1", "when": "D", "representative": "2 fall v0"}]}},
+        {"pin": "Q", "related_pin": "GATE_N", "when": "", "rise_power": table, "fall_power": table,
+         "shared": {"rise": 1, "fall": 2},
+         "states": {"rise": [{"state": "0 rise v0", "when": "D", "representative": "0 rise v0"}],
+                    "fall": [{"state": "0 fall v0", "when": "!D", "representative": "0 fall v0"}]}},
+    ]
+    write_timing(tmp_path, record)
+    rows = [line for line in timing_report(tmp_path, "tt", kit_grid).splitlines() if line.startswith("| Q |")]
+    assert rows == [
+        "| Q | RESET_B | (none) | fall | 2 | 1 | 1 | 2.00 / 9.00 |",
+        "| Q | GATE_N | (none) | rise | 1 | 1 | 1 | 2.00 / 9.00 |",
+        "| Q | GATE_N | (none) | fall | 1 | 1 | 2 | 2.00 / 9.00 |",
+    ]

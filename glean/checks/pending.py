@@ -6,7 +6,8 @@ GATE_KEYS = (
     re.compile(r"^glean[^:]*:(reference|arcs)(:|$)"),
     re.compile(r"^project:(power|kit_power|paths)(:|$)"),
 )
-KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+){1,2}$")
+# an item may name a when, as in project:power-check:CELL/Q/GATE/!D&GATE/rise
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./!&-]+){1,2}$")
 
 
 class PendingError(ValueError):

@@ -49,6 +49,9 @@ class RowDeck:
     text: str
     stop: float
     t_event: float
+    outputs: list = None
+    loads: list = None
+    floors: list = None
 
 
 def edge_word(edge):
@@ -69,6 +72,8 @@ def settle_seconds(points):
 
 
 def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, title, other_load):
+    from glean.measure import energy
+
     cell = discovery["cell"]
     related = arc["related_pin"]
     pin = arc["pin"]
@@ -97,11 +102,15 @@ def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, titl
         first = thresholds.slew_upper_fall / 100 * vdd
         second = thresholds.slew_lower_fall / 100 * vdd
     td = seconds(t_event)
+    floors = []
     for k, (event, ramp) in enumerate(zip(events, ramps)):
         instances += instance_lines(
             k, event, cell, discovery["ports"], discovery["inputs"],
             discovery["power"], discovery["ground"], corner, t_event, hold, ramp,
         )
+        instances += energy.charge_lines(k, discovery["power"])
+        floors.append(t_event + ramp + energy.FLOOR_SECONDS)
+        measures += energy.measure_lines(k, discovery["outputs"], vdd, t_event, floors[-1], stop - 1e-12)
         node = f"i{k}_{pin}"
         measures += [
             f".meas tran dly{k} trig v(i{k}_{related}) val={in_level:.6g} td={td} {related_edge}=1"
@@ -116,7 +125,10 @@ def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, titl
         temperature=f"{corner.temperature:g}", instances="\n".join(instances),
         step=STEP, max_step=MAX_STEP, stop=seconds(stop), measures="\n".join(measures),
     )
-    return RowDeck(cell, pin, related, vector, points, text, stop, t_event)
+    return RowDeck(
+        cell, pin, related, vector, points, text, stop, t_event,
+        list(discovery["outputs"]), [event.loads for event in events], floors,
+    )
 
 
 def read_delays(deck, results, vdd, name):
