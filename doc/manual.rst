@@ -68,7 +68,7 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``build/lib/tt/timing/glean_sg13g2_tt.lib``, ``build/lib/tt/glean_sg13g2_tt.lib``
    * - power check
      - ``glean check power --corner tt [--library FILE] -j N CELL...``
-     - discovery, ``build/lib/tt/glean_sg13g2_tt.lib``, power results, the kit's SPICE netlist as shipped, ``signoff/pending``
+     - discovery, ``build/lib/tt/glean_sg13g2_tt.lib``, the kit's SPICE netlist as shipped, ``signoff/pending``
      - ``build/checks/tt/power.json``, ``build/reports/power_tt.md``
    * - constraint check
      - ``glean check constraints --corner tt [--library FILE] -j N CELL...``

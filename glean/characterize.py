@@ -8,7 +8,7 @@ from glean.context import confirmed_cell, corner_setup
 from glean.liberty.header import cell_indices
 from glean.measure import energy as energy_module
 from glean.measure.grid import centres, checked_cells, deviations, first_cells, misses, refine, split_axis, tables
-from glean.measure.sides import conditions, slowest, split_pin
+from glean.measure.sides import arc_groups, conditions, slowest, split_pin
 from glean.measure.static import (
     capacitance_deck, capacitance_figures, capacitance_values, leakage_deck, read_leakage,
 )
@@ -33,15 +33,6 @@ STAGES = {
 }
 
 
-
-
-def arc_groups(discovery):
-    """(arc index, output edge, vectors) for every output direction of every arc."""
-    for index, arc in enumerate(discovery["arcs"]):
-        for edge in ("rise", "fall"):
-            vectors = [v for v in arc["vectors"] if v["output_edge"] == edge]
-            if vectors:
-                yield index, edge, vectors
 
 
 class CellJob:

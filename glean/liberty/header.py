@@ -218,6 +218,19 @@ def cell_indices(path, cell):
     return found
 
 
+def _table_rows(table, indices):
+    attribute = table.attribute("values")
+    if attribute is None:
+        raise LibertyError(f"line {table.line}: {table.type} has no values")
+    rows = [numbers(text, attribute.line) for text in attribute.values]
+    if len(indices) == 1:
+        rows = [[value] for row in rows for value in row]
+    shape = [len(index) for index in indices] + [1] * (2 - len(indices))
+    if len(indices) not in (1, 2) or len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        raise LibertyError(f"line {attribute.line}: {table.type} values do not fill its indices")
+    return rows
+
+
 def cell_tables(path, cell, types):
     """Tables of the given types in a cell's timing groups, with their indices and values as rows in the
     library's own units; a one-dimensional table is a column of rows of one."""
@@ -230,15 +243,7 @@ def cell_tables(path, cell, types):
                 if table.type not in types:
                     continue
                 indices = _table_indices(table, templates)
-                attribute = table.attribute("values")
-                if attribute is None:
-                    raise LibertyError(f"line {table.line}: {table.type} has no values")
-                rows = [numbers(text, attribute.line) for text in attribute.values]
-                if len(indices) == 1:
-                    rows = [[value] for row in rows for value in row]
-                shape = [len(index) for index in indices] + [1] * (2 - len(indices))
-                if len(indices) not in (1, 2) or len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-                    raise LibertyError(f"line {attribute.line}: {table.type} values do not fill its indices")
+                rows = _table_rows(table, indices)
                 found.append({
                     "pin": name,
                     "related_pin": timing.require("related_pin"),
@@ -250,6 +255,39 @@ def cell_tables(path, cell, types):
                     "line": table.line,
                 })
     return found
+
+
+def cell_power(path, cell):
+    """Tables of a cell's internal_power groups by pin, related pin and when, with their indices and values
+    as rows in the library's own units; a one-dimensional table is a column of rows of one."""
+    library = parse_file(path)
+    templates = _templates(library)
+    found = []
+    for name, pin in _pins(_cell(library, cell)):
+        for power in pin.subgroups("internal_power"):
+            for table in power.groups:
+                if table.type not in POWER_TABLES:
+                    continue
+                indices = _table_indices(table, templates)
+                rows = _table_rows(table, indices)
+                found.append({
+                    "pin": name,
+                    "related_pin": power.value("related_pin", ""),
+                    "when": power.value("when", ""),
+                    "table": table.type,
+                    "index_1": indices[0],
+                    "index_2": indices[1] if len(indices) == 2 else None,
+                    "values": rows,
+                    "line": table.line,
+                })
+    return found
+
+
+def cell_leakage(path, cell):
+    """A cell's leakage_power groups as when and value, the value in the library's own unit."""
+    library = parse_file(path)
+    return [{"when": group.value("when", ""), "value": group.number("value"), "line": group.line}
+            for group in _cell(library, cell).subgroups("leakage_power")]
 
 
 def cell_arcs(path, cell):

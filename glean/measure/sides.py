@@ -16,6 +16,15 @@ def excess(first, second):
     return abs(first - second) / tolerance(max(first, second))
 
 
+def arc_groups(discovery):
+    """(arc index, output edge, vectors) for every output direction of every arc."""
+    for index, arc in enumerate(discovery["arcs"]):
+        for edge in ("rise", "fall"):
+            vectors = [v for v in arc["vectors"] if v["output_edge"] == edge]
+            if vectors:
+                yield index, edge, vectors
+
+
 def slowest(screened):
     """Vectors to characterise in full, from delays at the smallest and largest points.
 

@@ -1,0 +1,397 @@
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from glean import kit
+from glean.checks.confirm import ConfirmError, subckt_ports
+from glean.checks.pending import PendingError, read_pending
+from glean.context import corner_setup, load_discovery
+from glean.kit import KitError
+from glean.liberty.header import cell_indices, cell_leakage, cell_power, read_header
+from glean.liberty.parse import LibertyError, parse_file
+from glean.liberty.table import TableError, lookup
+from glean.measure.energy import bound, row_energies
+from glean.measure.power import state_when
+from glean.measure.sides import arc_groups
+from glean.measure.timing import MeasurementError, Point, delay_deck
+from glean.recognition import RecognitionError
+from glean.spice.runner import Deck, SimulationError, run_decks
+
+PENDING_KEY = "project:power-check"
+# (name, lower index, share of the interval) on both axes; the interior point is kept off the cell centre
+POINTS = (("interior", 2, 0.4), ("last interval", -2, 0.6))
+
+
+@dataclass
+class PowerTable:
+    """One rise_power or fall_power table of the library with the states behind it and its values at the points."""
+
+    cell: str
+    pin: str
+    related_pin: str
+    when: str
+    edge: str
+    states: list
+    alone: bool
+    points: list
+    values: list
+
+    @property
+    def name(self):
+        return "/".join((self.cell, self.pin, self.related_pin, self.when or "-", self.edge))
+
+
+def check_points(index_1, index_2):
+    """The two points of a table, as (name, Point) off the grid in both axes."""
+    points = []
+    for name, lower, share in POINTS:
+        slew, load = (axis[lower] + share * (axis[lower + 1] - axis[lower]) for axis in (index_1, index_2))
+        points.append((name, Point(slew, load)))
+    return points
+
+
+def compare(table, shared, direct):
+    """The table value times the count of outputs that share the event, against a direct event energy."""
+    value = table * shared
+    error = value - direct
+    limit = bound(direct)
+    return {"table": table, "shared": shared, "value": value, "direct": direct, "error": error, "bound": limit,
+            "passed": abs(error) <= limit}
+
+
+def excess(comparison):
+    return abs(comparison["error"]) / comparison["bound"]
+
+
+def worst(comparisons):
+    """The comparison whose error takes the largest share of its bound."""
+    return max(comparisons, key=excess, default=None)
+
+
+def judge(table, direct):
+    """Each point of a table against the direct runs of its states.
+
+    direct maps a state to its (share, event energy, outputs switching) at each of the table's points.
+    """
+    counts = {state: [found[2] for found in direct[state]] for state, _ in table.states}
+    numbers = {count for row in counts.values() for count in row}
+    shared = next(iter(numbers)) if len(numbers) == 1 else None
+    problems = []
+    if shared is None:
+        shown = ", ".join(f"{state} {' and '.join(str(count) for count in row)}" for state, row in counts.items())
+        problems.append(f"its states do not switch one number of outputs at both points ({shown})")
+
+    points = []
+    for position, ((name, point), value) in enumerate(zip(table.points, table.values)):
+        events = [direct[state][position][1] for state, _ in table.states]
+        switching = [counts[state][position] for state, _ in table.states]
+        # with mixed counts the mean event is set against the table times the mean count
+        mean = dict(compare(value, shared or sum(switching) / len(switching), sum(events) / len(events)), point=name)
+        singles = []
+        if table.alone and len(table.states) > 1:
+            singles = [dict(compare(value, count, event), point=name, state=state)
+                       for (state, _), event, count in zip(table.states, events, switching)]
+        where = f"at the {name} point ({point.slew * 1e12:.1f} ps, {point.load * 1e15:.2f} fF)"
+        for entry in [mean] + singles:
+            if not entry["passed"]:
+                compared = f"state {entry['state']}" if "state" in entry else "the mean of its states"
+                problems.append(f"{where} the table gives {entry['value'] * 1e15:.3f} fJ and {compared}"
+                                f" {entry['direct'] * 1e15:.3f} fJ, an error of {entry['error'] * 1e15:+.3f} fJ")
+        points.append({"name": name, "slew": point.slew, "load": point.load, "mean": mean, "states": singles,
+                       "counts": {state: counts[state][position] for state, _ in table.states}})
+    comparisons = [entry for point in points for entry in [point["mean"]] + point["states"]]
+    return {
+        "cell": table.cell, "pin": table.pin, "related_pin": table.related_pin, "when": table.when,
+        "edge": table.edge, "shared": shared, "states": [state for state, _ in table.states],
+        "alone": table.alone, "points": points, "worst": worst(comparisons),
+        "passed": not problems, "problems": problems,
+    }
+
+
+def library_power(path, cell, outputs):
+    """The internal_power tables of a cell's output pins by pin, related pin, when and edge, and the cell's
+    leakage states, all in SI units."""
+    try:
+        count = len(parse_file(path).subgroups("cell", cell))
+        if count != 1:
+            raise MeasurementError(f"{cell}: the library {path} " + ("has no such cell" if count == 0
+                                   else f"holds the cell {count} times"))
+        header = read_header(path)
+        found = cell_power(path, cell)
+        leakage = cell_leakage(path, cell)
+    except (LibertyError, OSError) as error:
+        raise MeasurementError(f"{cell}: {path}: {error}") from None
+    scales = (header.units["time"], header.units["capacitance"], header.scale("energy"))
+    tables = {}
+    for entry in found:
+        if entry["pin"] not in outputs:
+            continue
+        key = (entry["pin"], entry["related_pin"], entry["when"], entry["table"].removesuffix("_power"))
+        where = f"{cell}: {path} line {entry['line']}: {entry['table']}"
+        if key in tables:
+            raise MeasurementError(f"{cell}: the library {path} holds two tables {key}")
+        if not entry["related_pin"] or entry["index_2"] is None:
+            raise MeasurementError(f"{where} of output {entry['pin']} needs a related_pin and two indices")
+        if min(len(entry["index_1"]), len(entry["index_2"])) < 4:
+            raise MeasurementError(f"{where} has fewer than 4 indices on an axis")
+        figures = entry["index_1"] + entry["index_2"] + [value for row in entry["values"] for value in row]
+        if not all(math.isfinite(value) for value in figures):
+            raise MeasurementError(f"{where} holds a number that is not finite")
+        tables[key] = {
+            "index_1": [value * scales[0] for value in entry["index_1"]],
+            "index_2": [value * scales[1] for value in entry["index_2"]],
+            "values": [[value * scales[2] for value in row] for row in entry["values"]],
+            "line": entry["line"],
+        }
+
+    # leakage states for the end of each event
+    if not leakage:
+        raise MeasurementError(f"{cell}: the library {path} has no leakage_power group for the cell")
+    states = {}
+    for entry in leakage:
+        if entry["when"] in states:
+            raise MeasurementError(f"{cell}: the library {path} holds two leakage_power groups when"
+                                   f" {entry['when']!r}")
+        if not math.isfinite(entry["value"]):
+            raise MeasurementError(f"{cell}: {path} line {entry['line']}: leakage_power value is not finite")
+        states[entry["when"]] = entry["value"] * header.scale("leakage_power")
+    return tables, [{"when": when, "value": value} for when, value in states.items()]
+
+
+def side_states(cell, discovery):
+    """(label, when, arc, vector) of every side state by output pin, related pin and edge.
+
+    The label is 'I EDGE vN', for arc I and the N-th of its vectors that move the output EDGE, as the
+    characterisation numbers them.
+    """
+    states = {}
+    try:
+        outputs = set(discovery["outputs"])
+        for index, edge, vectors in arc_groups(discovery):
+            arc = discovery["arcs"][index]
+            if arc["pin"] not in outputs:
+                continue
+            for number, vector in enumerate(vectors):
+                try:
+                    when = state_when(vector)
+                except MeasurementError as error:
+                    raise MeasurementError(f"{cell}: arc {index} {edge} v{number}: {error}") from None
+                states.setdefault((arc["pin"], arc["related_pin"], edge), []).append(
+                    (f"{index} {edge} v{number}", when, arc, vector))
+    except (KeyError, IndexError, TypeError, AttributeError):
+        raise MeasurementError(f"{cell}: garbled discovery file") from None
+    return states
+
+
+def table_states(cell, library, key, found, states):
+    """The side states behind one library table: the one state of its when, or every state of its edge."""
+    pin, related, when, edge = key
+    chosen = [state for state in states.get((pin, related, edge), []) if not when or state[1] == when]
+    name = "/".join((cell, pin, related, when or "-", edge))
+    if not chosen:
+        raise MeasurementError(f"{cell}: the library {library} line {found['line']}: table {name} matches no side"
+                               f" state of the discovery")
+    if when and len(chosen) > 1:
+        raise MeasurementError(f"{cell}: the library {library} line {found['line']}: table {name} matches the"
+                               f" states {', '.join(state[0] for state in chosen)}, which share one when")
+    return chosen
+
+
+def plan_cell(build, corner, cell, thresholds, capacitance_unit, kit_lib, netlist, library):
+    """The power tables of one cell and the decks of their states, keyed by cell, state and points."""
+    discovery, _ = load_discovery(build, cell)
+    ports = subckt_ports(netlist.read_text(), cell)
+    try:
+        if [port.lower() for port in ports] != [port.lower() for port in discovery["ports"]]:
+            raise MeasurementError(f"{cell}: the kit netlist orders the ports {' '.join(ports)} differently")
+        outputs = set(discovery["outputs"])
+    except (KeyError, TypeError):
+        raise MeasurementError(f"{cell}: garbled discovery file") from None
+    indices = cell_indices(kit_lib, cell)
+    if "delay" not in indices:
+        raise MeasurementError(f"{cell}: the kit's header has no delay template")
+    other_load = indices["delay"]["index_2"][0] * capacitance_unit
+
+    built, leakage = library_power(library, cell, outputs)
+    states = side_states(cell, discovery)
+    missing = sorted((pin, related, "", edge) for pin, related, edge in states if (pin, related, "", edge) not in built)
+    if missing:
+        raise MeasurementError(f"{cell}: the library {library} lacks the internal_power tables {missing}")
+    split = {(pin, related) for pin, related, when, _ in built if when}
+
+    checked = []
+    decks = {}
+    for key in sorted(built):
+        pin, related, when, edge = key
+        found = built[key]
+        chosen = table_states(cell, library, key, found, states)
+        points = check_points(found["index_1"], found["index_2"])
+        try:
+            values = [lookup(found["index_1"], found["index_2"], found["values"], point.slew, point.load)
+                      for _, point in points]
+        except TableError as error:
+            raise MeasurementError(f"{cell}: {library} line {found['line']}: {error}") from None
+        where = tuple((point.slew, point.load) for _, point in points)
+        for label, _, arc, vector in chosen:
+            run = (cell, label, where)
+            if run in decks:
+                continue
+            title = f"{cell} {related}->{pin} {label} power check"
+            try:
+                row = delay_deck(discovery, corner, str(netlist), arc, vector, [point for _, point in points],
+                                 thresholds, title, other_load)
+            except (KeyError, IndexError, TypeError):
+                raise MeasurementError(f"{cell}: garbled discovery file") from None
+            decks[run] = (row, discovery, leakage, title)
+        table = PowerTable(cell, pin, related, when, edge, [(label, side) for label, side, _, _ in chosen],
+                           len(chosen) == 1 or (pin, related) not in split, points, values)
+        checked.append((table, where))
+    return checked, decks
+
+
+def pending_items(path):
+    """Items of the own power check that the pending list holds, each CELL/PIN/RELATED/WHEN/EDGE."""
+    items = set()
+    for key, _ in read_pending(path):
+        if not key.startswith(PENDING_KEY + ":"):
+            continue
+        item = key[len(PENDING_KEY) + 1:]
+        if len(item.split("/")) != 5 or not all(item.split("/")):
+            raise PendingError(f"{path}: {key} does not name CELL/PIN/RELATED_PIN/WHEN/EDGE")
+        items.add(item)
+    return items
+
+
+def femto(value):
+    return f"{value * 1e15:.3f}"
+
+
+def report_text(results, command, corner, library, stats):
+    lines = [
+        f"# Internal power against direct runs at {corner.name}",
+        "",
+        f"Generated by `{command}` at the {corner.name} corner ({corner.vdd:g} V, {corner.temperature:g} °C)"
+        f" from the internal_power tables of `{library}`.",
+        "",
+        "Each rise_power and fall_power table of an output pin is checked at two points off the grid in both axes,"
+        " 40% of the way between the third and fourth index (interior) and 60% of the way between the last two"
+        " (last interval). The library value is interpolated bilinearly, as OpenSTA does, and multiplied by the"
+        " number of outputs that switch in the direct runs. It is compared with the mean event energy of the"
+        " table's side states, each run directly with both points in one deck that includes the kit's SPICE file as"
+        " shipped. The states come from the discovery. A table with a when holds the one state of its edge with that"
+        " when, and a table without when holds every state of its edge. Where a table has one state, or no group of"
+        " its pin and related pin has a when, every state is also compared on its own. The leakage subtracted over"
+        " each event window is that of the library's leakage_power group for the state the event ends in. The bound"
+        " is 5% of the direct value or 1 fJ, whichever is larger. Every state of a table must switch the same number"
+        " of outputs at both points.",
+        "",
+    ]
+    if results:
+        result = max(results.values(), key=lambda result: excess(result["worst"]))
+        entry = result["worst"]
+        against = f"state {entry['state']}" if "state" in entry else "the mean of its states"
+        lines += [
+            f"The largest error is {femto(entry['error'])} fJ ({100 * abs(entry['error'] / entry['direct']):.2f}% of"
+            f" the direct value, {excess(entry):.2f} of the bound) in {result['edge']}_power of"
+            f" {result['related_pin']}->{result['pin']}{' when ' + result['when'] if result['when'] else ''} of"
+            f" {result['cell']} at the {entry['point']} point, against {against}.",
+            "",
+        ]
+    lines += [
+        f"Of the {stats.decks} decks, {stats.runs} ran in ngspice in {stats.cpu_seconds:.1f} CPU s and"
+        f" {stats.cache_hits} came from the cache.",
+        "",
+    ]
+    for cell in sorted({result["cell"] for result in results.values()}):
+        lines += [
+            f"## {cell}",
+            "",
+            "| pin | related pin | when | edge | point | transition (ps) | load (fF) | table (fJ) | shared | direct run"
+            " | direct (fJ) | error (fJ) | result |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        ordered = sorted((result["pin"], result["related_pin"], result["when"], result["edge"], name)
+                         for name, result in results.items() if result["cell"] == cell)
+        for *_, name in ordered:
+            result = results[name]
+            for point in result["points"]:
+                for entry in [point["mean"]] + point["states"]:
+                    if "state" in entry:
+                        against = entry["state"]
+                    elif len(result["states"]) == 1:
+                        against = result["states"][0]
+                    else:
+                        against = f"mean of {len(result['states'])}"
+                    passed = entry["passed"] and all(count == result["shared"] for count in point["counts"].values())
+                    lines.append(
+                        f"| {result['pin']} | {result['related_pin']} | {result['when'] or '-'} | {result['edge']}"
+                        f" | {point['name']} | {point['slew'] * 1e12:.1f} | {point['load'] * 1e15:.2f}"
+                        f" | {femto(entry['table'])} | {entry['shared']} | {against} | {femto(entry['direct'])}"
+                        f" | {femto(entry['error'])} | {'pass' if passed else 'miss'} |"
+                    )
+        lines.append("")
+    return "\n".join(lines)
+
+
+def check_power(cells, corner_name, jobs, build, pending, command, library=None):
+    build = Path(build)
+    library = Path(library) if library else build / "lib" / corner_name / f"glean_sg13g2_{corner_name}.lib"
+    try:
+        corner, kit_lib, header, thresholds, _, _ = corner_setup(corner_name)
+        netlist = kit.spice_netlist()
+        listed = pending_items(pending)
+        tables = []
+        decks = {}
+        for cell in cells:
+            checked, found = plan_cell(build, corner, cell, thresholds, header.units["capacitance"], kit_lib,
+                                       netlist, library)
+            tables += checked
+            decks.update(found)
+
+        runs = list(decks)
+        values, stats = run_decks([Deck(decks[run][3], decks[run][0].text) for run in runs], jobs=jobs, build=build)
+        energies = {}
+        for run, measured in zip(runs, values):
+            row, discovery, leakage, title = decks[run]
+            energies[run] = row_energies(discovery, corner.vdd, row, measured, leakage, title)
+        results = {}
+        for table, where in tables:
+            direct = {state: energies[(table.cell, state, where)] for state, _ in table.states}
+            results[table.name] = judge(table, direct)
+    except (MeasurementError, SimulationError, PendingError, ConfirmError, RecognitionError, LibertyError,
+            KitError) as error:
+        print(f"check power: {error}", file=sys.stderr)
+        return 1
+
+    status = 0
+    for name, result in sorted(results.items()):
+        if result["passed"]:
+            if name in listed:
+                print(f"check power: {name} passes, so its row must leave {pending}", file=sys.stderr)
+                status = 1
+            continue
+        text = "; ".join(result["problems"])
+        if name in listed:
+            print(f"listed miss: {name}: {text}")
+        else:
+            print(f"check power: {name}: {text}", file=sys.stderr)
+            status = 1
+    for name in sorted(listed - set(results)):
+        if name.split("/")[0] in cells:
+            print(f"check power: {pending} lists {name}, which no table checks", file=sys.stderr)
+            status = 1
+
+    out = build / "checks" / corner_name / "power.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    runs = {"decks": stats.decks, "runs": stats.runs, "cache_hits": stats.cache_hits, "cpu_seconds": stats.cpu_seconds,
+            "wall_seconds": stats.wall_seconds}
+    out.write_text(json.dumps({"tables": results, "runs": runs}, indent=1, sort_keys=True) + "\n")
+    report = build / "reports" / f"power_{corner_name}.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(report_text(results, command, corner, library, stats))
+    passed = sum(result["passed"] for result in results.values())
+    print(f"{passed} of {len(results)} internal_power tables meet their direct runs at both points"
+          f" ({stats.runs} runs, {stats.cpu_seconds:.1f} CPU s); wrote {report}")
+    return status

@@ -1,0 +1,242 @@
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from glean import kit
+from glean.checks import power as check
+from glean.checks.power import PowerTable, check_points, check_power, compare, judge, plan_cell, worst
+from glean.context import corner_setup
+from glean.liberty.header import cell_leakage, cell_power
+from glean.measure.energy import row_energies
+from glean.measure.timing import Point
+from glean.recognition import discover
+from glean.spice.runner import Deck, run_decks
+
+CASES = Path(__file__).resolve().parent / "cases"
+LIBRARY = CASES / "power_check_latch.lib"
+FS = 1e-15
+CELL = "sg13g2_dlhq_1"
+SLEWS = [value * 1e-9 for value in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)]
+LOADS = [value * 1e-12 for value in (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)]
+
+
+# the compare rule
+
+@pytest.mark.parametrize("direct, table, passed", [
+    (100, 104.9, True), (100, 105.1, False), (100, 95.1, True), (100, 94.9, False),
+    (10, 10.9, True), (10, 11.1, False), (10, 9.1, True), (10, 8.9, False),
+])
+def test_the_bound_is_5_percent_of_the_direct_value_or_1_fj(direct, table, passed):
+    result = compare(table * FS, 1, direct * FS)
+    assert result["passed"] is passed
+    assert result["error"] == pytest.approx((table - direct) * FS)
+    assert result["bound"] == pytest.approx(max(0.05 * direct, 1) * FS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_error_is_the_largest_share_of_its_bound(order):
+    # 3 fJ off 100 fJ is a smaller share of its bound than 0.9 fJ off 10 fJ
+    comparisons = [compare(103 * FS, 1, 100 * FS), compare(9.1 * FS, 1, 10 * FS), compare(50 * FS, 1, 50.2 * FS)]
+    assert worst(comparisons[::order])["direct"] == pytest.approx(10 * FS)
+
+
+def table_of(values, states=("0 rise v0",), alone=True):
+    points = [("interior", Point(1e-10, 1e-14)), ("last interval", Point(2e-9, 2.5e-13))]
+    return PowerTable(CELL, "Q", "D", "", "rise", [(state, "GATE") for state in states], alone, points,
+                      [value * FS for value in values])
+
+
+@pytest.mark.parametrize("event, count, passed", [(20, 2, True), (10, 2, False), (20, 1, False), (10, 1, True)])
+def test_the_table_times_the_outputs_that_switch_is_the_whole_event(event, count, passed):
+    result = judge(table_of([10, 10]), {"0 rise v0": [(event / count * FS, event * FS, count)] * 2})
+    assert result["passed"] is passed
+    assert result["shared"] == count
+    assert result["points"][0]["mean"]["value"] == pytest.approx(10 * count * FS)
+
+
+@pytest.mark.parametrize("counts", [((1, 1), (2, 2)), ((1, 2), (1, 2))], ids=["between states", "between points"])
+def test_states_of_a_table_that_switch_different_counts_fail(counts):
+    # the energies meet the table times each run's own count, so the counts alone fail the table
+    direct = {state: [(10 * FS, 10 * count * FS, count) for count in row]
+              for state, row in zip(("0 rise v0", "0 rise v1"), counts)}
+    result = judge(table_of([10, 10], states=sorted(direct), alone=False), direct)
+    assert not result["passed"] and result["shared"] is None
+    assert result["problems"] == [
+        "its states do not switch one number of outputs at both points"
+        f" (0 rise v0 {' and '.join(map(str, counts[0]))}, 0 rise v1 {' and '.join(map(str, counts[1]))})"
+    ]
+
+
+@pytest.mark.parametrize("alone", [True, False])
+def test_a_merged_state_is_judged_alone_where_no_when_splits_its_pin(alone):
+    # the mean of 19 and 21 fJ meets the table, the 21 fJ state alone does not
+    direct = {"0 rise v0": [(19 * FS, 19 * FS, 1)] * 2, "0 rise v1": [(21 * FS, 21 * FS, 1)] * 2}
+    result = judge(table_of([19.9, 19.9], states=sorted(direct), alone=alone), direct)
+    assert result["points"][0]["mean"]["passed"]
+    assert result["passed"] is not alone
+    assert [entry["state"] for entry in result["points"][0]["states"]] == (sorted(direct) if alone else [])
+
+
+def test_the_points_lie_off_the_grid_in_both_axes():
+    (_, interior), (_, last) = check_points(SLEWS, LOADS)
+    assert interior.slew == pytest.approx(SLEWS[2] + 0.4 * (SLEWS[3] - SLEWS[2]))
+    assert interior.load == pytest.approx(LOADS[2] + 0.4 * (LOADS[3] - LOADS[2]))
+    assert last.slew == pytest.approx(SLEWS[5] + 0.6 * (SLEWS[6] - SLEWS[5]))
+    assert last.load == pytest.approx(LOADS[5] + 0.6 * (LOADS[6] - LOADS[5]))
+
+
+# the reader
+
+def test_internal_power_tables_with_indices_from_the_template_and_the_group():
+    found = {(entry["pin"], entry["related_pin"], entry["when"], entry["table"]): entry
+             for entry in cell_power(CASES / "liberty_power.lib", "power_latch")}
+    assert sorted(found) == [("GATE", "", "!D", "rise_power"), ("Q", "D", "", "fall_power"),
+                             ("Q", "D", "", "rise_power"), ("Q", "GATE", "!D", "fall_power")]
+    template = found[("Q", "D", "", "rise_power")]
+    assert template["index_1"] == [0.02, 0.2] and template["index_2"] == [0.001, 0.01, 0.1]
+    assert template["values"] == [[0.011, 0.012, 0.013], [0.021, 0.022, 0.023]]
+    own = found[("Q", "GATE", "!D", "fall_power")]
+    assert own["index_1"] == [0.05, 0.5] and own["index_2"] == [0.002, 0.02, 0.2]
+    assert own["values"][1] == [0.041, 0.042, 0.043]
+    hidden = found[("GATE", "", "!D", "rise_power")]
+    assert hidden["index_2"] is None and hidden["values"] == [[0.003], [0.004]]
+
+
+def test_leakage_states_in_the_library_unit_with_their_when():
+    found = cell_leakage(LIBRARY, CELL)
+    assert len(found) == 6
+    assert found[0] == {"when": "!D&!GATE&!Q", "value": 332.489, "line": 28}
+    assert cell_leakage(CASES / "liberty_power.lib", "power_latch") == []
+
+
+# the inputs of one cell
+
+@pytest.fixture(scope="module")
+def latch():
+    return discover(str(kit.spice_netlist()), CELL)
+
+
+def write_inputs(build, discovery, text=None):
+    (build / "discovery").mkdir(parents=True, exist_ok=True)
+    (build / "discovery" / f"{CELL}.json").write_text(json.dumps(discovery))
+    library = build / "lib" / "tt" / "glean_sg13g2_tt.lib"
+    library.parent.mkdir(parents=True, exist_ok=True)
+    library.write_text(LIBRARY.read_text() if text is None else text)
+    return library
+
+
+def planned(build, library):
+    corner, kit_lib, header, thresholds, _, _ = corner_setup("tt")
+    return plan_cell(build, corner, CELL, thresholds, header.units["capacitance"], kit_lib, kit.spice_netlist(),
+                     library)
+
+
+def with_vector(discovery, *doubled):
+    """The discovery with the first EDGE vector of arc INDEX listed twice, for each (INDEX, EDGE)."""
+    copied = copy.deepcopy(discovery)
+    for index, edge in doubled:
+        vectors = copied["arcs"][index]["vectors"]
+        vectors.append(copy.deepcopy(next(vector for vector in vectors if vector["output_edge"] == edge)))
+    return copied
+
+
+def test_a_state_has_one_deck_for_every_table_that_holds_it(tmp_path, latch):
+    tables, decks = planned(tmp_path, write_inputs(tmp_path, latch))
+
+    found = {table.name: table for table, _ in tables}
+    assert sorted(found) == [f"{CELL}/Q/D/-/fall", f"{CELL}/Q/D/-/rise", f"{CELL}/Q/GATE/-/fall",
+                             f"{CELL}/Q/GATE/-/rise", f"{CELL}/Q/GATE/D/rise"]
+    assert sorted(state for _, state, _ in decks) == ["0 fall v0", "0 rise v0", "1 fall v0", "1 rise v0"]
+    assert found[f"{CELL}/Q/GATE/D/rise"].states == [("1 rise v0", "D")]
+    assert found[f"{CELL}/Q/D/-/fall"].states == [("0 fall v0", "GATE")]
+    assert all(table.values == [pytest.approx(16 * FS)] * 2 for table in found.values())
+    _, _, leakage, _ = next(iter(decks.values()))
+    assert leakage[0] == {"when": "!D&!GATE&!Q", "value": pytest.approx(332.489e-12)}
+
+
+def test_the_table_without_when_holds_every_state_of_its_edge(tmp_path, latch):
+    # (Q, GATE) is split by its when group and (Q, D) is not
+    discovery = with_vector(latch, (0, "fall"), (1, "fall"))
+    tables, decks = planned(tmp_path, write_inputs(tmp_path, discovery))
+
+    found = {table.name: table for table, _ in tables}
+    merged = found[f"{CELL}/Q/D/-/fall"]
+    assert [state for state, _ in merged.states] == ["0 fall v0", "0 fall v1"] and merged.alone
+    split = found[f"{CELL}/Q/GATE/-/fall"]
+    assert [state for state, _ in split.states] == ["1 fall v0", "1 fall v1"] and not split.alone
+    assert found[f"{CELL}/Q/GATE/D/rise"].alone and found[f"{CELL}/Q/GATE/-/rise"].alone
+    assert len(decks) == 6
+
+
+def without_group(text):
+    return re.sub(r'      internal_power \(\) \{\n        related_pin : "GATE";\n        rise_power.*?\n      \}\n', "",
+                  text, count=1, flags=re.S)
+
+
+@pytest.mark.parametrize("damage, says", [
+    ("no group", r"lacks the internal_power tables \[\('Q', 'GATE', '', 'fall'\), \('Q', 'GATE', '', 'rise'\)\]"),
+    ("group without a state", r"table sg13g2_dlhq_1/Q/GATE/-/fall matches no side state"),
+    ("when without a state", r"table sg13g2_dlhq_1/Q/GATE/!D/rise matches no side state"),
+    ("two states with one when", r"table sg13g2_dlhq_1/Q/GATE/D/rise matches the states 1 rise v0, 1 rise v1,"),
+    ("no leakage", r"has no leakage_power group"),
+    ("garbled", r"garbled Liberty"),
+])
+def test_a_missing_or_garbled_input_fails_in_one_line_before_any_run(tmp_path, latch, monkeypatch, capsys,
+                                                                     damage, says):
+    discovery = latch
+    text = LIBRARY.read_text()
+    if damage == "no group":
+        text = without_group(text)
+    elif damage == "group without a state":
+        discovery = copy.deepcopy(latch)
+        discovery["arcs"][1]["vectors"] = [vector for vector in discovery["arcs"][1]["vectors"]
+                                           if vector["output_edge"] == "rise"]
+    elif damage == "when without a state":
+        text = text.replace('when : "D";', 'when : "!D";')
+    elif damage == "two states with one when":
+        discovery = with_vector(latch, (1, "rise"))
+    elif damage == "no leakage":
+        text = re.sub(r"    leakage_power \(\) \{.*?\n    \}\n", "", text, flags=re.S)
+    elif damage == "garbled":
+        text = text.replace('when : "D";', 'when : "D"; {')
+    write_inputs(tmp_path, discovery, text)
+    pending = tmp_path / "pending"
+    pending.write_text("# none\n")
+    monkeypatch.setattr(check, "run_decks", lambda *args, **kwargs: pytest.fail("a deck ran"))
+
+    assert check_power([CELL], "tt", 1, tmp_path, pending, "glean check power") == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(f"check power: {CELL}: ")
+    assert re.search(says, error)
+
+
+def test_a_direct_deck_gives_one_switching_output_and_its_event_energy(tmp_path, latch):
+    # about 16 fJ at the interior point and 20 fJ in the last interval in the characterisation of the cell
+    _, decks = planned(tmp_path, write_inputs(tmp_path, latch))
+    row, discovery, leakage, title = next(deck for (_, state, _), deck in decks.items() if state == "0 rise v0")
+    values, stats = run_decks([Deck(title, row.text)], jobs=1, build=tmp_path, progress=False)
+    found = row_energies(discovery, 1.2, row, values[0], leakage, title)
+
+    assert stats.runs == 1
+    assert [count for _, _, count in found] == [1, 1]
+    assert [share for share, _, _ in found] == [event for _, event, _ in found]
+    assert 10 * FS < found[0][1] < found[1][1] < 30 * FS
+
+
+def test_the_shared_count_of_every_table_comes_from_its_direct_runs(tmp_path, latch, capsys):
+    # every table of the case holds 16 fJ, which the D->Q rise event meets only at the interior point
+    pending = tmp_path / "pending"
+    pending.write_text("# none\n")
+    assert check_power([CELL], "tt", 2, tmp_path, pending, "glean check power", write_inputs(tmp_path, latch)) == 1
+
+    found = json.loads((tmp_path / "checks" / "tt" / "power.json").read_text())
+    assert found["runs"]["decks"] == 4
+    assert {name: table["shared"] for name, table in found["tables"].items()} == {
+        f"{CELL}/{name}": 1 for name in ("Q/D/-/fall", "Q/D/-/rise", "Q/GATE/-/fall", "Q/GATE/-/rise", "Q/GATE/D/rise")
+    }
+    rise = found["tables"][f"{CELL}/Q/D/-/rise"]["points"]
+    assert rise[0]["mean"]["passed"] and not rise[1]["mean"]["passed"]
+    assert "0 of 5 internal_power tables" in capsys.readouterr().out

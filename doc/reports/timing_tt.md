@@ -11,48 +11,207 @@ An arc edge with more than one side vector is screened at the smallest and the l
 | arc | timing type | when | side vectors screened | spread at smallest / largest point (ps) | characterised | grid | midpoints slew / load | centres checked | worst centre | at |
 |---|---|---|---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | none | rise none, fall none | rise none, fall none | rise the only one, fall the only one | 7 x 9 | 0 / 2 | rise 23, fall 23 | 27 % | fall delay at 1885.2 ps, 6.7 fF |
-| RESET_B -> Q | clear | none | fall 4 | fall 26.89 / 118.98 | fall v1 v2 | 7 x 7 | 0 / 0 | fall 11 | 45 % | fall transition at 57.6 ps, 23.9 fF |
-| RESET_B -> Q | clear | CLK | fall 4 | fall 26.89 / 118.98 | fall v2 | 7 x 7 | 0 / 0 | fall 11 | 34 % | fall delay at 1885.2 ps, 23.9 fF |
-| RESET_B -> Q | clear | !CLK | fall 4 | fall 26.89 / 118.98 | fall v1 | 7 x 7 | 0 / 0 | fall 11 | 45 % | fall transition at 57.6 ps, 23.9 fF |
-| CLK -> Q_N | rising_edge | none | rise none, fall none | rise none, fall none | rise the only one, fall the only one | 8 x 10 | 1 / 3 | rise 26, fall 26 | 28 % | rise delay at 951.9 ps, 3.9 fF |
-| RESET_B -> Q_N | preset | none | rise 4 | rise 6.86 / 114.43 | rise v1 v2 | 8 x 10 | 1 / 3 | rise 28 | 30 % | rise transition at 57.6 ps, 3.9 fF |
-| RESET_B -> Q_N | preset | CLK | rise 4 | rise 6.86 / 114.43 | rise v2 | 8 x 10 | 1 / 3 | rise 28 | 25 % | rise delay at 951.9 ps, 3.9 fF |
-| RESET_B -> Q_N | preset | !CLK | rise 4 | rise 6.86 / 114.43 | rise v1 | 8 x 10 | 1 / 3 | rise 28 | 30 % | rise transition at 57.6 ps, 3.9 fF |
+| RESET_B -> Q | clear | none | fall 4 | fall 26.87 / 118.95 | fall v1 v2 | 7 x 7 | 0 / 0 | fall 11 | 44 % | fall transition at 251.7 ps, 23.9 fF |
+| RESET_B -> Q | clear | CLK | fall 4 | fall 26.87 / 118.95 | fall v2 | 7 x 7 | 0 / 0 | fall 11 | 33 % | fall delay at 1885.2 ps, 23.9 fF |
+| RESET_B -> Q | clear | !CLK | fall 4 | fall 26.87 / 118.95 | fall v1 | 7 x 7 | 0 / 0 | fall 11 | 44 % | fall transition at 251.7 ps, 23.9 fF |
+| CLK -> Q_N | rising_edge | none | rise none, fall none | rise none, fall none | rise the only one, fall the only one | 8 x 10 | 1 / 3 | rise 26, fall 26 | 29 % | fall transition at 135.3 ps, 3.9 fF |
+| RESET_B -> Q_N | preset | none | rise 4 | rise 6.86 / 114.36 | rise v1 v3 | 8 x 10 | 1 / 3 | rise 28 | 30 % | rise transition at 135.3 ps, 3.9 fF |
+| RESET_B -> Q_N | preset | CLK | rise 4 | rise 6.86 / 114.36 | rise v3 | 8 x 10 | 1 / 3 | rise 28 | 25 % | rise delay at 951.9 ps, 3.9 fF |
+| RESET_B -> Q_N | preset | !CLK | rise 4 | rise 6.86 / 114.36 | rise v1 | 8 x 10 | 1 / 3 | rise 28 | 30 % | rise transition at 135.3 ps, 3.9 fF |
+
+| output | related pin | when | edge | side states | measured tables | outputs sharing the event | smallest / largest entry (fJ) |
+|---|---|---|---|---|---|---|---|
+| Q | CLK | (none) | rise | 1 | 1 | 2 | 15.28 / 20.61 |
+| Q | CLK | (none) | fall | 1 | 1 | 2 | 15.45 / 21.01 |
+| Q | RESET_B | (none) | fall | 4 | 3 | 2 | 17.95 / 21.28 |
+| Q | RESET_B | !CLK&!D | fall | 1 | 1 | 2 | 14.30 / 16.12 |
+| Q | RESET_B | !CLK&D | fall | 1 | 1 | 2 | 19.67 / 23.71 |
+| Q | RESET_B | CLK&!D | fall | 1 | 1 | 2 | 18.16 / 21.58 |
+| Q | RESET_B | CLK&D | fall | 1 | 1 | 2 | 19.67 / 23.71 |
+| Q_N | CLK | (none) | rise | 1 | 1 | 2 | 15.45 / 20.86 |
+| Q_N | CLK | (none) | fall | 1 | 1 | 2 | 15.28 / 20.21 |
+| Q_N | RESET_B | (none) | rise | 4 | 3 | 2 | 17.93 / 20.91 |
+| Q_N | RESET_B | !CLK&!D | rise | 1 | 1 | 2 | 14.24 / 15.73 |
+| Q_N | RESET_B | !CLK&D | rise | 1 | 1 | 2 | 19.61 / 23.33 |
+| Q_N | RESET_B | CLK&!D | rise | 1 | 1 | 2 | 18.16 / 21.26 |
+| Q_N | RESET_B | CLK&D | rise | 1 | 1 | 2 | 19.61 / 23.33 |
 
 ## sg13g2_dllrq_1
 
-4 timing groups from 469 simulated points of 6 characterised side vectors.
+4 timing groups from 477 simulated points of 6 characterised side vectors.
 
 | arc | timing type | when | side vectors screened | spread at smallest / largest point (ps) | characterised | grid | midpoints slew / load | centres checked | worst centre | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| D -> Q | combinational | none | rise none, fall none | rise none, fall none | rise the only one, fall the only one | 7 x 7 | 0 / 0 | rise 11, fall 11 | 42 % | rise transition at 57.6 ps, 12.2 fF |
+| D -> Q | combinational | none | rise none, fall none | rise none, fall none | rise the only one, fall the only one | 7 x 7 | 0 / 0 | rise 11, fall 11 | 44 % | rise transition at 1885.2 ps, 12.2 fF |
 | GATE_N -> Q | falling_edge | none | rise none, fall none | rise none, fall none | rise the only one, fall the only one | 7 x 7 | 0 / 0 | rise 11, fall 11 | 44 % | rise transition at 57.6 ps, 12.2 fF |
-| RESET_B -> Q | clear | none | fall 3 | fall 0.44 / 4.09 | fall v1 | 9 x 9 | 2 / 2 | fall 18 | 45 % | fall delay at 485.1 ps, 3.8 fF |
-| RESET_B -> Q | combinational_rise | none | rise none | rise none | rise the only one | 8 x 10 | 1 / 3 | rise 14 | 45 % | rise transition at 951.9 ps, 2.4 fF |
+| RESET_B -> Q | clear | none | fall 3 | fall 0.44 / 3.79 | fall v1 | 9 x 9 | 2 / 2 | fall 18 | 45 % | fall delay at 485.1 ps, 3.8 fF |
+| RESET_B -> Q | combinational_rise | none | rise none | rise none | rise the only one | 9 x 10 | 2 / 3 | rise 12 | 31 % | rise transition at 1574.1 ps, 2.4 fF |
+
+| output | related pin | when | edge | side states | measured tables | outputs sharing the event | smallest / largest entry (fJ) |
+|---|---|---|---|---|---|---|---|
+| Q | D | (none) | rise | 1 | 1 | 1 | 15.19 / 22.06 |
+| Q | D | (none) | fall | 1 | 1 | 1 | 19.24 / 26.14 |
+| Q | GATE_N | (none) | rise | 1 | 1 | 1 | 22.56 / 31.20 |
+| Q | GATE_N | (none) | fall | 1 | 1 | 1 | 22.03 / 31.02 |
+| Q | RESET_B | (none) | rise | 1 | 1 | 1 | 6.68 / 13.35 |
+| Q | RESET_B | (none) | fall | 3 | 2 | 1 | 14.27 / 21.50 |
+| Q | RESET_B | !D&GATE_N | fall | 1 | 1 | 1 | 16.66 / 23.41 |
+| Q | RESET_B | D&!GATE_N | rise | 1 | 1 | 1 | 6.68 / 13.35 |
+| Q | RESET_B | D&!GATE_N | fall | 1 | 1 | 1 | 9.46 / 17.69 |
+| Q | RESET_B | D&GATE_N | fall | 1 | 1 | 1 | 16.66 / 23.41 |
 
 ## sg13g2_sdfbbp_1
 
-8 timing groups from 1269 simulated points of 12 characterised side vectors.
+8 timing groups from 1251 simulated points of 12 characterised side vectors.
 
 | arc | timing type | when | side vectors screened | spread at smallest / largest point (ps) | characterised | grid | midpoints slew / load | centres checked | worst centre | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | none | rise 4, fall 4 | rise 0.04 / 0.29, fall 0.01 / 0.02 | rise v3, fall v1 | 7 x 9 | 0 / 2 | rise 23, fall 23 | 25 % | rise transition at 135.3 ps, 3.8 fF |
-| RESET_B -> Q | clear | none | fall 16 | fall 3.21 / 16.49 | fall v12 | 7 x 7 | 0 / 0 | fall 11 | 49 % | fall transition at 1885.2 ps, 12.2 fF |
-| SET_B -> Q | preset | none | rise 32 | rise 2.42 / 62.71 | rise v15 v29 | 7 x 9 | 0 / 2 | rise 19 | 35 % | rise delay at 1885.2 ps, 3.8 fF |
-| SET_B -> Q | preset | !RESET_B | rise 32 | rise 2.42 / 62.71 | rise v25 | 7 x 9 | 0 / 2 | rise 19 | 36 % | rise delay at 1885.2 ps, 3.8 fF |
-| CLK -> Q_N | rising_edge | none | rise 4, fall 4 | rise 0.02 / 0.02, fall 0.02 / 0.03 | rise v1, fall v3 | 7 x 9 | 0 / 2 | rise 23, fall 23 | 48 % | fall transition at 951.9 ps, 3.8 fF |
-| RESET_B -> Q_N | preset | none | rise 16 | rise 2.00 / 14.61 | rise v12 | 8 x 8 | 1 / 1 | rise 14 | 41 % | rise delay at 951.9 ps, 6.6 fF |
-| SET_B -> Q_N | clear | none | fall 32 | fall 2.27 / 108.43 | fall v15 v22 | 10 x 10 | 3 / 3 | fall 26 | 47 % | fall transition at 796.4 ps, 2.4 fF |
-| SET_B -> Q_N | clear | !RESET_B | fall 32 | fall 2.27 / 108.43 | fall v17 | 10 x 10 | 3 / 3 | fall 26 | 38 % | fall transition at 1574.1 ps, 2.4 fF |
+| CLK -> Q | rising_edge | none | rise 4, fall 4 | rise 0.04 / 0.07, fall 0.02 / 0.11 | rise v3, fall v0 | 7 x 9 | 0 / 2 | rise 23, fall 23 | 25 % | rise transition at 951.9 ps, 3.8 fF |
+| RESET_B -> Q | clear | none | fall 16 | fall 3.26 / 16.26 | fall v12 | 7 x 7 | 0 / 0 | fall 11 | 49 % | fall transition at 1885.2 ps, 12.2 fF |
+| SET_B -> Q | preset | none | rise 32 | rise 2.47 / 63.38 | rise v5 v22 | 7 x 9 | 0 / 2 | rise 19 | 36 % | rise delay at 1885.2 ps, 3.8 fF |
+| SET_B -> Q | preset | !RESET_B | rise 32 | rise 2.47 / 63.38 | rise v26 | 7 x 9 | 0 / 2 | rise 19 | 37 % | rise delay at 1885.2 ps, 3.8 fF |
+| CLK -> Q_N | rising_edge | none | rise 4, fall 4 | rise 0.02 / 0.05, fall 0.04 / 0.12 | rise v1, fall v3 | 7 x 9 | 0 / 2 | rise 23, fall 23 | 48 % | fall transition at 135.3 ps, 3.8 fF |
+| RESET_B -> Q_N | preset | none | rise 16 | rise 2.02 / 14.88 | rise v15 | 8 x 8 | 1 / 1 | rise 14 | 41 % | rise delay at 951.9 ps, 6.6 fF |
+| SET_B -> Q_N | clear | none | fall 32 | fall 2.27 / 108.82 | fall v5 v21 | 10 x 10 | 3 / 3 | fall 22 | 48 % | fall transition at 796.4 ps, 2.4 fF |
+| SET_B -> Q_N | clear | !RESET_B | fall 32 | fall 2.27 / 108.82 | fall v18 | 10 x 10 | 3 / 3 | fall 22 | 39 % | fall transition at 1574.1 ps, 2.4 fF |
+
+| output | related pin | when | edge | side states | measured tables | outputs sharing the event | smallest / largest entry (fJ) |
+|---|---|---|---|---|---|---|---|
+| Q | CLK | (none) | rise | 4 | 1 | 2 | 14.31 / 19.26 |
+| Q | CLK | (none) | fall | 4 | 1 | 2 | 13.38 / 18.34 |
+| Q | RESET_B | (none) | fall | 16 | 3 | 2 | 17.40 / 19.72 |
+| Q | RESET_B | !CLK&!D&!SCD&!SCE | fall | 1 | 1 | 2 | 13.85 / 16.18 |
+| Q | RESET_B | !CLK&!D&!SCD&SCE | fall | 1 | 1 | 2 | 13.85 / 16.18 |
+| Q | RESET_B | !CLK&!D&SCD&!SCE | fall | 1 | 1 | 2 | 13.85 / 16.18 |
+| Q | RESET_B | !CLK&!D&SCD&SCE | fall | 1 | 1 | 2 | 16.44 / 18.89 |
+| Q | RESET_B | !CLK&D&!SCD&!SCE | fall | 1 | 1 | 2 | 16.44 / 18.89 |
+| Q | RESET_B | !CLK&D&!SCD&SCE | fall | 1 | 1 | 2 | 13.85 / 16.18 |
+| Q | RESET_B | !CLK&D&SCD&!SCE | fall | 1 | 1 | 2 | 16.44 / 18.89 |
+| Q | RESET_B | !CLK&D&SCD&SCE | fall | 1 | 1 | 2 | 16.44 / 18.89 |
+| Q | RESET_B | CLK&!D&!SCD&!SCE | fall | 1 | 1 | 2 | 19.65 / 21.92 |
+| Q | RESET_B | CLK&!D&!SCD&SCE | fall | 1 | 1 | 2 | 19.65 / 21.92 |
+| Q | RESET_B | CLK&!D&SCD&!SCE | fall | 1 | 1 | 2 | 19.65 / 21.92 |
+| Q | RESET_B | CLK&!D&SCD&SCE | fall | 1 | 1 | 2 | 19.65 / 21.92 |
+| Q | RESET_B | CLK&D&!SCD&!SCE | fall | 1 | 1 | 2 | 19.65 / 21.92 |
+| Q | RESET_B | CLK&D&!SCD&SCE | fall | 1 | 1 | 2 | 19.65 / 21.92 |
+| Q | RESET_B | CLK&D&SCD&!SCE | fall | 1 | 1 | 2 | 19.65 / 21.92 |
+| Q | RESET_B | CLK&D&SCD&SCE | fall | 1 | 1 | 2 | 19.65 / 21.92 |
+| Q | SET_B | (none) | rise | 32 | 5 | 2 | 17.68 / 23.99 |
+| Q | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | rise | 1 | 1 | 2 | 16.29 / 22.91 |
+| Q | SET_B | !CLK&!D&!RESET_B&!SCD&SCE | rise | 1 | 1 | 2 | 16.29 / 22.91 |
+| Q | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | rise | 1 | 1 | 2 | 16.29 / 22.91 |
+| Q | SET_B | !CLK&!D&!RESET_B&SCD&SCE | rise | 1 | 1 | 2 | 17.00 / 24.14 |
+| Q | SET_B | !CLK&!D&!SCD&!SCE | rise | 1 | 1 | 2 | 16.29 / 22.91 |
+| Q | SET_B | !CLK&!D&!SCD&SCE | rise | 1 | 1 | 2 | 16.29 / 22.91 |
+| Q | SET_B | !CLK&!D&SCD&!SCE | rise | 1 | 1 | 2 | 16.29 / 22.91 |
+| Q | SET_B | !CLK&!D&SCD&SCE | rise | 1 | 1 | 2 | 13.55 / 17.50 |
+| Q | SET_B | !CLK&D&!RESET_B&!SCD&!SCE | rise | 1 | 1 | 2 | 17.00 / 24.14 |
+| Q | SET_B | !CLK&D&!RESET_B&!SCD&SCE | rise | 1 | 1 | 2 | 16.29 / 22.91 |
+| Q | SET_B | !CLK&D&!RESET_B&SCD&!SCE | rise | 1 | 1 | 2 | 17.00 / 24.14 |
+| Q | SET_B | !CLK&D&!RESET_B&SCD&SCE | rise | 1 | 1 | 2 | 17.00 / 24.14 |
+| Q | SET_B | !CLK&D&!SCD&!SCE | rise | 1 | 1 | 2 | 13.55 / 17.50 |
+| Q | SET_B | !CLK&D&!SCD&SCE | rise | 1 | 1 | 2 | 16.29 / 22.91 |
+| Q | SET_B | !CLK&D&SCD&!SCE | rise | 1 | 1 | 2 | 13.55 / 17.50 |
+| Q | SET_B | !CLK&D&SCD&SCE | rise | 1 | 1 | 2 | 13.55 / 17.50 |
+| Q | SET_B | CLK&!D&!RESET_B&!SCD&!SCE | rise | 1 | 1 | 2 | 19.62 / 26.85 |
+| Q | SET_B | CLK&!D&!RESET_B&!SCD&SCE | rise | 1 | 1 | 2 | 19.62 / 26.85 |
+| Q | SET_B | CLK&!D&!RESET_B&SCD&!SCE | rise | 1 | 1 | 2 | 19.62 / 26.85 |
+| Q | SET_B | CLK&!D&!RESET_B&SCD&SCE | rise | 1 | 1 | 2 | 19.62 / 26.85 |
+| Q | SET_B | CLK&!D&!SCD&!SCE | rise | 1 | 1 | 2 | 19.52 / 25.37 |
+| Q | SET_B | CLK&!D&!SCD&SCE | rise | 1 | 1 | 2 | 19.52 / 25.37 |
+| Q | SET_B | CLK&!D&SCD&!SCE | rise | 1 | 1 | 2 | 19.52 / 25.37 |
+| Q | SET_B | CLK&!D&SCD&SCE | rise | 1 | 1 | 2 | 19.52 / 25.37 |
+| Q | SET_B | CLK&D&!RESET_B&!SCD&!SCE | rise | 1 | 1 | 2 | 19.62 / 26.85 |
+| Q | SET_B | CLK&D&!RESET_B&!SCD&SCE | rise | 1 | 1 | 2 | 19.62 / 26.85 |
+| Q | SET_B | CLK&D&!RESET_B&SCD&!SCE | rise | 1 | 1 | 2 | 19.62 / 26.85 |
+| Q | SET_B | CLK&D&!RESET_B&SCD&SCE | rise | 1 | 1 | 2 | 19.62 / 26.85 |
+| Q | SET_B | CLK&D&!SCD&!SCE | rise | 1 | 1 | 2 | 19.52 / 25.37 |
+| Q | SET_B | CLK&D&!SCD&SCE | rise | 1 | 1 | 2 | 19.52 / 25.37 |
+| Q | SET_B | CLK&D&SCD&!SCE | rise | 1 | 1 | 2 | 19.52 / 25.37 |
+| Q | SET_B | CLK&D&SCD&SCE | rise | 1 | 1 | 2 | 19.52 / 25.37 |
+| Q_N | CLK | (none) | rise | 4 | 1 | 2 | 13.39 / 18.32 |
+| Q_N | CLK | (none) | fall | 4 | 1 | 2 | 14.31 / 19.25 |
+| Q_N | RESET_B | (none) | rise | 16 | 3 | 2 | 17.40 / 19.61 |
+| Q_N | RESET_B | !CLK&!D&!SCD&!SCE | rise | 1 | 1 | 2 | 13.85 / 16.08 |
+| Q_N | RESET_B | !CLK&!D&!SCD&SCE | rise | 1 | 1 | 2 | 13.85 / 16.08 |
+| Q_N | RESET_B | !CLK&!D&SCD&!SCE | rise | 1 | 1 | 2 | 13.85 / 16.08 |
+| Q_N | RESET_B | !CLK&!D&SCD&SCE | rise | 1 | 1 | 2 | 16.44 / 18.77 |
+| Q_N | RESET_B | !CLK&D&!SCD&!SCE | rise | 1 | 1 | 2 | 16.44 / 18.77 |
+| Q_N | RESET_B | !CLK&D&!SCD&SCE | rise | 1 | 1 | 2 | 13.85 / 16.08 |
+| Q_N | RESET_B | !CLK&D&SCD&!SCE | rise | 1 | 1 | 2 | 16.44 / 18.77 |
+| Q_N | RESET_B | !CLK&D&SCD&SCE | rise | 1 | 1 | 2 | 16.44 / 18.77 |
+| Q_N | RESET_B | CLK&!D&!SCD&!SCE | rise | 1 | 1 | 2 | 19.65 / 21.79 |
+| Q_N | RESET_B | CLK&!D&!SCD&SCE | rise | 1 | 1 | 2 | 19.65 / 21.79 |
+| Q_N | RESET_B | CLK&!D&SCD&!SCE | rise | 1 | 1 | 2 | 19.65 / 21.79 |
+| Q_N | RESET_B | CLK&!D&SCD&SCE | rise | 1 | 1 | 2 | 19.65 / 21.79 |
+| Q_N | RESET_B | CLK&D&!SCD&!SCE | rise | 1 | 1 | 2 | 19.65 / 21.79 |
+| Q_N | RESET_B | CLK&D&!SCD&SCE | rise | 1 | 1 | 2 | 19.65 / 21.79 |
+| Q_N | RESET_B | CLK&D&SCD&!SCE | rise | 1 | 1 | 2 | 19.65 / 21.79 |
+| Q_N | RESET_B | CLK&D&SCD&SCE | rise | 1 | 1 | 2 | 19.65 / 21.79 |
+| Q_N | SET_B | (none) | fall | 32 | 4 | 2 | 17.70 / 24.12 |
+| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | fall | 1 | 1 | 2 | 16.29 / 22.66 |
+| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&SCE | fall | 1 | 1 | 2 | 16.29 / 22.66 |
+| Q_N | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | fall | 1 | 1 | 2 | 16.29 / 22.66 |
+| Q_N | SET_B | !CLK&!D&!RESET_B&SCD&SCE | fall | 1 | 1 | 2 | 17.00 / 23.89 |
+| Q_N | SET_B | !CLK&!D&!SCD&!SCE | fall | 1 | 1 | 2 | 16.29 / 22.66 |
+| Q_N | SET_B | !CLK&!D&!SCD&SCE | fall | 1 | 1 | 2 | 16.29 / 22.66 |
+| Q_N | SET_B | !CLK&!D&SCD&!SCE | fall | 1 | 1 | 2 | 16.29 / 22.66 |
+| Q_N | SET_B | !CLK&!D&SCD&SCE | fall | 1 | 1 | 2 | 13.55 / 17.26 |
+| Q_N | SET_B | !CLK&D&!RESET_B&!SCD&!SCE | fall | 1 | 1 | 2 | 17.00 / 23.89 |
+| Q_N | SET_B | !CLK&D&!RESET_B&!SCD&SCE | fall | 1 | 1 | 2 | 16.29 / 22.66 |
+| Q_N | SET_B | !CLK&D&!RESET_B&SCD&!SCE | fall | 1 | 1 | 2 | 17.00 / 23.89 |
+| Q_N | SET_B | !CLK&D&!RESET_B&SCD&SCE | fall | 1 | 1 | 2 | 17.00 / 23.89 |
+| Q_N | SET_B | !CLK&D&!SCD&!SCE | fall | 1 | 1 | 2 | 13.55 / 17.26 |
+| Q_N | SET_B | !CLK&D&!SCD&SCE | fall | 1 | 1 | 2 | 16.29 / 22.66 |
+| Q_N | SET_B | !CLK&D&SCD&!SCE | fall | 1 | 1 | 2 | 13.55 / 17.26 |
+| Q_N | SET_B | !CLK&D&SCD&SCE | fall | 1 | 1 | 2 | 13.55 / 17.26 |
+| Q_N | SET_B | CLK&!D&!RESET_B&!SCD&!SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&!D&!RESET_B&!SCD&SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&!D&!RESET_B&SCD&!SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&!D&!RESET_B&SCD&SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&!D&!SCD&!SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&!D&!SCD&SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&!D&SCD&!SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&!D&SCD&SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&D&!RESET_B&!SCD&!SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&D&!RESET_B&!SCD&SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&D&!RESET_B&SCD&!SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&D&!RESET_B&SCD&SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&D&!SCD&!SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&D&!SCD&SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&D&SCD&!SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
+| Q_N | SET_B | CLK&D&SCD&SCE | fall | 1 | 1 | 2 | 19.62 / 26.63 |
 
 ## sg13g2_sdfrbpq_1
 
-2 timing groups from 266 simulated points of 3 characterised side vectors.
+2 timing groups from 248 simulated points of 3 characterised side vectors.
 
 | arc | timing type | when | side vectors screened | spread at smallest / largest point (ps) | characterised | grid | midpoints slew / load | centres checked | worst centre | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | none | rise 4, fall 4 | rise 0.00 / 0.30, fall 0.02 / 0.10 | rise v3, fall v0 | 7 x 8 | 0 / 1 | rise 7, fall 7 | 34 % | fall delay at 135.3 ps, 6.6 fF |
-| RESET_B -> Q | clear | none | fall 16 | fall 0.63 / 4.45 | fall v4 | 10 x 9 | 3 / 2 | fall 21 | 45 % | fall transition at 1574.1 ps, 3.8 fF |
+| CLK -> Q | rising_edge | none | rise 4, fall 4 | rise 0.02 / 0.04, fall 0.01 / 0.02 | rise v0, fall v1 | 7 x 7 | 0 / 0 | rise 11, fall 11 | 50 % | fall delay at 135.3 ps, 12.2 fF |
+| RESET_B -> Q | clear | none | fall 16 | fall 0.64 / 4.60 | fall v4 | 10 x 9 | 3 / 2 | fall 21 | 45 % | fall transition at 1574.1 ps, 3.8 fF |
+
+| output | related pin | when | edge | side states | measured tables | outputs sharing the event | smallest / largest entry (fJ) |
+|---|---|---|---|---|---|---|---|
+| Q | CLK | (none) | rise | 4 | 1 | 1 | 16.64 / 26.80 |
+| Q | CLK | (none) | fall | 4 | 1 | 1 | 17.42 / 27.99 |
+| Q | RESET_B | (none) | fall | 16 | 4 | 1 | 20.85 / 28.17 |
+| Q | RESET_B | !CLK&!D&!SCD&!SCE | fall | 1 | 1 | 1 | 13.86 / 17.90 |
+| Q | RESET_B | !CLK&!D&!SCD&SCE | fall | 1 | 1 | 1 | 13.86 / 17.90 |
+| Q | RESET_B | !CLK&!D&SCD&!SCE | fall | 1 | 1 | 1 | 13.86 / 17.90 |
+| Q | RESET_B | !CLK&!D&SCD&SCE | fall | 1 | 1 | 1 | 23.50 / 31.95 |
+| Q | RESET_B | !CLK&D&!SCD&!SCE | fall | 1 | 1 | 1 | 23.50 / 31.95 |
+| Q | RESET_B | !CLK&D&!SCD&SCE | fall | 1 | 1 | 1 | 13.86 / 17.90 |
+| Q | RESET_B | !CLK&D&SCD&!SCE | fall | 1 | 1 | 1 | 23.50 / 31.95 |
+| Q | RESET_B | !CLK&D&SCD&SCE | fall | 1 | 1 | 1 | 23.50 / 31.95 |
+| Q | RESET_B | CLK&!D&!SCD&!SCE | fall | 1 | 1 | 1 | 22.10 / 28.93 |
+| Q | RESET_B | CLK&!D&!SCD&SCE | fall | 1 | 1 | 1 | 22.10 / 28.93 |
+| Q | RESET_B | CLK&!D&SCD&!SCE | fall | 1 | 1 | 1 | 22.10 / 28.93 |
+| Q | RESET_B | CLK&!D&SCD&SCE | fall | 1 | 1 | 1 | 23.93 / 33.91 |
+| Q | RESET_B | CLK&D&!SCD&!SCE | fall | 1 | 1 | 1 | 23.93 / 33.91 |
+| Q | RESET_B | CLK&D&!SCD&SCE | fall | 1 | 1 | 1 | 22.10 / 28.93 |
+| Q | RESET_B | CLK&D&SCD&!SCE | fall | 1 | 1 | 1 | 23.93 / 33.91 |
+| Q | RESET_B | CLK&D&SCD&SCE | fall | 1 | 1 | 1 | 23.93 / 33.91 |
 
 ## sg13g2_lgcp_1
 
@@ -60,7 +219,15 @@ An arc edge with more than one side vector is screened at the smallest and the l
 
 | arc | timing type | when | side vectors screened | spread at smallest / largest point (ps) | characterised | grid | midpoints slew / load | centres checked | worst centre | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CLK -> GCLK | combinational | none | rise none, fall 2 | rise none, fall 0.02 / 5.81 | rise the only one, fall v1 | 9 x 9 | 2 / 2 | rise 17, fall 17 | 49 % | rise transition at 1574.1 ps, 3.8 fF |
+| CLK -> GCLK | combinational | none | rise none, fall 2 | rise none, fall 0.02 / 5.69 | rise the only one, fall v1 | 9 x 9 | 2 / 2 | rise 17, fall 17 | 48 % | rise transition at 1574.1 ps, 3.8 fF |
+
+| output | related pin | when | edge | side states | measured tables | outputs sharing the event | smallest / largest entry (fJ) |
+|---|---|---|---|---|---|---|---|
+| GCLK | CLK | (none) | rise | 1 | 1 | 1 | 10.51 / 24.17 |
+| GCLK | CLK | (none) | fall | 2 | 2 | 1 | 22.61 / 37.39 |
+| GCLK | CLK | !GATE | fall | 1 | 1 | 1 | 28.05 / 42.48 |
+| GCLK | CLK | GATE | rise | 1 | 1 | 1 | 10.51 / 24.17 |
+| GCLK | CLK | GATE | fall | 1 | 1 | 1 | 17.16 / 32.30 |
 
 ## sg13g2_dlhq_1
 
@@ -70,6 +237,13 @@ An arc edge with more than one side vector is screened at the smallest and the l
 |---|---|---|---|---|---|---|---|---|---|---|
 | D -> Q | combinational | none | rise none, fall none | rise none, fall none | rise the only one, fall the only one | 7 x 8 | 0 / 1 | rise 15, fall 15 | 46 % | rise transition at 1885.2 ps, 6.6 fF |
 | GATE -> Q | rising_edge | none | rise none, fall none | rise none, fall none | rise the only one, fall the only one | 7 x 9 | 0 / 2 | rise 13, fall 13 | 31 % | rise delay at 1885.2 ps, 3.8 fF |
+
+| output | related pin | when | edge | side states | measured tables | outputs sharing the event | smallest / largest entry (fJ) |
+|---|---|---|---|---|---|---|---|
+| Q | D | (none) | rise | 1 | 1 | 1 | 15.13 / 21.97 |
+| Q | D | (none) | fall | 1 | 1 | 1 | 19.36 / 26.26 |
+| Q | GATE | (none) | rise | 1 | 1 | 1 | 17.08 / 25.97 |
+| Q | GATE | (none) | fall | 1 | 1 | 1 | 17.90 / 26.63 |
 
 ## Groups left out
 
@@ -83,10 +257,10 @@ Each entry is the worst centre excess, as a share of the bound, over every arc, 
 |---|---|---|---|---|---|---|
 | slew 0 | 160 % | not run | not run | not run | not run | not run |
 | slew 1 | 160 % | not run | not run | not run | not run | not run |
-| slew 2 | 159 % | not run | not run | not run | not run | not run |
-| slew 3 | 160 % | not run | not run | not run | not run | not run |
-| slew 4 | 197 % | not run | not run | not run | not run | not run |
-| slew 5 | 254 % | 34 % | 29 % | 24 % | 20 % | 16 % |
+| slew 2 | 160 % | not run | not run | not run | not run | not run |
+| slew 3 | 161 % | not run | not run | not run | not run | not run |
+| slew 4 | 199 % | not run | not run | not run | not run | not run |
+| slew 5 | 255 % | 34 % | 29 % | 25 % | 20 % | 16 % |
 
 Made from `sg13g2_dfrbp_2.json` (88 results), `sg13g2_dllrq_1.json` (66 results), `sg13g2_sdfbbp_1.json` (132 results), `sg13g2_sdfrbpq_1.json` (33 results), `sg13g2_lgcp_1.json` (22 results), `sg13g2_dlhq_1.json` (44 results), counting one result for each vector and kit cell centre.
 
