@@ -73,5 +73,3 @@ Each constraint table is checked at one interior point (constrained pin transiti
 | sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | rise | 516.4, 1263.0 | -109.6 | 4 of 4 | every vector inside | 1 of 4 | pass |
 | sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | fall | 516.4, 1263.0 | 237.7 | 4 of 4 | every vector inside | 1 of 4 | pass |
 | sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | rise | 516.4, 1263.0 | 224.8 | 4 of 4 | every vector inside | 1 of 4 | pass |
-
-This copy comes from the clean-clone run of `.ci/run` on commit 0e786db with an empty HOME, on six cores.
