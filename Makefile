@@ -17,7 +17,7 @@ TIMES := build/reports/check_times.tsv
 # wall, user and system seconds of one part of make check, its children included
 timed = /usr/bin/time -a -o $(TIMES) -f "$(1)\t%e\t%U\t%S" $(2)
 
-.PHONY: lib discover compare confirm characterize write rewrite splice check-power checks test check release signoff pending clean
+.PHONY: lib discover compare confirm characterize write rehidden rewrite splice check-power checks test check release signoff pending clean
 
 lib: discover compare confirm characterize
 
@@ -43,6 +43,11 @@ write: $(VENV)/installed
 splice: $(VENV)/installed
 	$(GLEAN) splice $(COMMITTED) $(LIB) -o $(LIB) $(SAMPLE)
 
+# hidden power of some cells again from their flat netlists, then the spliced library, as the clock-length fault needs it
+rehidden: $(VENV)/installed
+	$(GLEAN) hidden --corner $(CORNER) -j $(JOBS) $(CELLS)
+	$(MAKE) --no-print-directory rewrite
+
 # the spliced library again from the sample's results, as the planted writer faults need it
 rewrite: $(VENV)/installed
 	$(MAKE) --no-print-directory write CELLS="$(SAMPLE)"
@@ -56,6 +61,7 @@ checks: $(VENV)/installed
 	status=0; \
 	$(GLEAN) check constraints --corner $(CORNER) -j $(JOBS) $(RECOGNISED) || status=1; \
 	$(MAKE) --no-print-directory check-power || status=1; \
+	$(GLEAN) compare power --corner $(CORNER) $(RECOGNISED) || status=1; \
 	exit $$status
 
 $(VENV)/installed: pyproject.toml

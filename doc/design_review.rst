@@ -29,7 +29,7 @@ First review
      - Only 10 of the kit's 37 output power tables book half of C_load VDD^2, so adding it to all of them puts 41% of entries over 40% before any modelling error.
      - check cannot pass
      - Fit the booked share from each kit table's load axis, add only that share, and report slope and share for every table.
-     - plan step 6 (kit power comparison)
+     - ``tests/test_kit_power.py``: ``test_fit_finds_the_booked_share`` (flat, half and full C VDD^2), ``test_fit_rejects_a_garbled_entry`` and ``test_kit_tables_of_each_kind``; ``glean compare power`` lists the slope and share of every kit table (``doc/reports/power_vs_kit_tt.md``), where 10 of the 37 output tables book about half and 27 none
    * - 4
      - In sg13g2_dllrq_1 RESET_B forces qint_b while qint still follows D through the open latch, so with the loop cut at qint the clear is taken for a second write input and no clock is found.
      - blocks the release
@@ -64,7 +64,7 @@ First review
      - A fault build that reruns a whole cell and checks every cell pushes the sign-off step past its budget on 2 cores.
      - blocks the release
      - A fault reruns only the decks its patch touches and checks only its cell.
-     - plan steps 2, 5 and 6 (planted faults)
+     - the ``[[fault]]`` entries: ``sense_inverted`` rediscovers one cell, ``power_swap`` and ``energy_units`` write the library again from cached results (``make rewrite``), and ``clock_length`` measures only the hidden power of sg13g2_dfrbp_2 again (``make rehidden``, 20 runs and 86 CPU s in a trial), each then checking only its own cell
 
 Second review
 -------------
@@ -94,7 +94,7 @@ These cases were found by reading the plan. Each concerned a part that was not b
      - The inactive clock edge with D unequal to Q, and a clock toggling while clear is active, move no output but switch the clock inverters and the master. Clock hidden power written only for data equal to the stored value books these edges as zero.
      - wrong model shipped
      - Write clock hidden power for each edge in every state where the outputs hold, including data unequal to the stored value and clear or preset active.
-     - plan step 6, pending row ``project:review:clock-hidden-edges``
+     - ``tests/test_hidden.py``: ``test_kit_hidden_edges_against_hand_lists`` (sg13g2_dfrbp_2 holds the inactive CLK edge with D unequal to Q and both CLK edges under an active clear) and ``test_held_when_of_each_kit_edge_holds_exactly_its_states``
    * - 4
      - sg13g2_dlhq_1: D rises just before GATE falls. Q still rises, later and later as the offset shrinks, and the settled-level rule accepts offsets at the edge of metastability.
      - wrong model shipped
@@ -134,7 +134,7 @@ A reader who had no part in the plan read the specification and the plan after t
      - sg13g2_dlhq_1 with GATE high: a D edge is the D to Q arc, so a hidden power deck either stops the build or books the whole event again on D.
      - wrong model shipped
      - Hidden states come from the switch-level enumeration (no output changes) and must be reachable; every hidden deck fails when an output moves by more than 10% of VDD.
-     - plan step 6, pending row ``project:unbuilt:hidden-power``
+     - ``tests/test_hidden.py``: ``test_kit_hidden_edges_against_hand_lists`` on both latches (D edges of sg13g2_dlhq_1 only with GATE low), ``test_read_hidden_fails_just_past_the_limit``, ``test_held_excursion_at_either_rail`` and ``test_held_outputs_pulled_off_their_rails_in_ngspice`` (9.9% passes, 10.1% fails)
 
 Fourth review (CI sample, add-on)
 ---------------------------------

@@ -3,7 +3,7 @@ Glean manual
 
 Glean builds a Liberty model of a sequential SG13G2 cell from its transistor netlist. The netlist is the only input for the model's logic, and every table value comes from Glean's own ngspice runs. The kit's Liberty supplies the header figures that a library must share with the kit: units, delay and slew thresholds, and the index values of the tables.
 
-The first release covers the cells below. All six are built at the tt corner, with delay, transition, constraint, pin capacitance, leakage and internal power tables. Hidden power (input edges that move no output) is not built yet.
+The first release covers the cells below. All six are built at the tt corner, with delay, transition, constraint, pin capacitance, leakage, internal power and hidden power tables.
 
 .. list-table::
    :header-rows: 1
@@ -54,6 +54,10 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``glean confirm --corner tt -j N CELL...``
      - discovery, the kit's SPICE netlist as shipped, kit Liberty index values
      - ``build/confirm/tt/CELL.json``, ``build/reports/confirm_tt.md``
+   * - hidden power again, for a planted fault
+     - ``glean hidden --corner tt -j N CELL...``
+     - discovery, flat netlist, the cell's results, kit Liberty index values
+     - ``build/results/tt/CELL.json`` (its hidden power entries only)
    * - characterisation
      - ``glean characterize --corner tt -j N CELL...``
      - discovery, flat netlist, kit Liberty header and index values, kit LEF
@@ -70,6 +74,10 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``glean check power --corner tt [--library FILE] -j N CELL...``
      - discovery, ``build/lib/tt/glean_sg13g2_tt.lib``, the kit's SPICE netlist as shipped, ``signoff/pending``
      - ``build/checks/tt/power.json``, ``build/reports/power_tt.md``
+   * - power comparison with the kit
+     - ``glean compare power --corner tt [--library FILE] [--kit-lib FILE] [--reason] CELL...``
+     - discovery, ``build/lib/tt/glean_sg13g2_tt.lib``, ``build/checks/tt/power.json``, the kit's Liberty of the corner
+     - ``build/reports/power_vs_kit_tt.md``, ``build/reports/power_vs_kit/CLASS.png``
    * - constraint check
      - ``glean check constraints --corner tt [--library FILE] -j N CELL...``
      - discovery, ``build/lib/tt/glean_sg13g2_tt.lib``, constraint results where present, the kit's SPICE netlist as shipped, ``signoff/pending``
@@ -119,6 +127,10 @@ Comparison with the kit
 -----------------------
 
 ``glean compare arcs`` reads the kit's typical Liberty with the project's own grammar and compares each cell's arcs with the kit's by pin, ``related_pin``, ``timing_type``, ``timing_sense`` and ``when``, together with the storage groups. Differences are printed and written to ``build/reports/arcs_vs_kit.md`` with a cause where a rule of the comparison knows it. They are not a gate. ``glean discover --kit-lib FILE`` prints the same comparison after each cell. The committed copy of the report for the six cells is ``doc/reports/arcs_vs_kit.md``.
+
+``glean compare power`` compares every internal_power table of the built library with the kit's table of the same pin, related pin, edge and ``when`` at the kit's index points, after reading both with the project's grammar. Two conditions match where they agree at every level of the pins they name, with an output and its complement kept opposite. Where the kit has only a table without ``when``, Glean's table without ``when`` is compared with it, and Glean's tables with ``when`` are listed as unmatched. Hidden tables of input pins are compared by pin and ``when`` on their one axis.
+
+Glean books no load energy in internal power, while the kit books half of C VDD^2 in 10 of its 37 output tables of the six cells and none in the rest. Each kit table's share is therefore fitted as the least-squares slope of its energy against load, common to every slew row, divided by VDD^2, and that share of C_load VDD^2 is added to Glean's value. A kit table with an entry off its fitted line by more than 5% of the table's median or 2 fJ, whichever is larger, stops the command as garbled. Glean's value is also multiplied by the number of outputs that share the event, which ``glean check power`` records for each table in ``build/checks/CORNER/power.json``. The error of an entry is (Glean - kit) / max(|kit|, 1 fJ), so kit values near zero stay in. The median absolute error over every compared entry must be at most 40%, or the command exits 1. The report ``build/reports/power_vs_kit_CORNER.md`` gives the raw and adjusted medians, the median of each arc class with its histogram in ``build/reports/power_vs_kit/``, the worst tables, every kit table's fitted share and the unmatched tables. ``--reason`` adds one ngspice deck of the table whose values rise most with input transition against the kit's, set beside the kit's output table and the hidden table of the related pin.
 
 Confirmation in ngspice
 -----------------------
@@ -207,6 +219,17 @@ Every side state of an output pin and related pin is screened for energy at the 
 
 ``glean check power`` interpolates every ``internal_power`` table of the built library at two points off the grid in both axes, one inside an interior grid cell and one in the last interval, and compares each with direct runs of the same event on decks that include the kit's SPICE file as shipped. The bound is 5% or 1 fJ, the larger. The check reads nothing from the characterisation results, so it judges cells taken from the committed library as well as fresh ones. The states behind a table come from the discovery file. A table with ``when`` holds the one side state of its edge whose ``when`` is the same, and the table without ``when`` holds every side state of its edge. Each table must match at least one state, a ``when`` must match exactly one, and every pin, related pin and edge that moves an output must have a table without ``when``. The leakage taken off over each event window comes from the cell's own ``leakage_power`` groups in the library, so a cell without them fails. The table value times the number of outputs that switch in the direct runs is compared with the whole event's energy, averaged over the table's states, and every state of a table must switch the same number of outputs at both points. Where a table holds a single state, or the pin has no group with ``when``, every state is also compared alone, so every state that was merged into another is run directly. A table that misses stands in ``signoff/pending`` as ``project:power-check:CELL/PIN/RELATED/WHEN/EDGE`` with its error, and the check fails on a miss that is not listed and on a listed row that passes.
 
+Hidden power
+~~~~~~~~~~~~
+
+Hidden power is the energy of an input edge that moves no output. Recognition lists every such edge in every reachable settled state of the switch-level model, with the pin sequence that reaches the state (``hidden`` in the discovery file). The held state is written as the levels of the other inputs and of the outputs. So the clock's inactive edge with D unequal to the stored value is there, and so is a clock edge under an active clear. A D edge of an open latch is the D to Q arc and is not there, except in sg13g2_dllrq_1 with RESET_B low, where the clear holds Q while the latch follows D. In the build at tt the six cells have 30 (sg13g2_dfrbp_2), 22 (sg13g2_dllrq_1), 408 (sg13g2_sdfbbp_1), 216 (sg13g2_sdfrbpq_1), 9 (sg13g2_lgcp_1) and 8 (sg13g2_dlhq_1) such edges.
+
+Each edge is run on an instance that replays its sequence and then ramps the pin, with the smallest load index on every output. Hidden energy is the charge drawn from the instance's supply from the start of the ramp until 2 ns after its end, times VDD, less the leakage of the state the edge ends in over that window. A run in which any output strays from its rail by more than 10% of VDD fails, because the edge is then no hidden edge. Every edge is first screened at the smallest transition, seven edges to a deck. The held states of a pin whose energies agree within 5% or 1 fJ on every edge they share (and that share the same edges) are merged, the first in the order of their ``when`` texts being the representative, and each representative edge is run at the seven transitions of the kit's passive template in one deck.
+
+Each merged set becomes one ``internal_power`` group of the input pin, without ``related_pin``, with ``rise_power`` and ``fall_power`` on the passive template. Its ``when`` is the smallest sum of products over the other inputs and the outputs that holds exactly the merged states. Every other reachable state is excluded, and levels that no state reaches are free, so a group that holds every reachable state of the pin has no ``when``.
+
+The hidden tables of the input pins are checked on their one axis at the same shares of the same intervals. A hidden table holds the discovery's hidden entries of its pin and edge whose side and output levels meet its ``when``, or all of them where the group has no ``when``. Every hidden entry must fall in exactly one table of its pin and edge, every table must hold at least one entry, and a hidden group with a ``related_pin`` or a second axis fails. The first held state in the order of the ``when`` texts is the one the characterisation measured for the group, so it runs at both points, while every other held state runs at the interior point only to keep the run count near the number of hidden entries. Each run is compared with the table on its own. Up to 7 instances share one deck, each with its own supply and the smallest delay load on every output. Hidden tables are named ``CELL/PIN/-/WHEN/EDGE`` in ``signoff/pending``, in ``power.json``, where they count one output, and in a section of the report for each cell.
+
 Constraints
 ~~~~~~~~~~~
 
@@ -265,12 +288,4 @@ Characterising the six cells at tt takes more than the 100 CPU-minutes that ever
 
 ``glean splice`` then writes ``build/lib/tt/glean_sg13g2_tt.lib`` as the committed ``lib/glean_sg13g2_tt.lib`` with each sample cell's group replaced by the fresh one. Every other byte of the committed library is kept. A template that a fresh group needs is matched by its content with the committed templates, and where none is equal it is added to the header at the place where the writer would have put it, under a free name. The two headers must agree in every attribute but the comment. A sample cell missing from either library, a library that does not parse or a header difference stops the build with a one-line error.
 
-signoff and ``glean check constraints`` both read this spliced library, so every table of all six cells is judged on every landing, and a planted fault in the writer or the measurement reaches the library that they read. signoff's ``[[rebuilt]]`` item compares the spliced library with the committed one within 1% or 0.5 ps, which ties the committed library to what the code now produces. A change that moves a sample figure fails there until ``make release`` is run. ``make release`` characterises all six cells from an empty cache, writes ``lib/glean_sg13g2_tt.lib``, whose comment names the commit and the date of the run, and runs the own checks and signoff. ``make check`` writes the CPU and wall time of each of its parts to ``build/reports/check_times.tsv``, and ``glean report check`` tabulates them with signoff's time by check.
-
-Rules for parts not built yet
------------------------------
-
-The parts below are not built. Their rules come from the design review and are kept here so that the parts are built to them.
-
-* Clock hidden power is written for each clock edge in every state where the outputs hold, including data unequal to the stored value and clear or preset active.
-
+signoff, ``glean check constraints``, ``glean check power`` and ``glean compare power`` all read this spliced library, so every table of all six cells is judged on every landing, and a planted fault in the writer or the measurement reaches the library that they read. signoff's ``[[rebuilt]]`` item compares the spliced library with the committed one within 1% or 0.5 ps, which ties the committed library to what the code now produces. A change that moves a sample figure fails there until ``make release`` is run. ``make release`` characterises all six cells from an empty cache, writes ``lib/glean_sg13g2_tt.lib``, whose comment names the commit and the date of the run, and runs the own checks and signoff. ``make check`` writes the CPU and wall time of each of its parts to ``build/reports/check_times.tsv``, and ``glean report check`` tabulates them with signoff's time by check.

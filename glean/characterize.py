@@ -12,13 +12,16 @@ from glean.measure.sides import arc_groups, conditions, slowest, split_pin
 from glean.measure.static import (
     capacitance_deck, capacitance_figures, capacitance_values, leakage_deck, read_leakage,
 )
-from glean.measure.power import groups as power_groups, mean_table, pin_plan, state_when
+from glean.measure.hidden import hidden_deck, read_hidden
+from glean.measure.power import groups as power_groups, held_when, hidden_classes, mean_table, pin_plan, state_when
 from glean.measure.timing import MeasurementError, Point, delay_deck, read_delays
 from glean.spice.runner import Deck, run_decks
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 # reachable states in one pin-capacitance deck
 STATES_PER_DECK = 5
+# held states screened for hidden energy in one deck, each at the smallest transition
+HIDDEN_PER_DECK = 7
 # midpoints are added where a cell centre misses half the bound, which leaves the other half
 # for side states and for the difference between two simulations; after the last round only
 # a centre past the whole bound leaves its group out
@@ -27,6 +30,8 @@ REFINE_ROUNDS = 6
 STAGES = {
     "rows": "delay and transition rows",
     "power": "energy rows of states that timing does not run",
+    "hidden screening": "hidden energy of every held state at the smallest transition",
+    "hidden": "hidden energy of the held states that represent the others",
     "centres": "cell centres",
     "refine": "added rows and columns",
     "recheck": "centres of the split cells",
@@ -36,7 +41,8 @@ STAGES = {
 
 
 class CellJob:
-    def __init__(self, discovery, corner, netlist, thresholds, slews, loads):
+    def __init__(self, discovery, corner, netlist, thresholds, slews, loads, hidden_slews):
+        self.hidden_slews = hidden_slews
         self.discovery = discovery
         self.corner = corner
         self.netlist = netlist
@@ -84,6 +90,23 @@ class CellJob:
                 self.discovery, self.corner, self.netlist, arc, vector, chunk, self.thresholds, title, self.loads[0],
             )
             decks.append(((index, edge, number), row, title))
+        return decks
+
+    def hidden_decks(self, runs, title):
+        """A hidden-energy deck of (hidden entry index, transition) runs, with the entries in its payload."""
+        entries = [(self.discovery["hidden"][index], slew) for index, slew in runs]
+        text, t_event, floors = hidden_deck(
+            self.discovery, self.corner, self.netlist, entries, self.thresholds, title, self.loads[0],
+        )
+        return text, (entries, t_event, floors)
+
+    def hidden_screening_decks(self):
+        decks = []
+        count = len(self.discovery["hidden"])
+        for start in range(0, count, HIDDEN_PER_DECK):
+            runs = [(index, self.hidden_slews[0]) for index in range(start, min(start + HIDDEN_PER_DECK, count))]
+            title = f"{self.name} hidden screen {start}"
+            decks.append(([index for index, _ in runs], self.hidden_decks(runs, title), title))
         return decks
 
     def static_decks(self):
@@ -248,7 +271,10 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
         indices = cell_indices(kit_lib, cell)
         slews = [value * time_scale for value in indices["delay"]["index_1"]]
         loads = [value * cap_scale for value in indices["delay"]["index_2"]]
-        jobs_by_cell[cell] = CellJob(discovery, corner, str(netlist), thresholds, slews, loads)
+        if "hidden_power" not in indices:
+            raise MeasurementError(f"{cell}: the kit's Liberty has no hidden power template for the cell")
+        hidden_slews = [value * time_scale for value in indices["hidden_power"]["index_1"]]
+        jobs_by_cell[cell] = CellJob(discovery, corner, str(netlist), thresholds, slews, loads, hidden_slews)
     batches = []
 
     # screening and the static figures share one batch
@@ -354,6 +380,8 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
 
     measure("rows", lambda cell, index: grids[cell][index].points())
     measure("power", lambda cell, index: job_grid(jobs_by_cell[cell]))
+    hidden = measure_hidden(jobs_by_cell, {cell: statics[cell]["leakage"] for cell in jobs_by_cell}, jobs, build)
+    batches += hidden.pop("batches")
     measure("centres", centre_points)
 
     # midpoints where a centre misses the bound
@@ -395,6 +423,7 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     for cell, job in jobs_by_cell.items():
         record = cell_record(job, plans[cell], screened[cell], vectors[cell], grids[cell], statics[cell], corner)
         record.update(power_record(job, power[cell], screened_energy[cell], energies[cell]))
+        record.update(hidden[cell])
         for key in power_only[cell]:
             record["points"].pop(f"{key[0]} {key[1]} v{key[2]}", None)
         out = build / "results" / corner_name / f"{cell}.json"
@@ -542,6 +571,113 @@ def power_record(job, plans, screened_energy, energies):
             label(key): [[*point, *value] for point, value in sorted(found.items())]
             for key, found in sorted(energies.items())
         },
+    }
+
+
+def hidden_again(cells, corner_name, jobs, build=Path("build")):
+    """Hidden power of characterised cells measured again from their flat netlists, into their results."""
+    corner, kit_lib, _, thresholds, time_scale, cap_scale = corner_setup(corner_name)
+    jobs_by_cell = {}
+    records = {}
+    for cell in cells:
+        discovery, netlist = confirmed_cell(build, corner_name, cell)
+        path = build / "results" / corner_name / f"{cell}.json"
+        try:
+            records[cell] = json.loads(path.read_text())
+            leakage = records[cell]["leakage"]
+        except (OSError, ValueError, KeyError, TypeError):
+            raise MeasurementError(f"{cell}: no readable results {path}; run glean characterize first") from None
+        indices = cell_indices(kit_lib, cell)
+        if "hidden_power" not in indices:
+            raise MeasurementError(f"{cell}: the kit's Liberty has no hidden power template for the cell")
+        jobs_by_cell[cell] = CellJob(
+            discovery, corner, str(netlist), thresholds,
+            [value * time_scale for value in indices["delay"]["index_1"]],
+            [value * cap_scale for value in indices["delay"]["index_2"]],
+            [value * time_scale for value in indices["hidden_power"]["index_1"]],
+        )
+    hidden = measure_hidden(jobs_by_cell, {cell: records[cell]["leakage"] for cell in cells}, jobs, build)
+    for cell in cells:
+        records[cell].update(hidden[cell])
+        path = build / "results" / corner_name / f"{cell}.json"
+        part = path.with_suffix(".json.part")
+        part.write_text(json.dumps(records[cell], indent=1, sort_keys=True) + "\n")
+        part.replace(path)
+    return hidden["batches"]
+
+
+def measure_hidden(jobs_by_cell, leakage, jobs, build):
+    """Hidden power of every cell: each held state screened, then the representatives on the passive grid.
+
+    Returns the record entries of each cell by name, and the run statistics under "batches".
+    """
+    vdd = next(iter(jobs_by_cell.values())).corner.vdd
+    batches = []
+
+    def run(batch, stage):
+        results, stats = run_decks([Deck(title, text) for _, _, text, _, title in batch], jobs=jobs, build=build)
+        batches.append(dict(vars(stats), name=STAGES[stage]))
+        found = {}
+        for (job, key, _, (entries, t_event, floors), title), values in zip(batch, results):
+            energies = read_hidden(job.discovery, entries, values, vdd, t_event, floors, leakage[job.name], title)
+            found.setdefault(job.name, []).append((key, energies))
+        return found
+
+    batch = []
+    for job in jobs_by_cell.values():
+        batch += [(job, indices, text, payload, title) for indices, (text, payload), title in job.hidden_screening_decks()]
+    screened = {cell: {} for cell in jobs_by_cell}
+    for cell, found in (run(batch, "hidden screening") if batch else {}).items():
+        for indices, energies in found:
+            screened[cell].update(zip(indices, energies))
+
+    plans = {cell: hidden_plan(job, screened[cell]) for cell, job in jobs_by_cell.items()}
+    batch = []
+    for cell, job in jobs_by_cell.items():
+        for index in sorted({index for plan in plans[cell] for index in plan["edges"].values()}):
+            title = f"{cell} hidden {index}"
+            text, payload = job.hidden_decks([(index, slew) for slew in job.hidden_slews], title)
+            batch.append((job, index, text, payload, title))
+    tables = {cell: {} for cell in jobs_by_cell}
+    for cell, found in (run(batch, "hidden") if batch else {}).items():
+        for index, energies in found:
+            tables[cell][index] = energies
+    out = {cell: hidden_record(job, plans[cell], screened[cell], tables[cell]) for cell, job in jobs_by_cell.items()}
+    out["batches"] = batches
+    return out
+
+
+def hidden_plan(job, screened):
+    """Hidden power groups of every input pin: representative held states and the states merged into them."""
+    plans = []
+    hidden = job.discovery["hidden"]
+    for pin in job.discovery["inputs"]:
+        entries = {index: entry for index, entry in enumerate(hidden) if entry["pin"] == pin}
+        if not entries:
+            continue
+        for representative, edges, merged in hidden_classes(entries, screened):
+            plans.append({
+                "pin": pin, "when": held_when(pin, merged, job.discovery), "representative": representative,
+                "edges": edges, "states": merged,
+            })
+    return plans
+
+
+def hidden_record(job, plans, screened, tables):
+    """internal_power groups of the input pins on the kit's passive grid, with the held states behind each."""
+    written = []
+    for plan in plans:
+        group = {"pin": plan["pin"], "when": plan["when"], "index_1": job.hidden_slews, "states": plan["states"],
+                 "representative": plan["representative"]}
+        for edge, index in sorted(plan["edges"].items()):
+            group[f"{edge}_power"] = tables[index]
+        written.append(group)
+    keys = [(group["pin"], group["when"]) for group in written]
+    if len(set(keys)) != len(keys):
+        raise MeasurementError(f"{job.name}: two hidden power groups of one pin share a when")
+    return {
+        "hidden_power": written,
+        "hidden_screening": {str(index): value for index, value in sorted(screened.items())},
     }
 
 

@@ -66,6 +66,9 @@ def write_timing_library(build, corner_name, records, constraints, run):
             entry = {key: group[key] for key in ("related_pin", "when", "index_1", "index_2", "rise_power", "fall_power")
                      if key in group}
             cell["pins"][group["pin"]].setdefault("internal_power", []).append(entry)
+        for group in record.get("hidden_power", []):
+            entry = {key: group[key] for key in ("when", "index_1", "rise_power", "fall_power") if key in group}
+            cell["pins"][group["pin"]].setdefault("internal_power", []).append(entry)
     write_library(header, kit.corner(corner_name), cells_out, final_path, run)
     return final_path
 
@@ -113,6 +116,24 @@ def command_write(args):
     return 0
 
 
+def command_hidden(args):
+    from glean.characterize import hidden_again
+    from glean.kit import KitError
+    from glean.measure.timing import MeasurementError
+    from glean.spice.runner import SimulationError
+
+    cells = args.cells or DEFAULT_CELLS
+    try:
+        batches = hidden_again(cells, args.corner, args.jobs, args.build)
+    except (KitError, MeasurementError, SimulationError) as error:
+        print(f"hidden: {error}", file=sys.stderr)
+        return 1
+    runs = sum(batch["runs"] for batch in batches)
+    cpu = sum(batch["cpu_seconds"] for batch in batches)
+    print(f"hidden power of {', '.join(cells)} measured again: {runs} runs, {cpu:.0f} CPU s")
+    return 0
+
+
 def command_constrain(args):
     from glean.constrain import constrain
     from glean.measure.timing import MeasurementError
@@ -148,6 +169,18 @@ def command_compare(args):
     from glean.checks.arcs import compare_command
 
     return compare_command(args.build, args.kit_lib, args.cells)
+
+
+def command_compare_power(args):
+    from glean.checks.kit_power import compare_power
+
+    cells = args.cells or DEFAULT_CELLS
+    build = "" if args.build == Path("build") else f" --build {args.build}"
+    library = f" --library {args.library}" if args.library else ""
+    kit_lib = f" --kit-lib {args.kit_lib}" if args.kit_lib else ""
+    reason = " --reason" if args.reason else ""
+    command = f"glean{build} compare power --corner {args.corner}{library}{kit_lib}{reason} {' '.join(cells)}"
+    return compare_power(cells, args.corner, args.build, args.library, args.kit_lib, command, args.reason)
 
 
 def command_check(args):
@@ -224,6 +257,12 @@ def main(argv=None):
     constrain.add_argument("cells", nargs="*")
     constrain.set_defaults(run=command_constrain)
 
+    hidden = commands.add_parser("hidden", help="hidden power of characterised cells again, into their results")
+    hidden.add_argument("--corner", default="tt")
+    hidden.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    hidden.add_argument("cells", nargs="*")
+    hidden.set_defaults(run=command_hidden)
+
     write = commands.add_parser("write", help="the timing library and the library with power from the results alone")
     write.add_argument("--corner", default="tt")
     write.add_argument("cells", nargs="*")
@@ -240,6 +279,15 @@ def main(argv=None):
     arcs.add_argument("--kit-lib", type=Path, help="Liberty file (default: the kit's typical library)")
     arcs.add_argument("cells", nargs="*")
     arcs.set_defaults(run=command_compare)
+    kit_power = kinds.add_parser("power", help="internal_power tables against the kit's at its index points")
+    kit_power.add_argument("--corner", default="tt")
+    kit_power.add_argument("--library", type=Path,
+                           help="the library to compare (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
+    kit_power.add_argument("--kit-lib", type=Path, help="Liberty file (default: the kit's library of the corner)")
+    kit_power.add_argument("--reason", action="store_true",
+                           help="run one ngspice deck that measures why the errors spread")
+    kit_power.add_argument("cells", nargs="*")
+    kit_power.set_defaults(run=command_compare_power)
 
     check = commands.add_parser("check", help="Glean's own checks against direct runs")
     checks = check.add_subparsers(dest="kind", required=True)

@@ -47,6 +47,7 @@ def test_gate_rows_fail(tmp_path, key):
     "glean:liberty:sg13g2_dllrq_1/tt/present", "glean:liberty:ss/present",
     "project:unbuilt:power", "project:powerless", "glean:arcsx",
     "project:power-check:sg13g2_dlhq_1/Q/GATE/!D&GATE/rise",
+    "project:power-check:sg13g2_dlhq_1/GATE/-/(D*Q)+(!D*!Q)/fall",
 ])
 def test_other_rows_pass(tmp_path, key):
     path = write(tmp_path, f"{key}  not built yet\n")

@@ -7,7 +7,9 @@ import pytest
 
 from glean import kit
 from glean.checks import power as check
-from glean.checks.power import PowerTable, check_points, check_power, compare, judge, plan_cell, worst
+from glean.checks.power import (
+    HiddenTable, PowerTable, check_points, check_power, compare, hidden_points, judge, judge_hidden, plan_cell, worst,
+)
 from glean.context import corner_setup
 from glean.liberty.header import cell_leakage, cell_power
 from glean.measure.energy import row_energies
@@ -108,7 +110,7 @@ def test_internal_power_tables_with_indices_from_the_template_and_the_group():
 def test_leakage_states_in_the_library_unit_with_their_when():
     found = cell_leakage(LIBRARY, CELL)
     assert len(found) == 6
-    assert found[0] == {"when": "!D&!GATE&!Q", "value": 332.489, "line": 28}
+    assert found[0] == {"when": "!D&!GATE&!Q", "value": 332.489, "line": 32}
     assert cell_leakage(CASES / "liberty_power.lib", "power_latch") == []
 
 
@@ -144,7 +146,7 @@ def with_vector(discovery, *doubled):
 
 
 def test_a_state_has_one_deck_for_every_table_that_holds_it(tmp_path, latch):
-    tables, decks = planned(tmp_path, write_inputs(tmp_path, latch))
+    tables, decks, _, _ = planned(tmp_path, write_inputs(tmp_path, latch))
 
     found = {table.name: table for table, _ in tables}
     assert sorted(found) == [f"{CELL}/Q/D/-/fall", f"{CELL}/Q/D/-/rise", f"{CELL}/Q/GATE/-/fall",
@@ -160,7 +162,7 @@ def test_a_state_has_one_deck_for_every_table_that_holds_it(tmp_path, latch):
 def test_the_table_without_when_holds_every_state_of_its_edge(tmp_path, latch):
     # (Q, GATE) is split by its when group and (Q, D) is not
     discovery = with_vector(latch, (0, "fall"), (1, "fall"))
-    tables, decks = planned(tmp_path, write_inputs(tmp_path, discovery))
+    tables, decks, _, _ = planned(tmp_path, write_inputs(tmp_path, discovery))
 
     found = {table.name: table for table, _ in tables}
     merged = found[f"{CELL}/Q/D/-/fall"]
@@ -176,6 +178,17 @@ def without_group(text):
                   text, count=1, flags=re.S)
 
 
+def with_hidden_group(text, pin, lines):
+    """The library with one more internal_power group in the input pin."""
+    opening = f"    pin ({pin}) {{\n      direction : input;\n"
+    return text.replace(opening, opening + "".join(f"      {line}\n" for line in lines), 1)
+
+
+def hidden_group(when, related="", table="passive_energy_7", values='"' + ", ".join(["0.001"] * 7) + '"'):
+    return (["internal_power () {"] + ([f'  related_pin : "{related}";'] if related else []) + [f'  when : "{when}";']
+            + [f"  rise_power ({table}) {{", f"    values ({values});", "  }", "}"])
+
+
 @pytest.mark.parametrize("damage, says", [
     ("no group", r"lacks the internal_power tables \[\('Q', 'GATE', '', 'fall'\), \('Q', 'GATE', '', 'rise'\)\]"),
     ("group without a state", r"table sg13g2_dlhq_1/Q/GATE/-/fall matches no side state"),
@@ -183,6 +196,12 @@ def without_group(text):
     ("two states with one when", r"table sg13g2_dlhq_1/Q/GATE/D/rise matches the states 1 rise v0, 1 rise v1,"),
     ("no leakage", r"has no leakage_power group"),
     ("garbled", r"garbled Liberty"),
+    ("hidden group with a related pin", r"line \d+: rise_power of input D has the related_pin GATE, which a hidden"),
+    ("hidden table on two axes", r"line \d+: rise_power of input D has a second axis"),
+    ("held state in no group", r"hidden GATE fall when !D&!Q lies in no internal_power group of GATE with a fall"),
+    ("held state in two groups", r"hidden D rise when !GATE&!Q lies in the tables sg13g2_dlhq_1/D/-/!Q/rise and"
+                                 r" sg13g2_dlhq_1/D/-/!GATE/rise"),
+    ("group without a held state", r"table sg13g2_dlhq_1/D/-/GATE/rise holds no hidden entry of the discovery"),
 ])
 def test_a_missing_or_garbled_input_fails_in_one_line_before_any_run(tmp_path, latch, monkeypatch, capsys,
                                                                      damage, says):
@@ -202,6 +221,17 @@ def test_a_missing_or_garbled_input_fails_in_one_line_before_any_run(tmp_path, l
         text = re.sub(r"    leakage_power \(\) \{.*?\n    \}\n", "", text, flags=re.S)
     elif damage == "garbled":
         text = text.replace('when : "D";', 'when : "D"; {')
+    elif damage == "hidden group with a related pin":
+        text = with_hidden_group(text, "D", hidden_group("GATE", related="GATE"))
+    elif damage == "hidden table on two axes":
+        rows = ", ".join(['"' + ", ".join(["0.001"] * 7) + '"'] * 7)
+        text = with_hidden_group(text, "D", hidden_group("GATE", table="energy_7x7", values=rows))
+    elif damage == "held state in no group":
+        text = text.replace('when : "(D*Q)+(!D*!Q)";', 'when : "D*Q";')
+    elif damage == "held state in two groups":
+        text = with_hidden_group(text, "D", hidden_group("!Q"))
+    elif damage == "group without a held state":
+        text = with_hidden_group(text, "D", hidden_group("GATE"))
     write_inputs(tmp_path, discovery, text)
     pending = tmp_path / "pending"
     pending.write_text("# none\n")
@@ -215,7 +245,7 @@ def test_a_missing_or_garbled_input_fails_in_one_line_before_any_run(tmp_path, l
 
 def test_a_direct_deck_gives_one_switching_output_and_its_event_energy(tmp_path, latch):
     # about 16 fJ at the interior point and 20 fJ in the last interval in the characterisation of the cell
-    _, decks = planned(tmp_path, write_inputs(tmp_path, latch))
+    _, decks, _, _ = planned(tmp_path, write_inputs(tmp_path, latch))
     row, discovery, leakage, title = next(deck for (_, state, _), deck in decks.items() if state == "0 rise v0")
     values, stats = run_decks([Deck(title, row.text)], jobs=1, build=tmp_path, progress=False)
     found = row_energies(discovery, 1.2, row, values[0], leakage, title)
@@ -233,10 +263,62 @@ def test_the_shared_count_of_every_table_comes_from_its_direct_runs(tmp_path, la
     assert check_power([CELL], "tt", 2, tmp_path, pending, "glean check power", write_inputs(tmp_path, latch)) == 1
 
     found = json.loads((tmp_path / "checks" / "tt" / "power.json").read_text())
-    assert found["runs"]["decks"] == 4
+    assert found["runs"]["decks"] == 6
+    assert found["runs"]["hidden"]["decks"] == 2 and found["runs"]["hidden"]["instances"] == 12
     assert {name: table["shared"] for name, table in found["tables"].items()} == {
-        f"{CELL}/{name}": 1 for name in ("Q/D/-/fall", "Q/D/-/rise", "Q/GATE/-/fall", "Q/GATE/-/rise", "Q/GATE/D/rise")
+        f"{CELL}/{name}": 1 for name in ("Q/D/-/fall", "Q/D/-/rise", "Q/GATE/-/fall", "Q/GATE/-/rise", "Q/GATE/D/rise",
+                                         "D/-/!GATE/fall", "D/-/!GATE/rise", "GATE/-/(D*Q)+(!D*!Q)/fall",
+                                         "GATE/-/(D*Q)+(!D*!Q)/rise")
     }
     rise = found["tables"][f"{CELL}/Q/D/-/rise"]["points"]
     assert rise[0]["mean"]["passed"] and not rise[1]["mean"]["passed"]
-    assert "0 of 5 internal_power tables" in capsys.readouterr().out
+    assert "0 of 5 internal_power tables of outputs and 4 of 4 hidden tables" in capsys.readouterr().out
+
+
+# hidden tables
+
+@pytest.mark.parametrize("when", ["!GATE", ""], ids=["when", "no when"])
+def test_a_hidden_group_holds_the_held_states_its_when_meets(tmp_path, latch, when):
+    text = LIBRARY.read_text()
+    if not when:
+        text = text.replace('        when : "!GATE";\n', "")
+    _, _, hidden, _ = planned(tmp_path, write_inputs(tmp_path, latch, text))
+
+    found = {table.name: table.states for table in hidden}
+    assert found == {
+        f"{CELL}/D/-/{when or '-'}/fall": [("!GATE&!Q", 0), ("!GATE&Q", 2)],
+        f"{CELL}/D/-/{when or '-'}/rise": [("!GATE&!Q", 1), ("!GATE&Q", 3)],
+        f"{CELL}/GATE/-/(D*Q)+(!D*!Q)/fall": [("!D&!Q", 4), ("D&Q", 6)],
+        f"{CELL}/GATE/-/(D*Q)+(!D*!Q)/rise": [("!D&!Q", 5), ("D&Q", 7)],
+    }
+
+
+def test_the_representative_runs_at_both_points_and_a_merged_state_at_the_interior_one(tmp_path, latch):
+    _, _, hidden, decks = planned(tmp_path, write_inputs(tmp_path, latch))
+
+    (_, interior), (_, last) = hidden_points(SLEWS)
+    table = next(table for table in hidden if table.name == f"{CELL}/GATE/-/(D*Q)+(!D*!Q)/rise")
+    assert table.points == [("interior", pytest.approx(interior)), ("last interval", pytest.approx(last))]
+    assert table.runs() == [(5, 0), (5, 1), (7, 0)]
+    assert table.values == [pytest.approx(5.3486 * FS, abs=1e-3 * FS), pytest.approx(11.2811 * FS, abs=1e-3 * FS)]
+    runs = sorted((index, "interior" if slew == pytest.approx(interior) else "last")
+                  for _, _, (_, chunk, *_) in decks for index, slew in chunk)
+    assert runs == sorted([(index, "interior") for index in range(8)] + [(index, "last") for index in (0, 1, 4, 5)])
+    assert [len(chunk) for _, _, (_, chunk, *_) in decks] == [7, 5]
+
+
+@pytest.mark.parametrize("direct, table, passed", [
+    (20, 20.9, True), (20, 21.1, False), (-0.8, 0.1, True), (-0.8, 0.3, False), (100, 104.9, True), (100, 105.1, False),
+])
+def test_a_held_state_meets_the_hidden_table_within_5_percent_or_1_fj(direct, table, passed):
+    hidden = HiddenTable(CELL, "D", "!GATE", "rise", [("!GATE&!Q", 1), ("!GATE&Q", 3)], hidden_points(SLEWS),
+                         [table * FS, 50 * FS])
+    result = judge_hidden(hidden, {(1, 0): table * FS, (1, 1): 50 * FS, (3, 0): direct * FS})
+
+    assert result["passed"] is passed and result["shared"] == 1 and result["representative"] == "!GATE&!Q"
+    assert [[entry["state"] for entry in point["states"]] for point in result["points"]] == [
+        ["!GATE&!Q", "!GATE&Q"], ["!GATE&!Q"]]
+    assert result["worst"]["state"] == "!GATE&Q"
+    assert result["worst"]["error"] == pytest.approx((table - direct) * FS)
+    assert bool(result["problems"]) is not passed
+

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from glean import kit
 from glean.checks.confirm import ConfirmError, subckt_ports
-from glean.checks.pending import PendingError, read_pending
+from glean.checks.pending import PendingError, listed_items
 from glean.constrain import Context, drive, probe_at, read_constraints, references, tables_of, verdict
 from glean.context import corner_setup, load_discovery
 from glean.liberty.header import CONSTRAINT_TABLES, cell_indices, cell_tables, read_header
@@ -199,16 +199,8 @@ def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_un
 
 
 def pending_items(path):
-    """Items of the own constraint check that the pending list holds, each CELL/PIN/RELATED/TIMING_TYPE/EDGE."""
-    items = set()
-    for key, _ in read_pending(path):
-        if not key.startswith(PENDING_KEY + ":"):
-            continue
-        item = key[len(PENDING_KEY) + 1:]
-        if len(item.split("/")) != 5 or not all(item.split("/")):
-            raise PendingError(f"{path}: {key} does not name CELL/PIN/RELATED_PIN/TIMING_TYPE/EDGE")
-        items.add(item)
-    return items
+    """Items of the own constraint check that the pending list holds."""
+    return listed_items(path, PENDING_KEY, ("CELL", "PIN", "RELATED_PIN", "TIMING_TYPE", "EDGE"))
 
 
 def report_text(results, command, corner, library):

@@ -6,8 +6,9 @@ GATE_KEYS = (
     re.compile(r"^glean[^:]*:(reference|arcs)(:|$)"),
     re.compile(r"^project:(power|kit_power|paths)(:|$)"),
 )
-# an item may name a when, as in project:power-check:CELL/Q/GATE/!D&GATE/rise
-KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./!&-]+){1,2}$")
+# an item may name a when, as in project:power-check:CELL/Q/GATE/!D&GATE/rise or
+# project:power-check:CELL/GATE/-/(D*Q)+(!D*!Q)/fall
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./!&()+-]+){1,2}$")
 
 
 class PendingError(ValueError):
@@ -28,6 +29,19 @@ def read_pending(path):
             raise PendingError(f"{path}:{number}: a row is a key and a reason: {text!r}")
         rows.append((parts[0], parts[1].strip()))
     return rows
+
+
+def listed_items(path, prefix, fields):
+    """Items that the pending list holds under a project key prefix, each naming the given fields by '/'."""
+    items = set()
+    for key, _ in read_pending(path):
+        if not key.startswith(prefix + ":"):
+            continue
+        item = key[len(prefix) + 1:]
+        if len(item.split("/")) != len(fields) or not all(item.split("/")):
+            raise PendingError(f"{path}: {key} does not name {'/'.join(fields)}")
+        items.add(item)
+    return items
 
 
 def gate_rows(rows):

@@ -5,14 +5,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glean import kit
+from glean.checks.arcs import ArcsError, evaluate
 from glean.checks.confirm import ConfirmError, subckt_ports
-from glean.checks.pending import PendingError, read_pending
+from glean.checks.pending import PendingError, listed_items
 from glean.context import corner_setup, load_discovery
 from glean.kit import KitError
 from glean.liberty.header import cell_indices, cell_leakage, cell_power, read_header
 from glean.liberty.parse import LibertyError, parse_file
-from glean.liberty.table import TableError, lookup
+from glean.liberty.table import TableError, lookup, lookup_1d
 from glean.measure.energy import bound, row_energies
+from glean.measure.hidden import hidden_deck, read_hidden
 from glean.measure.power import state_when
 from glean.measure.sides import arc_groups
 from glean.measure.timing import MeasurementError, Point, delay_deck
@@ -22,6 +24,8 @@ from glean.spice.runner import Deck, SimulationError, run_decks
 PENDING_KEY = "project:power-check"
 # (name, lower index, share of the interval) on both axes; the interior point is kept off the cell centre
 POINTS = (("interior", 2, 0.4), ("last interval", -2, 0.6))
+# held states in one hidden-energy deck; every instance costs about a CPU second
+HIDDEN_PER_DECK = 7
 
 
 @dataclass
@@ -43,6 +47,34 @@ class PowerTable:
         return "/".join((self.cell, self.pin, self.related_pin, self.when or "-", self.edge))
 
 
+@dataclass
+class HiddenTable:
+    """One rise_power or fall_power table of an input pin with the held states behind it, as (when, hidden entry
+    index) in the order of their whens, and its values at the points.
+
+    The first state stands for the others, as in the characterisation, so it is run at both points and the
+    others at the interior point only.
+    """
+
+    cell: str
+    pin: str
+    when: str
+    edge: str
+    states: list
+    points: list
+    values: list
+
+    @property
+    def name(self):
+        return "/".join((self.cell, self.pin, "-", self.when or "-", self.edge))
+
+    def runs(self):
+        """(hidden entry index, point position) of every direct run of the table."""
+        first = self.states[0][1]
+        return [(first, position) for position in range(len(self.points))] + [
+            (index, 0) for _, index in self.states[1:]]
+
+
 def check_points(index_1, index_2):
     """The two points of a table, as (name, Point) off the grid in both axes."""
     points = []
@@ -50,6 +82,11 @@ def check_points(index_1, index_2):
         slew, load = (axis[lower] + share * (axis[lower + 1] - axis[lower]) for axis in (index_1, index_2))
         points.append((name, Point(slew, load)))
     return points
+
+
+def hidden_points(index_1):
+    """The two points of a hidden table, as (name, transition) off the grid."""
+    return [(name, index_1[lower] + share * (index_1[lower + 1] - index_1[lower])) for name, lower, share in POINTS]
 
 
 def compare(table, shared, direct):
@@ -110,9 +147,37 @@ def judge(table, direct):
     }
 
 
-def library_power(path, cell, outputs):
-    """The internal_power tables of a cell's output pins by pin, related pin, when and edge, and the cell's
-    leakage states, all in SI units."""
+def judge_hidden(table, direct):
+    """Each held state of a hidden table against the table at the points it ran at.
+
+    direct maps (hidden entry index, point position) to the hidden energy of that run.
+    """
+    problems = []
+    points = []
+    for position, ((name, slew), value) in enumerate(zip(table.points, table.values)):
+        compared = []
+        for when, index in table.states:
+            if (index, position) not in direct:
+                continue
+            entry = dict(compare(value, 1, direct[(index, position)]), point=name, state=when)
+            if not entry["passed"]:
+                problems.append(f"at the {name} point ({slew * 1e12:.1f} ps) the table gives {femto(value)} fJ and"
+                                f" state {when} {femto(entry['direct'])} fJ, an error of"
+                                f" {entry['error'] * 1e15:+.3f} fJ")
+            compared.append(entry)
+        points.append({"name": name, "slew": slew, "states": compared})
+    return {
+        "cell": table.cell, "pin": table.pin, "related_pin": "", "when": table.when, "edge": table.edge,
+        "hidden": True, "shared": 1, "states": [when for when, _ in table.states],
+        "representative": table.states[0][0], "points": points,
+        "worst": worst([entry for point in points for entry in point["states"]]),
+        "passed": not problems, "problems": problems,
+    }
+
+
+def library_power(path, cell, outputs, inputs):
+    """The internal_power tables of a cell's output pins by pin, related pin, when and edge, those of its input
+    pins by pin, when and edge, and the cell's leakage states, all in SI units."""
     try:
         count = len(parse_file(path).subgroups("cell", cell))
         if count != 1:
@@ -125,20 +190,40 @@ def library_power(path, cell, outputs):
         raise MeasurementError(f"{cell}: {path}: {error}") from None
     scales = (header.units["time"], header.units["capacitance"], header.scale("energy"))
     tables = {}
+    hidden = {}
     for entry in found:
-        if entry["pin"] not in outputs:
-            continue
-        key = (entry["pin"], entry["related_pin"], entry["when"], entry["table"].removesuffix("_power"))
+        edge = entry["table"].removesuffix("_power")
         where = f"{cell}: {path} line {entry['line']}: {entry['table']}"
-        if key in tables:
-            raise MeasurementError(f"{cell}: the library {path} holds two tables {key}")
-        if not entry["related_pin"] or entry["index_2"] is None:
-            raise MeasurementError(f"{where} of output {entry['pin']} needs a related_pin and two indices")
-        if min(len(entry["index_1"]), len(entry["index_2"])) < 4:
+        if entry["pin"] in outputs:
+            key = (entry["pin"], entry["related_pin"], entry["when"], edge)
+            if key in tables:
+                raise MeasurementError(f"{cell}: the library {path} holds two tables {key}")
+            if not entry["related_pin"] or entry["index_2"] is None:
+                raise MeasurementError(f"{where} of output {entry['pin']} needs a related_pin and two indices")
+        elif entry["pin"] in inputs:
+            key = (entry["pin"], entry["when"], edge)
+            if key in hidden:
+                raise MeasurementError(f"{cell}: the library {path} holds two hidden tables {key}")
+            if entry["related_pin"]:
+                raise MeasurementError(f"{where} of input {entry['pin']} has the related_pin"
+                                       f" {entry['related_pin']}, which a hidden power group must not have")
+            if entry["index_2"] is not None:
+                raise MeasurementError(f"{where} of input {entry['pin']} has a second axis, which a hidden power"
+                                       f" table must not have")
+        else:
+            continue
+        if min(len(entry["index_1"]), len(entry["index_2"] or entry["index_1"])) < 4:
             raise MeasurementError(f"{where} has fewer than 4 indices on an axis")
-        figures = entry["index_1"] + entry["index_2"] + [value for row in entry["values"] for value in row]
+        figures = entry["index_1"] + (entry["index_2"] or []) + [value for row in entry["values"] for value in row]
         if not all(math.isfinite(value) for value in figures):
             raise MeasurementError(f"{where} holds a number that is not finite")
+        if entry["pin"] in inputs:
+            hidden[key] = {
+                "index_1": [value * scales[0] for value in entry["index_1"]],
+                "values": [row[0] * scales[2] for row in entry["values"]],
+                "line": entry["line"],
+            }
+            continue
         tables[key] = {
             "index_1": [value * scales[0] for value in entry["index_1"]],
             "index_2": [value * scales[1] for value in entry["index_2"]],
@@ -157,7 +242,7 @@ def library_power(path, cell, outputs):
         if not math.isfinite(entry["value"]):
             raise MeasurementError(f"{cell}: {path} line {entry['line']}: leakage_power value is not finite")
         states[entry["when"]] = entry["value"] * header.scale("leakage_power")
-    return tables, [{"when": when, "value": value} for when, value in states.items()]
+    return tables, hidden, [{"when": when, "value": value} for when, value in states.items()]
 
 
 def side_states(cell, discovery):
@@ -199,14 +284,97 @@ def table_states(cell, library, key, found, states):
     return chosen
 
 
+def hidden_name(cell, key):
+    pin, when, edge = key
+    return "/".join((cell, pin, "-", when or "-", edge))
+
+
+def held_states(cell, library, built, discovery):
+    """The held states behind each hidden table as (when, hidden entry index), sorted by when.
+
+    A table holds the hidden entries of its pin and edge whose side and output levels meet its when, or
+    every one of them where it has no when. Each entry must fall in exactly one table.
+    """
+    held = {key: [] for key in built}
+    try:
+        entries = discovery["hidden"]
+    except KeyError:
+        raise MeasurementError(f"{cell}: the discovery has no hidden entries; run glean discover again") from None
+    try:
+        for index, entry in enumerate(entries):
+            levels = {**entry["side"], **entry["outputs"]}
+            label = f"hidden {entry['pin']} {entry['edge']} when {entry['when']}"
+            found = []
+            for key, table in built.items():
+                pin, when, edge = key
+                if (pin, edge) != (entry["pin"], entry["edge"]):
+                    continue
+                try:
+                    meets = evaluate(when, levels) if when else 1
+                except ArcsError as error:
+                    raise MeasurementError(f"{cell}: the library {library} line {table['line']}: {error}") from None
+                if meets is None:
+                    raise MeasurementError(f"{cell}: the library {library} line {table['line']}: when {when!r} of"
+                                           f" input {pin} names a pin that is neither another input nor an output")
+                if meets:
+                    found.append(key)
+            if not found:
+                raise MeasurementError(f"{cell}: {label} lies in no internal_power group of {entry['pin']} with a"
+                                       f" {entry['edge']}_power table in the library {library}")
+            if len(found) > 1:
+                names = " and ".join(hidden_name(cell, key) for key in found)
+                raise MeasurementError(f"{cell}: {label} lies in the tables {names} of the library {library}")
+            held[found[0]].append((entry["when"], index))
+    except (KeyError, TypeError, AttributeError):
+        raise MeasurementError(f"{cell}: garbled discovery file") from None
+    for key, states in held.items():
+        if not states:
+            raise MeasurementError(f"{cell}: the library {library} line {built[key]['line']}: table"
+                                   f" {hidden_name(cell, key)} holds no hidden entry of the discovery")
+    return {key: sorted(states) for key, states in held.items()}
+
+
+def hidden_tables(cell, library, built, discovery):
+    """The hidden tables of one cell with their held states, points and values."""
+    tables = []
+    for key, states in sorted(held_states(cell, library, built, discovery).items()):
+        found = built[key]
+        points = hidden_points(found["index_1"])
+        try:
+            values = [lookup_1d(found["index_1"], found["values"], slew) for _, slew in points]
+        except TableError as error:
+            raise MeasurementError(f"{cell}: {library} line {found['line']}: {error}") from None
+        tables.append(HiddenTable(cell, *key, states, points, values))
+    return tables
+
+
+def hidden_decks(tables, discovery, corner, netlist, thresholds, load, leakage):
+    """Decks of the direct runs of one cell's hidden tables, up to HIDDEN_PER_DECK instances each, as (title,
+    deck text, payload for read_hidden)."""
+    runs = sorted({(index, table.points[position][1]) for table in tables for index, position in table.runs()})
+    decks = []
+    for start in range(0, len(runs), HIDDEN_PER_DECK):
+        chunk = runs[start:start + HIDDEN_PER_DECK]
+        title = f"{discovery['cell']} hidden power check {start // HIDDEN_PER_DECK}"
+        entries = [(discovery["hidden"][index], slew) for index, slew in chunk]
+        try:
+            text, t_event, floors = hidden_deck(discovery, corner, str(netlist), entries, thresholds, title, load)
+        except (KeyError, IndexError, TypeError):
+            raise MeasurementError(f"{discovery['cell']}: garbled discovery file") from None
+        decks.append((title, text, (discovery, chunk, entries, t_event, floors, leakage)))
+    return decks
+
+
 def plan_cell(build, corner, cell, thresholds, capacitance_unit, kit_lib, netlist, library):
-    """The power tables of one cell and the decks of their states, keyed by cell, state and points."""
+    """The power tables of one cell and the decks of their states, keyed by cell, state and points, then its
+    hidden tables and their decks."""
     discovery, _ = load_discovery(build, cell)
     ports = subckt_ports(netlist.read_text(), cell)
     try:
         if [port.lower() for port in ports] != [port.lower() for port in discovery["ports"]]:
             raise MeasurementError(f"{cell}: the kit netlist orders the ports {' '.join(ports)} differently")
         outputs = set(discovery["outputs"])
+        inputs = set(discovery["inputs"])
     except (KeyError, TypeError):
         raise MeasurementError(f"{cell}: garbled discovery file") from None
     indices = cell_indices(kit_lib, cell)
@@ -214,7 +382,7 @@ def plan_cell(build, corner, cell, thresholds, capacitance_unit, kit_lib, netlis
         raise MeasurementError(f"{cell}: the kit's header has no delay template")
     other_load = indices["delay"]["index_2"][0] * capacitance_unit
 
-    built, leakage = library_power(library, cell, outputs)
+    built, held, leakage = library_power(library, cell, outputs, inputs)
     states = side_states(cell, discovery)
     missing = sorted((pin, related, "", edge) for pin, related, edge in states if (pin, related, "", edge) not in built)
     if missing:
@@ -248,27 +416,85 @@ def plan_cell(build, corner, cell, thresholds, capacitance_unit, kit_lib, netlis
         table = PowerTable(cell, pin, related, when, edge, [(label, side) for label, side, _, _ in chosen],
                            len(chosen) == 1 or (pin, related) not in split, points, values)
         checked.append((table, where))
-    return checked, decks
+
+    hidden = hidden_tables(cell, library, held, discovery)
+    return checked, decks, hidden, hidden_decks(hidden, discovery, corner, netlist, thresholds, other_load, leakage)
 
 
 def pending_items(path):
-    """Items of the own power check that the pending list holds, each CELL/PIN/RELATED/WHEN/EDGE."""
-    items = set()
-    for key, _ in read_pending(path):
-        if not key.startswith(PENDING_KEY + ":"):
-            continue
-        item = key[len(PENDING_KEY) + 1:]
-        if len(item.split("/")) != 5 or not all(item.split("/")):
-            raise PendingError(f"{path}: {key} does not name CELL/PIN/RELATED_PIN/WHEN/EDGE")
-        items.add(item)
-    return items
+    """Items of the own power check that the pending list holds."""
+    return listed_items(path, PENDING_KEY, ("CELL", "PIN", "RELATED_PIN", "WHEN", "EDGE"))
 
 
 def femto(value):
     return f"{value * 1e15:.3f}"
 
 
-def report_text(results, command, corner, library, stats):
+def share_text(entry):
+    if not entry["direct"]:
+        return f"{excess(entry):.2f} of the bound"
+    return f"{100 * abs(entry['error'] / entry['direct']):.2f}% of the direct value, {excess(entry):.2f} of the bound"
+
+
+def worst_text(result):
+    entry = result["worst"]
+    against = f"state {entry['state']}" if "state" in entry else "the mean of its states"
+    when = f" when {result['when']}" if result["when"] else ""
+    if result.get("hidden"):
+        table = f"the hidden {result['edge']}_power of {result['pin']}{when}"
+    else:
+        table = f"{result['edge']}_power of {result['related_pin']}->{result['pin']}{when}"
+    return (f"{femto(entry['error'])} fJ ({share_text(entry)}) in {table} of {result['cell']} at the {entry['point']}"
+            f" point, against {against}")
+
+
+def output_rows(results):
+    lines = [
+        "| pin | related pin | when | edge | point | transition (ps) | load (fF) | table (fJ) | shared | direct run"
+        " | direct (fJ) | error (fJ) | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in sorted(results, key=lambda result: (result["pin"], result["related_pin"], result["when"],
+                                                      result["edge"])):
+        for point in result["points"]:
+            for entry in [point["mean"]] + point["states"]:
+                if "state" in entry:
+                    against = entry["state"]
+                elif len(result["states"]) == 1:
+                    against = result["states"][0]
+                else:
+                    against = f"mean of {len(result['states'])}"
+                passed = entry["passed"] and all(count == result["shared"] for count in point["counts"].values())
+                lines.append(
+                    f"| {result['pin']} | {result['related_pin']} | {result['when'] or '-'} | {result['edge']}"
+                    f" | {point['name']} | {point['slew'] * 1e12:.1f} | {point['load'] * 1e15:.2f}"
+                    f" | {femto(entry['table'])} | {entry['shared']} | {against} | {femto(entry['direct'])}"
+                    f" | {femto(entry['error'])} | {'pass' if passed else 'miss'} |"
+                )
+    return lines
+
+
+def hidden_rows(results):
+    lines = [
+        "| pin | when | edge | states | point | transition (ps) | table (fJ) | direct run | direct (fJ) | error (fJ)"
+        " | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in sorted(results, key=lambda result: (result["pin"], result["when"], result["edge"])):
+        for point in result["points"]:
+            for entry in point["states"]:
+                state = entry["state"]
+                if state == result["representative"]:
+                    state += " (representative)"
+                lines.append(
+                    f"| {result['pin']} | {result['when'] or '-'} | {result['edge']} | {len(result['states'])}"
+                    f" | {point['name']} | {point['slew'] * 1e12:.1f} | {femto(entry['table'])} | {state}"
+                    f" | {femto(entry['direct'])} | {femto(entry['error'])} | {'pass' if entry['passed'] else 'miss'} |"
+                )
+    return lines
+
+
+def report_text(results, command, corner, library, stats, hidden_runs):
     lines = [
         f"# Internal power against direct runs at {corner.name}",
         "",
@@ -287,51 +513,41 @@ def report_text(results, command, corner, library, stats):
         " is 5% of the direct value or 1 fJ, whichever is larger. Every state of a table must switch the same number"
         " of outputs at both points.",
         "",
+        "A table of an input pin holds hidden energy, that of an edge of the pin that moves no output. Its held"
+        " states are the hidden entries of the discovery for the pin and edge whose side and output levels meet the"
+        " group's when, or all of them where the group has no when, and every hidden entry must fall in exactly one"
+        " table. The table is interpolated linearly at two transitions, at the same shares of the same intervals as"
+        " above. The first held state in the order of the whens is the one the characterisation measured for the"
+        " group, so it runs at both points, and every other held state runs at the interior point only. Each run is"
+        " compared with the table on its own, with the same bound. Hidden energy is VDD times the charge drawn by"
+        " the instance from the start of the ramp to 2 ns after its end, less the leakage of the end state over that"
+        " window, with the smallest load of the delay grid on every output. An output that moves by more than 10% of"
+        " VDD fails the run.",
+        "",
     ]
     if results:
         result = max(results.values(), key=lambda result: excess(result["worst"]))
-        entry = result["worst"]
-        against = f"state {entry['state']}" if "state" in entry else "the mean of its states"
-        lines += [
-            f"The largest error is {femto(entry['error'])} fJ ({100 * abs(entry['error'] / entry['direct']):.2f}% of"
-            f" the direct value, {excess(entry):.2f} of the bound) in {result['edge']}_power of"
-            f" {result['related_pin']}->{result['pin']}{' when ' + result['when'] if result['when'] else ''} of"
-            f" {result['cell']} at the {entry['point']} point, against {against}.",
-            "",
-        ]
+        lines += [f"The largest error is {worst_text(result)}."]
+        hidden = [result for result in results.values() if result.get("hidden")]
+        if hidden and not result.get("hidden"):
+            result = max(hidden, key=lambda result: excess(result["worst"]))
+            lines[-1] += f" Of the hidden tables, the largest is {worst_text(result)}."
+        lines.append("")
     lines += [
         f"Of the {stats.decks} decks, {stats.runs} ran in ngspice in {stats.cpu_seconds:.1f} CPU s and"
-        f" {stats.cache_hits} came from the cache.",
+        f" {stats.cache_hits} came from the cache. The {hidden_runs['instances']} direct runs of hidden energy fill"
+        f" {hidden_runs['decks']} of the decks, up to {HIDDEN_PER_DECK} instances each, of which {hidden_runs['runs']}"
+        f" ran in {hidden_runs['cpu_seconds']:.1f} CPU s.",
         "",
     ]
     for cell in sorted({result["cell"] for result in results.values()}):
-        lines += [
-            f"## {cell}",
-            "",
-            "| pin | related pin | when | edge | point | transition (ps) | load (fF) | table (fJ) | shared | direct run"
-            " | direct (fJ) | error (fJ) | result |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
-        ]
-        ordered = sorted((result["pin"], result["related_pin"], result["when"], result["edge"], name)
-                         for name, result in results.items() if result["cell"] == cell)
-        for *_, name in ordered:
-            result = results[name]
-            for point in result["points"]:
-                for entry in [point["mean"]] + point["states"]:
-                    if "state" in entry:
-                        against = entry["state"]
-                    elif len(result["states"]) == 1:
-                        against = result["states"][0]
-                    else:
-                        against = f"mean of {len(result['states'])}"
-                    passed = entry["passed"] and all(count == result["shared"] for count in point["counts"].values())
-                    lines.append(
-                        f"| {result['pin']} | {result['related_pin']} | {result['when'] or '-'} | {result['edge']}"
-                        f" | {point['name']} | {point['slew'] * 1e12:.1f} | {point['load'] * 1e15:.2f}"
-                        f" | {femto(entry['table'])} | {entry['shared']} | {against} | {femto(entry['direct'])}"
-                        f" | {femto(entry['error'])} | {'pass' if passed else 'miss'} |"
-                    )
-        lines.append("")
+        outputs = [result for result in results.values() if result["cell"] == cell and not result.get("hidden")]
+        hidden = [result for result in results.values() if result["cell"] == cell and result.get("hidden")]
+        lines += [f"## {cell}", ""]
+        if outputs:
+            lines += output_rows(outputs) + [""]
+        if hidden:
+            lines += [f"### Hidden power of {cell}", ""] + hidden_rows(hidden) + [""]
     return "\n".join(lines)
 
 
@@ -344,22 +560,37 @@ def check_power(cells, corner_name, jobs, build, pending, command, library=None)
         listed = pending_items(pending)
         tables = []
         decks = {}
+        hidden = []
+        held_decks = []
         for cell in cells:
-            checked, found = plan_cell(build, corner, cell, thresholds, header.units["capacitance"], kit_lib,
-                                       netlist, library)
+            checked, found, hidden_checked, hidden_found = plan_cell(
+                build, corner, cell, thresholds, header.units["capacitance"], kit_lib, netlist, library)
             tables += checked
             decks.update(found)
+            hidden += hidden_checked
+            held_decks += hidden_found
 
         runs = list(decks)
-        values, stats = run_decks([Deck(decks[run][3], decks[run][0].text) for run in runs], jobs=jobs, build=build)
+        values, stats = run_decks([Deck(decks[run][3], decks[run][0].text) for run in runs]
+                                  + [Deck(title, text) for title, text, _ in held_decks], jobs=jobs, build=build)
         energies = {}
         for run, measured in zip(runs, values):
             row, discovery, leakage, title = decks[run]
             energies[run] = row_energies(discovery, corner.vdd, row, measured, leakage, title)
+        hidden_energies = {}
+        for (title, _, payload), measured in zip(held_decks, values[len(runs):]):
+            discovery, chunk, entries, t_event, floors, leakage = payload
+            found = read_hidden(discovery, entries, measured, corner.vdd, t_event, floors, leakage, title)
+            for (index, slew), energy in zip(chunk, found):
+                hidden_energies[(discovery["cell"], index, slew)] = energy
         results = {}
         for table, where in tables:
             direct = {state: energies[(table.cell, state, where)] for state, _ in table.states}
             results[table.name] = judge(table, direct)
+        for table in hidden:
+            direct = {(index, position): hidden_energies[(table.cell, index, table.points[position][1])]
+                      for index, position in table.runs()}
+            results[table.name] = judge_hidden(table, direct)
     except (MeasurementError, SimulationError, PendingError, ConfirmError, RecognitionError, LibertyError,
             KitError) as error:
         print(f"check power: {error}", file=sys.stderr)
@@ -385,13 +616,20 @@ def check_power(cells, corner_name, jobs, build, pending, command, library=None)
 
     out = build / "checks" / corner_name / "power.json"
     out.parent.mkdir(parents=True, exist_ok=True)
+    titles = {title for title, _, _ in held_decks}
+    ran = [entry for entry in stats.runs_by_deck if entry["deck"] in titles]
+    hidden_runs = {"decks": len(held_decks), "instances": sum(len(chunk) for _, _, (_, chunk, *_) in held_decks),
+                   "runs": len(ran), "cpu_seconds": sum(entry["cpu_seconds"] for entry in ran)}
     runs = {"decks": stats.decks, "runs": stats.runs, "cache_hits": stats.cache_hits, "cpu_seconds": stats.cpu_seconds,
-            "wall_seconds": stats.wall_seconds}
+            "wall_seconds": stats.wall_seconds, "hidden": hidden_runs}
     out.write_text(json.dumps({"tables": results, "runs": runs}, indent=1, sort_keys=True) + "\n")
     report = build / "reports" / f"power_{corner_name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(results, command, corner, library, stats))
-    passed = sum(result["passed"] for result in results.values())
-    print(f"{passed} of {len(results)} internal_power tables meet their direct runs at both points"
+    report.write_text(report_text(results, command, corner, library, stats, hidden_runs))
+    counts = []
+    for hidden_only in (False, True):
+        chosen = [result for result in results.values() if result.get("hidden", False) is hidden_only]
+        counts.append(f"{sum(result['passed'] for result in chosen)} of {len(chosen)}")
+    print(f"{counts[0]} internal_power tables of outputs and {counts[1]} hidden tables meet their direct runs"
           f" ({stats.runs} runs, {stats.cpu_seconds:.1f} CPU s); wrote {report}")
     return status

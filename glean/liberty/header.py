@@ -231,56 +231,45 @@ def _table_rows(table, indices):
     return rows
 
 
-def cell_tables(path, cell, types):
-    """Tables of the given types in a cell's timing groups, with their indices and values as rows in the
-    library's own units; a one-dimensional table is a column of rows of one."""
+def _group_tables(path, cell, kind, types, attributes):
+    """Tables of the given types in a cell's pin groups of one kind, with the group attributes asked for."""
     library = parse_file(path)
     templates = _templates(library)
     found = []
     for name, pin in _pins(_cell(library, cell)):
-        for timing in pin.subgroups("timing"):
-            for table in timing.groups:
+        for group in pin.subgroups(kind):
+            for table in group.groups:
                 if table.type not in types:
                     continue
                 indices = _table_indices(table, templates)
-                rows = _table_rows(table, indices)
                 found.append({
                     "pin": name,
-                    "related_pin": timing.require("related_pin"),
-                    "timing_type": timing.value("timing_type", "combinational"),
+                    **{key: read(group) for key, read in attributes.items()},
                     "table": table.type,
                     "index_1": indices[0],
                     "index_2": indices[1] if len(indices) == 2 else None,
-                    "values": rows,
+                    "values": _table_rows(table, indices),
                     "line": table.line,
                 })
     return found
+
+
+def cell_tables(path, cell, types):
+    """Tables of the given types in a cell's timing groups, with their indices and values as rows in the
+    library's own units; a one-dimensional table is a column of rows of one."""
+    return _group_tables(path, cell, "timing", types, {
+        "related_pin": lambda group: group.require("related_pin"),
+        "timing_type": lambda group: group.value("timing_type", "combinational"),
+    })
 
 
 def cell_power(path, cell):
     """Tables of a cell's internal_power groups by pin, related pin and when, with their indices and values
     as rows in the library's own units; a one-dimensional table is a column of rows of one."""
-    library = parse_file(path)
-    templates = _templates(library)
-    found = []
-    for name, pin in _pins(_cell(library, cell)):
-        for power in pin.subgroups("internal_power"):
-            for table in power.groups:
-                if table.type not in POWER_TABLES:
-                    continue
-                indices = _table_indices(table, templates)
-                rows = _table_rows(table, indices)
-                found.append({
-                    "pin": name,
-                    "related_pin": power.value("related_pin", ""),
-                    "when": power.value("when", ""),
-                    "table": table.type,
-                    "index_1": indices[0],
-                    "index_2": indices[1] if len(indices) == 2 else None,
-                    "values": rows,
-                    "line": table.line,
-                })
-    return found
+    return _group_tables(path, cell, "internal_power", POWER_TABLES, {
+        "related_pin": lambda group: group.value("related_pin", ""),
+        "when": lambda group: group.value("when", ""),
+    })
 
 
 def cell_leakage(path, cell):

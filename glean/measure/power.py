@@ -8,7 +8,7 @@ internal_power group with its own when, and the group without when carries the m
 states; otherwise the group without when is the only one.
 """
 
-from glean.logic import condition_text
+from glean.logic import condition_text, minimise, sop_text
 from glean.measure.energy import differ
 from glean.measure.timing import MeasurementError
 
@@ -98,3 +98,53 @@ def mean_table(tables):
         if len(table) != rows or any(len(row) != columns for row in table):
             raise MeasurementError("tables of unequal size cannot be averaged")
     return [[sum(table[i][j] for table in tables) / len(tables) for j in range(columns)] for i in range(rows)]
+
+
+def hidden_classes(entries, screened):
+    """Held states of one input pin merged where their energies agree on every edge they share.
+
+    entries maps an index to a hidden entry of the discovery (pin, edge, when); screened maps the
+    same index to its energy at the screening transition. Returns (representative when, {edge: index},
+    merged whens) in the order of the representatives' whens.
+    """
+    by_when = {}
+    for index, entry in entries.items():
+        if index not in screened:
+            raise MeasurementError(f"hidden {entry['pin']} {entry['edge']} when {entry['when']} has no screening")
+        edges = by_when.setdefault(entry["when"], {})
+        if entry["edge"] in edges:
+            raise MeasurementError(f"two hidden {entry['pin']} {entry['edge']} entries share when {entry['when']}")
+        edges[entry["edge"]] = index
+    representatives = []
+    merged = {}
+    for when in sorted(by_when):
+        edges = by_when[when]
+        for representative in representatives:
+            theirs = by_when[representative]
+            if set(theirs) == set(edges) and not any(differ(screened[edges[edge]], screened[theirs[edge]]) for edge in edges):
+                merged[representative].append(when)
+                break
+        else:
+            representatives.append(when)
+            merged[when] = [when]
+    return [(when, by_when[when], merged[when]) for when in representatives]
+
+
+def held_when(pin, whens, discovery):
+    """The smallest sum of products over the other pins and the outputs that holds exactly the given states.
+
+    Every reachable state outside them is excluded, and levels that no state reaches are free. A
+    group that holds every reachable state needs no when and gets ''.
+    """
+    variables = [name for name in discovery["inputs"] if name != pin] + list(discovery["outputs"])
+    table = {}
+    for state in discovery["states"]:
+        levels = {**state["inputs"], **state["outputs"]}
+        row = tuple(levels[name] for name in variables)
+        table[row] = int(condition_text({name: levels[name] for name in variables}) in whens)
+    found = {condition_text(dict(zip(variables, row))) for row, value in table.items() if value}
+    missing = sorted(set(whens) - found)
+    if missing:
+        raise MeasurementError(f"held states {missing} of {pin} are no reachable state")
+    text = sop_text(minimise(variables, table), variables)
+    return "" if text == "1" else text

@@ -179,6 +179,23 @@ def recognise(cell: Cell) -> dict:
         )
     ]
 
+    # input edges that move no output, each from a reachable state
+    hidden = {}
+    for move in moves:
+        if move.before != move.after:
+            continue
+        side = dict(move.side)
+        outputs = dict(zip(model.outputs, move.before))
+        when = condition_text({**side, **outputs})
+        hidden.setdefault((move.pin, when, move.related_edge), {
+            "pin": move.pin,
+            "edge": move.related_edge,
+            "side": side,
+            "outputs": outputs,
+            "when": when,
+            "sequence": [dict(zip(model.inputs, item)) for item in reach.sequence(move.key)],
+        })
+
     pins_entry = {}
     for pin in model.inputs:
         entry = {"direction": "input", "role": roles[pin]}
@@ -209,6 +226,7 @@ def recognise(cell: Cell) -> dict:
         },
         "states": ordered_states,
         "arcs": arcs,
+        "hidden": [hidden[key] for key in sorted(hidden, key=lambda key: (model.inputs.index(key[0]), key[1], key[2]))],
         "constraints": with_experiments(
             model, reach, constraints(kind, clock, clock_level, clock_gate, roles, controls, model.inputs), controls,
         ),

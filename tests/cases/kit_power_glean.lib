@@ -1,0 +1,82 @@
+library (kit_power_glean) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1,pf);
+  power_lut_template (energy_3x2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2, 2");
+    index_2 ("0.001, 0.3");
+  }
+  power_lut_template (energy_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.2, 2");
+  }
+  cell (kp_latch) {
+    pin (D) {
+      direction : input;
+      internal_power () {
+        when : "!GATE&Q";
+        rise_power (energy_3) {
+          values ("0.005, 0.005, 0.0075");
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      clock : true;
+    }
+    pin (Q) {
+      direction : output;
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_3x2) {
+          values ("0.011, 0.011", "0.011, 0.011", "0.011, 0.011");
+        }
+        fall_power (energy_3x2) {
+          values ("0.012, 0.012", "0.012, 0.012", "0.012, 0.012");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        when : "!GATE";
+        fall_power (energy_3x2) {
+          values ("0.012, 0.012", "0.012, 0.012", "0.012, 0.012");
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (energy_3x2) {
+          values ("0.008, 0.008", "0.008, 0.008", "0.010, 0.010");
+        }
+      }
+    }
+  }
+  cell (kp_flop) {
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_3x2) {
+          values ("0.015, 0.015", "0.015, 0.015", "0.016, 0.016");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      internal_power () {
+        related_pin : "CLK";
+        fall_power (energy_3x2) {
+          values ("0.015, 0.015", "0.015, 0.015", "0.016, 0.016");
+        }
+      }
+    }
+  }
+}

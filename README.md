@@ -9,7 +9,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
 | command | does |
 |---|---|
 | `make lib` | recognises the six cells, compares their arcs with the kit's, confirms every arc in ngspice, and builds the default library, `build/lib/tt/glean_sg13g2_tt.lib`, with the six cells at tt, timing and internal power |
-| `make check` | runs the tests, recognises, compares and confirms the six cells, characterises a fixed sample of three cells afresh and splices them into the committed library, runs `glean check constraints` and `glean check power` on all six cells and `signoff run signoff/glean.toml`, and prints `signoff/pending` and the run time of each part |
+| `make check` | runs the tests, recognises, compares and confirms the six cells, characterises a fixed sample of three cells afresh and splices them into the committed library, runs `glean check constraints`, `glean check power` and `glean compare power` on all six cells and `signoff run signoff/glean.toml`, and prints `signoff/pending` and the run time of each part |
 
 Both create a Python 3.11 virtual environment in `.venv` and install the package with its dependencies (numpy, scipy, networkx, lark, pytest) on first use. `.ci/run` installs the system packages it needs and calls `make check`.
 
@@ -32,11 +32,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | import and recognition | `glean discover CELL...` | `build/netlists/CELL.spice`, `build/discovery/CELL.json` |
 | comparison with the kit's arc sets | `glean compare arcs CELL...` | `build/reports/arcs_vs_kit.md` |
 | arc confirmation in ngspice | `glean confirm --corner tt -j N CELL...` | `build/confirm/tt/CELL.json`, `build/reports/confirm_tt.md` |
-| characterisation: delays, transitions, capacitance, leakage, internal power, then constraints | `glean characterize --corner tt -j N CELL...` | `build/results/tt/CELL.json`, `build/results/tt/CELL.constraints.json`, `build/lib/tt/timing/glean_sg13g2_tt.lib`, `build/lib/tt/glean_sg13g2_tt.lib` |
+| characterisation: delays, transitions, capacitance, leakage, internal and hidden power, then constraints | `glean characterize --corner tt -j N CELL...` | `build/results/tt/CELL.json`, `build/results/tt/CELL.constraints.json`, `build/lib/tt/timing/glean_sg13g2_tt.lib`, `build/lib/tt/glean_sg13g2_tt.lib` |
+| hidden power of characterised cells again, for a planted fault | `glean hidden --corner tt -j N CELL...` | the hidden power entries of `build/results/tt/CELL.json` |
 | the libraries again from the results, with no simulation | `glean write --corner tt CELL...` | `build/lib/tt/timing/glean_sg13g2_tt.lib`, `build/lib/tt/glean_sg13g2_tt.lib` |
 | constraints alone | `glean constrain --corner tt -j N CELL...` | `build/results/tt/CELL.constraints.json` |
 | constraint check of the built library against direct runs | `glean check constraints --corner tt [--library FILE] -j N CELL...` | `build/checks/tt/constraints.json`, `build/reports/constraints_tt.md` |
 | power check of the built library against direct runs | `glean check power --corner tt [--library FILE] -j N CELL...` | `build/checks/tt/power.json`, `build/reports/power_tt.md` |
+| comparison of the built library's power tables with the kit's | `glean compare power --corner tt [--library FILE] [--kit-lib FILE] [--reason] CELL...` | `build/reports/power_vs_kit_tt.md`, `build/reports/power_vs_kit/CLASS.png` |
 | sample cells into the committed library | `glean splice lib/glean_sg13g2_tt.lib build/lib/tt/glean_sg13g2_tt.lib -o build/lib/tt/glean_sg13g2_tt.lib CELL...` | `build/lib/tt/glean_sg13g2_tt.lib` |
 | run time | `glean report runtime` | `build/reports/runtime_tt.md` |
 | run time of `make check` by part | `glean report check` | `build/reports/check_tt.md` |
