@@ -128,7 +128,7 @@ Comparison with the kit
 
 ``glean compare arcs`` reads the kit's typical Liberty with the project's own grammar and compares each cell's arcs with the kit's by pin, ``related_pin``, ``timing_type``, ``timing_sense`` and ``when``, together with the storage groups. Differences are printed and written to ``build/reports/arcs_vs_kit.md`` with a cause where a rule of the comparison knows it. They are not a gate. ``glean discover --kit-lib FILE`` prints the same comparison after each cell. The committed copy of the report for the six cells is ``doc/reports/arcs_vs_kit.md``.
 
-``glean compare power`` compares every internal_power table of the built library with the kit's table of the same pin, related pin, edge and ``when`` at the kit's index points, after reading both with the project's grammar. Two conditions match where they agree at every level of the pins they name, with an output and its complement kept opposite. Where the kit has only a table without ``when``, Glean's table without ``when`` is compared with it, and Glean's tables with ``when`` are listed as unmatched. Hidden tables of input pins are compared by pin and ``when`` on their one axis.
+``glean compare power`` compares every internal_power table of the built library with the kit's table of the same pin, related pin, edge and ``when`` at the kit's index points, after reading both with the project's grammar. Two conditions match where they agree at every level of the pins they name, with an output and its complement kept opposite. Where the kit has only a table without ``when``, Glean's table without ``when`` is compared with it, and Glean's tables with ``when`` are listed as unmatched. A hidden table of an input pin is compared, on its one axis, with every kit table of the same pin and edge whose condition holds only reachable states that lie inside the Glean group, because Glean writes one table for all the held states it merged while the kit writes one for each.
 
 Glean books no load energy in internal power, while the kit books half of C VDD^2 in 10 of its 37 output tables of the six cells and none in the rest. Each kit table's share is therefore fitted as the least-squares slope of its energy against load, common to every slew row, divided by VDD^2, and that share of C_load VDD^2 is added to Glean's value. A kit table with an entry off its fitted line by more than 5% of the table's median or 2 fJ, whichever is larger, stops the command as garbled. Glean's value is also multiplied by the number of outputs that share the event, which ``glean check power`` records for each table in ``build/checks/CORNER/power.json``. The error of an entry is (Glean - kit) / max(|kit|, 1 fJ), so kit values near zero stay in. The median absolute error over every compared entry must be at most 40%, or the command exits 1. The report ``build/reports/power_vs_kit_CORNER.md`` gives the raw and adjusted medians, the median of each arc class with its histogram in ``build/reports/power_vs_kit/``, the worst tables, every kit table's fitted share and the unmatched tables. ``--reason`` adds one ngspice deck of the table whose values rise most with input transition against the kit's, set beside the kit's output table and the hidden table of the related pin.
 

@@ -11,7 +11,6 @@ from glean.measure.constraints import (
     moves_of, pulse_points, read_traces,
 )
 from glean.measure.timing import MeasurementError, Thresholds
-from glean.recognition import discover
 from glean.spice.ngspice import measure_names
 from glean.spice.runner import Deck, run_decks
 
@@ -548,18 +547,6 @@ def test_read_constraints_rejects_a_garbled_file(tmp_path, text, message):
 
 # experiments from recognition
 
-@pytest.fixture(scope="module")
-def cells():
-    found = {}
-
-    def get(cell):
-        if cell not in found:
-            found[cell] = discover(kit.spice_netlist(), cell)
-        return found[cell]
-
-    return get
-
-
 def constraint(discovery, pin, related, timing_type):
     matches = [c for c in discovery["constraints"]
                if (c["pin"], c["related_pin"], c["timing_type"]) == (pin, related, timing_type)]
@@ -567,8 +554,8 @@ def constraint(discovery, pin, related, timing_type):
     return matches[0]
 
 
-def test_flip_flop_setup_has_a_moving_and_a_held_start_for_each_edge(cells):
-    setup = constraint(cells("sg13g2_dfrbp_2"), "D", "CLK", "setup_rising")
+def test_flip_flop_setup_has_a_moving_and_a_held_start_for_each_edge(discovered):
+    setup = constraint(discovered("sg13g2_dfrbp_2"), "D", "CLK", "setup_rising")
     for edge in ("rise", "fall"):
         vectors = [vector for vector in setup["vectors"] if vector["constrained_edge"] == edge]
         assert sorted(moves_of(vector["outputs"]["Q"]) for vector in vectors) == [0, 1]
@@ -576,8 +563,8 @@ def test_flip_flop_setup_has_a_moving_and_a_held_start_for_each_edge(cells):
             assert vector["first"] == ["D", edge] and vector["second"] == ["CLK", "rise"]
 
 
-def test_flip_flop_recovery_has_one_start_with_q_rising(cells):
-    recovery = constraint(cells("sg13g2_dfrbp_2"), "RESET_B", "CLK", "recovery_rising")
+def test_flip_flop_recovery_has_one_start_with_q_rising(discovered):
+    recovery = constraint(discovered("sg13g2_dfrbp_2"), "RESET_B", "CLK", "recovery_rising")
     assert len(recovery["vectors"]) == 1
     vector = recovery["vectors"][0]
     assert vector["first"] == ["RESET_B", "rise"] and vector["second"] == ["CLK", "rise"]
@@ -585,8 +572,8 @@ def test_flip_flop_recovery_has_one_start_with_q_rising(cells):
 
 
 @pytest.mark.parametrize("timing_type, first", [("non_seq_setup_rising", "SET_B"), ("non_seq_hold_rising", "RESET_B")])
-def test_set_against_reset_starts_with_both_asserted(cells, timing_type, first):
-    found = constraint(cells("sg13g2_sdfbbp_1"), "SET_B", "RESET_B", timing_type)
+def test_set_against_reset_starts_with_both_asserted(discovered, timing_type, first):
+    found = constraint(discovered("sg13g2_sdfbbp_1"), "SET_B", "RESET_B", timing_type)
     assert found["vectors"]
     for vector in found["vectors"]:
         assert vector["first"][0] == first
@@ -594,8 +581,8 @@ def test_set_against_reset_starts_with_both_asserted(cells, timing_type, first):
         assert (start["RESET_B"], start["SET_B"]) == (0, 0)
 
 
-def test_clock_gate_setup_holds_gclk_low_for_a_falling_gate(cells):
-    setup = constraint(cells("sg13g2_lgcp_1"), "GATE", "CLK", "setup_rising")
+def test_clock_gate_setup_holds_gclk_low_for_a_falling_gate(discovered):
+    setup = constraint(discovered("sg13g2_lgcp_1"), "GATE", "CLK", "setup_rising")
     assert len(setup["vectors"]) == 2
     outputs = {vector["constrained_edge"]: vector["outputs"]["GCLK"] for vector in setup["vectors"]}
     assert outputs == {"fall": [0, 0, 0], "rise": [0, 0, 1]}

@@ -13,7 +13,7 @@ from glean.measure.hidden import HELD_SHARE, held_excursion, hidden_deck, read_h
 from glean.measure.power import held_when, hidden_classes
 from glean.measure.timing import MeasurementError, input_ramp
 from glean.netlist import load_cell
-from glean.recognition import SwitchModel, discover
+from glean.recognition import SwitchModel
 from glean.recognition.arcs import replay
 from glean.spice.runner import Deck, run_decks
 
@@ -22,18 +22,6 @@ TT = kit.corner("tt")
 VDD = TT.vdd
 CELLS = ["sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1"]
 FEMTO = 1e-15
-
-
-@pytest.fixture(scope="module")
-def kit_cell():
-    found = {}
-
-    def get(cell):
-        if cell not in found:
-            found[cell] = discover(kit.spice_netlist(), cell)
-        return found[cell]
-
-    return get
 
 
 def expected_hidden(cell):
@@ -57,9 +45,9 @@ def holds(when, levels):
 # held states of the kit cells against lists worked out by hand
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_kit_hidden_edges_against_hand_lists(kit_cell, cell):
+def test_kit_hidden_edges_against_hand_lists(discovered, cell):
     expected = expected_hidden(cell)
-    found = kit_cell(cell)
+    found = discovered(cell)
     assert (found["inputs"], found["outputs"]) == (expected["inputs"], expected["outputs"])
 
     want = {held_key(pin, edge, held) for pin, edge, held, _ in expected["hidden"]}
@@ -71,8 +59,8 @@ def test_kit_hidden_edges_against_hand_lists(kit_cell, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_kit_hidden_entries_replay_and_hold_their_outputs(kit_cell, cell):
-    found = kit_cell(cell)
+def test_kit_hidden_entries_replay_and_hold_their_outputs(discovered, cell):
+    found = discovered(cell)
     model = SwitchModel(load_cell(kit.spice_netlist(), cell), found["storage"]["cut_nets"])
     whens = {state["when"] for state in found["states"]}
     for entry in found["hidden"]:
@@ -91,8 +79,8 @@ def test_kit_hidden_entries_replay_and_hold_their_outputs(kit_cell, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_held_when_of_each_kit_edge_holds_exactly_its_states(kit_cell, cell):
-    found = kit_cell(cell)
+def test_held_when_of_each_kit_edge_holds_exactly_its_states(discovered, cell):
+    found = discovered(cell)
     groups = {}
     for entry in found["hidden"]:
         groups.setdefault((entry["pin"], entry["edge"]), []).append(entry)
@@ -104,11 +92,11 @@ def test_held_when_of_each_kit_edge_holds_exactly_its_states(kit_cell, cell):
             assert holds(when, levels) == (levels in held), (pin, edge, when, state["when"])
 
 
-def test_held_when_of_latch_data_with_clear(kit_cell):
-    found = kit_cell("sg13g2_dllrq_1")
+def test_held_when_of_latch_data_with_clear(discovered):
+    found = discovered("sg13g2_dllrq_1")
     whens = [entry["when"] for entry in found["hidden"] if entry["pin"] == "D" and entry["edge"] == "rise"]
     assert held_when("D", whens, found) == "GATE_N+!RESET_B"
-    found = kit_cell("sg13g2_dlhq_1")
+    found = discovered("sg13g2_dlhq_1")
     whens = [entry["when"] for entry in found["hidden"] if entry["pin"] == "D"]
     assert held_when("D", whens, found) == "!GATE"
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from glean.checks.kit_power import (
-    Fit, KitPowerError, Table, compare_pair, equivalent, fit_share, median, passes, power_tables,
+    Fit, KitPowerError, Table, compare_pair, contained, equivalent, fit_share, median, passes, power_tables,
 )
 from glean.cli import main
 
@@ -25,6 +25,8 @@ DISCOVERIES = {
                  "GATE": {"direction": "input", "role": "enable", "clock": True},
                  "Q": {"direction": "output", "function": "IQ"}},
         "group": {"type": "latch", "variables": ["IQ", "IQN"]},
+        "states": [{"inputs": {"D": d, "GATE": gate}, "outputs": {"Q": q}}
+                   for d in (0, 1) for gate in (0, 1) for q in (0, 1) if not gate or q == d],
     },
     "kp_flop": {
         "cell": "kp_flop",
@@ -33,6 +35,8 @@ DISCOVERIES = {
                  "Q": {"direction": "output", "function": "IQ"},
                  "Q_N": {"direction": "output", "function": "IQN"}},
         "group": {"type": "ff", "variables": ["IQ", "IQN"]},
+        "states": [{"inputs": {"CLK": clk, "D": d}, "outputs": {"Q": q, "Q_N": 1 - q}}
+                   for clk in (0, 1) for d in (0, 1) for q in (0, 1)],
     },
 }
 
@@ -161,3 +165,13 @@ def test_missing_discovery_and_garbled_library_fail(build, tmp_path, capsys):
     (build / "discovery" / "kp_flop.json").unlink()
     assert run(build) == 1
     assert "kp_flop.json" in capsys.readouterr().err
+
+
+def test_hidden_kit_table_pairs_inside_a_merged_group():
+    states = DISCOVERIES["kp_latch"]["states"]
+    assert contained("(!GATE * Q)", "!GATE", states)
+    assert contained("(!GATE * !Q)", "!GATE", states)
+    # a kit condition that also holds an open latch spills outside the closed-latch group
+    assert not contained("Q", "!GATE", states)
+    # a condition that no reachable state meets pairs with nothing
+    assert not contained("GATE * D * !Q", "GATE", states)

@@ -1,6 +1,6 @@
 import pytest
 
-from glean.checks.pending import PendingError, gate_rows, pending_command, read_pending
+from glean.checks.pending import PendingError, gate_rows, pending_command, read_pending, settle
 
 
 def write(tmp_path, text):
@@ -53,3 +53,15 @@ def test_other_rows_pass(tmp_path, key):
     path = write(tmp_path, f"{key}  not built yet\n")
     assert gate_rows(read_pending(path)) == []
     assert pending_command(path) == 0
+
+
+@pytest.mark.parametrize("outcomes, listed, status", [
+    ([("c1/a", True, "")], set(), 0),
+    ([("c1/a", False, ": off")], set(), 1),
+    ([("c1/a", False, ": off")], {"c1/a"}, 0),
+    ([("c1/a", True, "")], {"c1/a"}, 1),
+    ([("c1/a", True, "")], {"c1/b"}, 1),
+    ([("c1/a", True, "")], {"c2/b"}, 0),
+])
+def test_settle_against_the_listed_items(outcomes, listed, status, capsys):
+    assert settle("check x", outcomes, listed, "signoff/pending", ["c1"]) == status

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from glean import kit
 from glean.checks.confirm import ConfirmError, subckt_ports
-from glean.checks.pending import PendingError, listed_items
+from glean.checks.pending import PendingError, listed_items, settle
 from glean.constrain import Context, drive, probe_at, read_constraints, references, tables_of, verdict
 from glean.context import corner_setup, load_discovery
 from glean.liberty.header import CONSTRAINT_TABLES, cell_indices, cell_tables, read_header
@@ -254,24 +254,12 @@ def check_constraints(cells, corner_name, jobs, build, pending, command, library
         print(f"check constraints: {error}", file=sys.stderr)
         return 1
 
-    status = 0
-    names = {name for _, name in results}
-    for (cell, name), result in sorted(results.items()):
-        if result["passed"]:
-            if name in listed:
-                print(f"check constraints: {name} passes, so its row must leave {pending}", file=sys.stderr)
-                status = 1
-            continue
-        text = "; ".join(result["problems"])
-        if name in listed:
-            print(f"listed miss: {name} at {result['value'] * 1e12:.1f} ps: {text}")
-        else:
-            print(f"check constraints: {name} at {result['value'] * 1e12:.1f} ps: {text}", file=sys.stderr)
-            status = 1
-    for name in sorted(listed - names):
-        if name.split("/")[0] in cells:
-            print(f"check constraints: {pending} lists {name}, which no table checks", file=sys.stderr)
-            status = 1
+    outcomes = [
+        (name, result["passed"], "" if result["passed"]
+         else f" at {result['value'] * 1e12:.1f} ps: {'; '.join(result['problems'])}")
+        for (_, name), result in results.items()
+    ]
+    status = settle("check constraints", outcomes, listed, pending, cells)
 
     out = build / "checks" / corner_name / "constraints.json"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -354,18 +354,39 @@ def arc_class(discovery, table):
     return "other output"
 
 
-def match(glean, kit, tied=()):
-    """(Glean table, kit table) pairs of one pin, related pin, edge and equivalent when; the rest apart."""
+def contained(inner, outer, states):
+    """True where some reachable state meets the condition inner and every one that does also meets outer."""
+    met = False
+    for state in states:
+        levels = {**state["inputs"], **state["outputs"]}
+        if evaluate(inner.strip() or "1", levels):
+            met = True
+            if not evaluate(outer.strip() or "1", levels):
+                return False
+    return met
+
+
+def match(glean, kit, tied=(), states=()):
+    """(Glean table, kit table) pairs of one pin, related pin and edge; the rest apart.
+
+    An output table pairs where the two conditions are equivalent, one to one. A hidden table pairs where
+    every reachable state that the kit's condition holds lies inside the Glean group, because Glean writes
+    one table for all the held states that it merged, so one Glean table may pair with several kit tables.
+    """
     pairs, left = [], list(glean)
     kit_only = []
+    used = set()
     for table in kit:
         partner = None
-        for candidate in left:
+        for candidate in (glean if table.hidden else left):
             if (candidate.pin, candidate.related_pin, candidate.edge, candidate.hidden) != (
                     table.pin, table.related_pin, table.edge, table.hidden):
                 continue
             try:
-                same = equivalent(candidate.when, table.when, tied)
+                if table.hidden:
+                    same = contained(table.when, candidate.when, states)
+                else:
+                    same = equivalent(candidate.when, table.when, tied)
             except ArcsError as error:
                 raise KitPowerError(f"{table.cell}: {error}") from None
             if same:
@@ -374,8 +395,11 @@ def match(glean, kit, tied=()):
         if partner is None:
             kit_only.append(table)
             continue
-        left.remove(partner)
+        used.add(id(partner))
+        if not table.hidden:
+            left.remove(partner)
         pairs.append((partner, table))
+    left = [table for table in left if id(table) not in used]
     return pairs, left, kit_only
 
 
@@ -407,7 +431,7 @@ def compare(glean_tables, kit_tables, scalars, discoveries, counts, vdd):
     pairs, glean_only, kit_only = [], [], []
     for cell, kit in kit_tables.items():
         discovery = discoveries[cell]
-        matched, glean_left, kit_left = match(glean_tables[cell], kit, complements(discovery))
+        matched, glean_left, kit_left = match(glean_tables[cell], kit, complements(discovery), discovery["states"])
         glean_only += glean_left
         kit_only += kit_left
         for glean, table in matched:

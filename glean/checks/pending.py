@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 # keys under which a row would waive an accuracy gate
@@ -42,6 +43,32 @@ def listed_items(path, prefix, fields):
             raise PendingError(f"{path}: {key} does not name {'/'.join(fields)}")
         items.add(item)
     return items
+
+
+def settle(check, outcomes, listed, pending, cells):
+    """Exit status of an own check from (item, passed, text) outcomes and the items the pending list holds.
+
+    A miss that is not listed fails and a listed one is printed; a listed item that passes, or that no
+    outcome names although its cell was checked, fails too, because its row must leave the list.
+    """
+    status = 0
+    named = set()
+    for item, passed, text in sorted(outcomes):
+        named.add(item)
+        if passed:
+            if item in listed:
+                print(f"{check}: {item} passes, so its row must leave {pending}", file=sys.stderr)
+                status = 1
+        elif item in listed:
+            print(f"listed miss: {item}{text}")
+        else:
+            print(f"{check}: {item}{text}", file=sys.stderr)
+            status = 1
+    for item in sorted(listed - named):
+        if item.split("/")[0] in cells:
+            print(f"{check}: {pending} lists {item}, which no table checks", file=sys.stderr)
+            status = 1
+    return status
 
 
 def gate_rows(rows):

@@ -7,7 +7,7 @@ from pathlib import Path
 from glean import kit
 from glean.checks.arcs import ArcsError, evaluate
 from glean.checks.confirm import ConfirmError, subckt_ports
-from glean.checks.pending import PendingError, listed_items
+from glean.checks.pending import PendingError, listed_items, settle
 from glean.context import corner_setup, load_discovery
 from glean.kit import KitError
 from glean.liberty.header import cell_indices, cell_leakage, cell_power, read_header
@@ -596,23 +596,11 @@ def check_power(cells, corner_name, jobs, build, pending, command, library=None)
         print(f"check power: {error}", file=sys.stderr)
         return 1
 
-    status = 0
-    for name, result in sorted(results.items()):
-        if result["passed"]:
-            if name in listed:
-                print(f"check power: {name} passes, so its row must leave {pending}", file=sys.stderr)
-                status = 1
-            continue
-        text = "; ".join(result["problems"])
-        if name in listed:
-            print(f"listed miss: {name}: {text}")
-        else:
-            print(f"check power: {name}: {text}", file=sys.stderr)
-            status = 1
-    for name in sorted(listed - set(results)):
-        if name.split("/")[0] in cells:
-            print(f"check power: {pending} lists {name}, which no table checks", file=sys.stderr)
-            status = 1
+    outcomes = [
+        (name, result["passed"], "" if result["passed"] else f": {'; '.join(result['problems'])}")
+        for name, result in results.items()
+    ]
+    status = settle("check power", outcomes, listed, pending, cells)
 
     out = build / "checks" / corner_name / "power.json"
     out.parent.mkdir(parents=True, exist_ok=True)
