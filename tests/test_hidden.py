@@ -42,7 +42,7 @@ def holds(when, levels):
     )
 
 
-# held states of the kit cells against lists worked out by hand
+# held states of the kit cells against lists written by reading their netlists
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_kit_hidden_edges_against_hand_lists(discovered, cell):
