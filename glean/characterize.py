@@ -262,19 +262,10 @@ def arc_plan(job, screened):
 
 
 def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=False, run="glean characterize"):
-    corner, kit_lib, header, thresholds, time_scale, cap_scale = corner_setup(corner_name)
+    corner = corner_setup(corner_name)[0]
     started = time.time()
 
-    jobs_by_cell = {}
-    for cell in cells:
-        discovery, netlist = confirmed_cell(build, corner_name, cell)
-        indices = cell_indices(kit_lib, cell)
-        slews = [value * time_scale for value in indices["delay"]["index_1"]]
-        loads = [value * cap_scale for value in indices["delay"]["index_2"]]
-        if "hidden_power" not in indices:
-            raise MeasurementError(f"{cell}: the kit's Liberty has no hidden power template for the cell")
-        hidden_slews = [value * time_scale for value in indices["hidden_power"]["index_1"]]
-        jobs_by_cell[cell] = CellJob(discovery, corner, str(netlist), thresholds, slews, loads, hidden_slews)
+    jobs_by_cell = {cell: cell_job(build, corner_name, cell) for cell in cells}
     batches = []
 
     # screening and the static figures share one batch
@@ -574,29 +565,35 @@ def power_record(job, plans, screened_energy, energies):
     }
 
 
+def cell_job(build, corner_name, cell):
+    """The job of one confirmed cell on the kit's delay and passive power grids of the corner."""
+    corner, kit_lib, _, thresholds, time_scale, cap_scale = corner_setup(corner_name)
+    discovery, netlist = confirmed_cell(build, corner_name, cell)
+    indices = cell_indices(kit_lib, cell)
+    if "hidden_power" not in indices:
+        raise MeasurementError(f"{cell}: the kit's Liberty has no hidden power template for the cell")
+    return CellJob(
+        discovery, corner, str(netlist), thresholds,
+        [value * time_scale for value in indices["delay"]["index_1"]],
+        [value * cap_scale for value in indices["delay"]["index_2"]],
+        [value * time_scale for value in indices["hidden_power"]["index_1"]],
+    )
+
+
 def hidden_again(cells, corner_name, jobs, build=Path("build")):
     """Hidden power of characterised cells measured again from their flat netlists, into their results."""
-    corner, kit_lib, _, thresholds, time_scale, cap_scale = corner_setup(corner_name)
     jobs_by_cell = {}
     records = {}
+    leakage = {}
     for cell in cells:
-        discovery, netlist = confirmed_cell(build, corner_name, cell)
         path = build / "results" / corner_name / f"{cell}.json"
         try:
             records[cell] = json.loads(path.read_text())
-            leakage = records[cell]["leakage"]
+            leakage[cell] = records[cell]["leakage"]
         except (OSError, ValueError, KeyError, TypeError):
             raise MeasurementError(f"{cell}: no readable results {path}; run glean characterize first") from None
-        indices = cell_indices(kit_lib, cell)
-        if "hidden_power" not in indices:
-            raise MeasurementError(f"{cell}: the kit's Liberty has no hidden power template for the cell")
-        jobs_by_cell[cell] = CellJob(
-            discovery, corner, str(netlist), thresholds,
-            [value * time_scale for value in indices["delay"]["index_1"]],
-            [value * cap_scale for value in indices["delay"]["index_2"]],
-            [value * time_scale for value in indices["hidden_power"]["index_1"]],
-        )
-    hidden = measure_hidden(jobs_by_cell, {cell: records[cell]["leakage"] for cell in cells}, jobs, build)
+        jobs_by_cell[cell] = cell_job(build, corner_name, cell)
+    hidden = measure_hidden(jobs_by_cell, leakage, jobs, build)
     for cell in cells:
         records[cell].update(hidden[cell])
         path = build / "results" / corner_name / f"{cell}.json"

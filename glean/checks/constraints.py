@@ -108,6 +108,8 @@ def library_tables(path, cell):
         key = (entry["pin"], entry["related_pin"], entry["timing_type"], entry["table"].removesuffix("_constraint"))
         if key in tables:
             raise MeasurementError(f"{cell}: the library {path} holds two tables {key}")
+        if entry["index_1"] is None:
+            raise MeasurementError(f"{cell}: {path} line {entry['line']}: {entry['table']} is a scalar table")
         figures = entry["index_1"] + (entry["index_2"] or []) + [value for row in entry["values"] for value in row]
         if not all(math.isfinite(value) for value in figures):
             raise MeasurementError(f"{cell}: {path} line {entry['line']}: {entry['table']} holds a number that is"

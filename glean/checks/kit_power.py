@@ -8,8 +8,8 @@ from itertools import product
 from pathlib import Path
 
 from glean.checks.arcs import ArcsError, escape, evaluate, kit_label
-from glean.liberty.header import UNITS, parse_unit, template_of
-from glean.liberty.parse import LibertyError, numbers, parse_file
+from glean.liberty.header import cell_leakage, cell_power, read_header
+from glean.liberty.parse import LibertyError
 from glean.liberty.table import TableError, lookup
 
 GATE = 0.40
@@ -212,88 +212,37 @@ def equivalent(first, second, tied=()):
 
 # libraries
 
-def library_units(library, kinds=("time", "capacitance", "voltage")):
-    scales = {}
-    for kind in kinds:
-        name, base = UNITS[kind]
-        attribute = library.attribute(name)
-        if attribute is None:
-            raise LibertyError(f"library {library.name} has no {name}")
-        text = "".join(attribute.values) if attribute.complex else attribute.value
-        scales[kind] = parse_unit(text, base, attribute.line).scale
-    return scales
-
-
-def table_of(group, templates):
-    """Indices and values rows of a power table in the library's own units, or None for a scalar one."""
-    if group.name == "scalar":
-        return None
-    template = templates.get(group.name)
-    if template is None:
-        raise LibertyError(f"line {group.line}: {group.type} uses unknown template {group.name!r}")
-    if template.variables not in ([SLEW], [SLEW, LOAD]):
-        raise LibertyError(f"line {group.line}: {group.type} uses template {group.name} on"
-                           f" {', '.join(template.variables) or 'no variables'}, expected {SLEW} and {LOAD}")
-    indices = []
-    for number in range(1, len(template.variables) + 1):
-        attribute = group.attribute(f"index_{number}")
-        if attribute is not None:
-            indices.append(numbers(attribute.value, attribute.line))
-        elif number <= len(template.indices):
-            indices.append(template.indices[number - 1])
-        else:
-            raise LibertyError(f"line {group.line}: {group.type} has no index_{number}")
-    attribute = group.attribute("values")
-    if attribute is None:
-        raise LibertyError(f"line {group.line}: {group.type} has no values")
-    rows = [numbers(text, attribute.line) for text in attribute.values]
-    if len(indices) == 1:
-        rows = [[value] for row in rows for value in row]
-    width = len(indices[1]) if len(indices) == 2 else 1
-    if len(rows) != len(indices[0]) or any(len(row) != width for row in rows):
-        raise LibertyError(f"line {attribute.line}: {group.type} values do not fill its indices")
-    if not all(math.isfinite(value) for row in [*indices, *rows] for value in row):
-        raise LibertyError(f"line {attribute.line}: {group.type} holds a number that is not finite")
-    return indices, rows
-
-
 def power_tables(path, cells):
     """The internal_power tables of the named cells by cell, in SI units, and the scalar tables apart."""
-    library = parse_file(path)
-    scales = library_units(library)
-    energy = scales["voltage"] * scales["capacitance"]
-    templates = {group.name: template_of(group) for group in library.subgroups("power_lut_template")}
+    header = read_header(path)
+    energy = header.scale("energy")
     tables, scalars = {}, []
     for cell in cells:
-        found = library.subgroups("cell", cell)
-        if len(found) != 1:
-            raise LibertyError(f"{path} has {len(found)} cells named {cell}, expected one")
         tables[cell] = []
-        for pin in found[0].subgroups("pin"):
-            for power in pin.subgroups("internal_power"):
-                related = power.value("related_pin", "")
-                when = power.value("when", "")
-                for group in power.groups:
-                    if group.type not in ("rise_power", "fall_power"):
-                        continue
-                    edge = group.type.removesuffix("_power")
-                    shaped = table_of(group, templates)
-                    for name in pin.args:
-                        if shaped is None:
-                            value = numbers(group.require("values"), group.line)
-                            scalars.append(Scalar(cell, name, related, when, edge, value[0] * energy, group.line))
-                            continue
-                        indices, rows = shaped
-                        if len(indices) == 2 and not related:
-                            raise LibertyError(f"line {group.line}: {group.type} of pin {name} in {cell} has a load"
-                                               " axis but no related_pin")
-                        tables[cell].append(Table(
-                            cell, name, related, when, edge,
-                            [value * scales["time"] for value in indices[0]],
-                            [value * scales["capacitance"] for value in indices[1]] if len(indices) == 2 else None,
-                            [[value * energy for value in row] for row in rows],
-                            group.line,
-                        ))
+        for entry in cell_power(path, cell):
+            pin, related, when = entry["pin"], entry["related_pin"], entry["when"]
+            edge = entry["table"].removesuffix("_power")
+            where = f"line {entry['line']}: {entry['table']} of pin {pin} in {cell}"
+            if not all(math.isfinite(value) for row in entry["values"] for value in row):
+                raise LibertyError(f"{where} holds a number that is not finite")
+            if entry["index_1"] is None:
+                scalars.append(Scalar(cell, pin, related, when, edge, entry["values"][0][0] * energy, entry["line"]))
+                continue
+            variables = header.templates[entry["template"]].variables
+            if variables not in ([SLEW], [SLEW, LOAD]):
+                raise LibertyError(f"{where} uses template {entry['template']} on {', '.join(variables) or 'no'}"
+                                   f" variables, expected {SLEW} and {LOAD}")
+            if not all(math.isfinite(value) for index in (entry["index_1"], entry["index_2"] or []) for value in index):
+                raise LibertyError(f"{where} has an index that is not finite")
+            if entry["index_2"] is not None and not related:
+                raise LibertyError(f"{where} has a load axis but no related_pin")
+            tables[cell].append(Table(
+                cell, pin, related, when, edge,
+                [value * header.units["time"] for value in entry["index_1"]],
+                None if entry["index_2"] is None else [value * header.units["capacitance"] for value in entry["index_2"]],
+                [[value * energy for value in row] for row in entry["values"]],
+                entry["line"],
+            ))
     return tables, scalars
 
 
@@ -648,13 +597,8 @@ def reason_pair(comparison):
 
 
 def leakage_rows(path, cell):
-    library = parse_file(path)
-    scale = library_units(library, ["leakage_power"])["leakage_power"]
-    found = library.subgroups("cell", cell)
-    if len(found) != 1:
-        raise LibertyError(f"{path} has {len(found)} cells named {cell}, expected one")
-    return [{"when": group.value("when", ""), "value": group.number("value") * scale}
-            for group in found[0].subgroups("leakage_power")]
+    scale = read_header(path).units["leakage_power"]
+    return [{"when": entry["when"], "value": entry["value"] * scale} for entry in cell_leakage(path, cell)]
 
 
 def reason_lines(comparison, discoveries, corner, library, kit_path, build):

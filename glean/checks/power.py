@@ -212,6 +212,8 @@ def library_power(path, cell, outputs, inputs):
                                        f" table must not have")
         else:
             continue
+        if entry["index_1"] is None:
+            raise MeasurementError(f"{where} is a scalar table")
         if min(len(entry["index_1"]), len(entry["index_2"] or entry["index_1"])) < 4:
             raise MeasurementError(f"{where} has fewer than 4 indices on an axis")
         figures = entry["index_1"] + (entry["index_2"] or []) + [value for row in entry["values"] for value in row]

@@ -232,7 +232,10 @@ def _table_rows(table, indices):
 
 
 def _group_tables(path, cell, kind, types, attributes):
-    """Tables of the given types in a cell's pin groups of one kind, with the group attributes asked for."""
+    """Tables of the given types in a cell's pin groups of one kind, with the group attributes asked for.
+
+    A scalar table has no indices and its one value as a row of one.
+    """
     library = parse_file(path)
     templates = _templates(library)
     found = []
@@ -242,13 +245,18 @@ def _group_tables(path, cell, kind, types, attributes):
                 if table.type not in types:
                     continue
                 indices = _table_indices(table, templates)
+                if indices:
+                    rows = _table_rows(table, indices)
+                else:
+                    rows = [numbers(table.require("values"), table.line)[:1]]
                 found.append({
                     "pin": name,
                     **{key: read(group) for key, read in attributes.items()},
                     "table": table.type,
-                    "index_1": indices[0],
+                    "template": table.name,
+                    "index_1": indices[0] if indices else None,
                     "index_2": indices[1] if len(indices) == 2 else None,
-                    "values": _table_rows(table, indices),
+                    "values": rows,
                     "line": table.line,
                 })
     return found
