@@ -8,7 +8,7 @@ from glean.context import confirmed_cell, corner_setup
 from glean.liberty.header import cell_indices
 from glean.measure import energy as energy_module
 from glean.measure.grid import centres, checked_cells, deviations, first_cells, misses, refine, split_axis, tables
-from glean.measure.sides import arc_groups, conditions, slowest, split_pin
+from glean.measure.sides import arc_groups, conditions, screening_points, slowest, split_pin
 from glean.measure.static import (
     capacitance_deck, capacitance_figures, capacitance_values, leakage_deck, read_leakage,
 )
@@ -58,7 +58,7 @@ class CellJob:
 
     def screening_decks(self):
         decks = []
-        ends = [Point(self.slews[0], self.loads[0]), Point(self.slews[-1], self.loads[-1])]
+        ends = [Point(slew, load) for slew, load in screening_points(self.slews, self.loads)]
         for (index, edge), vectors in self.vectors.items():
             if len(vectors) < 2:
                 continue
@@ -238,7 +238,8 @@ def arc_plan(job, screened):
         if normal:
             groups.append(("", "", choose(index, normal)))
             sides = {
-                edge: {number: (edges[edge][number]["side"], screened[(index, edge)][number]) for number in numbers}
+                edge: {number: (edges[edge][number]["side"], [delay for delay, _ in screened[(index, edge)][number]])
+                       for number in numbers}
                 for edge, numbers in normal.items() if len(numbers) > 1
             }
             pin = split_pin(sides) if sides else None
@@ -286,7 +287,7 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
         if kind == "screen":
             index, edge, number = key
             delays = read_delays(payload, values, corner.vdd, title)
-            screened[job.name].setdefault((index, edge), {})[number] = (delays[0][0], delays[1][0])
+            screened[job.name].setdefault((index, edge), {})[number] = [tuple(value[:2]) for value in delays]
             screen_results.append((job, key, payload, values, title))
         elif key[0] == "capacitance":
             charges = statics[job.name]["charges"].setdefault(key[1], {"rise": [], "fall": []})
@@ -301,8 +302,10 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
             statics[cell]["pins"][pin] = capacitance_figures(charges, f"{cell} {pin}")
     for job, (index, edge, number), row, values, title in screen_results:
         found = energy_module.row_energies(job.discovery, corner.vdd, row, values, statics[job.name]["leakage"], title)
-        if found[0][2] != found[1][2]:
-            raise MeasurementError(f"{title}: {found[0][2]} and {found[1][2]} outputs switch at the two screening points")
+        if len({count for _, _, count in found}) != 1:
+            raise MeasurementError(f"{title}: {' and '.join(str(count) for _, _, count in found)} outputs switch"
+                                   " at the screening points")
+        # energy is screened at the two table ends, the first two screening points
         screened_energy[job.name].setdefault((index, edge), {})[number] = (found[0][0], found[1][0])
         shared_count[job.name].setdefault((index, edge), set()).add(found[0][2])
 

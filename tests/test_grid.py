@@ -1,6 +1,8 @@
 import pytest
 
-from glean.measure.grid import centres, curvature, first_cells, midpoint, misses, refine, worst_at, split_axis, tables
+from glean.measure.grid import (
+    centres, curvature, first_cells, midpoint, misses, refine, slowest_at, slowest_vectors, split_axis, tables,
+)
 from glean.measure.timing import MeasurementError
 
 PS = 1e-12
@@ -49,16 +51,37 @@ def test_only_the_cells_asked_for_are_checked():
     assert misses("rise", {0: bumped(centre, 0.5)}, SLEWS, LOADS, [(0, 0), (1, 1)], "plane") == []
 
 
-def test_tables_take_the_largest_delay_and_transition_apart():
+def test_each_entry_holds_the_slowest_state_and_its_own_transition():
+    # the delays cross between the two loads; the slower state has the smaller transition at both
     first = {(1.0, 1.0): (2.0, 10.0), (1.0, 2.0): (3.0, 40.0)}
     second = {(1.0, 1.0): (1.0, 20.0), (1.0, 2.0): (4.0, 30.0)}
-    assert tables({0: first, 1: second}, [1.0], [1.0, 2.0], "t") == ([[2.0, 4.0]], [[20.0, 40.0]])
-    assert tables({0: second, 1: first}, [1.0], [1.0, 2.0], "t") == ([[2.0, 4.0]], [[20.0, 40.0]])
+    assert tables({0: first, 1: second}, [1.0], [1.0, 2.0], "t") == ([[2.0, 4.0]], [[10.0, 30.0]])
+    assert tables({0: second, 1: first}, [1.0], [1.0, 2.0], "t") == ([[2.0, 4.0]], [[10.0, 30.0]])
+    assert slowest_vectors({0: first, 1: second}, [1.0], [1.0, 2.0], "t") == [[0, 1]]
+    assert slowest_vectors({0: second, 1: first}, [1.0], [1.0, 2.0], "t") == [[1, 0]]
+
+
+def test_equal_delays_take_the_larger_transition_in_both_orders():
+    first = {(1.0, 1.0): (2.0, 10.0)}
+    second = {(1.0, 1.0): (2.0, 12.0)}
+    assert tables({0: first, 1: second}, [1.0], [1.0], "t") == ([[2.0]], [[12.0]])
+    assert tables({0: second, 1: first}, [1.0], [1.0], "t") == ([[2.0]], [[12.0]])
+
+
+def test_a_centre_is_judged_against_the_slowest_state_there():
+    # the slower state at the centre has the larger transition, which the table of the other misses
+    slews, loads = [1.0, 3.0], [1.0, 3.0]
+    fast = {(s, c): (100.0, 50.0) for s in slews for c in loads}
+    fast[(2.0, 2.0)] = (100.0, 50.0)
+    slow = {point: (90.0, 60.0) for point in fast}
+    slow[(2.0, 2.0)] = (101.0, 60.0)
+    found = misses("rise", {0: fast, 1: slow}, slews, loads, None, "t")
+    assert [(miss.table, miss.interpolated, miss.simulated) for miss in found] == [("transition", 50.0, 60.0)]
 
 
 def test_a_missing_point_fails():
     with pytest.raises(MeasurementError):
-        worst_at({0: {(1.0, 1.0): (2.0, 20.0)}}, (1.0, 2.0), "t")
+        slowest_at({0: {(1.0, 1.0): (2.0, 20.0)}}, (1.0, 2.0), "t")
 
 
 def test_curvature_of_a_parabola():

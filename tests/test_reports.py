@@ -264,7 +264,8 @@ def timing_record():
                 "pin": "Q", "related_pin": "GATE_N", "timing_type": "falling_edge", "timing_sense": "non_unate",
                 "when": "", "sdf_cond": "", "index_1": [10e-12, 30e-12, 40e-12, 50e-12], "index_2": list(LOADS),
                 "cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table,
-                "screening": {"fall": {"0": [100e-12, 300e-12], "1": [103e-12, 290e-12]}, "fall_chosen": [0]},
+                "screening": {"fall": {"0": [[100e-12, 40e-12], [300e-12, 90e-12]], "1": [[103e-12, 41e-12], [290e-12, 95e-12]]},
+                              "fall_chosen": [0]},
                 "centres": {
                     "rise": {"checked": 4, "worst_excess": 0.4, "worst_at": ["delay", 20e-12, 2e-15]},
                     "fall": {"checked": 6, "worst_excess": 0.7, "worst_at": ["transition", 40e-12, 4e-15]},
@@ -274,7 +275,8 @@ def timing_record():
                 "pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "timing_sense": "positive_unate",
                 "when": "D", "sdf_cond": "D == 1'b1", "index_1": list(SLEWS), "index_2": list(LOADS),
                 "cell_fall": table, "fall_transition": table,
-                "screening": {"fall": {"0": [50e-12, 80e-12], "1": [60e-12, 95e-12], "2": [58e-12, 90e-12]},
+                "screening": {"fall": {"0": [[50e-12, 9e-12], [80e-12, 9e-12]], "1": [[60e-12, 9e-12], [95e-12, 9e-12]],
+                                       "2": [[58e-12, 9e-12], [90e-12, 9e-12]]},
                               "fall_chosen": [1]},
                 "centres": {"fall": {"checked": 0, "worst_excess": None, "worst_at": None}},
             },
@@ -334,7 +336,7 @@ def test_timing_report_shows_groups_left_out_and_map(tmp_path):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_spread_is_largest_less_smallest_in_either_order(tmp_path, order):
     record = timing_record()
-    pairs = [[120e-12, 400e-12], [100e-12, 450e-12]]
+    pairs = [[[120e-12, 30e-12], [400e-12, 90e-12]], [[100e-12, 35e-12], [450e-12, 80e-12]]]
     record["timing"][0]["screening"]["fall"] = {str(number): pairs[index] for number, index in enumerate(order)}
     write_timing(tmp_path, record)
     row = table_rows(timing_report(tmp_path, "tt", kit_grid), f"## {CELL}")[0]

@@ -83,28 +83,56 @@ def test_conditions_name_both_levels():
     assert conditions("SCE") == [(1, "SCE", "SCE == 1'b1"), (0, "!SCE", "SCE == 1'b0")]
 
 
+def pairs(*delays, transition=50 * PS):
+    """(delay, transition) at each screening point, with one transition throughout."""
+    return [(delay, transition) for delay in delays]
+
+
 def test_screening_slowest_in_both_orders():
-    assert slowest({0: (100 * PS, 200 * PS), 1: (150 * PS, 250 * PS)}) == [1]
-    assert slowest({0: (150 * PS, 250 * PS), 1: (100 * PS, 200 * PS)}) == [0]
+    assert slowest({0: pairs(100 * PS, 200 * PS), 1: pairs(150 * PS, 250 * PS)}) == [1]
+    assert slowest({0: pairs(150 * PS, 250 * PS), 1: pairs(100 * PS, 200 * PS)}) == [0]
 
 
 def test_screening_keeps_both_when_order_changes():
-    assert slowest({0: (100 * PS, 300 * PS), 1: (150 * PS, 250 * PS)}) == [0, 1]
-    assert slowest({0: (150 * PS, 250 * PS), 1: (100 * PS, 300 * PS)}) == [0, 1]
+    assert slowest({0: pairs(100 * PS, 300 * PS), 1: pairs(150 * PS, 250 * PS)}) == [0, 1]
+    assert slowest({0: pairs(150 * PS, 250 * PS), 1: pairs(100 * PS, 300 * PS)}) == [0, 1]
 
 
 def test_screening_change_of_order_just_past_a_tenth_of_the_bound():
     # at 1 ns the bound is 50 ps, so the second vector counts from 5 ps up
-    assert slowest({0: (150 * PS, 1000 * PS), 1: (100 * PS, 1004.9 * PS)}) == [0]
-    assert slowest({0: (150 * PS, 1000 * PS), 1: (100 * PS, 1005.1 * PS)}) == [0, 1]
-    assert slowest({0: (100 * PS, 1005.1 * PS), 1: (150 * PS, 1000 * PS)}) == [0, 1]
+    assert slowest({0: pairs(150 * PS, 1000 * PS), 1: pairs(100 * PS, 1004.9 * PS)}) == [0]
+    assert slowest({0: pairs(150 * PS, 1000 * PS), 1: pairs(100 * PS, 1005.1 * PS)}) == [0, 1]
+    assert slowest({0: pairs(100 * PS, 1005.1 * PS), 1: pairs(150 * PS, 1000 * PS)}) == [0, 1]
+
+
+def test_order_that_changes_at_an_inner_point_only():
+    # the closed latch of sg13g2_dllrq_1: slower only at the third point
+    first = pairs(62.7 * PS, 1069 * PS, 300 * PS)
+    second = pairs(62.3 * PS, 1065 * PS, 320 * PS)
+    assert slowest({0: first, 1: second}) == [0, 1]
+    assert slowest({0: second, 1: first}) == [0, 1]
+    assert slowest({0: first[:2], 1: second[:2]}) == [0]
+
+
+def test_a_slowest_state_with_another_transition_is_kept():
+    # the first vector is kept at the first point; the second is slowest at the second point by 0.2 ps,
+    # within a tenth of the bound in delay, and at 80 ps a tenth of the transition bound is 0.4 ps
+    for transition, kept in ((80.41, [0, 1]), (80.39, [0])):
+        first = [(200.5 * PS, 60 * PS), (400 * PS, transition * PS)]
+        second = [(200 * PS, 61 * PS), (400.2 * PS, 80 * PS)]
+        assert slowest({0: first, 1: second}) == kept
+        assert slowest({0: second, 1: first}) == [1 - number for number in reversed(kept)]
 
 
 def test_screening_without_vectors_fails():
     with pytest.raises(MeasurementError):
         slowest({})
     with pytest.raises(MeasurementError):
-        slowest({0: (1 * PS,)})
+        slowest({0: pairs(1 * PS)})
+    with pytest.raises(MeasurementError):
+        slowest({0: pairs(1 * PS, 2 * PS), 1: pairs(1 * PS, 2 * PS, 3 * PS)})
+    with pytest.raises(MeasurementError):
+        slowest({0: [(1 * PS,), (2 * PS,)]})
 
 
 from types import SimpleNamespace
@@ -144,7 +172,8 @@ def plan_of(screened, vectors):
 
 def test_plan_keeps_the_other_control_out_of_the_arc_without_when():
     vectors = [preset_vector(1, 0), preset_vector(1, 1), preset_vector(0, 0), preset_vector(0, 1)]
-    screened = {0: (100 * PS, 500 * PS), 1: (101 * PS, 501 * PS), 2: (300 * PS, 900 * PS), 3: (301 * PS, 901 * PS)}
+    screened = {0: pairs(100 * PS, 500 * PS), 1: pairs(101 * PS, 501 * PS), 2: pairs(300 * PS, 900 * PS),
+                3: pairs(301 * PS, 901 * PS)}
     plan = plan_of(screened, vectors)
     assert plan["split_pin"] is None
     assert plan["groups"] == [("", "", {"fall": [1]}), ("!R", "R == 1'b0", {"fall": [3]})]
@@ -152,7 +181,7 @@ def test_plan_keeps_the_other_control_out_of_the_arc_without_when():
 
 def test_plan_splits_normal_mode_by_a_side_pin():
     vectors = [preset_vector(1, 0), preset_vector(1, 1), preset_vector(0, 0)]
-    screened = {0: (100 * PS, 500 * PS), 1: (150 * PS, 600 * PS), 2: (300 * PS, 900 * PS)}
+    screened = {0: pairs(100 * PS, 500 * PS), 1: pairs(150 * PS, 600 * PS), 2: pairs(300 * PS, 900 * PS)}
     plan = plan_of(screened, vectors)
     assert plan["split_pin"] == "A"
     assert plan["groups"] == [

@@ -263,11 +263,12 @@ def _group_tables(path, cell, kind, types, attributes):
 
 
 def cell_tables(path, cell, types):
-    """Tables of the given types in a cell's timing groups, with their indices and values as rows in the
-    library's own units; a one-dimensional table is a column of rows of one."""
+    """Tables of the given types in a cell's timing groups, with their related pin, timing type, when,
+    indices and values as rows in the library's own units; a one-dimensional table is a column of rows of one."""
     return _group_tables(path, cell, "timing", types, {
         "related_pin": lambda group: group.require("related_pin"),
         "timing_type": lambda group: group.value("timing_type", "combinational"),
+        "when": lambda group: group.value("when", ""),
     })
 
 

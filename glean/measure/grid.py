@@ -43,22 +43,39 @@ def first_cells(slews, loads):
     return sorted(along_load | along_slew)
 
 
-def worst_at(maps, point, label):
-    """Largest delay and largest transition over the vectors at a point."""
+def slowest_at(maps, point, label):
+    """Delay and transition at a point of the vector whose delay is the largest there.
+
+    The transition is that vector's own, so a delay table and its transition table hold one
+    side state at every entry. Of equal delays the larger transition is taken.
+    """
     values = []
     for number, points in sorted(maps.items()):
         if point not in points:
             raise MeasurementError(f"{label}: vector {number} has no result at slew {point[0]:g} s, load {point[1]:g} F")
-        values.append(points[point])
-    return max(value[0] for value in values), max(value[1] for value in values)
+        values.append(tuple(points[point][:2]))
+    return max(values)
+
+
+def slowest_vectors(maps, slews, loads, label):
+    """The vector whose delay is the largest at every grid point, as rows over slews."""
+    rows = []
+    for slew in slews:
+        row = []
+        for load in loads:
+            delay, transition = slowest_at(maps, (slew, load), label)
+            row.append(min(number for number, points in sorted(maps.items())
+                           if tuple(points[(slew, load)][:2]) == (delay, transition)))
+        rows.append(row)
+    return rows
 
 
 def tables(maps, slews, loads, label):
-    """Delay and transition tables, each the worst over the vectors at every grid point."""
+    """Delay and transition tables, each entry from the vector whose delay is the largest at that grid point."""
     delay = []
     transition = []
     for slew in slews:
-        row = [worst_at(maps, (slew, load), label) for load in loads]
+        row = [slowest_at(maps, (slew, load), label) for load in loads]
         delay.append([value[0] for value in row])
         transition.append([value[1] for value in row])
     return delay, transition
@@ -69,7 +86,7 @@ def deviations(edge, maps, slews, loads, cells, label):
     delay, transition = tables(maps, slews, loads, label)
     found = []
     for cell, point in centres(slews, loads, cells):
-        simulated = worst_at(maps, point, label)
+        simulated = slowest_at(maps, point, label)
         for name, values, value in (("delay", delay, simulated[0]), ("transition", transition, simulated[1])):
             found.append(Miss(edge, name, cell, point, lookup(slews, loads, values, *point), value))
     return found

@@ -25,32 +25,56 @@ def arc_groups(discovery):
                 yield index, edge, vectors
 
 
-def slowest(screened):
-    """Vectors to characterise in full, from delays at the smallest and largest points.
+def screening_points(slews, loads):
+    """Grid points at which the side states of an arc edge are screened, as (slew, load).
 
-    screened maps a vector key to (delay at the smallest point, delay at the largest point).
-    The slowest at the smallest point is kept, and the slowest at the largest point too where
-    the order changes by more than a tenth of the bound there.
+    Both table ends come first, so the energy screening of the power step reads them as before,
+    then the other two corners and the middle entry, where the slowest side state of
+    sg13g2_dllrq_1 RESET_B to Q and of sg13g2_lgcp_1 CLK to GCLK differs from the ends'.
+    """
+    last_slew, last_load = len(slews) - 1, len(loads) - 1
+    picks = [(0, 0), (last_slew, last_load), (0, last_load), (last_slew, 0), (last_slew // 2, last_load // 2)]
+    points = []
+    for i, j in picks:
+        if (slews[i], loads[j]) not in points:
+            points.append((slews[i], loads[j]))
+    return points
+
+
+def slowest(screened):
+    """Vectors to characterise in full, from (delay, transition) at each screening point.
+
+    screened maps a vector key to a sequence of (delay, transition), one for each screening
+    point in the same order. At each point in turn the vector with the largest delay there is
+    kept, unless a vector kept already comes within a tenth of the bound of it in both delay and
+    transition at that point, so every entry can take the slowest state's own transition.
     """
     if not screened:
         raise MeasurementError("no side vector to screen")
-    for key, delays in screened.items():
-        if len(delays) != 2:
-            raise MeasurementError(f"screening of vector {key} gives {len(delays)} delays, not 2")
-    small = max(screened, key=lambda key: (screened[key][0], key))
-    large = max(screened, key=lambda key: (screened[key][1], key))
-    if excess(screened[large][1], screened[small][1]) <= CHOICE_SHARE:
-        return [small]
-    return sorted({small, large})
+    counts = {len(values) for values in screened.values()}
+    if len(counts) != 1 or min(counts) < 2:
+        raise MeasurementError(f"screening gives {sorted(counts)} points per vector, not one count of 2 or more")
+    for key, values in screened.items():
+        if any(len(value) != 2 for value in values):
+            raise MeasurementError(f"screening of vector {key} is not (delay, transition) at every point")
+    kept = []
+    for point in range(counts.pop()):
+        top = max(screened, key=lambda key: (*screened[key][point], key))
+        delay, transition = screened[top][point]
+        if any(excess(delay, screened[key][point][0]) <= CHOICE_SHARE
+               and excess(transition, screened[key][point][1]) <= CHOICE_SHARE for key in kept):
+            continue
+        kept.append(top)
+    return sorted(kept)
 
 
 def split_pin(edges):
     """The side pin whose two levels separate an arc's side states in delay, or None.
 
-    edges maps an output edge to {vector number: (side levels, (delay at the smallest
-    point, delay at the largest point))}. A pin is a candidate where it takes both
-    levels among the vectors of one edge. It distinguishes where the slowest vectors
-    of its two levels differ by more than the bound at either point. Of the pins that
+    edges maps an output edge to {vector number: (side levels, delays)}, the delays being
+    one for each screening point, in the same order for every vector. A pin is a candidate
+    where it takes both levels among the vectors of one edge. It distinguishes where the
+    slowest vectors of its two levels differ by more than the bound at any screening point. Of the pins that
     distinguish, the one that leaves the least spread inside its levels is taken, so
     a pin that only follows the output's new value loses to the pin that causes the
     difference.
@@ -58,11 +82,14 @@ def split_pin(edges):
     if not edges:
         raise MeasurementError("no screened vector to split")
     pins = set()
+    counts = set()
     for vectors in edges.values():
         for side, delays in vectors.values():
-            if len(delays) != 2:
-                raise MeasurementError(f"screening gives {len(delays)} delays, not 2")
+            counts.add(len(delays))
             pins.update(side)
+    if len(counts) != 1 or min(counts) < 2:
+        raise MeasurementError(f"screening gives {sorted(counts)} delays per vector, not one count of 2 or more")
+    ends = range(counts.pop())
     candidates = []
     for pin in sorted(pins):
         between = 0.0
@@ -74,11 +101,11 @@ def split_pin(edges):
                     raise MeasurementError(f"a side vector has no level for {pin}")
                 levels.setdefault(side[pin], []).append(delays)
             for group in levels.values():
-                for end in (0, 1):
+                for end in ends:
                     values = [delays[end] for delays in group]
                     within = max(within, excess(max(values), min(values)))
             if len(levels) == 2:
-                for end in (0, 1):
+                for end in ends:
                     slowest = [max(delays[end] for delays in group) for group in levels.values()]
                     between = max(between, excess(*slowest))
         if between > 1.0:
