@@ -58,8 +58,8 @@ First review
    * - 9
      - The RESET_B to Q_N arc of sg13g2_dfrbp_2 spreads 327 to 359 ps across side states, so a table from one side vector misses the slowest-side-state rule by 32 ps.
      - check cannot pass
-     - Screen every side vector at the smallest and largest grid points, characterise the slowest, and both where the order changes.
-     - ``tests/test_screening.py`` (screening in both orders, with the order changing, and just past a tenth of the bound), and the ``arcs`` check of ``signoff run`` on the arcs with several side states
+     - Screen every side vector at the smallest and largest grid points, characterise the slowest, and both where the order changes. Two ends proved too few where the slowest state changes inside a table (the clear arc of sg13g2_dllrq_1), so the other two corners and the middle entry are screened too, a state is kept where it is the slowest at any of them unless a kept state is within a tenth of the bound in delay and transition, and every entry takes the slowest kept state's delay with that state's own transition.
+     - ``tests/test_screening.py`` (screening in both orders, with the order changing, at an inner point only, with another transition, and just past a tenth of the bound), ``tests/test_grid.py`` (delays that cross between two grid points, in both orders), ``tests/test_drawn_points.py`` (the point of sg13g2_dllrq_1 run directly on the kit's netlist), and the ``arcs`` check of ``signoff run`` on the arcs with several side states
    * - 10
      - A fault build that reruns a whole cell and checks every cell pushes the sign-off step past its budget on 2 cores.
      - blocks the release

@@ -167,7 +167,7 @@ Each deck instance receives its own input sources and its own supply. The measur
    * - output transition
      - output at 20% to 80%, or 80% to 20%; the output must end within 10% of its rail when the deck ends
    * - slowest side state
-     - every side vector of an arc and output direction is simulated at the smallest and at the largest grid point; the slowest at the smallest point is characterised in full, and the slowest at the largest point too where it is slower there by more than a tenth of the bound between points; each entry then takes the largest delay and the largest transition of the vectors characterised
+     - every side vector of an arc and output direction is simulated at five grid points: the smallest and the largest, the other two corners and the middle entry; at each point in turn the slowest vector there is characterised in full, unless one already kept comes within a tenth of the bound between points of it in both delay and transition; each entry then takes the delay of the vector characterised that is slowest at that entry and that vector's own transition
    * - pin capacitance
      - the charge drawn from the pin's source over a ramp at the smallest transition index and 1 ns after it, divided by VDD, in every reachable state; ``rise_capacitance`` and ``fall_capacitance`` are the means with their ranges, ``capacitance`` the mean of the two
    * - leakage
@@ -176,7 +176,9 @@ Each deck instance receives its own input sources and its own supply. The measur
 Side states and ``when``
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The arc without ``when`` describes normal mode, in which no other clear or preset is active, and it is always written, from the slowest side state. Where the screening shows that the levels of one side pin separate the side states of normal mode, the arc is also written once for each level, with ``when`` and ``sdf_cond`` (``SCE == 1'b1``), each from the slowest side state at that level. A pin separates the states where the slowest delays of its two levels differ by more than the bound between points (5% or 2 ps) at either screening point, for either output direction. Of the pins that do, the one that leaves the least spread inside its levels is taken, so a pin that only follows the output's new value loses to the pin that causes the difference. One pin is taken for each arc.
+The arc without ``when`` describes normal mode, in which no other clear or preset is active, and it is always written, from the slowest side state. Where the screening shows that the levels of one side pin separate the side states of normal mode, the arc is also written once for each level, with ``when`` and ``sdf_cond`` (``SCE == 1'b1``), each from the slowest side state at that level. A pin separates the states where the slowest delays of its two levels differ by more than the bound between points (5% or 2 ps) at any screening point, for either output direction. Of the pins that do, the one that leaves the least spread inside its levels is taken, so a pin that only follows the output's new value loses to the pin that causes the difference. One pin is taken for each arc.
+
+A delay table and its transition table hold one side state at every entry: the state whose delay is the largest there, with its own transition. Where two states' delays cross inside a table, the entries on either side of the crossing come from different states, and a transition table can step where the slower state changes. Screening at the two table ends alone missed such a change in the clear arc of sg13g2_dllrq_1, where the closed latch (D and GATE_N high) is the slowest at 981.1 ps and 4.85 fF although the open latch is the slowest at both ends; its fall transition there is 56.4 ps against the open latch's 51.2 ps. The three other corners and the middle entry are screened since.
 
 Side states in which another clear or preset is active are not normal mode. They are written as a group of their own whose ``when`` is that control's condition (``!RESET_B`` for SET_B of sg13g2_sdfbbp_1, where both set Q and Q_N to the ``clear_preset_var`` values), and they never enter the arc without ``when``.
 
@@ -215,7 +217,7 @@ The energy of an output event comes from the same delay decks as its delay and t
 
 A falling output discharges its load into VSS and draws nothing from VDD for it, so only a rising output's load is taken off. The energy that the input source spends on the pin capacitance never passes through VDD and is in neither figure. The tables are on the kit's 7 by 7 power template, with the cell's own load index, in pJ (the header's voltage unit times its capacitance unit), and the inserted midpoints of the delay tables are not used.
 
-Every side state of an output pin and related pin is screened for energy at the smallest and the largest grid point in the same screening decks as for delay. States whose energies agree within 5% or 1 fJ, the larger, at both points share one measured table, which belongs to the first of them, taking the states that timing characterises anyway first. Where the states of an output edge do not all agree, an ``internal_power`` group with ``when`` is written for every state, and the group without ``when`` carries the mean over the states. Otherwise the group without ``when`` is the only one. The ``when`` of a state is the arc's condition, or the levels of its side pins where the arc has none. A representative that timing does not characterise is run on the kit's grid only.
+Every side state of an output pin and related pin is screened for energy at the smallest and the largest grid point, the first two points of the same screening decks as for delay. States whose energies agree within 5% or 1 fJ, the larger, at both points share one measured table, which belongs to the first of them, taking the states that timing characterises anyway first. Where the states of an output edge do not all agree, an ``internal_power`` group with ``when`` is written for every state, and the group without ``when`` carries the mean over the states. Otherwise the group without ``when`` is the only one. The ``when`` of a state is the arc's condition, or the levels of its side pins where the arc has none. A representative that timing does not characterise is run on the kit's grid only.
 
 ``glean check power`` interpolates every ``internal_power`` table of the built library at two points off the grid in both axes, one inside an interior grid cell and one in the last interval, and compares each with direct runs of the same event on decks that include the kit's SPICE file as shipped. The bound is 5% or 1 fJ, the larger. The check reads nothing from the characterisation results, so it judges cells taken from the committed library as well as fresh ones. The states behind a table come from the discovery file. A table with ``when`` holds the one side state of its edge whose ``when`` is the same, and the table without ``when`` holds every side state of its edge. Each table must match at least one state, a ``when`` must match exactly one, and every pin, related pin and edge that moves an output must have a table without ``when``. The leakage taken off over each event window comes from the cell's own ``leakage_power`` groups in the library, so a cell without them fails. The table value times the number of outputs that switch in the direct runs is compared with the whole event's energy, averaged over the table's states, and every state of a table must switch the same number of outputs at both points. Where a table holds a single state, or the pin has no group with ``when``, every state is also compared alone, so every state that was merged into another is run directly. A table that misses stands in ``signoff/pending`` as ``project:power-check:CELL/PIN/RELATED/WHEN/EDGE`` with its error, and the check fails on a miss that is not listed and on a listed row that passes.
 

@@ -7,7 +7,9 @@ from glean import kit
 from glean.context import confirmed_cell, corner_setup
 from glean.liberty.header import cell_indices
 from glean.measure import energy as energy_module
-from glean.measure.grid import centres, checked_cells, deviations, first_cells, misses, refine, split_axis, tables
+from glean.measure.grid import (
+    centres, checked_cells, deviations, first_cells, misses, refine, slowest_vectors, split_axis, tables,
+)
 from glean.measure.sides import arc_groups, conditions, screening_points, slowest, split_pin
 from glean.measure.static import (
     capacitance_deck, capacitance_figures, capacitance_values, leakage_deck, read_leakage,
@@ -496,6 +498,10 @@ def cell_record(job, plans, screened, vectors, grids, statics, corner):
                         str(number): list(values) for number, values in sorted(screened[(index, edge)].items())
                     }
                     group["screening"][edge + "_chosen"] = chosen[edge]
+                    slowest_rows = slowest_vectors(maps, grid.slews, grid.loads, job.label(index, edge, when or "no when"))
+                    group["screening"][edge + "_slowest"] = {
+                        str(number): sum(row.count(number) for row in slowest_rows) for number in chosen[edge]
+                    }
             timing.append(group)
 
     record = {

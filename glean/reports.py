@@ -300,7 +300,10 @@ def timing_report(build, corner, grid_of=None):
         "An arc edge with more than one side vector is screened at the smallest and the largest grid point, the other"
         " two corners and the middle entry, in that order, and the spread is the largest minus the smallest of the"
         " screened delays at each. An edge with a single side vector is"
-        " not screened and that vector is characterised. A group with when shows the screening of every side vector"
+        " not screened and that vector is characterised. The characterised side vectors of a screened edge are run"
+        " on the whole grid, each followed by the count of table entries at which its delay is the largest, which"
+        " gives that entry both its delay and its transition. A group with when shows the screening of every side"
+        " vector"
         " of its arc edge, not only of those at its level. Midpoints count the index values that the kit grid lacks."
         " The centre excess is the larger of the delay and transition miss of bilinear interpolation at a cell"
         " centre, as a share of the bound (5 % of the ngspice value or 2 ps, whichever is larger).",
@@ -400,7 +403,8 @@ def group_row(group, grid):
         missing = [name for name in EDGE_TABLES[edge] if name not in group]
         if missing:
             raise ValueError(f"{arc_name(group)}: the {edge} edge has no {', '.join(missing)} table")
-    unknown = [key for key in group["screening"] if key.removesuffix("_chosen") not in edges]
+    unknown = [key for key in group["screening"]
+               if key.removesuffix("_chosen").removesuffix("_slowest") not in edges]
     if unknown:
         raise ValueError(f"{arc_name(group)}: screening of an edge without tables ({', '.join(unknown)})")
 
@@ -414,7 +418,9 @@ def group_row(group, grid):
         else:
             screened.append(f"{edge} {len(vectors)}")
             spread.append(f"{edge} " + " / ".join(f"{value * 1e12:.2f}" for value in spreads(vectors)))
-            chosen.append(f"{edge} " + " ".join(f"v{number}" for number in group["screening"][edge + "_chosen"]))
+            entries = group["screening"][edge + "_slowest"]
+            chosen.append(f"{edge} " + ", ".join(f"v{number} ({entries[str(number)]})"
+                                                  for number in group["screening"][edge + "_chosen"]))
         checked.append(f"{edge} {group['centres'][edge]['checked']}")
 
     results = [(group["centres"][edge]["worst_excess"], edge) for edge in edges]

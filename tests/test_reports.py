@@ -265,7 +265,7 @@ def timing_record():
                 "when": "", "sdf_cond": "", "index_1": [10e-12, 30e-12, 40e-12, 50e-12], "index_2": list(LOADS),
                 "cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table,
                 "screening": {"fall": {"0": [[100e-12, 40e-12], [300e-12, 90e-12]], "1": [[103e-12, 41e-12], [290e-12, 95e-12]]},
-                              "fall_chosen": [0]},
+                              "fall_chosen": [0], "fall_slowest": {"0": 12}},
                 "centres": {
                     "rise": {"checked": 4, "worst_excess": 0.4, "worst_at": ["delay", 20e-12, 2e-15]},
                     "fall": {"checked": 6, "worst_excess": 0.7, "worst_at": ["transition", 40e-12, 4e-15]},
@@ -277,7 +277,7 @@ def timing_record():
                 "cell_fall": table, "fall_transition": table,
                 "screening": {"fall": {"0": [[50e-12, 9e-12], [80e-12, 9e-12]], "1": [[60e-12, 9e-12], [95e-12, 9e-12]],
                                        "2": [[58e-12, 9e-12], [90e-12, 9e-12]]},
-                              "fall_chosen": [1]},
+                              "fall_chosen": [1], "fall_slowest": {"1": 9}},
                 "centres": {"fall": {"checked": 0, "worst_excess": None, "worst_at": None}},
             },
         ],
@@ -319,8 +319,8 @@ def test_timing_report_shows_groups_left_out_and_map(tmp_path):
     assert "and the records of the cells it lists (`sg13g2_dllrq_1.json`)." in text
     assert table_rows(text, f"## {CELL}") == [
         "| GATE_N -> Q | falling_edge | none | rise none, fall 2 | rise none, fall 3.00 / 10.00 | rise the only one,"
-        " fall v0 | 4 x 3 | 1 / 0 | rise 4, fall 6 | 70 % | fall transition at 40.0 ps, 4.0 fF |",
-        "| RESET_B -> Q | clear | D | fall 3 | fall 10.00 / 15.00 | fall v1 | 3 x 3 | 0 / 0 | fall 0 | none checked |  |",
+        " fall v0 (12) | 4 x 3 | 1 / 0 | rise 4, fall 6 | 70 % | fall transition at 40.0 ps, 4.0 fF |",
+        "| RESET_B -> Q | clear | D | fall 3 | fall 10.00 / 15.00 | fall v1 (9) | 3 x 3 | 0 / 0 | fall 0 | none checked |  |",
     ]
     assert table_rows(text, "## Groups left out") == [
         "| sg13g2_dllrq_1 | RESET_B -> Q | !D | fall | delay | 40.0 | 2.0 | 110.00 | 100.00 | +10.00 | +10.0 % |",

@@ -188,3 +188,12 @@ def test_plan_splits_normal_mode_by_a_side_pin():
         ("", "", {"fall": [1]}), ("A", "A == 1'b1", {"fall": [1]}), ("!A", "A == 1'b0", {"fall": [0]}),
         ("!R", "R == 1'b0", {"fall": [2]}),
     ]
+
+
+def test_split_by_a_difference_at_an_inner_point_only():
+    assert split_pin({"rise": {0: ({"A": 0}, (100 * PS, 900 * PS, 300 * PS)),
+                               1: ({"A": 1}, (100 * PS, 900 * PS, 330 * PS))}}) == "A"
+    assert split_pin({"rise": {0: ({"A": 0}, (100 * PS, 900 * PS, 300 * PS)),
+                               1: ({"A": 1}, (100 * PS, 900 * PS, 310 * PS))}}) is None
+    with pytest.raises(MeasurementError):
+        split_pin({"rise": {0: ({"A": 0}, (100 * PS, 900 * PS, 300 * PS)), 1: ({"A": 1}, (100 * PS, 900 * PS))}})
