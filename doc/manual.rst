@@ -178,7 +178,7 @@ Side states and ``when``
 
 The arc without ``when`` describes normal mode, in which no other clear or preset is active, and it is always written, from the slowest side state. Where the screening shows that the levels of one side pin separate the side states of normal mode, the arc is also written once for each level, with ``when`` and ``sdf_cond`` (``SCE == 1'b1``), each from the slowest side state at that level. A pin separates the states where the slowest delays of its two levels differ by more than the bound between points (5% or 2 ps) at any screening point, for either output direction. Of the pins that do, the one that leaves the least spread inside its levels is taken, so a pin that only follows the output's new value loses to the pin that causes the difference. One pin is taken for each arc.
 
-A delay table and its transition table hold one side state at every entry: the state whose delay is the largest there, with its own transition. Where two states' delays cross inside a table, the entries on either side of the crossing come from different states, and a transition table can step where the slower state changes. Screening at the two table ends alone missed such a change in the clear arc of sg13g2_dllrq_1, where the closed latch (D and GATE_N high) is the slowest at 981.1 ps and 4.85 fF although the open latch is the slowest at both ends; its fall transition there is 56.4 ps against the open latch's 51.2 ps. The three other corners and the middle entry are screened since.
+A delay table and its transition table hold one side state at every entry: the state whose delay is the largest there, with its own transition. Where two states' delays cross inside a table, the entries on either side of the crossing come from different states, and the transition steps where the slower state changes. No bilinear table can follow such a step, so in a grid cell whose corners have different slowest states, and whose centre's slowest state is one of them, a centre transition between those states' own transitions there is taken as met (see Between grid points). Screening at the two table ends alone missed such a change in the clear arc of sg13g2_dllrq_1, where the closed latch (D and GATE_N high) is the slowest at 981.1 ps and 4.85 fF although the open latch is the slowest at both ends; its fall transition there is 56.4 ps against the open latch's 51.2 ps. The three other corners and the middle entry are screened since.
 
 Side states in which another clear or preset is active are not normal mode. They are written as a group of their own whose ``when`` is that control's condition (``!RESET_B`` for SET_B of sg13g2_sdfbbp_1, where both set Q and Q_N to the ``clear_preset_var`` values), and they never enter the arc without ``when``.
 
@@ -189,7 +189,7 @@ Between grid points
 
 Each timing group is checked between grid points by simulating cell centres (the arithmetic midpoints of both axes) and comparing them with the bilinear interpolation of ``glean/liberty/table.py``, which follows OpenSTA's lookup. The first check runs the centres along the first load interval and along the last slew interval. A run of every centre of the six cells at tt (``glean characterize --every-centre``, ``doc/reports/interpolation_tt.md``) found misses of up to 2.5 times the bound in the first load interval of the kit's grid and at most a third of the bound in every other cell, with the largest miss of each load interval in its last slew interval.
 
-Where a centre misses half the bound between points (2.5% or 1 ps) for delay or transition, the midpoint of one axis is added to the arc's index, on the axis whose second difference over the cell predicts the larger straight-line error. The other half of the bound is left for side states and for the difference between two simulations. The new row or column is simulated for every characterised vector of the arc, and the parts of the missed cells are checked again. After six rounds a group with a centre past the whole bound is left out of the library, and ``glean characterize`` prints it with the table value and the ngspice value. The added points belong to that arc's tables only, so they get their own template.
+Where a centre misses half the bound between points (2.5% or 1 ps) for delay or transition (for the transition of a cell in which the slowest side state changes, the distance to the nearest of the corner states' transitions), the midpoint of one axis is added to the arc's index, on the axis whose second difference over the cell predicts the larger straight-line error. The other half of the bound is left for side states and for the difference between two simulations. The new row or column is simulated for every characterised vector of the arc, and the parts of the missed cells are checked again. After six rounds a group with a centre past the whole bound is left out of the library, and ``glean characterize`` prints it with the table value and the ngspice value. The added points belong to that arc's tables only, so they get their own template.
 
 Decks and run cost
 ~~~~~~~~~~~~~~~~~~

@@ -1,7 +1,8 @@
 import pytest
 
 from glean.measure.grid import (
-    centres, curvature, first_cells, midpoint, misses, refine, slowest_at, slowest_vectors, split_axis, tables,
+    centres, curvature, deviations, first_cells, midpoint, misses, refine, slowest_at, slowest_vectors, split_axis,
+    tables,
 )
 from glean.measure.timing import MeasurementError
 
@@ -77,6 +78,33 @@ def test_a_centre_is_judged_against_the_slowest_state_there():
     slow[(2.0, 2.0)] = (101.0, 60.0)
     found = misses("rise", {0: fast, 1: slow}, slews, loads, None, "t")
     assert [(miss.table, miss.interpolated, miss.simulated) for miss in found] == [("transition", 50.0, 60.0)]
+
+
+def crossing_cell(centre_first, centre_second):
+    """Two states on one cell whose delays cross between its first and second load."""
+    slews, loads = [1.0, 3.0], [1.0, 3.0]
+    first = {(s, c): (100.0 if c == 1.0 else 90.0, 50.0) for s in slews for c in loads}
+    second = {(s, c): (90.0 if c == 1.0 else 100.0, 80.0) for s in slews for c in loads}
+    first[(2.0, 2.0)], second[(2.0, 2.0)] = centre_first, centre_second
+    return slews, loads, first, second
+
+
+def test_a_transition_between_the_corner_states_passes_where_the_slowest_changes():
+    # the table's transition at the centre is 65, between the two states' own
+    slews, loads, first, second = crossing_cell((95.0, 50.0), (95.5, 80.0))
+    for maps in ({0: first, 1: second}, {0: second, 1: first}):
+        assert misses("rise", maps, slews, loads, None, "t") == []
+        [_, transition] = deviations("rise", maps, slews, loads, None, "t")
+        assert (transition.interpolated, transition.simulated) == (65.0, 65.0)
+
+
+def test_a_state_slowest_at_the_centre_alone_is_judged_strictly():
+    slews, loads, first, second = crossing_cell((95.0, 50.0), (95.5, 80.0))
+    third = {point: (80.0, 20.0) for point in first}
+    third[(2.0, 2.0)] = (96.0, 20.0)
+    for maps in ({0: first, 1: second, 2: third}, {0: third, 1: second, 2: first}):
+        [_, transition] = deviations("rise", maps, slews, loads, None, "t")
+        assert (transition.interpolated, transition.simulated) == (65.0, 20.0)
 
 
 def test_a_missing_point_fails():

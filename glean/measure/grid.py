@@ -57,17 +57,15 @@ def slowest_at(maps, point, label):
     return max(values)
 
 
+def slowest_number(maps, point, label):
+    """The vector whose delay is the largest at a point, the lowest number of equals."""
+    slowest = slowest_at(maps, point, label)
+    return min(number for number, points in sorted(maps.items()) if tuple(points[point][:2]) == slowest)
+
+
 def slowest_vectors(maps, slews, loads, label):
     """The vector whose delay is the largest at every grid point, as rows over slews."""
-    rows = []
-    for slew in slews:
-        row = []
-        for load in loads:
-            delay, transition = slowest_at(maps, (slew, load), label)
-            row.append(min(number for number, points in sorted(maps.items())
-                           if tuple(points[(slew, load)][:2]) == (delay, transition)))
-        rows.append(row)
-    return rows
+    return [[slowest_number(maps, (slew, load), label) for load in loads] for slew in slews]
 
 
 def tables(maps, slews, loads, label):
@@ -82,13 +80,24 @@ def tables(maps, slews, loads, label):
 
 
 def deviations(edge, maps, slews, loads, cells, label):
-    """Interpolated against simulated delay and transition at the centres of the cells."""
+    """Interpolated against simulated delay and transition at the centres of the cells.
+
+    Where the slowest vector differs between the corners of a cell and the slowest at the centre is
+    one of them, the transition steps inside the cell and no table between the corners can follow
+    it. There a transition between those of the corner vectors at the centre is taken as met.
+    """
     delay, transition = tables(maps, slews, loads, label)
     found = []
-    for cell, point in centres(slews, loads, cells):
+    for (i, j), point in centres(slews, loads, cells):
         simulated = slowest_at(maps, point, label)
-        for name, values, value in (("delay", delay, simulated[0]), ("transition", transition, simulated[1])):
-            found.append(Miss(edge, name, cell, point, lookup(slews, loads, values, *point), value))
+        found.append(Miss(edge, "delay", (i, j), point, lookup(slews, loads, delay, *point), simulated[0]))
+        interpolated = lookup(slews, loads, transition, *point)
+        expected = simulated[1]
+        corners = {slowest_number(maps, (slews[a], loads[b]), label) for a in (i, i + 1) for b in (j, j + 1)}
+        if len(corners) > 1 and slowest_number(maps, point, label) in corners:
+            values = [maps[number][point][1] for number in corners]
+            expected = min(max(interpolated, min(values)), max(values))
+        found.append(Miss(edge, "transition", (i, j), point, interpolated, expected))
     return found
 
 
