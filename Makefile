@@ -11,13 +11,14 @@ CELLS ?= $(RECOGNISED)
 SAMPLE ?= sg13g2_dlhq_1 sg13g2_lgcp_1 sg13g2_dfrbp_2
 JOBS ?= $(shell nproc)
 LIB := build/lib/$(CORNER)/glean_sg13g2_$(CORNER).lib
+TIMING_LIB := build/lib/$(CORNER)/timing/glean_sg13g2_$(CORNER).lib
 COMMITTED := lib/glean_sg13g2_$(CORNER).lib
 RUN ?= glean characterize
 TIMES := build/reports/check_times.tsv
 # wall, user and system seconds of one part of make check, its children included
 timed = /usr/bin/time -a -o $(TIMES) -f "$(1)\t%e\t%U\t%S" $(2)
 
-.PHONY: lib discover compare confirm characterize write rehidden rewrite splice check-power checks test check release signoff pending clean
+.PHONY: lib discover compare confirm characterize addon write write-sample rehidden rewrite splice check-addon check-power checks test check release signoff pending clean
 
 lib: discover compare confirm characterize
 
@@ -30,10 +31,19 @@ compare: $(VENV)/installed
 confirm: $(VENV)/installed
 	$(GLEAN) confirm --corner $(CORNER) -j $(JOBS) $(RECOGNISED)
 
+# the timing-only library, then power added to it as to any seed
 characterize: $(VENV)/installed
 	$(GLEAN) characterize --corner $(CORNER) -j $(JOBS) --run "$(RUN)" $(CELLS)
+	$(MAKE) --no-print-directory addon
 	$(GLEAN) report runtime --corner $(CORNER)
 	$(GLEAN) report timing --corner $(CORNER)
+
+addon: $(VENV)/installed
+	$(GLEAN) addon --corner $(CORNER) -j $(JOBS) $(TIMING_LIB) -o $(LIB)
+
+# the add-on's output against its seed, before any splice
+check-addon: $(VENV)/installed
+	$(GLEAN) check addon $(TIMING_LIB) $(LIB)
 
 # the libraries again from the results, with no simulation
 write: $(VENV)/installed
@@ -48,9 +58,12 @@ rehidden: $(VENV)/installed
 	$(GLEAN) hidden --corner $(CORNER) -j $(JOBS) $(CELLS)
 	$(MAKE) --no-print-directory rewrite
 
-# the spliced library again from the sample's results, as the planted writer faults need it
-rewrite: $(VENV)/installed
+# the sample's libraries again from its results, before any splice
+write-sample: $(VENV)/installed
 	$(MAKE) --no-print-directory write CELLS="$(SAMPLE)"
+
+# the spliced library again from the sample's results, as the planted writer faults need it
+rewrite: write-sample
 	$(MAKE) --no-print-directory splice
 
 # the project's own checks of what signoff does not simulate, on every cell of the built library
@@ -86,6 +99,7 @@ check:
 	$(call timed,tests,$(MAKE) --no-print-directory test)
 	$(call timed,recognition and confirmation,$(MAKE) --no-print-directory discover compare confirm)
 	$(call timed,sample characterisation,$(MAKE) --no-print-directory characterize CELLS="$(SAMPLE)")
+	$(call timed,add-on check,$(MAKE) --no-print-directory check-addon)
 	$(call timed,splice,$(MAKE) --no-print-directory splice)
 	status=0; \
 	$(call timed,own checks,$(MAKE) --no-print-directory checks) || status=1; \
@@ -99,6 +113,7 @@ release: $(VENV)/installed
 	rm -rf build/cache build/results build/lib build/checks build/confirm
 	$(MAKE) --no-print-directory discover compare confirm
 	$(MAKE) --no-print-directory characterize RUN="make release on commit $$(git describe --always --dirty), $$(date -u +%F)"
+	$(MAKE) --no-print-directory check-addon
 	cp $(LIB) $(COMMITTED)
 	status=0; \
 	$(MAKE) --no-print-directory checks || status=1; \

@@ -154,7 +154,7 @@ A reader who had no part in the plan read the specification and the plan after C
      - sg13g2_dfrbp_2 in a timing-only seed: CLK has only ``min_pulse_width``, RESET_B to Q is split only by CLK, and the templates carry inserted midpoints. The seed holds no hidden-power state, no energy split by D, no input sequence and no power grid, so an add-on that takes these from the seed writes too few groups.
      - wrong model shipped
      - The seed decides where groups go. Experiments, energy splits and hidden states come from the discovery, a seed arc or ``when`` that the discovery lacks stops the run, thresholds and units must equal the kit's, and power grids come from the kit's power templates.
-     - plan step 7 (add-on), pending row ``project:unbuilt:addon``
+     - ``tests/test_addon_flow.py``: ``test_a_bad_seed_stops_in_one_line_and_writes_nothing`` (a seed ``when`` of ``!GATE`` on D to Q of sg13g2_dlhq_1, which no side state of the discovery has, and a seed arc that the discovery lacks), ``test_hidden_groups_of_the_flip_flop_are_added`` (the CLK hidden groups and the RESET_B to Q energy split of sg13g2_dfrbp_2 in the add-on's output from a timing-only seed); ``glean check addon`` in ``make check`` on the sample's seed and output
    * - 2
      - The ``non_seq`` pair of sg13g2_sdfbbp_1, SCE hidden power, and the recovery and removal of the clear of sg13g2_dllrq_1 are judged on no landing when Glean's own checks run on a three-cell sample, and signoff does not simulate ``non_seq``.
      - check cannot pass

@@ -61,14 +61,22 @@ Each stage reads the files of the stage before, so any stage can be run again al
    * - characterisation
      - ``glean characterize --corner tt -j N CELL...``
      - discovery, flat netlist, kit Liberty header and index values, kit LEF
-     - ``build/results/tt/CELL.json``, ``build/results/tt/CELL.constraints.json``, ``build/lib/tt/timing/glean_sg13g2_tt.lib``, ``build/lib/tt/glean_sg13g2_tt.lib``
+     - ``build/results/tt/CELL.json``, ``build/results/tt/CELL.constraints.json``, ``build/lib/tt/timing/glean_sg13g2_tt.lib``
+   * - power add-on
+     - ``glean addon --corner tt -j N SEED.lib -o OUT.lib [CELL...]``
+     - a timing-only library that Glean wrote, discovery, flat netlist, the cells' results, kit Liberty header and power index values
+     - ``OUT.lib``, the power entries of ``build/results/tt/CELL.json``
+   * - add-on check
+     - ``glean check addon SEED.lib OUT.lib``
+     - both libraries
+     - the counts on standard output
    * - constraints alone
      - ``glean constrain --corner tt -j N CELL...``
      - discovery, flat netlist, kit Liberty header and index values
      - ``build/results/tt/CELL.constraints.json``
    * - libraries from the results
      - ``glean write --corner tt CELL...``
-     - ``build/results/tt/CELL.json``, ``build/results/tt/CELL.constraints.json``, ``build/results/tt/runtime.json``
+     - ``build/results/tt/CELL.json`` with its power entries, ``build/results/tt/CELL.constraints.json``, ``build/results/tt/runtime.json``
      - ``build/lib/tt/timing/glean_sg13g2_tt.lib``, ``build/lib/tt/glean_sg13g2_tt.lib``
    * - power check
      - ``glean check power --corner tt [--library FILE] -j N CELL...``
@@ -103,7 +111,20 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``signoff/pending``
      - the list on standard output
 
-``glean characterize`` writes the timing library, and then the library in ``build/lib/tt/`` with the same groups and the ``internal_power`` groups of the output pins. ``glean write`` writes both again from the results alone, with no simulation. The separate add-on step is not built yet.
+``glean characterize`` writes the timing-only library ``build/lib/tt/timing/glean_sg13g2_tt.lib``, and ``make lib`` then adds power to it with ``glean addon``, which writes ``build/lib/tt/glean_sg13g2_tt.lib``. The shipped library is therefore always the add-on's output. ``glean write`` writes both again from the results alone, with no simulation, through the same add-on code.
+
+Power add-on
+------------
+
+``glean addon`` adds power groups to a timing-only library that Glean wrote earlier, and leaves every other byte of it as it was. The seed decides where groups go: its cells, the output pins and related pins of its delay arcs, and its input pins for hidden power. The experiments come from each cell's discovery (input sequences, the energy split by side state and the held states of hidden power), because a timing library holds none of them, and the power grids come from the kit's power templates.
+
+Before any run, the seed must parse, its thresholds, units and nominal voltage and temperature must equal the kit header's of the corner, each cell must be in the kit, each pin in the cell's netlist, and each delay arc and ``when`` of the seed must be one that the discovery has (a ``when`` must hold in at least one side state of its arc). Any of these stops the run with a one-line error, and the output is not written. The output is written under a temporary name and renamed when complete.
+
+Power results that ``glean addon`` or ``glean hidden`` left in ``build/results/tt/CELL.json`` are used as they are. For a cell without them, the energy is measured as in Internal power and Hidden power. The screening and row decks of the states that timing characterises are the same decks as in ``glean characterize``, so after a timing run they come from the cache, and only the rows of the other states and the hidden power are run.
+
+``power_lut_template`` groups go among the seed's templates, in the order the writer uses, and a template that the seed already defines with the same content is kept. The ``internal_power`` groups of a pin go just before the line that closes it, indented as the pin's other groups are. A power group that the seed already holds (the same related pin and ``when``) is kept as it is and reported as kept. A group for an arc that the seed lacks is not added and is reported. Each run prints, for every cell, the groups added and kept, and the byte counts of seed and output.
+
+``glean check addon SEED OUT`` proves the rule on the two files: removing the inserted spans from the output must give the seed byte for byte, and each inserted span must be whole ``power_lut_template`` groups in the library or whole ``internal_power`` groups in a pin. ``make check`` runs it on the sample's timing-only library and the add-on's output before the splice, and prints the counts.
 
 Import
 ------

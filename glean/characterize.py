@@ -31,7 +31,9 @@ REFINE_SHARE = 0.5
 REFINE_ROUNDS = 6
 STAGES = {
     "rows": "delay and transition rows",
-    "power": "energy rows of states that timing does not run",
+    "power screening": "screening again for energy",
+    "energy rows": "energy from the timing rows",
+    "energy power": "energy rows of states that timing does not run",
     "hidden screening": "hidden energy of every held state at the smallest transition",
     "hidden": "hidden energy of the held states that represent the others",
     "centres": "cell centres",
@@ -281,16 +283,12 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     batches.append(dict(vars(stats), name="screening, capacitance and leakage"))
 
     screened = {cell: {} for cell in jobs_by_cell}
-    screened_energy = {cell: {} for cell in jobs_by_cell}
-    shared_count = {cell: {} for cell in jobs_by_cell}
     statics = {cell: {"pins": {}, "charges": {}} for cell in jobs_by_cell}
-    screen_results = []
     for (job, kind, key, payload, title), values in zip(first, results):
         if kind == "screen":
             index, edge, number = key
             delays = read_delays(payload, values, corner.vdd, title)
             screened[job.name].setdefault((index, edge), {})[number] = [tuple(value[:2]) for value in delays]
-            screen_results.append((job, key, payload, values, title))
         elif key[0] == "capacitance":
             charges = statics[job.name]["charges"].setdefault(key[1], {"rise": [], "fall": []})
             for edge, figures in capacitance_values(values, payload[1], corner.vdd, title).items():
@@ -302,25 +300,9 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     for cell, job in jobs_by_cell.items():
         for pin, charges in statics[cell].pop("charges").items():
             statics[cell]["pins"][pin] = capacitance_figures(charges, f"{cell} {pin}")
-    for job, (index, edge, number), row, values, title in screen_results:
-        found = energy_module.row_energies(job.discovery, corner.vdd, row, values, statics[job.name]["leakage"], title)
-        if len({count for _, _, count in found}) != 1:
-            raise MeasurementError(f"{title}: {' and '.join(str(count) for _, _, count in found)} outputs switch"
-                                   " at the screening points")
-        # energy is screened at the two table ends, the first two screening points
-        screened_energy[job.name].setdefault((index, edge), {})[number] = (found[0][0], found[1][0])
-        shared_count[job.name].setdefault((index, edge), set()).add(found[0][2])
-
-    # states are compared by their shares, so every state of an edge must share its event alike
-    for cell, counts in shared_count.items():
-        for (index, edge), found in counts.items():
-            if len(found) > 1:
-                raise MeasurementError(f"{jobs_by_cell[cell].label(index, edge, '')}: side states switch"
-                                       f" {' or '.join(str(count) for count in sorted(found))} outputs")
 
     plans = {cell: arc_plan(job, screened[cell]) for cell, job in jobs_by_cell.items()}
     vectors = {cell: {} for cell in jobs_by_cell}
-    energies = {cell: {} for cell in jobs_by_cell}
     grids = {cell: {} for cell in jobs_by_cell}
     for cell, job in jobs_by_cell.items():
         for index, plan in plans[cell].items():
@@ -329,24 +311,12 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
                 for edge, numbers in chosen.items():
                     for number in numbers:
                         vectors[cell].setdefault((index, edge, number), {})
-    # the representatives of the energy classes that timing does not measure get rows on the kit's grid only
-    power = {cell: power_plans(job, screened_energy[cell], set(vectors[cell])) for cell, job in jobs_by_cell.items()}
-    power_only = {cell: set() for cell in jobs_by_cell}
-    for cell, plans_of_cell in power.items():
-        for entry in plans_of_cell.values():
-            for classes in entry["classes"].values():
-                for representative in set(classes.values()):
-                    if representative not in vectors[cell]:
-                        power_only[cell].add(representative)
-                        vectors[cell][representative] = {}
 
     def measure(stage, wanted):
         """Run the points that each vector still lacks, and keep the results."""
         batch = []
         for cell, job in jobs_by_cell.items():
             for (index, edge, number), points in sorted(vectors[cell].items()):
-                if ((index, edge, number) in power_only[cell]) != (stage == "power"):
-                    continue
                 lacking = wanted(cell, index) - set(points)
                 if lacking:
                     batch += [(job, key, row, title) for key, row, title in job.point_decks(index, edge, number, lacking, stage)]
@@ -358,26 +328,12 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
             points = vectors[job.name][key]
             for point, value in zip(row.points, read_delays(row, values, corner.vdd, title)):
                 points[(point.slew, point.load)] = value
-            # energy is tabulated on the kit's grid only, which the rows cover
-            if stage in ("rows", "power"):
-                found = energies[job.name].setdefault(key, {})
-                leakage = statics[job.name]["leakage"]
-                for point, energy in zip(
-                    row.points, energy_module.row_energies(job.discovery, corner.vdd, row, values, leakage, title),
-                ):
-                    found[(point.slew, point.load)] = energy
-
-    def job_grid(job):
-        return {(slew, load) for slew in job.slews for load in job.loads}
 
     def centre_points(cell, index):
         grid = grids[cell][index]
         return {point for _, point in centres(grid.slews, grid.loads, grid.check)}
 
     measure("rows", lambda cell, index: grids[cell][index].points())
-    measure("power", lambda cell, index: job_grid(jobs_by_cell[cell]))
-    hidden = measure_hidden(jobs_by_cell, {cell: statics[cell]["leakage"] for cell in jobs_by_cell}, jobs, build)
-    batches += hidden.pop("batches")
     measure("centres", centre_points)
 
     # midpoints where a centre misses the bound
@@ -418,13 +374,7 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     written = []
     for cell, job in jobs_by_cell.items():
         record = cell_record(job, plans[cell], screened[cell], vectors[cell], grids[cell], statics[cell], corner)
-        record.update(power_record(job, power[cell], screened_energy[cell], energies[cell]))
-        record.update(hidden[cell])
-        for key in power_only[cell]:
-            record["points"].pop(f"{key[0]} {key[1]} v{key[2]}", None)
-        out = build / "results" / corner_name / f"{cell}.json"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+        write_record(build / "results" / corner_name / f"{cell}.json", record)
         written.append(record)
 
     stats = {
@@ -438,6 +388,105 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     }
     (build / "results" / corner_name / "runtime.json").write_text(json.dumps(stats, indent=1) + "\n")
     return written, stats
+
+
+def write_record(path, record):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_suffix(".json.part")
+    part.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    part.replace(path)
+
+
+def read_record(build, corner_name, cell):
+    path = build / "results" / corner_name / f"{cell}.json"
+    try:
+        record = json.loads(path.read_text())
+        record["leakage"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise MeasurementError(f"{cell}: no readable results {path}; run glean characterize first") from None
+    return record
+
+
+def has_power(record):
+    return "internal_power" in record and "hidden_power" in record
+
+
+def measure_power(cells, corner_name, jobs, build=Path("build")):
+    """Internal and hidden power of characterised cells, added to their results.
+
+    The screening and row decks are those of glean characterize, so after a timing run they come
+    from the cache. Only the rows of the states that timing does not run and the hidden power are new.
+    """
+    corner = corner_setup(corner_name)[0]
+    records = {cell: read_record(build, corner_name, cell) for cell in cells}
+    jobs_by_cell = {cell: cell_job(build, corner_name, cell) for cell in cells}
+    leakage = {cell: record["leakage"] for cell, record in records.items()}
+    batches = []
+
+    # screening again, for energy
+    first = [(job, key, row, title) for job in jobs_by_cell.values() for key, row, title in job.screening_decks()]
+    results, stats = run_decks([Deck(title, row.text) for _, _, row, title in first], jobs=jobs, build=build)
+    batches.append(dict(vars(stats), name=STAGES["power screening"]))
+    screened = {cell: {} for cell in jobs_by_cell}
+    screened_energy = {cell: {} for cell in jobs_by_cell}
+    shared_count = {cell: {} for cell in jobs_by_cell}
+    for (job, (index, edge, number), row, title), values in zip(first, results):
+        delays = read_delays(row, values, corner.vdd, title)
+        screened[job.name].setdefault((index, edge), {})[number] = [tuple(value[:2]) for value in delays]
+        found = energy_module.row_energies(job.discovery, corner.vdd, row, values, leakage[job.name], title)
+        if len({count for _, _, count in found}) != 1:
+            raise MeasurementError(f"{title}: {' and '.join(str(count) for _, _, count in found)} outputs switch"
+                                   " at the screening points")
+        # energy is screened at the two table ends, the first two screening points
+        screened_energy[job.name].setdefault((index, edge), {})[number] = (found[0][0], found[1][0])
+        shared_count[job.name].setdefault((index, edge), set()).add(found[0][2])
+
+    # every state of an edge must share its event alike, because states are compared by their shares
+    for cell, job in jobs_by_cell.items():
+        for (index, edge), counts in shared_count[cell].items():
+            if len(counts) > 1:
+                raise MeasurementError(f"{job.label(index, edge, '')}: side states switch"
+                                       f" {' or '.join(str(count) for count in sorted(counts))} outputs")
+
+    plans = {}
+    representatives = {cell: set() for cell in jobs_by_cell}
+    for cell, job in jobs_by_cell.items():
+        timing_keys = {(index, edge, number) for index, plan in arc_plan(job, screened[cell]).items()
+                       for _, _, chosen in plan["groups"] for edge, numbers in chosen.items() for number in numbers}
+        plans[cell] = power_plans(job, screened_energy[cell], timing_keys)
+        for entry in plans[cell].values():
+            for classes in entry["classes"].values():
+                for key in set(classes.values()):
+                    representatives[cell].add((key, "rows" if key in timing_keys else "power"))
+
+    # energy rows on the kit's grid: timing's own rows from the cache, then the states timing does not run
+    energies = {cell: {} for cell in jobs_by_cell}
+    for stage in ("rows", "power"):
+        batch = []
+        for cell, job in jobs_by_cell.items():
+            grid = {(slew, load) for slew in job.slews for load in job.loads}
+            for state, kind in sorted(representatives[cell]):
+                if kind == stage:
+                    batch += [(job, key, row, title) for key, row, title in job.point_decks(*state, grid, stage)]
+        if not batch:
+            continue
+        results, stats = run_decks([Deck(title, row.text) for _, _, row, title in batch], jobs=jobs, build=build)
+        batches.append(dict(vars(stats), name=STAGES[f"energy {stage}"]))
+        for (job, key, row, title), values in zip(batch, results):
+            read_delays(row, values, corner.vdd, title)
+            found = energies[job.name].setdefault(key, {})
+            for point, energy in zip(
+                row.points, energy_module.row_energies(job.discovery, corner.vdd, row, values, leakage[job.name], title),
+            ):
+                found[(point.slew, point.load)] = energy
+
+    hidden = measure_hidden(jobs_by_cell, leakage, jobs, build)
+    batches += hidden.pop("batches")
+    for cell, job in jobs_by_cell.items():
+        records[cell].update(power_record(job, plans[cell], screened_energy[cell], energies[cell]))
+        records[cell].update(hidden[cell])
+        write_record(build / "results" / corner_name / f"{cell}.json", records[cell])
+    return records, batches
 
 
 def cell_record(job, plans, screened, vectors, grids, statics, corner):

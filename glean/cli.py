@@ -49,7 +49,7 @@ def write_timing_library(build, corner_name, records, constraints, run):
     from glean.liberty.writer import write_library
 
     header = read_header(kit.liberty(corner_name))
-    timing_path, final_path = library_paths(build, corner_name)
+    timing_path, _ = library_paths(build, corner_name)
     timing_path.parent.mkdir(parents=True, exist_ok=True)
     keys = ("cell", "area", "pins", "group", "leakage", "cell_leakage_power", "timing", "clock_gating_integrated_cell")
     cells_out = []
@@ -59,18 +59,7 @@ def write_timing_library(build, corner_name, records, constraints, run):
             {key: value for key, value in group.items() if key not in ("screening", "centres")} for group in record["timing"]
         ] + constraint_groups(constraints[record["cell"]])
         cells_out.append(cell)
-    write_library(header, kit.corner(corner_name), cells_out, timing_path, run)
-    for cell, record in zip(cells_out, records):
-        cell["pins"] = {name: dict(pin) for name, pin in cell["pins"].items()}
-        for group in record.get("internal_power", []):
-            entry = {key: group[key] for key in ("related_pin", "when", "index_1", "index_2", "rise_power", "fall_power")
-                     if key in group}
-            cell["pins"][group["pin"]].setdefault("internal_power", []).append(entry)
-        for group in record.get("hidden_power", []):
-            entry = {key: group[key] for key in ("when", "index_1", "rise_power", "fall_power") if key in group}
-            cell["pins"][group["pin"]].setdefault("internal_power", []).append(entry)
-    write_library(header, kit.corner(corner_name), cells_out, final_path, run)
-    return final_path
+    return write_library(header, kit.corner(corner_name), cells_out, timing_path, run)
 
 
 def command_characterize(args):
@@ -82,7 +71,7 @@ def command_characterize(args):
     started = time.time()
     constraints, stats = constrain(cells, args.corner, args.jobs, args.build)
     add_to_runtime(args.build, args.corner, stats, time.time() - started)
-    final_path = write_timing_library(
+    timing_path = write_timing_library(
         args.build, args.corner, records, {record["cell"]: record for record in constraints}, args.run_name,
     )
     for record in records:
@@ -93,13 +82,14 @@ def command_characterize(args):
                 f" at slew {miss['slew'] * 1e12:.1f} ps, load {miss['load'] * 1e15:.1f} fF: the table gives"
                 f" {miss['interpolated'] * 1e12:.1f} ps, ngspice {miss['simulated'] * 1e12:.1f} ps"
             )
-    print(f"wrote {final_path}")
+    print(f"wrote {timing_path}")
     return 0
 
 
 def command_write(args):
     import json
 
+    from glean.addon import addon_command
     from glean.liberty.writer import WriterError
 
     cells = args.cells or DEFAULT_CELLS
@@ -108,11 +98,34 @@ def command_write(args):
         records = [json.loads((folder / f"{cell}.json").read_text()) for cell in cells]
         constraints = {cell: json.loads((folder / f"{cell}.constraints.json").read_text()) for cell in cells}
         run = json.loads((folder / "runtime.json").read_text())["run"]
-        final_path = write_timing_library(args.build, args.corner, records, constraints, run)
+        timing_path = write_timing_library(args.build, args.corner, records, constraints, run)
     except (OSError, ValueError, KeyError, TypeError, WriterError) as error:
         print(f"write: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {final_path}")
+    print(f"wrote {timing_path}")
+    _, final_path = library_paths(args.build, args.corner)
+    return addon_command(timing_path, final_path, args.corner, [], 1, args.build, measure=False)
+
+
+def command_addon(args):
+    from glean.addon import addon_command
+
+    return addon_command(args.seed, args.output, args.corner, args.cells, args.jobs, args.build)
+
+
+def command_check_addon(args):
+    from glean.liberty.addon import AddonError, check_addon
+
+    try:
+        seed_text = args.seed.read_text()
+        out_text = args.output.read_text()
+        counts = check_addon(seed_text, out_text, str(args.seed), str(args.output))
+    except (OSError, UnicodeDecodeError, AddonError) as error:
+        print(f"check addon: {error}", file=sys.stderr)
+        return 1
+    print(f"check addon: {args.output} is {args.seed} with {counts['inserted_groups']} groups inserted"
+          f" ({counts['templates']} power_lut_template, {counts['internal_power']} internal_power);"
+          f" {counts['unchanged_bytes']} bytes unchanged, {counts['out_bytes']} bytes in all")
     return 0
 
 
@@ -263,6 +276,14 @@ def main(argv=None):
     hidden.add_argument("cells", nargs="*")
     hidden.set_defaults(run=command_hidden)
 
+    addon = commands.add_parser("addon", help="power groups added to a timing-only library that Glean wrote")
+    addon.add_argument("--corner", default="tt")
+    addon.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    addon.add_argument("seed", type=Path, help="the timing-only library")
+    addon.add_argument("-o", "--output", type=Path, required=True, help="the library with power")
+    addon.add_argument("cells", nargs="*", help="cells of the seed to add power to (default: all)")
+    addon.set_defaults(run=command_addon)
+
     write = commands.add_parser("write", help="the timing library and the library with power from the results alone")
     write.add_argument("--corner", default="tt")
     write.add_argument("cells", nargs="*")
@@ -310,6 +331,11 @@ def main(argv=None):
     power.add_argument("cells", nargs="*")
     power.set_defaults(run=command_check_power)
 
+    check_addon = checks.add_parser("addon", help="a library with power against its seed: whole power groups inserted, every other byte kept")
+    check_addon.add_argument("seed", type=Path)
+    check_addon.add_argument("output", type=Path)
+    check_addon.set_defaults(run=command_check_addon)
+
     splice = commands.add_parser("splice", help="fresh cells in place of their groups in a committed library")
     splice.add_argument("committed", type=Path, help="the committed library")
     splice.add_argument("fresh", type=Path, help="the library that holds the fresh cells")
@@ -321,7 +347,12 @@ def main(argv=None):
     pending.add_argument("path", type=Path)
     pending.set_defaults(run=command_pending)
 
-    args = parser.parse_args(argv)
+    # cells may follow -o OUT of glean addon, as in glean addon SEED -o OUT CELL...
+    args, extra = parser.parse_known_args(argv)
+    if extra:
+        if args.command != "addon" or any(item.startswith("-") for item in extra):
+            parser.error(f"unrecognized arguments: {' '.join(extra)}")
+        args.cells += extra
     return args.run(args)
 
 

@@ -8,8 +8,8 @@ On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
 
 | command | does |
 |---|---|
-| `make lib` | recognises the six cells, compares their arcs with the kit's, confirms every arc in ngspice, and builds the default library, `build/lib/tt/glean_sg13g2_tt.lib`, with the six cells at tt, timing and internal power |
-| `make check` | runs the tests, recognises, compares and confirms the six cells, characterises a fixed sample of three cells afresh and splices them into the committed library, runs `glean check constraints`, `glean check power` and `glean compare power` on all six cells and `signoff run signoff/glean.toml`, and prints `signoff/pending` and the run time of each part |
+| `make lib` | recognises the six cells, compares their arcs with the kit's, confirms every arc in ngspice, characterises their timing into `build/lib/tt/timing/glean_sg13g2_tt.lib`, and adds internal and hidden power to it with `glean addon`, which writes the default library, `build/lib/tt/glean_sg13g2_tt.lib`, with the six cells at tt |
+| `make check` | runs the tests, recognises, compares and confirms the six cells, characterises a fixed sample of three cells afresh, checks the add-on's output against its seed with `glean check addon`, splices the sample into the committed library, runs `glean check constraints`, `glean check power` and `glean compare power` on all six cells and `signoff run signoff/glean.toml`, and prints `signoff/pending` and the run time of each part |
 
 Both create a Python 3.11 virtual environment in `.venv` and install the package with its dependencies (numpy, scipy, networkx, lark, pytest) on first use. `.ci/run` installs the system packages it needs and calls `make check`.
 
@@ -32,7 +32,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | import and recognition | `glean discover CELL...` | `build/netlists/CELL.spice`, `build/discovery/CELL.json` |
 | comparison with the kit's arc sets | `glean compare arcs CELL...` | `build/reports/arcs_vs_kit.md` |
 | arc confirmation in ngspice | `glean confirm --corner tt -j N CELL...` | `build/confirm/tt/CELL.json`, `build/reports/confirm_tt.md` |
-| characterisation: delays, transitions, capacitance, leakage, internal and hidden power, then constraints | `glean characterize --corner tt -j N CELL...` | `build/results/tt/CELL.json`, `build/results/tt/CELL.constraints.json`, `build/lib/tt/timing/glean_sg13g2_tt.lib`, `build/lib/tt/glean_sg13g2_tt.lib` |
+| characterisation: delays, transitions, capacitance and leakage, then constraints, into the timing-only library | `glean characterize --corner tt -j N CELL...` | `build/results/tt/CELL.json`, `build/results/tt/CELL.constraints.json`, `build/lib/tt/timing/glean_sg13g2_tt.lib` |
+| internal and hidden power added to a timing-only library that Glean wrote, every other byte kept | `glean addon --corner tt -j N SEED.lib -o OUT.lib [CELL...]` | `OUT.lib`, the power entries of `build/results/tt/CELL.json` |
+| the add-on's output against its seed | `glean check addon SEED.lib OUT.lib` | the counts of inserted groups and unchanged bytes |
 | hidden power of characterised cells again, for a planted fault | `glean hidden --corner tt -j N CELL...` | the hidden power entries of `build/results/tt/CELL.json` |
 | the libraries again from the results, with no simulation | `glean write --corner tt CELL...` | `build/lib/tt/timing/glean_sg13g2_tt.lib`, `build/lib/tt/glean_sg13g2_tt.lib` |
 | constraints alone | `glean constrain --corner tt -j N CELL...` | `build/results/tt/CELL.constraints.json` |
