@@ -12,6 +12,8 @@ SAMPLE ?= sg13g2_dlhq_1 sg13g2_lgcp_1 sg13g2_dfrbp_2
 JOBS ?= $(shell nproc)
 LIB := build/lib/$(CORNER)/glean_sg13g2_$(CORNER).lib
 TIMING_LIB := build/lib/$(CORNER)/timing/glean_sg13g2_$(CORNER).lib
+# the add-on's output for the cells built here, kept apart from the spliced library
+ADDON_LIB := build/lib/$(CORNER)/addon/glean_sg13g2_$(CORNER).lib
 COMMITTED := lib/glean_sg13g2_$(CORNER).lib
 RUN ?= glean characterize
 TIMES := build/reports/check_times.tsv
@@ -39,11 +41,12 @@ characterize: $(VENV)/installed
 	$(GLEAN) report timing --corner $(CORNER)
 
 addon: $(VENV)/installed
-	$(GLEAN) addon --corner $(CORNER) -j $(JOBS) $(TIMING_LIB) -o $(LIB)
+	$(GLEAN) addon --corner $(CORNER) -j $(JOBS) $(TIMING_LIB) -o $(ADDON_LIB)
+	cp $(ADDON_LIB) $(LIB)
 
-# the add-on's output against its seed, before any splice
+# the add-on's output against its seed
 check-addon: $(VENV)/installed
-	$(GLEAN) check addon $(TIMING_LIB) $(LIB)
+	$(GLEAN) check addon $(TIMING_LIB) $(ADDON_LIB)
 
 # the libraries again from the results, with no simulation
 write: $(VENV)/installed
@@ -51,7 +54,7 @@ write: $(VENV)/installed
 
 # the fresh sample cells in place of their groups in the committed library
 splice: $(VENV)/installed
-	$(GLEAN) splice $(COMMITTED) $(LIB) -o $(LIB) $(SAMPLE)
+	$(GLEAN) splice $(COMMITTED) $(ADDON_LIB) -o $(LIB) $(SAMPLE)
 
 # hidden power of some cells again from their flat netlists, then the spliced library, as the clock-length fault needs it
 rehidden: $(VENV)/installed
@@ -61,6 +64,7 @@ rehidden: $(VENV)/installed
 # the sample's libraries again from its results, before any splice
 write-sample: $(VENV)/installed
 	$(MAKE) --no-print-directory write CELLS="$(SAMPLE)"
+	mkdir -p $(dir $(ADDON_LIB)) && cp $(LIB) $(ADDON_LIB)
 
 # the spliced library again from the sample's results, as the planted writer faults need it
 rewrite: write-sample

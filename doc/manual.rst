@@ -124,7 +124,7 @@ Power results that ``glean addon`` or ``glean hidden`` left in ``build/results/t
 
 ``power_lut_template`` groups go among the seed's templates, in the order the writer uses, and a template that the seed already defines with the same content is kept. The ``internal_power`` groups of a pin go just before the line that closes it, indented as the pin's other groups are. A power group that the seed already holds (the same related pin and ``when``) is kept as it is and reported as kept. A group for an arc that the seed lacks is not added and is reported. Each run prints, for every cell, the groups added and kept, and the byte counts of seed and output.
 
-``glean check addon SEED OUT`` proves the rule on the two files: removing the inserted spans from the output must give the seed byte for byte, and each inserted span must be whole ``power_lut_template`` groups in the library or whole ``internal_power`` groups in a pin. ``make check`` runs it on the sample's timing-only library and the add-on's output before the splice, and prints the counts.
+``glean check addon SEED OUT`` proves the rule on the two files: removing the inserted spans from the output must give the seed byte for byte, and each inserted span must be whole ``power_lut_template`` groups in the library or whole ``internal_power`` groups in a pin. ``make check`` runs it on the sample's timing-only library and the add-on's output, which the Makefile keeps in ``build/lib/tt/addon/`` apart from the spliced library, and prints the counts.
 
 Import
 ------
