@@ -8,7 +8,7 @@ A table of an input pin holds hidden energy, that of an edge of the pin that mov
 
 The largest error is 0.976 fJ (4.79% of the direct value, 0.96 of the bound) in the hidden fall_power of CLK when (SCE*Q_N*RESET_B*SCD)+(SCE*!Q_N*!SCD*SET_B)+(!SCE*Q_N*D*RESET_B)+(!SCE*!Q_N*!D*SET_B) of sg13g2_sdfbbp_1 at the interior point, against state D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N.
 
-Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. The 835 direct runs of hidden energy fill 122 of the decks, up to 7 instances each, of which 122 ran in 749.4 CPU s.
+Of the 285 decks, 285 ran in ngspice in 1033.6 CPU s and 0 came from the cache. The 835 direct runs of hidden energy fill 122 of the decks, up to 7 instances each, of which 122 ran in 698.3 CPU s.
 
 ## sg13g2_dfrbp_2
 
@@ -225,16 +225,16 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 
 | pin | related pin | when | edge | point | transition (ps) | load (fF) | table (fJ) | shared | direct run | direct (fJ) | error (fJ) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.730 | 2 | mean of 4 | 27.436 | 0.023 | pass |
-| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.730 | 2 | 0 fall v0 | 27.436 | 0.024 | pass |
-| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.730 | 2 | 0 fall v1 | 27.439 | 0.021 | pass |
-| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.730 | 2 | 0 fall v2 | 27.435 | 0.024 | pass |
-| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.730 | 2 | 0 fall v3 | 27.435 | 0.024 | pass |
-| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | mean of 4 | 34.398 | 0.057 | pass |
-| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | 0 fall v0 | 34.397 | 0.058 | pass |
-| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | 0 fall v1 | 34.397 | 0.058 | pass |
-| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | 0 fall v2 | 34.397 | 0.058 | pass |
-| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | 0 fall v3 | 34.400 | 0.055 | pass |
+| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.732 | 2 | mean of 4 | 27.436 | 0.028 | pass |
+| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.732 | 2 | 0 fall v0 | 27.436 | 0.029 | pass |
+| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.732 | 2 | 0 fall v1 | 27.439 | 0.026 | pass |
+| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.732 | 2 | 0 fall v2 | 27.435 | 0.030 | pass |
+| Q | CLK | - | fall | interior | 236.2 | 49.32 | 13.732 | 2 | 0 fall v3 | 27.435 | 0.029 | pass |
+| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | mean of 4 | 34.398 | 0.058 | pass |
+| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | 0 fall v0 | 34.397 | 0.059 | pass |
+| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | 0 fall v1 | 34.397 | 0.059 | pass |
+| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | 0 fall v2 | 34.397 | 0.059 | pass |
+| Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 17.228 | 2 | 0 fall v3 | 34.400 | 0.056 | pass |
 | Q | CLK | - | rise | interior | 236.2 | 49.32 | 14.666 | 2 | mean of 4 | 29.325 | 0.007 | pass |
 | Q | CLK | - | rise | interior | 236.2 | 49.32 | 14.666 | 2 | 0 rise v0 | 29.325 | 0.007 | pass |
 | Q | CLK | - | rise | interior | 236.2 | 49.32 | 14.666 | 2 | 0 rise v1 | 29.324 | 0.008 | pass |
@@ -245,8 +245,8 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 | Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 18.182 | 2 | 0 rise v1 | 36.313 | 0.051 | pass |
 | Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 18.182 | 2 | 0 rise v2 | 36.313 | 0.052 | pass |
 | Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 18.182 | 2 | 0 rise v3 | 36.313 | 0.051 | pass |
-| Q | RESET_B | - | fall | interior | 236.2 | 49.32 | 17.694 | 2 | mean of 16 | 35.379 | 0.008 | pass |
-| Q | RESET_B | - | fall | last interval | 2009.6 | 252.00 | 19.191 | 2 | mean of 16 | 38.321 | 0.061 | pass |
+| Q | RESET_B | - | fall | interior | 236.2 | 49.32 | 17.693 | 2 | mean of 16 | 35.379 | 0.007 | pass |
+| Q | RESET_B | - | fall | last interval | 2009.6 | 252.00 | 19.190 | 2 | mean of 16 | 38.321 | 0.060 | pass |
 | Q | RESET_B | !CLK&!D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 14.152 | 2 | 1 fall v0 | 28.295 | 0.008 | pass |
 | Q | RESET_B | !CLK&!D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 15.662 | 2 | 1 fall v0 | 31.272 | 0.052 | pass |
 | Q | RESET_B | !CLK&!D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 14.152 | 2 | 1 fall v1 | 28.294 | 0.009 | pass |
@@ -263,22 +263,22 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 | Q | RESET_B | !CLK&D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 18.329 | 2 | 1 fall v6 | 36.598 | 0.059 | pass |
 | Q | RESET_B | !CLK&D&SCD&SCE | fall | interior | 236.2 | 49.32 | 16.728 | 2 | 1 fall v7 | 33.441 | 0.015 | pass |
 | Q | RESET_B | !CLK&D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 18.329 | 2 | 1 fall v7 | 36.596 | 0.061 | pass |
-| Q | RESET_B | CLK&!D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 19.948 | 2 | 1 fall v8 | 39.976 | -0.081 | pass |
-| Q | RESET_B | CLK&!D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.387 | 2 | 1 fall v8 | 42.769 | 0.004 | pass |
-| Q | RESET_B | CLK&!D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 19.948 | 2 | 1 fall v9 | 39.976 | -0.081 | pass |
-| Q | RESET_B | CLK&!D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.387 | 2 | 1 fall v9 | 42.771 | 0.002 | pass |
-| Q | RESET_B | CLK&!D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 19.948 | 2 | 1 fall v10 | 39.976 | -0.081 | pass |
-| Q | RESET_B | CLK&!D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.387 | 2 | 1 fall v10 | 42.769 | 0.004 | pass |
-| Q | RESET_B | CLK&!D&SCD&SCE | fall | interior | 236.2 | 49.32 | 19.948 | 2 | 1 fall v11 | 39.742 | 0.154 | pass |
-| Q | RESET_B | CLK&!D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.387 | 2 | 1 fall v11 | 42.587 | 0.186 | pass |
-| Q | RESET_B | CLK&D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 19.948 | 2 | 1 fall v12 | 39.874 | 0.022 | pass |
-| Q | RESET_B | CLK&D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.387 | 2 | 1 fall v12 | 42.697 | 0.076 | pass |
-| Q | RESET_B | CLK&D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 19.948 | 2 | 1 fall v13 | 39.976 | -0.081 | pass |
-| Q | RESET_B | CLK&D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.387 | 2 | 1 fall v13 | 42.769 | 0.004 | pass |
-| Q | RESET_B | CLK&D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 19.948 | 2 | 1 fall v14 | 39.737 | 0.159 | pass |
-| Q | RESET_B | CLK&D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.387 | 2 | 1 fall v14 | 42.587 | 0.186 | pass |
-| Q | RESET_B | CLK&D&SCD&SCE | fall | interior | 236.2 | 49.32 | 19.948 | 2 | 1 fall v15 | 39.875 | 0.020 | pass |
-| Q | RESET_B | CLK&D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.387 | 2 | 1 fall v15 | 42.697 | 0.076 | pass |
+| Q | RESET_B | CLK&!D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 19.947 | 2 | 1 fall v8 | 39.976 | -0.083 | pass |
+| Q | RESET_B | CLK&!D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.386 | 2 | 1 fall v8 | 42.769 | 0.002 | pass |
+| Q | RESET_B | CLK&!D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 19.947 | 2 | 1 fall v9 | 39.976 | -0.083 | pass |
+| Q | RESET_B | CLK&!D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.386 | 2 | 1 fall v9 | 42.771 | 0.000 | pass |
+| Q | RESET_B | CLK&!D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 19.947 | 2 | 1 fall v10 | 39.976 | -0.083 | pass |
+| Q | RESET_B | CLK&!D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.386 | 2 | 1 fall v10 | 42.769 | 0.002 | pass |
+| Q | RESET_B | CLK&!D&SCD&SCE | fall | interior | 236.2 | 49.32 | 19.947 | 2 | 1 fall v11 | 39.742 | 0.152 | pass |
+| Q | RESET_B | CLK&!D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.386 | 2 | 1 fall v11 | 42.587 | 0.184 | pass |
+| Q | RESET_B | CLK&D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 19.947 | 2 | 1 fall v12 | 39.874 | 0.020 | pass |
+| Q | RESET_B | CLK&D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.386 | 2 | 1 fall v12 | 42.697 | 0.074 | pass |
+| Q | RESET_B | CLK&D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 19.947 | 2 | 1 fall v13 | 39.976 | -0.083 | pass |
+| Q | RESET_B | CLK&D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.386 | 2 | 1 fall v13 | 42.769 | 0.002 | pass |
+| Q | RESET_B | CLK&D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 19.947 | 2 | 1 fall v14 | 39.737 | 0.157 | pass |
+| Q | RESET_B | CLK&D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.386 | 2 | 1 fall v14 | 42.587 | 0.184 | pass |
+| Q | RESET_B | CLK&D&SCD&SCE | fall | interior | 236.2 | 49.32 | 19.947 | 2 | 1 fall v15 | 39.875 | 0.018 | pass |
+| Q | RESET_B | CLK&D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.386 | 2 | 1 fall v15 | 42.697 | 0.074 | pass |
 | Q | SET_B | - | rise | interior | 236.2 | 49.32 | 17.963 | 2 | mean of 32 | 35.780 | 0.146 | pass |
 | Q | SET_B | - | rise | last interval | 2009.6 | 252.00 | 22.513 | 2 | mean of 32 | 44.982 | 0.044 | pass |
 | Q | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v0 | 32.388 | 0.774 | pass |
@@ -320,7 +320,7 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 | Q | SET_B | CLK&!D&!RESET_B&SCD&!SCE | rise | interior | 236.2 | 49.32 | 19.922 | 2 | 2 rise v18 | 39.779 | 0.065 | pass |
 | Q | SET_B | CLK&!D&!RESET_B&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v18 | 50.159 | 0.091 | pass |
 | Q | SET_B | CLK&!D&!RESET_B&SCD&SCE | rise | interior | 236.2 | 49.32 | 19.922 | 2 | 2 rise v19 | 39.779 | 0.065 | pass |
-| Q | SET_B | CLK&!D&!RESET_B&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v19 | 50.159 | 0.091 | pass |
+| Q | SET_B | CLK&!D&!RESET_B&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v19 | 50.159 | 0.090 | pass |
 | Q | SET_B | CLK&!D&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 19.782 | 2 | 2 rise v20 | 39.432 | 0.132 | pass |
 | Q | SET_B | CLK&!D&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 24.024 | 2 | 2 rise v20 | 47.831 | 0.218 | pass |
 | Q | SET_B | CLK&!D&!SCD&SCE | rise | interior | 236.2 | 49.32 | 19.782 | 2 | 2 rise v21 | 39.471 | 0.093 | pass |
@@ -330,13 +330,13 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 | Q | SET_B | CLK&!D&SCD&SCE | rise | interior | 236.2 | 49.32 | 19.782 | 2 | 2 rise v23 | 39.568 | -0.003 | pass |
 | Q | SET_B | CLK&!D&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 24.024 | 2 | 2 rise v23 | 48.100 | -0.051 | pass |
 | Q | SET_B | CLK&D&!RESET_B&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 19.922 | 2 | 2 rise v24 | 39.779 | 0.065 | pass |
-| Q | SET_B | CLK&D&!RESET_B&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v24 | 50.160 | 0.091 | pass |
+| Q | SET_B | CLK&D&!RESET_B&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v24 | 50.160 | 0.090 | pass |
 | Q | SET_B | CLK&D&!RESET_B&!SCD&SCE | rise | interior | 236.2 | 49.32 | 19.922 | 2 | 2 rise v25 | 39.779 | 0.065 | pass |
 | Q | SET_B | CLK&D&!RESET_B&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v25 | 50.159 | 0.091 | pass |
 | Q | SET_B | CLK&D&!RESET_B&SCD&!SCE | rise | interior | 236.2 | 49.32 | 19.922 | 2 | 2 rise v26 | 39.779 | 0.065 | pass |
-| Q | SET_B | CLK&D&!RESET_B&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v26 | 50.160 | 0.091 | pass |
+| Q | SET_B | CLK&D&!RESET_B&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v26 | 50.160 | 0.090 | pass |
 | Q | SET_B | CLK&D&!RESET_B&SCD&SCE | rise | interior | 236.2 | 49.32 | 19.922 | 2 | 2 rise v27 | 39.779 | 0.065 | pass |
-| Q | SET_B | CLK&D&!RESET_B&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v27 | 50.159 | 0.091 | pass |
+| Q | SET_B | CLK&D&!RESET_B&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 25.125 | 2 | 2 rise v27 | 50.159 | 0.090 | pass |
 | Q | SET_B | CLK&D&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 19.782 | 2 | 2 rise v28 | 39.567 | -0.003 | pass |
 | Q | SET_B | CLK&D&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 24.024 | 2 | 2 rise v28 | 48.099 | -0.050 | pass |
 | Q | SET_B | CLK&D&!SCD&SCE | rise | interior | 236.2 | 49.32 | 19.782 | 2 | 2 rise v29 | 39.470 | 0.094 | pass |
@@ -365,7 +365,7 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 | Q_N | CLK | - | rise | last interval | 2009.6 | 252.00 | 17.208 | 2 | 3 rise v1 | 34.357 | 0.059 | pass |
 | Q_N | CLK | - | rise | last interval | 2009.6 | 252.00 | 17.208 | 2 | 3 rise v2 | 34.359 | 0.056 | pass |
 | Q_N | CLK | - | rise | last interval | 2009.6 | 252.00 | 17.208 | 2 | 3 rise v3 | 34.358 | 0.057 | pass |
-| Q_N | RESET_B | - | rise | interior | 236.2 | 49.32 | 17.645 | 2 | mean of 16 | 35.280 | 0.009 | pass |
+| Q_N | RESET_B | - | rise | interior | 236.2 | 49.32 | 17.645 | 2 | mean of 16 | 35.280 | 0.010 | pass |
 | Q_N | RESET_B | - | rise | last interval | 2009.6 | 252.00 | 19.091 | 2 | mean of 16 | 38.116 | 0.066 | pass |
 | Q_N | RESET_B | !CLK&!D&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 14.110 | 2 | 4 rise v0 | 28.210 | 0.010 | pass |
 | Q_N | RESET_B | !CLK&!D&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 15.581 | 2 | 4 rise v0 | 31.113 | 0.050 | pass |
@@ -373,15 +373,15 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 | Q_N | RESET_B | !CLK&!D&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 15.581 | 2 | 4 rise v1 | 31.113 | 0.050 | pass |
 | Q_N | RESET_B | !CLK&!D&SCD&!SCE | rise | interior | 236.2 | 49.32 | 14.110 | 2 | 4 rise v2 | 28.210 | 0.010 | pass |
 | Q_N | RESET_B | !CLK&!D&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 15.581 | 2 | 4 rise v2 | 31.113 | 0.050 | pass |
-| Q_N | RESET_B | !CLK&!D&SCD&SCE | rise | interior | 236.2 | 49.32 | 16.682 | 2 | 4 rise v3 | 33.351 | 0.014 | pass |
+| Q_N | RESET_B | !CLK&!D&SCD&SCE | rise | interior | 236.2 | 49.32 | 16.683 | 2 | 4 rise v3 | 33.351 | 0.014 | pass |
 | Q_N | RESET_B | !CLK&!D&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 18.231 | 2 | 4 rise v3 | 36.397 | 0.065 | pass |
-| Q_N | RESET_B | !CLK&D&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.682 | 2 | 4 rise v4 | 33.352 | 0.013 | pass |
+| Q_N | RESET_B | !CLK&D&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.683 | 2 | 4 rise v4 | 33.352 | 0.013 | pass |
 | Q_N | RESET_B | !CLK&D&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 18.231 | 2 | 4 rise v4 | 36.400 | 0.062 | pass |
 | Q_N | RESET_B | !CLK&D&!SCD&SCE | rise | interior | 236.2 | 49.32 | 14.110 | 2 | 4 rise v5 | 28.212 | 0.009 | pass |
 | Q_N | RESET_B | !CLK&D&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 15.581 | 2 | 4 rise v5 | 31.112 | 0.050 | pass |
-| Q_N | RESET_B | !CLK&D&SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.682 | 2 | 4 rise v6 | 33.353 | 0.012 | pass |
+| Q_N | RESET_B | !CLK&D&SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.683 | 2 | 4 rise v6 | 33.353 | 0.012 | pass |
 | Q_N | RESET_B | !CLK&D&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 18.231 | 2 | 4 rise v6 | 36.397 | 0.065 | pass |
-| Q_N | RESET_B | !CLK&D&SCD&SCE | rise | interior | 236.2 | 49.32 | 16.682 | 2 | 4 rise v7 | 33.352 | 0.012 | pass |
+| Q_N | RESET_B | !CLK&D&SCD&SCE | rise | interior | 236.2 | 49.32 | 16.683 | 2 | 4 rise v7 | 33.352 | 0.013 | pass |
 | Q_N | RESET_B | !CLK&D&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 18.231 | 2 | 4 rise v7 | 36.400 | 0.062 | pass |
 | Q_N | RESET_B | CLK&!D&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 19.893 | 2 | 4 rise v8 | 39.870 | -0.084 | pass |
 | Q_N | RESET_B | CLK&!D&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.276 | 2 | 4 rise v8 | 42.556 | -0.005 | pass |
@@ -399,40 +399,40 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 | Q_N | RESET_B | CLK&D&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.276 | 2 | 4 rise v14 | 42.320 | 0.232 | pass |
 | Q_N | RESET_B | CLK&D&SCD&SCE | rise | interior | 236.2 | 49.32 | 19.893 | 2 | 4 rise v15 | 39.767 | 0.019 | pass |
 | Q_N | RESET_B | CLK&D&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 21.276 | 2 | 4 rise v15 | 42.475 | 0.076 | pass |
-| Q_N | SET_B | - | fall | interior | 236.2 | 49.32 | 17.967 | 2 | mean of 32 | 35.726 | 0.207 | pass |
-| Q_N | SET_B | - | fall | last interval | 2009.6 | 252.00 | 22.144 | 2 | mean of 32 | 43.779 | 0.510 | pass |
-| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 16.556 | 2 | 5 fall v0 | 32.334 | 0.777 | pass |
-| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 20.792 | 2 | 5 fall v0 | 41.489 | 0.094 | pass |
-| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&SCE | fall | interior | 236.2 | 49.32 | 16.556 | 2 | 5 fall v1 | 32.333 | 0.778 | pass |
-| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 20.792 | 2 | 5 fall v1 | 41.491 | 0.093 | pass |
-| Q_N | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | fall | interior | 236.2 | 49.32 | 16.556 | 2 | 5 fall v2 | 32.334 | 0.777 | pass |
-| Q_N | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 20.792 | 2 | 5 fall v2 | 41.489 | 0.094 | pass |
+| Q_N | SET_B | - | fall | interior | 236.2 | 49.32 | 17.875 | 2 | mean of 32 | 35.726 | 0.024 | pass |
+| Q_N | SET_B | - | fall | last interval | 2009.6 | 252.00 | 22.144 | 2 | mean of 32 | 43.779 | 0.509 | pass |
+| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 16.190 | 2 | 5 fall v0 | 32.334 | 0.046 | pass |
+| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 20.790 | 2 | 5 fall v0 | 41.489 | 0.092 | pass |
+| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&SCE | fall | interior | 236.2 | 49.32 | 16.190 | 2 | 5 fall v1 | 32.333 | 0.046 | pass |
+| Q_N | SET_B | !CLK&!D&!RESET_B&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 20.790 | 2 | 5 fall v1 | 41.491 | 0.090 | pass |
+| Q_N | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | fall | interior | 236.2 | 49.32 | 16.190 | 2 | 5 fall v2 | 32.334 | 0.046 | pass |
+| Q_N | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 20.790 | 2 | 5 fall v2 | 41.489 | 0.092 | pass |
 | Q_N | SET_B | !CLK&!D&!RESET_B&SCD&SCE | fall | interior | 236.2 | 49.32 | 17.293 | 2 | 5 fall v3 | 34.538 | 0.047 | pass |
 | Q_N | SET_B | !CLK&!D&!RESET_B&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.884 | 2 | 5 fall v3 | 43.680 | 0.089 | pass |
-| Q_N | SET_B | !CLK&!D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 16.556 | 2 | 5 fall v4 | 33.056 | 0.055 | pass |
-| Q_N | SET_B | !CLK&!D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 20.792 | 2 | 5 fall v4 | 41.547 | 0.037 | pass |
-| Q_N | SET_B | !CLK&!D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 16.556 | 2 | 5 fall v5 | 33.057 | 0.054 | pass |
-| Q_N | SET_B | !CLK&!D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 20.792 | 2 | 5 fall v5 | 41.542 | 0.041 | pass |
-| Q_N | SET_B | !CLK&!D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 16.556 | 2 | 5 fall v6 | 33.056 | 0.055 | pass |
-| Q_N | SET_B | !CLK&!D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 20.792 | 2 | 5 fall v6 | 41.547 | 0.037 | pass |
-| Q_N | SET_B | !CLK&!D&SCD&SCE | fall | interior | 236.2 | 49.32 | 13.784 | 2 | 5 fall v7 | 27.529 | 0.038 | pass |
-| Q_N | SET_B | !CLK&!D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 16.023 | 2 | 5 fall v7 | 32.034 | 0.011 | pass |
+| Q_N | SET_B | !CLK&!D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 16.190 | 2 | 5 fall v4 | 33.056 | -0.677 | pass |
+| Q_N | SET_B | !CLK&!D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 20.790 | 2 | 5 fall v4 | 41.547 | 0.034 | pass |
+| Q_N | SET_B | !CLK&!D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 16.190 | 2 | 5 fall v5 | 33.057 | -0.677 | pass |
+| Q_N | SET_B | !CLK&!D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 20.790 | 2 | 5 fall v5 | 41.542 | 0.039 | pass |
+| Q_N | SET_B | !CLK&!D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 16.190 | 2 | 5 fall v6 | 33.056 | -0.677 | pass |
+| Q_N | SET_B | !CLK&!D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 20.790 | 2 | 5 fall v6 | 41.547 | 0.034 | pass |
+| Q_N | SET_B | !CLK&!D&SCD&SCE | fall | interior | 236.2 | 49.32 | 13.783 | 2 | 5 fall v7 | 27.529 | 0.038 | pass |
+| Q_N | SET_B | !CLK&!D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 16.022 | 2 | 5 fall v7 | 32.034 | 0.011 | pass |
 | Q_N | SET_B | !CLK&D&!RESET_B&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 17.293 | 2 | 5 fall v8 | 34.538 | 0.047 | pass |
 | Q_N | SET_B | !CLK&D&!RESET_B&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.884 | 2 | 5 fall v8 | 43.678 | 0.091 | pass |
-| Q_N | SET_B | !CLK&D&!RESET_B&!SCD&SCE | fall | interior | 236.2 | 49.32 | 16.556 | 2 | 5 fall v9 | 32.334 | 0.777 | pass |
-| Q_N | SET_B | !CLK&D&!RESET_B&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 20.792 | 2 | 5 fall v9 | 41.488 | 0.095 | pass |
+| Q_N | SET_B | !CLK&D&!RESET_B&!SCD&SCE | fall | interior | 236.2 | 49.32 | 16.190 | 2 | 5 fall v9 | 32.334 | 0.046 | pass |
+| Q_N | SET_B | !CLK&D&!RESET_B&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 20.790 | 2 | 5 fall v9 | 41.488 | 0.093 | pass |
 | Q_N | SET_B | !CLK&D&!RESET_B&SCD&!SCE | fall | interior | 236.2 | 49.32 | 17.293 | 2 | 5 fall v10 | 34.538 | 0.047 | pass |
 | Q_N | SET_B | !CLK&D&!RESET_B&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 21.884 | 2 | 5 fall v10 | 43.677 | 0.092 | pass |
 | Q_N | SET_B | !CLK&D&!RESET_B&SCD&SCE | fall | interior | 236.2 | 49.32 | 17.293 | 2 | 5 fall v11 | 34.537 | 0.048 | pass |
 | Q_N | SET_B | !CLK&D&!RESET_B&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.884 | 2 | 5 fall v11 | 43.680 | 0.089 | pass |
-| Q_N | SET_B | !CLK&D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 13.784 | 2 | 5 fall v12 | 27.530 | 0.038 | pass |
-| Q_N | SET_B | !CLK&D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 16.023 | 2 | 5 fall v12 | 32.032 | 0.013 | pass |
-| Q_N | SET_B | !CLK&D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 16.556 | 2 | 5 fall v13 | 33.056 | 0.056 | pass |
-| Q_N | SET_B | !CLK&D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 20.792 | 2 | 5 fall v13 | 41.548 | 0.036 | pass |
-| Q_N | SET_B | !CLK&D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 13.784 | 2 | 5 fall v14 | 27.530 | 0.037 | pass |
-| Q_N | SET_B | !CLK&D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 16.023 | 2 | 5 fall v14 | 32.032 | 0.013 | pass |
-| Q_N | SET_B | !CLK&D&SCD&SCE | fall | interior | 236.2 | 49.32 | 13.784 | 2 | 5 fall v15 | 27.529 | 0.038 | pass |
-| Q_N | SET_B | !CLK&D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 16.023 | 2 | 5 fall v15 | 32.034 | 0.011 | pass |
+| Q_N | SET_B | !CLK&D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 13.783 | 2 | 5 fall v12 | 27.530 | 0.037 | pass |
+| Q_N | SET_B | !CLK&D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 16.022 | 2 | 5 fall v12 | 32.032 | 0.013 | pass |
+| Q_N | SET_B | !CLK&D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 16.190 | 2 | 5 fall v13 | 33.056 | -0.676 | pass |
+| Q_N | SET_B | !CLK&D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 20.790 | 2 | 5 fall v13 | 41.548 | 0.033 | pass |
+| Q_N | SET_B | !CLK&D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 13.783 | 2 | 5 fall v14 | 27.530 | 0.037 | pass |
+| Q_N | SET_B | !CLK&D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 16.022 | 2 | 5 fall v14 | 32.032 | 0.013 | pass |
+| Q_N | SET_B | !CLK&D&SCD&SCE | fall | interior | 236.2 | 49.32 | 13.783 | 2 | 5 fall v15 | 27.529 | 0.038 | pass |
+| Q_N | SET_B | !CLK&D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 16.022 | 2 | 5 fall v15 | 32.034 | 0.011 | pass |
 | Q_N | SET_B | CLK&!D&!RESET_B&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 19.886 | 2 | 5 fall v16 | 39.712 | 0.061 | pass |
 | Q_N | SET_B | CLK&!D&!RESET_B&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 24.416 | 2 | 5 fall v16 | 48.723 | 0.109 | pass |
 | Q_N | SET_B | CLK&!D&!RESET_B&!SCD&SCE | fall | interior | 236.2 | 49.32 | 19.886 | 2 | 5 fall v17 | 39.712 | 0.061 | pass |
@@ -950,17 +950,17 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 | Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 25.747 | 1 | 0 fall v1 | 25.764 | -0.017 | pass |
 | Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 25.747 | 1 | 0 fall v2 | 25.782 | -0.035 | pass |
 | Q | CLK | - | fall | last interval | 2009.6 | 252.00 | 25.747 | 1 | 0 fall v3 | 25.768 | -0.021 | pass |
-| Q | CLK | - | rise | interior | 236.2 | 49.32 | 17.256 | 1 | mean of 4 | 17.234 | 0.022 | pass |
-| Q | CLK | - | rise | interior | 236.2 | 49.32 | 17.256 | 1 | 0 rise v0 | 17.234 | 0.022 | pass |
+| Q | CLK | - | rise | interior | 236.2 | 49.32 | 17.256 | 1 | mean of 4 | 17.234 | 0.021 | pass |
+| Q | CLK | - | rise | interior | 236.2 | 49.32 | 17.256 | 1 | 0 rise v0 | 17.234 | 0.021 | pass |
 | Q | CLK | - | rise | interior | 236.2 | 49.32 | 17.256 | 1 | 0 rise v1 | 17.235 | 0.021 | pass |
-| Q | CLK | - | rise | interior | 236.2 | 49.32 | 17.256 | 1 | 0 rise v2 | 17.234 | 0.022 | pass |
-| Q | CLK | - | rise | interior | 236.2 | 49.32 | 17.256 | 1 | 0 rise v3 | 17.234 | 0.022 | pass |
-| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | mean of 4 | 24.452 | 0.054 | pass |
-| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | 0 rise v0 | 24.452 | 0.054 | pass |
-| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | 0 rise v1 | 24.453 | 0.054 | pass |
-| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | 0 rise v2 | 24.452 | 0.054 | pass |
-| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | 0 rise v3 | 24.452 | 0.054 | pass |
-| Q | RESET_B | - | fall | interior | 236.2 | 49.32 | 21.287 | 1 | mean of 16 | 21.275 | 0.011 | pass |
+| Q | CLK | - | rise | interior | 236.2 | 49.32 | 17.256 | 1 | 0 rise v2 | 17.234 | 0.021 | pass |
+| Q | CLK | - | rise | interior | 236.2 | 49.32 | 17.256 | 1 | 0 rise v3 | 17.234 | 0.021 | pass |
+| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | mean of 4 | 24.452 | 0.053 | pass |
+| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | 0 rise v0 | 24.452 | 0.053 | pass |
+| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | 0 rise v1 | 24.453 | 0.053 | pass |
+| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | 0 rise v2 | 24.452 | 0.053 | pass |
+| Q | CLK | - | rise | last interval | 2009.6 | 252.00 | 24.506 | 1 | 0 rise v3 | 24.452 | 0.053 | pass |
+| Q | RESET_B | - | fall | interior | 236.2 | 49.32 | 21.286 | 1 | mean of 16 | 21.275 | 0.011 | pass |
 | Q | RESET_B | - | fall | last interval | 2009.6 | 252.00 | 25.599 | 1 | mean of 16 | 25.622 | -0.023 | pass |
 | Q | RESET_B | !CLK&!D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 14.285 | 1 | 1 fall v0 | 14.271 | 0.014 | pass |
 | Q | RESET_B | !CLK&!D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 16.042 | 1 | 1 fall v0 | 16.026 | 0.016 | pass |
@@ -968,16 +968,16 @@ Of the 285 decks, 285 ran in ngspice in 1137.7 CPU s and 0 came from the cache. 
 | Q | RESET_B | !CLK&!D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 16.042 | 1 | 1 fall v1 | 16.027 | 0.016 | pass |
 | Q | RESET_B | !CLK&!D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 14.285 | 1 | 1 fall v2 | 14.280 | 0.005 | pass |
 | Q | RESET_B | !CLK&!D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 16.042 | 1 | 1 fall v2 | 16.047 | -0.004 | pass |
-| Q | RESET_B | !CLK&!D&SCD&SCE | fall | interior | 236.2 | 49.32 | 23.923 | 1 | 1 fall v3 | 23.924 | -0.000 | pass |
-| Q | RESET_B | !CLK&!D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 28.977 | 1 | 1 fall v3 | 28.993 | -0.017 | pass |
-| Q | RESET_B | !CLK&D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 23.923 | 1 | 1 fall v4 | 23.924 | -0.000 | pass |
-| Q | RESET_B | !CLK&D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 28.977 | 1 | 1 fall v4 | 28.993 | -0.017 | pass |
+| Q | RESET_B | !CLK&!D&SCD&SCE | fall | interior | 236.2 | 49.32 | 23.921 | 1 | 1 fall v3 | 23.924 | -0.003 | pass |
+| Q | RESET_B | !CLK&!D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 28.978 | 1 | 1 fall v3 | 28.993 | -0.015 | pass |
+| Q | RESET_B | !CLK&D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 23.921 | 1 | 1 fall v4 | 23.924 | -0.003 | pass |
+| Q | RESET_B | !CLK&D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 28.978 | 1 | 1 fall v4 | 28.993 | -0.015 | pass |
 | Q | RESET_B | !CLK&D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 14.285 | 1 | 1 fall v5 | 14.277 | 0.008 | pass |
 | Q | RESET_B | !CLK&D&!SCD&SCE | fall | last interval | 2009.6 | 252.00 | 16.042 | 1 | 1 fall v5 | 16.036 | 0.006 | pass |
-| Q | RESET_B | !CLK&D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 23.923 | 1 | 1 fall v6 | 23.924 | -0.000 | pass |
-| Q | RESET_B | !CLK&D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 28.977 | 1 | 1 fall v6 | 28.993 | -0.017 | pass |
-| Q | RESET_B | !CLK&D&SCD&SCE | fall | interior | 236.2 | 49.32 | 23.923 | 1 | 1 fall v7 | 23.924 | -0.000 | pass |
-| Q | RESET_B | !CLK&D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 28.977 | 1 | 1 fall v7 | 28.993 | -0.017 | pass |
+| Q | RESET_B | !CLK&D&SCD&!SCE | fall | interior | 236.2 | 49.32 | 23.921 | 1 | 1 fall v6 | 23.924 | -0.003 | pass |
+| Q | RESET_B | !CLK&D&SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 28.978 | 1 | 1 fall v6 | 28.993 | -0.015 | pass |
+| Q | RESET_B | !CLK&D&SCD&SCE | fall | interior | 236.2 | 49.32 | 23.921 | 1 | 1 fall v7 | 23.924 | -0.003 | pass |
+| Q | RESET_B | !CLK&D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 28.978 | 1 | 1 fall v7 | 28.993 | -0.015 | pass |
 | Q | RESET_B | CLK&!D&!SCD&!SCE | fall | interior | 236.2 | 49.32 | 22.532 | 1 | 1 fall v8 | 22.518 | 0.014 | pass |
 | Q | RESET_B | CLK&!D&!SCD&!SCE | fall | last interval | 2009.6 | 252.00 | 26.557 | 1 | 1 fall v8 | 26.585 | -0.028 | pass |
 | Q | RESET_B | CLK&!D&!SCD&SCE | fall | interior | 236.2 | 49.32 | 22.532 | 1 | 1 fall v9 | 22.522 | 0.010 | pass |
