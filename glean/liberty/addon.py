@@ -1,7 +1,7 @@
 import re
 from bisect import bisect_right
 
-from glean.liberty.header import template_of
+from glean.liberty.header import template_key
 from glean.liberty.parse import Group, LibertyError, parse_liberty
 from glean.liberty.splice import _insertion, _line_start
 
@@ -120,10 +120,9 @@ def _key(group, label):
 
 def _content(group, label):
     try:
-        template = template_of(group)
+        return template_key(group)
     except LibertyError as error:
         raise AddonError(f"{label}: {error}") from None
-    return template.kind, tuple(template.variables), tuple(tuple(index) for index in template.indices)
 
 
 def _found(groups, what, where, label):

@@ -124,6 +124,12 @@ def template_of(group):
     return Template(group.type, group.name, variables, indices)
 
 
+def template_key(group):
+    """Kind, variables and indices of a template group, for comparing two templates."""
+    template = template_of(group)
+    return template.kind, tuple(template.variables), tuple(tuple(index) for index in template.indices)
+
+
 def _templates(library):
     templates = {}
     for kind in ("lu_table_template", "power_lut_template"):

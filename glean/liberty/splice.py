@@ -3,7 +3,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from glean.liberty.header import template_of
+from glean.liberty.header import template_key
 from glean.liberty.parse import Attribute, LibertyError, parse_liberty
 
 
@@ -25,10 +25,9 @@ def _is_template(group):
 
 def _content(group, label):
     try:
-        template = template_of(group)
+        return template_key(group)
     except LibertyError as error:
         raise SpliceError(f"{label}: {error}") from None
-    return template.kind, tuple(template.variables), tuple(tuple(index) for index in template.indices)
 
 
 def _header(library):
