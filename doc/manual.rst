@@ -199,7 +199,7 @@ Side states and ``when``
 
 The arc without ``when`` describes normal mode, in which no other clear or preset is active, and it is always written, from the slowest side state. Where the screening shows that the levels of one side pin separate the side states of normal mode, the arc is also written once for each level, with ``when`` and ``sdf_cond`` (``SCE == 1'b1``), each from the slowest side state at that level. A pin separates the states where the slowest delays of its two levels differ by more than the bound between points (5% or 2 ps) at any screening point, for either output direction. Of the pins that do, the one that leaves the least spread inside its levels is taken, so a pin that only follows the output's new value loses to the pin that causes the difference. One pin is taken for each arc.
 
-A delay table and its transition table hold one side state at every entry: the state whose delay is the largest there, with its own transition. Where two states' delays cross inside a table, the entries on either side of the crossing come from different states, and the transition steps where the slower state changes. No bilinear table can follow such a step, so in a grid cell whose corners have different slowest states, and whose centre's slowest state is one of them, a centre transition between those states' own transitions there is taken as met (see Between grid points). Screening at the two table ends alone missed such a change in the clear arc of sg13g2_dllrq_1, where the closed latch (D and GATE_N high) is the slowest at 981.1 ps and 4.85 fF although the open latch is the slowest at both ends; its fall transition there is 56.4 ps against the open latch's 51.2 ps. The three other corners and the middle entry are screened since.
+A delay table and its transition table hold one side state at every entry: the state whose delay is the largest there, with its own transition. Where two states' delays cross inside a table, the entries on either side of the crossing come from different states, and the transition steps where the slower state changes. No bilinear table can follow such a step, so in a grid cell whose corners have different slowest states, and whose centre's slowest state is one of them, a centre transition between those states' own transitions there is taken as met (see Between grid points). ``glean report timing`` lists every group with such cells and its worst centre against the slowest state alone, and a group past the bound there stands in ``signoff/pending`` as ``project:crossing:CELL/RELATED/PIN/EDGE`` with that figure. In the build on 296cbcf two groups do: RESET_B to Q_N of sg13g2_dfrbp_2 (+21.2% at 251.7 ps and 3.86 fF) and SET_B to Q_N of sg13g2_sdfbbp_1 (+17.5% at 2196.3 ps and 5.20 fF), both without ``when``. Screening at the two table ends alone missed such a change in the clear arc of sg13g2_dllrq_1, where the closed latch (D and GATE_N high) is the slowest at 981.1 ps and 4.85 fF although the open latch is the slowest at both ends; its fall transition there is 56.4 ps against the open latch's 51.2 ps. The three other corners and the middle entry are screened since.
 
 Side states in which another clear or preset is active are not normal mode. They are written as a group of their own whose ``when`` is that control's condition (``!RESET_B`` for SET_B of sg13g2_sdfbbp_1, where both set Q and Q_N to the ``clear_preset_var`` values), and they never enter the arc without ``when``.
 

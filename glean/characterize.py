@@ -390,6 +390,16 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     return written, stats
 
 
+def crossing_record(found):
+    """Centres of the cells where the slowest state changes, with the worst miss against the slowest state alone."""
+    crossing = [miss for miss in found if miss.slowest is not None]
+    worst = max(crossing, key=lambda miss: miss.strict_excess, default=None)
+    if worst is None:
+        return {"cells": 0, "worst_strict": None, "at": None}
+    return {"cells": len(crossing), "worst_strict": worst.strict_excess,
+            "at": [*worst.point, worst.interpolated, worst.slowest]}
+
+
 def write_record(path, record):
     path.parent.mkdir(parents=True, exist_ok=True)
     part = path.with_suffix(".json.part")
@@ -540,6 +550,7 @@ def cell_record(job, plans, screened, vectors, grids, statics, corner):
                 group["centres"][edge] = {
                     "checked": len(found) // 2,
                     "worst_excess": worst.excess if worst else None,
+                    "crossing": crossing_record(found),
                     "worst_at": [worst.table, *worst.point] if worst else None,
                 }
                 if (index, edge) in screened:

@@ -312,6 +312,7 @@ def timing_report(build, corner, grid_of=None):
     for path, record in records:
         lines += guarded(path, cell_lines_timing, record, grids[record["cell"]])
     lines += left_out_lines([(record["cell"], guarded(path, left_out_rows, record)) for path, record in records])
+    lines += crossing_lines([(record["cell"], guarded(path, crossing_rows, record)) for path, record in records])
     lines += interpolation_map(
         [(path.name, guarded(path, record_centres, record, grids[record["cell"]])) for path, record in records],
         grids,
@@ -497,6 +498,42 @@ def left_out_lines(cells):
         " the library. The error is the table value less the ngspice value.",
         "",
         "| cell | arc | when | edge | table | slew (ps) | load (fF) | table value (ps) | ngspice (ps) | error (ps) | error |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ] + rows + [""]
+
+
+def crossing_rows(record):
+    rows = []
+    for group in record["timing"]:
+        for edge in EDGES:
+            if edge not in group["centres"]:
+                continue
+            crossing = group["centres"][edge]["crossing"]
+            if not crossing["cells"]:
+                continue
+            slew, load, table, slowest = crossing["at"]
+            error = table - slowest
+            rows.append(
+                f"| {record['cell']} | {arc_name(group)} | {group['when'] or 'none'} | {edge} | {crossing['cells']}"
+                f" | {100 * crossing['worst_strict']:.0f} % | {slew * 1e12:.1f} | {load * 1e15:.2f} | {table * 1e12:.2f}"
+                f" | {slowest * 1e12:.2f} | {100 * error / slowest:+.1f} % |"
+            )
+    return rows
+
+
+def crossing_lines(cells):
+    rows = [row for _, cell_rows in cells for row in cell_rows]
+    lines = ["## Cells where the slowest side state changes", ""]
+    if not rows:
+        return lines + ["No checked cell centre lies in a grid cell whose corners have different slowest states.", ""]
+    return lines + [
+        "In a grid cell whose corners have different slowest side states, the transition steps where the slowest"
+        " state changes, and a centre transition between those states' own is taken as met. The excess here is the"
+        " worst centre transition of such cells against the slowest state's own transition alone, as a share of the"
+        " bound, with the table value and that state's value.",
+        "",
+        "| cell | arc | when | edge | such centres | worst excess | slew (ps) | load (fF) | table (ps) |"
+        " slowest state (ps) | error |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ] + rows + [""]
 

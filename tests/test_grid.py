@@ -95,7 +95,8 @@ def test_a_transition_between_the_corner_states_passes_where_the_slowest_changes
     for maps in ({0: first, 1: second}, {0: second, 1: first}):
         assert misses("rise", maps, slews, loads, None, "t") == []
         [_, transition] = deviations("rise", maps, slews, loads, None, "t")
-        assert (transition.interpolated, transition.simulated) == (65.0, 65.0)
+        assert (transition.interpolated, transition.simulated, transition.slowest) == (65.0, 65.0, 80.0)
+        assert transition.excess == 0.0 and transition.strict_excess == pytest.approx(15.0 / 4.0)
 
 
 def test_a_state_slowest_at_the_centre_alone_is_judged_strictly():
@@ -104,7 +105,8 @@ def test_a_state_slowest_at_the_centre_alone_is_judged_strictly():
     third[(2.0, 2.0)] = (96.0, 20.0)
     for maps in ({0: first, 1: second, 2: third}, {0: third, 1: second, 2: first}):
         [_, transition] = deviations("rise", maps, slews, loads, None, "t")
-        assert (transition.interpolated, transition.simulated) == (65.0, 20.0)
+        assert (transition.interpolated, transition.simulated, transition.slowest) == (65.0, 20.0, None)
+        assert transition.strict_excess == transition.excess
 
 
 def test_a_missing_point_fails():

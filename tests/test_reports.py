@@ -267,8 +267,10 @@ def timing_record():
                 "screening": {"fall": {"0": [[100e-12, 40e-12], [300e-12, 90e-12]], "1": [[103e-12, 41e-12], [290e-12, 95e-12]]},
                               "fall_chosen": [0], "fall_slowest": {"0": 12}},
                 "centres": {
-                    "rise": {"checked": 4, "worst_excess": 0.4, "worst_at": ["delay", 20e-12, 2e-15]},
-                    "fall": {"checked": 6, "worst_excess": 0.7, "worst_at": ["transition", 40e-12, 4e-15]},
+                    "rise": {"checked": 4, "worst_excess": 0.4, "worst_at": ["delay", 20e-12, 2e-15],
+                             "crossing": {"cells": 0, "worst_strict": None, "at": None}},
+                    "fall": {"checked": 6, "worst_excess": 0.7, "worst_at": ["transition", 40e-12, 4e-15],
+                             "crossing": {"cells": 2, "worst_strict": 1.5, "at": [40e-12, 4e-15, 63e-12, 60e-12]}},
                 },
             },
             {
@@ -278,7 +280,8 @@ def timing_record():
                 "screening": {"fall": {"0": [[50e-12, 9e-12], [80e-12, 9e-12]], "1": [[60e-12, 9e-12], [95e-12, 9e-12]],
                                        "2": [[58e-12, 9e-12], [90e-12, 9e-12]]},
                               "fall_chosen": [1], "fall_slowest": {"1": 9}},
-                "centres": {"fall": {"checked": 0, "worst_excess": None, "worst_at": None}},
+                "centres": {"fall": {"checked": 0, "worst_excess": None, "worst_at": None,
+                                     "crossing": {"cells": 0, "worst_strict": None, "at": None}}},
             },
         ],
         "left_out": [{
@@ -324,6 +327,9 @@ def test_timing_report_shows_groups_left_out_and_map(tmp_path):
     ]
     assert table_rows(text, "## Groups left out") == [
         "| sg13g2_dllrq_1 | RESET_B -> Q | !D | fall | delay | 40.0 | 2.0 | 110.00 | 100.00 | +10.00 | +10.0 % |",
+    ]
+    assert table_rows(text, "## Cells where the slowest side state changes") == [
+        "| sg13g2_dllrq_1 | GATE_N -> Q | none | fall | 2 | 150 % | 40.0 | 4.00 | 63.00 | 60.00 | +5.0 % |",
     ]
     assert table_rows(text, "## Interpolation on the kit grid") == [
         "| slew \\ load | 1.0 to 3.0 fF | 3.0 to 5.0 fF |",

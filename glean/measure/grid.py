@@ -15,10 +15,18 @@ class Miss:
     point: tuple
     interpolated: float
     simulated: float
+    # the slowest state's own value, where a crossing cell takes another as met
+    slowest: float | None = None
 
     @property
     def excess(self):
         return abs(self.interpolated - self.simulated) / tolerance(self.simulated)
+
+    @property
+    def strict_excess(self):
+        """The miss against the slowest state's own value."""
+        value = self.simulated if self.slowest is None else self.slowest
+        return abs(self.interpolated - value) / tolerance(value)
 
 
 def midpoint(index, position):
@@ -92,12 +100,13 @@ def deviations(edge, maps, slews, loads, cells, label):
         simulated = slowest_at(maps, point, label)
         found.append(Miss(edge, "delay", (i, j), point, lookup(slews, loads, delay, *point), simulated[0]))
         interpolated = lookup(slews, loads, transition, *point)
-        expected = simulated[1]
         corners = {slowest_number(maps, (slews[a], loads[b]), label) for a in (i, i + 1) for b in (j, j + 1)}
         if len(corners) > 1 and slowest_number(maps, point, label) in corners:
             values = [maps[number][point][1] for number in corners]
             expected = min(max(interpolated, min(values)), max(values))
-        found.append(Miss(edge, "transition", (i, j), point, interpolated, expected))
+            found.append(Miss(edge, "transition", (i, j), point, interpolated, expected, simulated[1]))
+        else:
+            found.append(Miss(edge, "transition", (i, j), point, interpolated, simulated[1]))
     return found
 
 
