@@ -94,7 +94,7 @@ signoff:
 	signoff run signoff/glean.toml
 
 pending: $(VENV)/installed
-	$(GLEAN) pending signoff/pending
+	$(GLEAN) pending signoff/pending --library $(LIB) --results build/results/$(CORNER)
 
 # the pending list and the time of each part are printed whatever the checks and signoff said
 check:
@@ -108,7 +108,7 @@ check:
 	status=0; \
 	$(call timed,own checks,$(MAKE) --no-print-directory checks) || status=1; \
 	$(call timed,signoff,signoff run signoff/glean.toml) || status=1; \
-	$(GLEAN) pending signoff/pending || status=1; \
+	$(GLEAN) pending signoff/pending --library $(LIB) --results build/results/$(CORNER) || status=1; \
 	$(GLEAN) report check --corner $(CORNER) || status=1; \
 	exit $$status
 
@@ -122,7 +122,7 @@ release: $(VENV)/installed
 	status=0; \
 	$(MAKE) --no-print-directory checks || status=1; \
 	signoff run signoff/glean.toml || status=1; \
-	$(GLEAN) pending signoff/pending || status=1; \
+	$(GLEAN) pending signoff/pending --library $(LIB) --results build/results/$(CORNER) || status=1; \
 	exit $$status
 
 clean:

@@ -197,11 +197,15 @@ Each deck instance receives its own input sources and its own supply. The measur
 Side states and ``when``
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The arc without ``when`` describes normal mode, in which no other clear or preset is active, and it is always written, from the slowest side state. Where the screening shows that the levels of one side pin separate the side states of normal mode, the arc is also written once for each level, with ``when`` and ``sdf_cond`` (``SCE == 1'b1``), each from the slowest side state at that level. A pin separates the states where the slowest delays of its two levels differ by more than the bound between points (5% or 2 ps) at any screening point, for either output direction. Of the pins that do, the one that leaves the least spread inside its levels is taken, so a pin that only follows the output's new value loses to the pin that causes the difference. One pin is taken for each arc.
+The arc without ``when`` describes normal mode, in which no other clear or preset is active, from the slowest side state. Where the screening shows that the levels of one side pin separate the side states of normal mode, the arc is also written once for each level, with ``when`` and ``sdf_cond`` (``SCE == 1'b1``), each from the slowest side state at that level. A pin separates the states where the slowest delays of its two levels differ by more than the bound between points (5% or 2 ps) at any screening point, for either output direction. Of the pins that do, the one that leaves the least spread inside its levels is taken, so a pin that only follows the output's new value loses to the pin that causes the difference. Where the arc also has states with another clear or preset active, the ``when`` of each level names normal mode as well (``CLK&RESET_B``), so that no level group holds a state of the other control's group.
 
-A delay table and its transition table hold one side state at every entry: the state whose delay is the largest there, with its own transition. Where two states' delays cross inside a table, the entries on either side of the crossing come from different states, and the transition steps where the slower state changes. No bilinear table can follow such a step, so in a grid cell whose corners have different slowest states, and whose centre's slowest state is one of them, a centre transition between those states' own transitions there is taken as met (see Between grid points). ``glean report timing`` lists every group with such cells and its worst centre against the slowest state alone, and a group past the bound there stands in ``signoff/pending`` as ``project:crossing:CELL/RELATED/PIN/EDGE`` with that figure. In the build on 296cbcf two groups do: RESET_B to Q_N of sg13g2_dfrbp_2 (+21.2% at 251.7 ps and 3.86 fF) and SET_B to Q_N of sg13g2_sdfbbp_1 (+17.5% at 2196.3 ps and 5.20 fF), both without ``when``. Screening at the two table ends alone missed such a change in the clear arc of sg13g2_dllrq_1, where the closed latch (D and GATE_N high) is the slowest at 981.1 ps and 4.85 fF although the open latch is the slowest at both ends; its fall transition there is 56.4 ps against the open latch's 51.2 ps. The three other corners and the middle entry are screened since.
+A delay table and its transition table hold one side state at every entry: the state whose delay is the largest there, with its own transition. Where two states' delays cross inside a grid cell, the entries on either side of the crossing come from different states, and the transition steps where the slower state changes. No bilinear table can follow such a step, whatever points are added. Every grid cell whose corners have different slowest states is therefore checked at its centre, and the step is taken as the gap between the corner states' own transitions there. Where it passes the bound, the group is split with ``when`` by the side pin that parts the crossing states, chosen as the pin that parts the most such pairs and, of those, the one that leaves the least spread inside its levels. Each part is screened and characterised as a group of its own, and is split again where its own states cross with such a step. A group that is split already by a pin of the screening is not split again, because its parts carry the arc. The centres of every group are then judged strictly, against the delay and the transition of the state that is slowest at each centre. A group with a centre past the bound, the arc without ``when`` among them, is left out of the library and stands in ``signoff/pending`` as ``project:timing:CELL/RELATED/PIN/WHEN/EDGE`` with its error, while its parts carry the arc.
+
+Screening at the two table ends alone missed a change of the slowest state in the clear arc of sg13g2_dllrq_1, where the closed latch (D and GATE_N high) is the slowest at 981.1 ps and 4.85 fF although the open latch is the slowest at both ends. Its fall transition there is 56.4 ps against the open latch's 51.2 ps. The three other corners and the middle entry are screened since.
 
 Side states in which another clear or preset is active are not normal mode. They are written as a group of their own whose ``when`` is that control's condition (``!RESET_B`` for SET_B of sg13g2_sdfbbp_1, where both set Q and Q_N to the ``clear_preset_var`` values), and they never enter the arc without ``when``.
+
+OpenSTA 3.1.0 makes every timing group of an arc an arc of its own, with or without ``when``, and with no case analysis none of them is disabled. A max path takes the largest delay of these arcs and, apart from it, the largest slew, and a min path the smallest of each. So a design is timed with the slowest state of the arc, because the ``when`` groups together hold every state of normal mode, and where the group without ``when`` is left out the result is the same delay. The slew on a max path is the largest of the groups' transitions, which can come from another group than the delay and is then pessimistic. This was measured with ``report_dcalc`` and ``report_checks`` on one instance of sg13g2_dfrbp_2 with and without the groups of its RESET_B arcs that have no ``when`` (``sta/when_groups.tcl``, ``doc/reports/when_groups.md``, checked by ``tests/test_when_groups.py``). OpenSTA searches no path from a clear or preset pin unless ``sta_preset_clear_arcs_enabled`` is set. ``report_dcalc`` prints one block for each group, and its headers do not name the ``when``.
 
 In the build at tt, RESET_B of sg13g2_dfrbp_2 is split by CLK (its side states differ by 27 ps at the smallest point and 119 ps at the largest). The CLK to Q arcs of both scan flip-flops are not split, because SCE moves their delays by less than 1 ps. ``glean report timing`` lists the screening, the groups and the grid of every arc.
 
@@ -210,7 +214,7 @@ Between grid points
 
 Each timing group is checked between grid points by simulating cell centres (the arithmetic midpoints of both axes) and comparing them with the bilinear interpolation of ``glean/liberty/table.py``, which follows OpenSTA's lookup. The first check runs the centres along the first load interval and along the last slew interval. A run of every centre of the six cells at tt (``glean characterize --every-centre``, ``doc/reports/interpolation_tt.md``) found misses of up to 2.5 times the bound in the first load interval of the kit's grid and at most a third of the bound in every other cell, with the largest miss of each load interval in its last slew interval.
 
-Where a centre misses half the bound between points (2.5% or 1 ps) for delay or transition (for the transition of a cell in which the slowest side state changes, the distance to the nearest of the corner states' transitions), the midpoint of one axis is added to the arc's index, on the axis whose second difference over the cell predicts the larger straight-line error. The other half of the bound is left for side states and for the difference between two simulations. The new row or column is simulated for every characterised vector of the arc, and the parts of the missed cells are checked again. After six rounds a group with a centre past the whole bound is left out of the library, and ``glean characterize`` prints it with the table value and the ngspice value. The added points belong to that arc's tables only, so they get their own template.
+Where a centre misses half the bound between points (2.5% or 1 ps) for delay or transition, the midpoint of one axis is added to the arc's index, on the axis whose second difference over the cell predicts the larger straight-line error. The other half of the bound is left for side states and for the difference between two simulations. The new row or column is simulated for every characterised vector of the arc, and the parts of the missed cells are checked again. A transition miss in a cell whose corners have different slowest states adds no midpoint, because a midpoint does not remove a step. After six rounds every checked centre of every group is judged against the whole bound, a group with a centre past it is left out of the library, and ``glean characterize`` prints it with the table value and the ngspice value. The added points belong to that arc's tables only, so they get their own template.
 
 Decks and run cost
 ~~~~~~~~~~~~~~~~~~
@@ -302,7 +306,7 @@ Sign-off
 
 signoff's ``arcs`` check also runs each setup, hold, recovery, removal and pulse width table at one grid point and only compares roughly. It does not simulate the ``non_seq`` pair of sg13g2_sdfbbp_1, and it notes that no input sequence it allows shows the high pulse width of CLK of sg13g2_lgcp_1, whose output follows the pulse. ``glean check constraints`` runs every table, those three included, against Glean's own definitions.
 
-``signoff/pending`` lists every figure and part that is not met or not built yet. ``glean pending`` prints it and fails when a row would waive an accuracy gate (signoff's ``reference`` and ``arcs`` checks, and Glean's own power and timed-path bounds).
+``signoff/pending`` lists every figure and part that is not met or not built yet. ``glean pending`` prints it and fails when a row would waive an accuracy gate (signoff's ``reference`` and ``arcs`` checks, and Glean's own power, between-points and timed-path bounds, under ``project:power``, ``project:centres``, ``project:crossing`` and ``project:paths``). With ``--library`` it also fails where a ``project:timing`` row names a group that the library holds or a cell that it lacks, and with ``--results`` where a group that the characterisation left out has no row. ``make check`` gives it the built library and the sample's results.
 
 Continuous integration
 ----------------------

@@ -8,9 +8,10 @@ from glean.context import confirmed_cell, corner_setup
 from glean.liberty.header import cell_indices
 from glean.measure import energy as energy_module
 from glean.measure.grid import (
-    centres, checked_cells, deviations, first_cells, misses, refine, slowest_vectors, split_axis, tables,
+    centres, checked_cells, crossing_cells, crossings, deviations, first_cells, misses, refine, slowest_vectors,
+    split_axis, tables,
 )
-from glean.measure.sides import arc_groups, conditions, screening_points, slowest, split_pin
+from glean.measure.sides import arc_groups, screening_points, separating_pin, slowest, split_pin
 from glean.measure.static import (
     capacitance_deck, capacitance_figures, capacitance_values, leakage_deck, read_leakage,
 )
@@ -29,6 +30,8 @@ HIDDEN_PER_DECK = 7
 # a centre past the whole bound leaves its group out
 REFINE_SHARE = 0.5
 REFINE_ROUNDS = 6
+# rounds of splits where the slowest state changes inside a grid cell, at least the side pins of any arc
+SPLIT_ROUNDS = 6
 STAGES = {
     "rows": "delay and transition rows",
     "power screening": "screening again for energy",
@@ -37,6 +40,8 @@ STAGES = {
     "hidden screening": "hidden energy of every held state at the smallest transition",
     "hidden": "hidden energy of the held states that represent the others",
     "centres": "cell centres",
+    "split": "rows of the states of split groups",
+    "split centres": "cell centres of split groups",
     "refine": "added rows and columns",
     "recheck": "centres of the split cells",
 }
@@ -135,8 +140,17 @@ class ArcGrid:
     def __init__(self, slews, loads, every_centre=False):
         self.slews = list(slews)
         self.loads = list(loads)
-        self.check = None if every_centre else first_cells(self.slews, self.loads)
-        self.misses = []
+        self.every_centre = every_centre
+        self.restart()
+
+    def restart(self):
+        """Check the first cells of the grid as it is now, or every centre."""
+        self.check = None if self.every_centre else first_cells(self.slews, self.loads)
+
+    def watch(self, cells):
+        """Add cells to those whose centres are checked."""
+        if self.check is not None:
+            self.check = sorted(set(self.check) | set(cells))
 
     def points(self):
         return {(slew, load) for slew in self.slews for load in self.loads}
@@ -211,6 +225,46 @@ def sdf_condition(when):
     return " && ".join(terms)
 
 
+def choose(screened, index, numbers):
+    """The vectors of each edge that are characterised in full, from the screening of its candidates."""
+    chosen = {}
+    for edge, candidates in numbers.items():
+        if len(candidates) == 1:
+            chosen[edge] = list(candidates)
+        else:
+            chosen[edge] = slowest({number: screened[(index, edge)][number] for number in candidates})
+    return chosen
+
+
+def timing_group(when, candidates, chosen, normal=""):
+    """A timing group of an arc: its when, the side states it holds by edge, and those characterised.
+
+    normal is the condition of normal mode that the when of a group split from this one must carry,
+    where the arc also has states with another clear or preset active.
+    """
+    return {"when": when, "sdf_cond": sdf_condition(when) if when else "", "candidates": candidates,
+            "chosen": chosen, "split": None, "normal": normal}
+
+
+def joined(*conditions):
+    return "&".join(condition for condition in conditions if condition)
+
+
+def inactive(expressions):
+    """The condition that no clear or preset of the given active conditions (products of literals) is active."""
+    literals = []
+    for expression in expressions:
+        for literal in expression.split("&"):
+            literal = literal.strip()
+            name = literal.lstrip("!")
+            if not name.isidentifier() or literal.count("!") > 1:
+                raise MeasurementError(f"cannot negate the clear or preset condition {expression!r}")
+            negated = name if literal.startswith("!") else f"!{name}"
+            if negated not in literals:
+                literals.append(negated)
+    return "&".join(literals)
+
+
 def arc_plan(job, screened):
     """Timing groups of each arc.
 
@@ -218,15 +272,6 @@ def arc_plan(job, screened):
     side state, and again for each level of a side pin that separates the side states. Side states that
     hold another clear or preset active get a group with that condition as when.
     """
-    def choose(index, numbers):
-        chosen = {}
-        for edge, candidates in numbers.items():
-            if len(candidates) == 1:
-                chosen[edge] = candidates
-            else:
-                chosen[edge] = slowest({number: screened[(index, edge)][number] for number in candidates})
-        return chosen
-
     plans = {}
     for index, arc in enumerate(job.discovery["arcs"]):
         edges = {edge: vectors for (arc_index, edge), vectors in job.vectors.items() if arc_index == index}
@@ -237,10 +282,11 @@ def arc_plan(job, screened):
             for number, vector in enumerate(vectors):
                 modes.setdefault(overriding(job.discovery, arc, vector), {}).setdefault(edge, []).append(number)
         normal = modes.pop("", {})
+        condition = inactive(sorted(modes)) if modes else ""
         groups = []
         pin = None
         if normal:
-            groups.append(("", "", choose(index, normal)))
+            groups.append(timing_group("", normal, choose(screened, index, normal), condition))
             sides = {
                 edge: {number: (edges[edge][number]["side"], [delay for delay, _ in screened[(index, edge)][number]])
                        for number in numbers}
@@ -248,22 +294,62 @@ def arc_plan(job, screened):
             }
             pin = split_pin(sides) if sides else None
         if pin is not None:
-            for level, when, sdf_cond in conditions(pin):
-                numbers = {}
-                for edge, candidates in normal.items():
-                    kept = [number for number in candidates if edges[edge][number]["side"][pin] == level]
-                    if kept:
-                        numbers[edge] = kept
-                if numbers:
-                    groups.append((when, sdf_cond, choose(index, numbers)))
+            groups[0]["split"] = pin
+            groups += split_groups(job, index, groups[0], pin, screened)
         for when, numbers in sorted(modes.items()):
-            groups.append((when, sdf_condition(when), choose(index, numbers)))
+            groups.append(timing_group(when, numbers, choose(screened, index, numbers)))
         plans[index] = {"split_pin": pin, "groups": groups}
     return plans
 
 
+def split_groups(job, index, parent, pin, screened):
+    """The groups of a split group for each level of the pin, with the level's literal added to its when."""
+    groups = []
+    for level, literal in ((1, pin), (0, f"!{pin}")):
+        numbers = {}
+        for edge, candidates in parent["candidates"].items():
+            kept = [number for number in candidates if job.vectors[(index, edge)][number]["side"][pin] == level]
+            if kept:
+                numbers[edge] = kept
+        if numbers:
+            when = joined(parent["when"], literal, parent["normal"])
+            groups.append(timing_group(when, numbers, choose(screened, index, numbers)))
+    return groups
 
 
+def split_crossings(job, index, plan, vectors, grid, screened, among=None):
+    """Groups split where the slowest state changes inside a grid cell with a step in transition past the bound.
+
+    Only cells among those given are looked at, or every cell where the slowest state changes. A group
+    already split is left as it is, because its parts carry the arc where it misses. Returns the groups added.
+    """
+    added = []
+    for group in list(plan["groups"]):
+        if group["split"] is not None:
+            continue
+        pairs = []
+        for edge, numbers in sorted(group["chosen"].items()):
+            if len(numbers) < 2:
+                continue
+            maps = {number: vectors[(index, edge, number)] for number in numbers}
+            label = job.label(index, edge, group["when"] or "no when")
+            pairs += [(edge, *crossing.pair) for crossing in crossings(maps, grid.slews, grid.loads, label, among)
+                      if crossing.step > 1.0]
+        if not pairs:
+            continue
+        sides = {(edge, number): job.vectors[(index, edge)][number]["side"]
+                 for edge, numbers in group["candidates"].items() for number in numbers}
+        states = {(edge, number): screened[(index, edge)][number]
+                  for edge, number in sides if (index, edge) in screened}
+        pin = separating_pin(sorted(set(pairs)), sides, states)
+        if pin is None:
+            raise MeasurementError(f"{job.label(index, pairs[0][0], group['when'] or 'no when')}:"
+                                   " no side pin parts the states whose order changes")
+        group["split"] = pin
+        parts = split_groups(job, index, group, pin, screened)
+        plan["groups"] += parts
+        added += parts
+    return added
 
 
 def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=False, run="glean characterize"):
@@ -304,13 +390,17 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     plans = {cell: arc_plan(job, screened[cell]) for cell, job in jobs_by_cell.items()}
     vectors = {cell: {} for cell in jobs_by_cell}
     grids = {cell: {} for cell in jobs_by_cell}
+
+    def register(cell, index, groups):
+        for group in groups:
+            for edge, numbers in group["chosen"].items():
+                for number in numbers:
+                    vectors[cell].setdefault((index, edge, number), {})
+
     for cell, job in jobs_by_cell.items():
         for index, plan in plans[cell].items():
             grids[cell][index] = ArcGrid(job.slews, job.loads, every_centre)
-            for _, _, chosen in plan["groups"]:
-                for edge, numbers in chosen.items():
-                    for number in numbers:
-                        vectors[cell].setdefault((index, edge, number), {})
+            register(cell, index, plan["groups"])
 
     def measure(stage, wanted):
         """Run the points that each vector still lacks, and keep the results."""
@@ -333,43 +423,98 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
         grid = grids[cell][index]
         return {point for _, point in centres(grid.slews, grid.loads, grid.check)}
 
-    measure("rows", lambda cell, index: grids[cell][index].points())
-    measure("centres", centre_points)
+    def group_maps(cell, index, group, edge):
+        return {number: vectors[cell][(index, edge, number)] for number in group["chosen"][edge]}
 
-    # midpoints where a centre misses the bound
-    for round_number in range(REFINE_ROUNDS + 1):
-        refined = False
-        for cell, job in jobs_by_cell.items():
-            for index, plan in plans[cell].items():
-                grid = grids[cell][index]
+    measure("rows", lambda cell, index: grids[cell][index].points())
+
+    def watch_crossings(cell, index):
+        job, grid = jobs_by_cell[cell], grids[cell][index]
+        for group in plans[cell][index]["groups"]:
+            for edge, numbers in group["chosen"].items():
+                if len(numbers) > 1:
+                    label = job.label(index, edge, group["when"] or "no when")
+                    found = crossing_cells(group_maps(cell, index, group, edge), grid.slews, grid.loads, label)
+                    grid.watch(grid_cell for grid_cell, _ in found)
+
+    def split(arcs):
+        """Arcs of which a group was split, with the rows of the new groups' states to run."""
+        added = set()
+        for cell, index in sorted(arcs):
+            grid = grids[cell][index]
+            parts = split_crossings(jobs_by_cell[cell], index, plans[cell][index], vectors[cell], grid,
+                                    screened[cell], checked_centres(cell, index))
+            register(cell, index, parts)
+            if parts:
+                added.add((cell, index))
+        return added
+
+    def checked_centres(cell, index):
+        grid = grids[cell][index]
+        points = set.intersection(*(set(points) for key, points in vectors[cell].items() if key[0] == index))
+        return {grid_cell for grid_cell, point in centres(grid.slews, grid.loads) if point in points}
+
+    # a split fixes one more side pin in the when of a group, so the splits end within the count of side pins
+    active = {(cell, index) for cell in plans for index in plans[cell]}
+    splits = 0
+    for pass_number in range(SPLIT_ROUNDS + 1):
+        # centres of the cells where a group's slowest state changes, and groups split where one steps past the bound
+        while True:
+            for cell, index in active:
+                watch_crossings(cell, index)
+            stage = "centres" if splits == 0 and pass_number == 0 else f"split centres{splits}"
+            measure(stage, lambda cell, index: centre_points(cell, index) if (cell, index) in active else set())
+            added = split(active) if splits < SPLIT_ROUNDS else set()
+            if not added:
+                break
+            splits += 1
+            measure(f"split{splits}", lambda cell, index: grids[cell][index].points() if (cell, index) in added else set())
+
+        # midpoints where a centre misses the bound
+        for round_number in range(REFINE_ROUNDS):
+            refined = False
+            for cell, index in sorted(active):
+                job, plan, grid = jobs_by_cell[cell], plans[cell][index], grids[cell][index]
                 if grid.check == []:
                     continue
                 found = []
-                for when, _, chosen in plan["groups"]:
-                    for edge, numbers in chosen.items():
-                        maps = {number: vectors[cell][(index, edge, number)] for number in numbers}
-                        label = job.label(index, edge, when or "no when")
+                for group in plan["groups"]:
+                    for edge, numbers in group["chosen"].items():
+                        maps = group_maps(cell, index, group, edge)
+                        label = job.label(index, edge, group["when"] or "no when")
                         missed = misses(edge, maps, grid.slews, grid.loads, grid.check, label, REFINE_SHARE)
                         if not missed:
                             continue
+                        # no midpoint removes the step where the slowest state changes inside a cell, so
+                        # such a transition is judged as it is
+                        stepped = {grid_cell for grid_cell, _ in crossing_cells(maps, grid.slews, grid.loads, label)}
+                        missed = [miss for miss in missed if not (miss.table == "transition" and miss.cell in stepped)]
                         delay, transition = tables(maps, grid.slews, grid.loads, label)
                         for miss in missed:
                             values = delay if miss.table == "delay" else transition
-                            found.append((when, miss, split_axis(grid.slews, grid.loads, values, miss.cell)))
-                if not found:
-                    grid.check = []
-                    grid.misses = []
-                elif round_number == REFINE_ROUNDS:
-                    grid.misses = [(when, miss) for when, miss, _ in found if miss.excess > 1.0]
-                else:
+                            found.append((miss, split_axis(grid.slews, grid.loads, values, miss.cell)))
+                if found:
                     grid.slews, grid.loads, grid.check = refine(
-                        grid.slews, grid.loads, [(axis, miss.cell) for _, miss, axis in found],
+                        grid.slews, grid.loads, [(axis, miss.cell) for miss, axis in found],
                     )
                     refined = True
-        if not refined:
+                else:
+                    grid.check = []
+            if not refined:
+                break
+            measure(f"refine{round_number}", lambda cell, index: grids[cell][index].points() if grids[cell][index].check else set())
+            measure(f"recheck{round_number}", lambda cell, index: centre_points(cell, index) if grids[cell][index].check else set())
+
+        # a refined grid can show a step in a cell that the coarser one did not have
+        if pass_number == SPLIT_ROUNDS or splits == SPLIT_ROUNDS:
             break
-        measure(f"refine{round_number}", lambda cell, index: grids[cell][index].points() if grids[cell][index].check else set())
-        measure(f"recheck{round_number}", lambda cell, index: centre_points(cell, index) if grids[cell][index].check else set())
+        active = split(active)
+        if not active:
+            break
+        splits += 1
+        measure(f"split{splits}", lambda cell, index: grids[cell][index].points() if (cell, index) in active else set())
+        for cell, index in active:
+            grids[cell][index].restart()
 
     written = []
     for cell, job in jobs_by_cell.items():
@@ -390,14 +535,22 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
     return written, stats
 
 
-def crossing_record(found):
-    """Centres of the cells where the slowest state changes, with the worst miss against the slowest state alone."""
-    crossing = [miss for miss in found if miss.slowest is not None]
-    worst = max(crossing, key=lambda miss: miss.strict_excess, default=None)
+def crossing_record(maps, grid, found, label):
+    """The checked cells of a table where the slowest state changes, with their largest step and worst centre.
+
+    The step is the gap between the corner states' transitions at the centre, and the worst centre the
+    largest miss of the transition there, both as shares of the bound.
+    """
+    if len(maps) < 2:
+        return {"cells": 0, "largest_step": None, "worst": None, "at": None}
+    changing = {crossing.cell: crossing for crossing in crossings(
+        maps, grid.slews, grid.loads, label, checked_cells(maps, grid.slews, grid.loads))}
+    judged = [miss for miss in found if miss.table == "transition" and miss.cell in changing]
+    worst = max(judged, key=lambda miss: miss.excess, default=None)
     if worst is None:
-        return {"cells": 0, "worst_strict": None, "at": None}
-    return {"cells": len(crossing), "worst_strict": worst.strict_excess,
-            "at": [*worst.point, worst.interpolated, worst.slowest]}
+        return {"cells": 0, "largest_step": None, "worst": None, "at": None}
+    return {"cells": len(judged), "largest_step": max(changing[miss.cell].step for miss in judged),
+            "worst": worst.excess, "at": [*worst.point, worst.interpolated, worst.simulated]}
 
 
 def write_record(path, record):
@@ -437,12 +590,10 @@ def measure_power(cells, corner_name, jobs, build=Path("build")):
     first = [(job, key, row, title) for job in jobs_by_cell.values() for key, row, title in job.screening_decks()]
     results, stats = run_decks([Deck(title, row.text) for _, _, row, title in first], jobs=jobs, build=build)
     batches.append(dict(vars(stats), name=STAGES["power screening"]))
-    screened = {cell: {} for cell in jobs_by_cell}
     screened_energy = {cell: {} for cell in jobs_by_cell}
     shared_count = {cell: {} for cell in jobs_by_cell}
     for (job, (index, edge, number), row, title), values in zip(first, results):
-        delays = read_delays(row, values, corner.vdd, title)
-        screened[job.name].setdefault((index, edge), {})[number] = [tuple(value[:2]) for value in delays]
+        read_delays(row, values, corner.vdd, title)
         found = energy_module.row_energies(job.discovery, corner.vdd, row, values, leakage[job.name], title)
         if len({count for _, _, count in found}) != 1:
             raise MeasurementError(f"{title}: {' and '.join(str(count) for _, _, count in found)} outputs switch"
@@ -461,8 +612,7 @@ def measure_power(cells, corner_name, jobs, build=Path("build")):
     plans = {}
     representatives = {cell: set() for cell in jobs_by_cell}
     for cell, job in jobs_by_cell.items():
-        timing_keys = {(index, edge, number) for index, plan in arc_plan(job, screened[cell]).items()
-                       for _, _, chosen in plan["groups"] for edge, numbers in chosen.items() for number in numbers}
+        timing_keys = characterised(records[cell])
         plans[cell] = power_plans(job, screened_energy[cell], timing_keys)
         for entry in plans[cell].values():
             for classes in entry["classes"].values():
@@ -499,6 +649,18 @@ def measure_power(cells, corner_name, jobs, build=Path("build")):
     return records, batches
 
 
+def characterised(record):
+    """(arc index, edge, vector number) of every side vector that the timing step ran on its grid."""
+    keys = set()
+    for name in record["points"]:
+        try:
+            index, edge, number = name.split()
+            keys.add((int(index), edge, int(number.removeprefix("v"))))
+        except ValueError:
+            raise MeasurementError(f"{record['cell']}: garbled vector name {name!r} in the results") from None
+    return keys
+
+
 def cell_record(job, plans, screened, vectors, grids, statics, corner):
     discovery = job.discovery
     pins = {}
@@ -521,48 +683,54 @@ def cell_record(job, plans, screened, vectors, grids, statics, corner):
     for index, plan in sorted(plans.items()):
         arc = discovery["arcs"][index]
         grid = grids[index]
-        missed = {when for when, _ in grid.misses}
-        for miss_when, miss in grid.misses:
-            left_out.append({
-                "related_pin": arc["related_pin"], "pin": arc["pin"], "when": miss_when, "edge": miss.edge,
-                "table": miss.table, "slew": miss.point[0], "load": miss.point[1],
-                "interpolated": miss.interpolated, "simulated": miss.simulated,
-            })
-        for when, sdf_cond, chosen in plan["groups"]:
-            if when in missed:
-                continue
-            group = {
+        for group in plan["groups"]:
+            when = group["when"]
+            entry = {
                 "pin": arc["pin"], "related_pin": arc["related_pin"],
                 "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
-                "when": when, "sdf_cond": sdf_cond, "index_1": grid.slews, "index_2": grid.loads,
-                "screening": {}, "centres": {},
+                "when": when, "sdf_cond": group["sdf_cond"], "index_1": grid.slews, "index_2": grid.loads,
+                "screening": {}, "centres": {}, "split": group["split"],
             }
+            worst_miss = None
             for edge in ("rise", "fall"):
-                if edge not in chosen:
+                if edge not in group["chosen"]:
                     continue
-                maps = {number: vectors[(index, edge, number)] for number in chosen[edge]}
-                delay, transition = tables(maps, grid.slews, grid.loads, job.label(index, edge, when or "no when"))
+                chosen = group["chosen"][edge]
+                label = job.label(index, edge, when or "no when")
+                maps = {number: vectors[(index, edge, number)] for number in chosen}
+                delay, transition = tables(maps, grid.slews, grid.loads, label)
                 delay_name, transition_name = TABLES[edge]
-                group[delay_name] = delay
-                group[transition_name] = transition
-                found = deviations(edge, maps, grid.slews, grid.loads, checked_cells(maps, grid.slews, grid.loads), "")
+                entry[delay_name] = delay
+                entry[transition_name] = transition
+                found = deviations(edge, maps, grid.slews, grid.loads, checked_cells(maps, grid.slews, grid.loads), label)
                 worst = max(found, key=lambda miss: miss.excess, default=None)
-                group["centres"][edge] = {
+                entry["centres"][edge] = {
                     "checked": len(found) // 2,
                     "worst_excess": worst.excess if worst else None,
-                    "crossing": crossing_record(found),
+                    "crossing": crossing_record(maps, grid, found, label),
                     "worst_at": [worst.table, *worst.point] if worst else None,
                 }
+                if worst is not None and worst.excess > 1.0 and (worst_miss is None or worst.excess > worst_miss.excess):
+                    worst_miss = worst
                 if (index, edge) in screened:
-                    group["screening"][edge] = {
+                    entry["screening"][edge] = {
                         str(number): list(values) for number, values in sorted(screened[(index, edge)].items())
                     }
-                    group["screening"][edge + "_chosen"] = chosen[edge]
-                    slowest_rows = slowest_vectors(maps, grid.slews, grid.loads, job.label(index, edge, when or "no when"))
-                    group["screening"][edge + "_slowest"] = {
-                        str(number): sum(row.count(number) for row in slowest_rows) for number in chosen[edge]
+                    entry["screening"][edge + "_chosen"] = chosen
+                    slowest_rows = slowest_vectors(maps, grid.slews, grid.loads, label)
+                    entry["screening"][edge + "_slowest"] = {
+                        str(number): sum(row.count(number) for row in slowest_rows) for number in chosen
                     }
-            timing.append(group)
+            if worst_miss is None:
+                timing.append(entry)
+                continue
+            # a group past the bound at a checked centre stays out of the library, with its worst miss
+            left_out.append({
+                "related_pin": arc["related_pin"], "pin": arc["pin"], "when": when, "edge": worst_miss.edge,
+                "table": worst_miss.table, "slew": worst_miss.point[0], "load": worst_miss.point[1],
+                "interpolated": worst_miss.interpolated, "simulated": worst_miss.simulated,
+                "excess": worst_miss.excess, "split": group["split"], "centres": entry["centres"],
+            })
 
     record = {
         "cell": job.name,

@@ -56,7 +56,7 @@ def write_timing_library(build, corner_name, records, constraints, run):
     for record in records:
         cell = {key: record[key] for key in keys if key in record}
         cell["timing"] = [
-            {key: value for key, value in group.items() if key not in ("screening", "centres")} for group in record["timing"]
+            {key: value for key, value in group.items() if key not in ("screening", "centres", "split")} for group in record["timing"]
         ] + constraint_groups(constraints[record["cell"]])
         cells_out.append(cell)
     return write_library(header, kit.corner(corner_name), cells_out, timing_path, run)
@@ -232,7 +232,7 @@ def command_splice(args):
 def command_pending(args):
     from glean.checks.pending import pending_command
 
-    return pending_command(args.path)
+    return pending_command(args.path, args.library, args.results)
 
 
 def main(argv=None):
@@ -345,6 +345,10 @@ def main(argv=None):
 
     pending = commands.add_parser("pending", help="print the pending list and reject gate rows")
     pending.add_argument("path", type=Path)
+    pending.add_argument("--library", type=Path,
+                         help="a library that must lack every timing group the list holds as left out")
+    pending.add_argument("--results", type=Path,
+                         help="a folder of characterisation results whose left-out groups the list must hold")
     pending.set_defaults(run=command_pending)
 
     # cells may follow -o OUT of glean addon, as in glean addon SEED -o OUT CELL...

@@ -483,7 +483,8 @@ def left_out_rows(record):
         rows.append(
             f"| {record['cell']} | {arc_name(miss)} | {miss['when'] or 'none'} | {miss['edge']} | {miss['table']}"
             f" | {miss['slew'] * 1e12:.1f} | {miss['load'] * 1e15:.1f} | {miss['interpolated'] * 1e12:.2f}"
-            f" | {miss['simulated'] * 1e12:.2f} | {error * 1e12:+.2f} | {100 * error / miss['simulated']:+.1f} % |"
+            f" | {miss['simulated'] * 1e12:.2f} | {error * 1e12:+.2f} | {100 * error / miss['simulated']:+.1f} %"
+            f" | {100 * miss['excess']:.0f} % |"
         )
     return rows
 
@@ -494,17 +495,20 @@ def left_out_lines(cells):
     if not rows:
         return lines + ["No group was left out.", ""]
     return lines + [
-        "These cell centres still missed the bound after the last round of midpoints, so their groups are not in"
-        " the library. The error is the table value less the ngspice value.",
+        "Each of these groups misses the bound at a checked cell centre after the last round of midpoints, so it"
+        " is not in the library. The row gives its worst centre against the state that is slowest there. The"
+        " error is the table value less the ngspice value, and the excess is that error as a share of the bound.",
         "",
-        "| cell | arc | when | edge | table | slew (ps) | load (fF) | table value (ps) | ngspice (ps) | error (ps) | error |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | arc | when | edge | table | slew (ps) | load (fF) | table value (ps) | ngspice (ps) | error (ps)"
+        " | error | excess |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ] + rows + [""]
 
 
 def crossing_rows(record):
     rows = []
-    for group in record["timing"]:
+    groups = [(group, "written") for group in record["timing"]] + [(group, "left out") for group in record["left_out"]]
+    for group, outcome in groups:
         for edge in EDGES:
             if edge not in group["centres"]:
                 continue
@@ -513,10 +517,12 @@ def crossing_rows(record):
                 continue
             slew, load, table, slowest = crossing["at"]
             error = table - slowest
+            split = f"by {group['split']}" if group.get("split") else "no"
             rows.append(
                 f"| {record['cell']} | {arc_name(group)} | {group['when'] or 'none'} | {edge} | {crossing['cells']}"
-                f" | {100 * crossing['worst_strict']:.0f} % | {slew * 1e12:.1f} | {load * 1e15:.2f} | {table * 1e12:.2f}"
-                f" | {slowest * 1e12:.2f} | {100 * error / slowest:+.1f} % |"
+                f" | {100 * crossing['largest_step']:.0f} % | {100 * crossing['worst']:.0f} % | {slew * 1e12:.1f}"
+                f" | {load * 1e15:.2f} | {table * 1e12:.2f} | {slowest * 1e12:.2f} | {100 * error / slowest:+.1f} %"
+                f" | {split} | {outcome} |"
             )
     return rows
 
@@ -528,13 +534,14 @@ def crossing_lines(cells):
         return lines + ["No checked cell centre lies in a grid cell whose corners have different slowest states.", ""]
     return lines + [
         "In a grid cell whose corners have different slowest side states, the transition steps where the slowest"
-        " state changes, and a centre transition between those states' own is taken as met. The excess here is the"
-        " worst centre transition of such cells against the slowest state's own transition alone, as a share of the"
-        " bound, with the table value and that state's value.",
+        " state changes. The step is the gap between the corner states' own transitions at the centre, and the"
+        " worst centre is the largest miss of the table's transition there against the transition of the state"
+        " that is slowest at the centre, both as shares of the bound. A group whose step passes the bound is"
+        " split by the side pin named, and a group is written only where every checked centre meets the bound.",
         "",
-        "| cell | arc | when | edge | such centres | worst excess | slew (ps) | load (fF) | table (ps) |"
-        " slowest state (ps) | error |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | arc | when | edge | such centres | largest step | worst centre | slew (ps) | load (fF) |"
+        " table (ps) | slowest state (ps) | error | split | group |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ] + rows + [""]
 
 

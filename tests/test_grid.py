@@ -1,8 +1,8 @@
 import pytest
 
 from glean.measure.grid import (
-    centres, curvature, deviations, first_cells, midpoint, misses, refine, slowest_at, slowest_vectors, split_axis,
-    tables,
+    centres, crossing_cells, crossings, curvature, deviations, first_cells, midpoint, misses, refine, slowest_at,
+    slowest_vectors, split_axis, tables,
 )
 from glean.measure.timing import MeasurementError
 
@@ -89,24 +89,66 @@ def crossing_cell(centre_first, centre_second):
     return slews, loads, first, second
 
 
-def test_a_transition_between_the_corner_states_passes_where_the_slowest_changes():
-    # the table's transition at the centre is 65, between the two states' own
+def test_a_crossing_centre_is_judged_against_the_slowest_state_alone():
+    # the table's transition at the centre is 65, halfway between the corner states' own
     slews, loads, first, second = crossing_cell((95.0, 50.0), (95.5, 80.0))
     for maps in ({0: first, 1: second}, {0: second, 1: first}):
-        assert misses("rise", maps, slews, loads, None, "t") == []
-        [_, transition] = deviations("rise", maps, slews, loads, None, "t")
-        assert (transition.interpolated, transition.simulated, transition.slowest) == (65.0, 65.0, 80.0)
-        assert transition.excess == 0.0 and transition.strict_excess == pytest.approx(15.0 / 4.0)
+        [miss] = misses("rise", maps, slews, loads, None, "t")
+        assert (miss.table, miss.interpolated, miss.simulated) == ("transition", 65.0, 80.0)
+        assert miss.excess == pytest.approx(15.0 / 4.0)
 
 
-def test_a_state_slowest_at_the_centre_alone_is_judged_strictly():
+def test_a_crossing_centre_just_inside_and_just_past_the_bound():
+    # 65 against 68.3 is 0.97 of the bound, against 68.6 it is 1.05
+    for centre, count in ((68.3, 0), (68.6, 1)):
+        slews, loads, first, second = crossing_cell((95.0, 50.0), (95.5, centre))
+        for maps in ({0: first, 1: second}, {0: second, 1: first}):
+            assert len(misses("rise", maps, slews, loads, None, "t")) == count
+
+
+def test_a_state_slowest_at_the_centre_alone_is_judged_against_its_own_transition():
     slews, loads, first, second = crossing_cell((95.0, 50.0), (95.5, 80.0))
     third = {point: (80.0, 20.0) for point in first}
     third[(2.0, 2.0)] = (96.0, 20.0)
     for maps in ({0: first, 1: second, 2: third}, {0: third, 1: second, 2: first}):
         [_, transition] = deviations("rise", maps, slews, loads, None, "t")
-        assert (transition.interpolated, transition.simulated, transition.slowest) == (65.0, 20.0, None)
-        assert transition.strict_excess == transition.excess
+        assert (transition.interpolated, transition.simulated) == (65.0, 20.0)
+
+
+def test_crossing_cells_and_their_step_in_both_orders():
+    slews, loads, first, second = crossing_cell((95.0, 50.0), (95.5, 80.0))
+    for numbers in ((0, 1), (1, 0)):
+        maps = dict(zip(numbers, (first, second)))
+        assert crossing_cells(maps, slews, loads, "t") == [((0, 0), (0, 1))]
+        [crossing] = crossings(maps, slews, loads, "t")
+        assert crossing.pair == numbers
+        assert crossing.transitions == (50.0, 80.0)
+        assert crossing.step == pytest.approx(30.0 / 4.0)
+
+
+def test_a_cell_with_one_slowest_state_is_no_crossing():
+    slews, loads = [1.0, 3.0], [1.0, 3.0]
+    fast = {(s, c): (90.0, 10.0) for s in slews for c in loads}
+    slow = {(s, c): (100.0, 80.0) for s in slews for c in loads}
+    assert crossing_cells({0: fast, 1: slow}, slews, loads, "t") == []
+    assert crossings({0: fast, 1: slow}, slews, loads, "t") == []
+
+
+def test_a_step_just_inside_and_just_past_the_bound():
+    # 80 against 76.1 is 0.98 of the bound (4 ps), against 75.9 it is 1.03
+    for centre, past in ((76.1, False), (75.9, True)):
+        slews, loads, first, second = crossing_cell((95.0, centre), (95.5, 80.0))
+        for maps in ({0: first, 1: second}, {0: second, 1: first}):
+            [crossing] = crossings(maps, slews, loads, "t")
+            assert (crossing.step > 1.0) is past
+
+
+def test_a_crossing_without_a_centre_result_fails():
+    slews, loads, first, second = crossing_cell((95.0, 50.0), (95.5, 80.0))
+    del second[(2.0, 2.0)]
+    with pytest.raises(MeasurementError):
+        crossings({0: first, 1: second}, slews, loads, "t")
+    assert crossings({0: first, 1: second}, slews, loads, "t", among=set()) == []
 
 
 def test_a_missing_point_fails():

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from glean.checks.pending import PendingError, gate_rows, pending_command, read_pending, settle
@@ -65,3 +67,63 @@ def test_other_rows_pass(tmp_path, key):
 ])
 def test_settle_against_the_listed_items(outcomes, listed, status, capsys):
     assert settle("check x", outcomes, listed, "signoff/pending", ["c1"]) == status
+
+
+@pytest.mark.parametrize("key", [
+    "project:crossing:sg13g2_dfrbp_2/RESET_B/Q_N/rise", "project:centres", "project:centres:sg13g2_dlhq_1",
+])
+def test_rows_that_waive_the_centre_check_fail(tmp_path, key):
+    path = write(tmp_path, f"{key}  a centre past the bound\n")
+    assert gate_rows(read_pending(path)) == [(key, "a centre past the bound")]
+    assert pending_command(path) == 1
+
+
+LIBRARY = "tests/cases/pending_left_out.lib"
+
+
+def write_results(tmp_path, left_out):
+    folder = tmp_path / "results"
+    folder.mkdir()
+    (folder / "runtime.json").write_text(json.dumps({"cells": ["flop"]}))
+    (folder / "flop.json").write_text(json.dumps({"cell": "flop", "left_out": left_out}))
+    return folder
+
+
+MISS = {"related_pin": "RESET_B", "pin": "Q", "when": "", "edge": "fall"}
+
+
+def test_a_left_out_group_absent_from_the_library_and_listed_passes(tmp_path):
+    path = write(tmp_path, "project:timing:flop/RESET_B/Q/-/fall  past the bound\n")
+    assert pending_command(path, LIBRARY, write_results(tmp_path, [MISS])) == 0
+
+
+@pytest.mark.parametrize("row", [
+    "project:timing:flop/RESET_B/Q/CLK/fall",
+    "project:timing:flop/CLK/Q/-/rise",
+    "project:timing:latch/RESET_B/Q/-/fall",
+])
+def test_a_listed_group_that_the_library_holds_or_whose_cell_it_lacks_fails(tmp_path, row):
+    path = write(tmp_path, f"{row}  past the bound\n")
+    assert pending_command(path, LIBRARY) == 1
+
+
+def test_a_left_out_group_that_the_list_lacks_fails(tmp_path, capsys):
+    path = write(tmp_path, "project:unbuilt:x  not built\n")
+    assert pending_command(path, LIBRARY, write_results(tmp_path, [MISS])) == 1
+    assert "flop/RESET_B/Q/-/fall is left out" in capsys.readouterr().out
+    (tmp_path / "clean").mkdir()
+    assert pending_command(path, LIBRARY, write_results(tmp_path / "clean", [])) == 0
+
+
+@pytest.mark.parametrize("row", ["project:timing:flop/RESET_B/Q/fall", "project:timing:flop/RESET_B//-/fall"])
+def test_a_garbled_left_out_row_fails(tmp_path, row):
+    assert pending_command(write(tmp_path, f"{row}  past the bound\n"), LIBRARY) == 1
+
+
+def test_a_garbled_library_or_missing_results_fail(tmp_path):
+    path = write(tmp_path, "project:timing:flop/RESET_B/Q/-/fall  past the bound\n")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) {\n  cell (flop) {\n")
+    assert pending_command(path, garbled) == 1
+    assert pending_command(path, tmp_path / "missing.lib") == 1
+    assert pending_command(path, LIBRARY, tmp_path / "no_results") == 1

@@ -268,9 +268,9 @@ def timing_record():
                               "fall_chosen": [0], "fall_slowest": {"0": 12}},
                 "centres": {
                     "rise": {"checked": 4, "worst_excess": 0.4, "worst_at": ["delay", 20e-12, 2e-15],
-                             "crossing": {"cells": 0, "worst_strict": None, "at": None}},
+                             "crossing": {"cells": 0, "largest_step": None, "worst": None, "at": None}},
                     "fall": {"checked": 6, "worst_excess": 0.7, "worst_at": ["transition", 40e-12, 4e-15],
-                             "crossing": {"cells": 2, "worst_strict": 1.5, "at": [40e-12, 4e-15, 63e-12, 60e-12]}},
+                             "crossing": {"cells": 2, "largest_step": 0.9, "worst": 0.6, "at": [40e-12, 4e-15, 63e-12, 60e-12]}},
                 },
             },
             {
@@ -281,12 +281,16 @@ def timing_record():
                                        "2": [[58e-12, 9e-12], [90e-12, 9e-12]]},
                               "fall_chosen": [1], "fall_slowest": {"1": 9}},
                 "centres": {"fall": {"checked": 0, "worst_excess": None, "worst_at": None,
-                                     "crossing": {"cells": 0, "worst_strict": None, "at": None}}},
+                                     "crossing": {"cells": 0, "largest_step": None, "worst": None, "at": None}}},
             },
         ],
         "left_out": [{
             "related_pin": "RESET_B", "pin": "Q", "when": "!D", "edge": "fall", "table": "delay",
-            "slew": 40e-12, "load": 2e-15, "interpolated": 110e-12, "simulated": 100e-12,
+            "slew": 40e-12, "load": 2e-15, "interpolated": 110e-12, "simulated": 100e-12, "excess": 2.0,
+            "split": None,
+            "centres": {"fall": {"checked": 3, "worst_excess": 2.0, "worst_at": ["delay", 40e-12, 2e-15],
+                                 "crossing": {"cells": 1, "largest_step": 1.8, "worst": 1.2,
+                                              "at": [30e-12, 2e-15, 44e-12, 40e-12]}}},
         }],
         "points": {
             "0 rise v0": flat_points(100e-12, 50e-12, [(20e-12, 2e-15, 103e-12, 50e-12)]),
@@ -326,10 +330,14 @@ def test_timing_report_shows_groups_left_out_and_map(tmp_path):
         "| RESET_B -> Q | clear | D | fall 3 | fall 10.00 / 15.00 | fall v1 (9) | 3 x 3 | 0 / 0 | fall 0 | none checked |  |",
     ]
     assert table_rows(text, "## Groups left out") == [
-        "| sg13g2_dllrq_1 | RESET_B -> Q | !D | fall | delay | 40.0 | 2.0 | 110.00 | 100.00 | +10.00 | +10.0 % |",
+        "| sg13g2_dllrq_1 | RESET_B -> Q | !D | fall | delay | 40.0 | 2.0 | 110.00 | 100.00 | +10.00 | +10.0 %"
+        " | 200 % |",
     ]
     assert table_rows(text, "## Cells where the slowest side state changes") == [
-        "| sg13g2_dllrq_1 | GATE_N -> Q | none | fall | 2 | 150 % | 40.0 | 4.00 | 63.00 | 60.00 | +5.0 % |",
+        "| sg13g2_dllrq_1 | GATE_N -> Q | none | fall | 2 | 90 % | 60 % | 40.0 | 4.00 | 63.00 | 60.00 | +5.0 %"
+        " | no | written |",
+        "| sg13g2_dllrq_1 | RESET_B -> Q | !D | fall | 1 | 180 % | 120 % | 30.0 | 2.00 | 44.00 | 40.00 | +10.0 %"
+        " | no | left out |",
     ]
     assert table_rows(text, "## Interpolation on the kit grid") == [
         "| slew \\ load | 1.0 to 3.0 fF | 3.0 to 5.0 fF |",

@@ -1,6 +1,6 @@
 import pytest
 
-from glean.measure.sides import conditions, excess, slowest, split_pin
+from glean.measure.sides import excess, separating_pin, slowest, split_pin
 from glean.measure.timing import MeasurementError
 
 PS = 1e-12
@@ -79,10 +79,6 @@ def test_excess_is_symmetric():
     assert excess(400 * PS, 430 * PS) == excess(430 * PS, 400 * PS) == pytest.approx(30 / 21.5, rel=1e-6, abs=0)
 
 
-def test_conditions_name_both_levels():
-    assert conditions("SCE") == [(1, "SCE", "SCE == 1'b1"), (0, "!SCE", "SCE == 1'b0")]
-
-
 def pairs(*delays, transition=50 * PS):
     """(delay, transition) at each screening point, with one transition throughout."""
     return [(delay, transition) for delay in delays]
@@ -137,7 +133,7 @@ def test_screening_without_vectors_fails():
 
 from types import SimpleNamespace
 
-from glean.characterize import arc_plan, overriding, sdf_condition
+from glean.characterize import arc_plan, inactive, overriding, sdf_condition, split_crossings
 
 BOTH = {
     "cell": "both", "group": {"clear": "!R", "preset": "!S"},
@@ -170,24 +166,39 @@ def plan_of(screened, vectors):
     return arc_plan(job, {(0, "fall"): screened})[0]
 
 
+def written(plan):
+    return [(group["when"], group["sdf_cond"], group["chosen"]) for group in plan["groups"]]
+
+
 def test_plan_keeps_the_other_control_out_of_the_arc_without_when():
     vectors = [preset_vector(1, 0), preset_vector(1, 1), preset_vector(0, 0), preset_vector(0, 1)]
     screened = {0: pairs(100 * PS, 500 * PS), 1: pairs(101 * PS, 501 * PS), 2: pairs(300 * PS, 900 * PS),
                 3: pairs(301 * PS, 901 * PS)}
     plan = plan_of(screened, vectors)
     assert plan["split_pin"] is None
-    assert plan["groups"] == [("", "", {"fall": [1]}), ("!R", "R == 1'b0", {"fall": [3]})]
+    assert written(plan) == [("", "", {"fall": [1]}), ("!R", "R == 1'b0", {"fall": [3]})]
+    assert plan["groups"][0]["normal"] == "R"
 
 
 def test_plan_splits_normal_mode_by_a_side_pin():
+    # the other control has states of its own, so the levels' when names normal mode too
     vectors = [preset_vector(1, 0), preset_vector(1, 1), preset_vector(0, 0)]
     screened = {0: pairs(100 * PS, 500 * PS), 1: pairs(150 * PS, 600 * PS), 2: pairs(300 * PS, 900 * PS)}
     plan = plan_of(screened, vectors)
     assert plan["split_pin"] == "A"
-    assert plan["groups"] == [
-        ("", "", {"fall": [1]}), ("A", "A == 1'b1", {"fall": [1]}), ("!A", "A == 1'b0", {"fall": [0]}),
-        ("!R", "R == 1'b0", {"fall": [2]}),
+    assert plan["groups"][0]["split"] == "A"
+    assert written(plan) == [
+        ("", "", {"fall": [1]}), ("A&R", "A == 1'b1 && R == 1'b1", {"fall": [1]}),
+        ("!A&R", "A == 1'b0 && R == 1'b1", {"fall": [0]}), ("!R", "R == 1'b0", {"fall": [2]}),
     ]
+
+
+def test_normal_mode_of_the_active_conditions():
+    assert inactive(["!RESET_B"]) == "RESET_B"
+    assert inactive(["!R", "S"]) == "R&!S"
+    assert inactive(["!R&!S", "!R"]) == "R&S"
+    with pytest.raises(MeasurementError):
+        inactive(["R|S"])
 
 
 def test_split_by_a_difference_at_an_inner_point_only():
@@ -197,3 +208,94 @@ def test_split_by_a_difference_at_an_inner_point_only():
                                1: ({"A": 1}, (100 * PS, 900 * PS, 310 * PS))}}) is None
     with pytest.raises(MeasurementError):
         split_pin({"rise": {0: ({"A": 0}, (100 * PS, 900 * PS, 300 * PS)), 1: ({"A": 1}, (100 * PS, 900 * PS))}})
+
+
+def crossing_states(first, second, sides=({"A": 0, "B": 0}, {"A": 1, "B": 0})):
+    """A one-arc job whose two states' delays cross between the loads of a 2 x 2 grid.
+
+    first and second are the transitions of the two states at the centre, and sides their side levels.
+    """
+    slews, loads = [1 * PS, 3 * PS], [1e-15, 3e-15]
+    centre = (2 * PS, 2e-15)
+    early = {(s, c): (100 * PS if c == loads[0] else 90 * PS, 50 * PS) for s in slews for c in loads}
+    late = {(s, c): (90 * PS if c == loads[0] else 100 * PS, 80 * PS) for s in slews for c in loads}
+    early[centre], late[centre] = (95 * PS, first * PS), (95.5 * PS, second * PS)
+    arc = {"related_pin": "S", "pin": "Q", "vectors": [{"output_edge": "fall", "side": dict(side)} for side in sides]}
+    discovery = {"cell": "c", "group": {}, "pins": {"S": {"role": "preset"}, "A": {}, "B": {}}, "arcs": [arc]}
+    job = SimpleNamespace(discovery=discovery, vectors={(0, "fall"): arc["vectors"]},
+                          label=lambda index, edge, extra: f"c S->Q {edge} {extra}")
+    # the screening points see the states within the bound, so screening alone splits nothing
+    screened = {(0, "fall"): {0: [(100 * PS, 50 * PS), (96 * PS, 50 * PS)], 1: [(99 * PS, 80 * PS), (100 * PS, 80 * PS)]}}
+    grid = SimpleNamespace(slews=slews, loads=loads)
+    return job, screened, {(0, "fall", 0): early, (0, "fall", 1): late}, grid
+
+
+def test_a_step_past_the_bound_splits_the_group_by_the_pin_that_parts_the_states():
+    job, screened, vectors, grid = crossing_states(50, 80)
+    plan = arc_plan(job, screened)[0]
+    assert written(plan) == [("", "", {"fall": [0, 1]})]
+    parts = split_crossings(job, 0, plan, vectors, grid, screened)
+    assert plan["groups"][0]["split"] == "A"
+    assert [(group["when"], group["sdf_cond"], group["chosen"]) for group in parts] == [
+        ("A", "A == 1'b1", {"fall": [1]}), ("!A", "A == 1'b0", {"fall": [0]}),
+    ]
+    # each part holds states whose order does not change, so none is split again
+    assert split_crossings(job, 0, plan, vectors, grid, screened) == []
+
+
+def test_a_step_just_inside_the_bound_splits_nothing():
+    # 80 against 76.1 is 0.98 of the bound, against 75.9 it is 1.03
+    for first, count in ((76.1, 0), (75.9, 2)):
+        job, screened, vectors, grid = crossing_states(first, 80)
+        plan = arc_plan(job, screened)[0]
+        assert len(split_crossings(job, 0, plan, vectors, grid, screened)) == count
+
+
+def test_a_group_split_already_is_carried_by_its_parts():
+    job, screened, vectors, grid = crossing_states(50, 80)
+    plan = arc_plan(job, screened)[0]
+    plan["groups"][0]["split"] = "B"
+    assert split_crossings(job, 0, plan, vectors, grid, screened) == []
+
+
+def test_the_pin_that_parts_most_crossings_wins_in_both_orders():
+    sides = {("fall", 0): {"A": 0, "B": 0}, ("fall", 1): {"A": 1, "B": 1}, ("fall", 2): {"A": 1, "B": 0}}
+    pairs_a = [("fall", 0, 1), ("fall", 0, 2)]
+    assert separating_pin(pairs_a, sides, {}) == "A"
+    assert separating_pin(list(reversed(pairs_a)), sides, {}) == "A"
+    pairs_b = [("fall", 2, 1), ("fall", 0, 1)]
+    assert separating_pin(pairs_b, sides, {}) == "B"
+    assert separating_pin(list(reversed(pairs_b)), sides, {}) == "B"
+
+
+def test_of_pins_that_part_alike_the_least_spread_inside_the_levels_wins():
+    sides = {("fall", 0): {"A": 0, "B": 0}, ("fall", 1): {"A": 1, "B": 1},
+             ("fall", 2): {"A": 0, "B": 1}, ("fall", 3): {"A": 1, "B": 0}}
+    # by A the levels hold (0, 2) and (1, 3); by B they hold (0, 3) and (2, 1)
+    near = {0: 100 * PS, 2: 101 * PS, 1: 200 * PS, 3: 201 * PS}
+    far = {0: 100 * PS, 3: 101 * PS, 2: 200 * PS, 1: 201 * PS}
+    for delays, pin in ((near, "A"), (far, "B")):
+        screened = {("fall", number): [(delay, 50 * PS), (delay, 50 * PS)] for number, delay in delays.items()}
+        assert separating_pin([("fall", 0, 1)], sides, screened) == pin
+
+
+def test_garbled_crossings_fail():
+    sides = {("fall", 0): {"A": 0}, ("fall", 1): {"A": 1}}
+    with pytest.raises(MeasurementError):
+        separating_pin([], sides, {})
+    with pytest.raises(MeasurementError):
+        separating_pin([("fall", 0, 5)], sides, {})
+    with pytest.raises(MeasurementError):
+        separating_pin([("fall", 0, 1)], {("fall", 0): {"A": 0}, ("fall", 1): {"B": 1}}, {})
+    assert separating_pin([("fall", 0, 1)], {("fall", 0): {"A": 0}, ("fall", 1): {"A": 0}}, {}) is None
+
+
+def test_characterised_vectors_come_from_the_record():
+    from glean.characterize import characterised
+
+    record = {"cell": "c", "points": {"0 rise v0": [], "3 fall v12": []}}
+    assert characterised(record) == {(0, "rise", 0), (3, "fall", 12)}
+    with pytest.raises(MeasurementError):
+        characterised({"cell": "c", "points": {"0 rise": []}})
+    with pytest.raises(MeasurementError):
+        characterised({"cell": "c", "points": {"x rise v0": []}})

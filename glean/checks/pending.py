@@ -5,8 +5,12 @@ from pathlib import Path
 # keys under which a row would waive an accuracy gate
 GATE_KEYS = (
     re.compile(r"^glean[^:]*:(reference|arcs)(:|$)"),
-    re.compile(r"^project:(power|kit_power|paths)(:|$)"),
+    re.compile(r"^project:(power|kit_power|paths|centres|crossing)(:|$)"),
 )
+# a timing group left out of the library, as CELL/RELATED/PIN/WHEN/EDGE with - for no when
+LEFT_OUT = "project:timing"
+LEFT_OUT_FIELDS = ("cell", "related_pin", "pin", "when", "edge")
+DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
 # an item may name a when, as in project:power-check:CELL/Q/GATE/!D&GATE/rise or
 # project:power-check:CELL/GATE/-/(D*Q)+(!D*!Q)/fall
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./!&()+-]+){1,2}$")
@@ -75,9 +79,70 @@ def gate_rows(rows):
     return [row for row in rows if any(pattern.match(row[0]) for pattern in GATE_KEYS)]
 
 
-def pending_command(path):
+def left_out_item(cell, miss):
+    return "/".join((cell, miss["related_pin"], miss["pin"], miss["when"] or "-", miss["edge"]))
+
+
+def library_groups(path):
+    """(cell, related pin, pin, when, edge) of every delay table of a library."""
+    from glean.liberty.parse import LibertyError, parse_file
+
+    try:
+        library = parse_file(path)
+    except (OSError, UnicodeDecodeError, LibertyError) as error:
+        raise PendingError(f"{path}: cannot be read as Liberty ({str(error).splitlines()[0] if str(error) else 'empty'})") from None
+    found = set()
+    cells = set()
+    for cell in library.subgroups("cell"):
+        cells.add(cell.name)
+        for pin in cell.subgroups("pin"):
+            for timing in pin.subgroups("timing"):
+                for edge, table in DELAY_TABLES.items():
+                    if timing.subgroups(table):
+                        found.add((cell.name, timing.value("related_pin", ""), pin.name, timing.value("when", ""), edge))
+    return cells, found
+
+
+def left_out_status(rows, path, library=None, results=None):
+    """Exit status of the left-out rows against the library that must lack them and the results that name them."""
+    import json
+
+    listed = set()
+    for key, _ in rows:
+        if key.startswith(LEFT_OUT + ":"):
+            item = key[len(LEFT_OUT) + 1:]
+            if len(item.split("/")) != len(LEFT_OUT_FIELDS) or not all(item.split("/")):
+                raise PendingError(f"{path}: {key} does not name {'/'.join(LEFT_OUT_FIELDS)}")
+            listed.add(item)
+    status = 0
+    if library is not None:
+        cells, groups = library_groups(library)
+        for item in sorted(listed):
+            cell, related, pin, when, edge = item.split("/")
+            if cell not in cells:
+                print(f"pending: {LEFT_OUT}:{item} names a cell that {library} lacks")
+                status = 1
+            elif (cell, related, pin, "" if when == "-" else when, edge) in groups:
+                print(f"pending: {LEFT_OUT}:{item} is in {library}, so its row must leave the list")
+                status = 1
+    if results is not None:
+        folder = Path(results)
+        try:
+            cells = json.loads((folder / "runtime.json").read_text())["cells"]
+            records = {cell: json.loads((folder / f"{cell}.json").read_text()) for cell in cells}
+            left = {left_out_item(cell, miss) for cell, record in records.items() for miss in record["left_out"]}
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise PendingError(f"{folder}: no readable characterisation results ({error})") from None
+        for item in sorted(left - listed):
+            print(f"pending: {item} is left out of the library but {path} has no {LEFT_OUT} row for it")
+            status = 1
+    return status
+
+
+def pending_command(path, library=None, results=None):
     try:
         rows = read_pending(path)
+        status = left_out_status(rows, path, library, results)
     except PendingError as error:
         print(f"pending: {error}")
         return 1
@@ -87,4 +152,4 @@ def pending_command(path):
     gates = gate_rows(rows)
     for key, _ in gates:
         print(f"pending: {key} names an accuracy gate, which must never stand on this list")
-    return 1 if gates else 0
+    return 1 if gates or status else 0

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from glean.liberty.table import lookup
-from glean.measure.sides import tolerance
+from glean.measure.sides import excess, tolerance
 from glean.measure.timing import MeasurementError
 
 
@@ -15,18 +15,27 @@ class Miss:
     point: tuple
     interpolated: float
     simulated: float
-    # the slowest state's own value, where a crossing cell takes another as met
-    slowest: float | None = None
 
     @property
     def excess(self):
         return abs(self.interpolated - self.simulated) / tolerance(self.simulated)
 
+
+@dataclass(frozen=True)
+class Crossing:
+    """A grid cell whose corners do not share one slowest vector, with the step in transition at its centre."""
+
+    cell: tuple
+    point: tuple
+    vectors: tuple
+    # the corner vectors with the smallest and the largest transition at the centre, and those transitions
+    pair: tuple
+    transitions: tuple
+
     @property
-    def strict_excess(self):
-        """The miss against the slowest state's own value."""
-        value = self.simulated if self.slowest is None else self.slowest
-        return abs(self.interpolated - value) / tolerance(value)
+    def step(self):
+        """The gap between those transitions as a share of the bound."""
+        return excess(*self.transitions)
 
 
 def midpoint(index, position):
@@ -90,23 +99,47 @@ def tables(maps, slews, loads, label):
 def deviations(edge, maps, slews, loads, cells, label):
     """Interpolated against simulated delay and transition at the centres of the cells.
 
-    Where the slowest vector differs between the corners of a cell and the slowest at the centre is
-    one of them, the transition steps inside the cell and no table between the corners can follow
-    it. There a transition between those of the corner vectors at the centre is taken as met.
+    Both are judged against the state that is slowest at the centre, with that state's own transition.
     """
     delay, transition = tables(maps, slews, loads, label)
     found = []
-    for (i, j), point in centres(slews, loads, cells):
+    for cell, point in centres(slews, loads, cells):
         simulated = slowest_at(maps, point, label)
-        found.append(Miss(edge, "delay", (i, j), point, lookup(slews, loads, delay, *point), simulated[0]))
-        interpolated = lookup(slews, loads, transition, *point)
-        corners = {slowest_number(maps, (slews[a], loads[b]), label) for a in (i, i + 1) for b in (j, j + 1)}
-        if len(corners) > 1 and slowest_number(maps, point, label) in corners:
-            values = [maps[number][point][1] for number in corners]
-            expected = min(max(interpolated, min(values)), max(values))
-            found.append(Miss(edge, "transition", (i, j), point, interpolated, expected, simulated[1]))
-        else:
-            found.append(Miss(edge, "transition", (i, j), point, interpolated, simulated[1]))
+        found.append(Miss(edge, "delay", cell, point, lookup(slews, loads, delay, *point), simulated[0]))
+        found.append(Miss(edge, "transition", cell, point, lookup(slews, loads, transition, *point), simulated[1]))
+    return found
+
+
+def crossing_cells(maps, slews, loads, label):
+    """Grid cells whose corners do not share one slowest vector, with the vectors slowest at their corners."""
+    slowest = slowest_vectors(maps, slews, loads, label)
+    found = []
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            corners = {slowest[a][b] for a in (i, i + 1) for b in (j, j + 1)}
+            if len(corners) > 1:
+                found.append(((i, j), tuple(sorted(corners))))
+    return found
+
+
+def crossings(maps, slews, loads, label, among=None):
+    """Every crossing cell, or those among the cells given, with the widest gap between its corner vectors'
+    transitions at its centre.
+
+    The transition table steps by about that gap where the slowest vector changes inside the cell, and
+    no index point added to the cell removes a step. Every corner vector must have a result at the centre.
+    """
+    found = []
+    cells = [entry for entry in crossing_cells(maps, slews, loads, label) if among is None or entry[0] in among]
+    for (cell, vectors), (_, point) in zip(cells, centres(slews, loads, [cell for cell, _ in cells])):
+        values = []
+        for number in vectors:
+            if point not in maps[number]:
+                raise MeasurementError(f"{label}: vector {number} has no result at the centre"
+                                       f" {point[0]:g} s, {point[1]:g} F of a crossing cell")
+            values.append((maps[number][point][1], number))
+        low, high = min(values), max(values)
+        found.append(Crossing(cell, point, vectors, (low[1], high[1]), (low[0], high[0])))
     return found
 
 

@@ -115,6 +115,40 @@ def split_pin(edges):
     return min(candidates)[2]
 
 
-def conditions(pin):
-    """when and sdf_cond of the two levels of a split pin, high level first."""
-    return [(1, pin, f"{pin} == 1'b1"), (0, f"!{pin}", f"{pin} == 1'b0")]
+def separating_pin(pairs, sides, screened):
+    """The side pin by which a group is split where its slowest state changes with a step, or None.
+
+    pairs lists (edge, first, second) for the two vectors of each crossing whose step is past the bound,
+    sides maps (edge, number) to the side levels of every state of the group, and screened maps (edge,
+    number) to that state's (delay, transition) at each screening point, where the edge was screened.
+    A pin qualifies where it parts at least one pair. The pin that parts the most pairs is taken, and of
+    those the one that leaves the least spread in delay and transition inside its levels.
+    """
+    if not pairs:
+        raise MeasurementError("no crossing to split")
+    pins = sorted({pin for side in sides.values() for pin in side})
+    candidates = []
+    for pin in pins:
+        for key, side in sides.items():
+            if pin not in side:
+                raise MeasurementError(f"side vector {key[1]} of the {key[0]} edge has no level for {pin}")
+        for edge, first, second in pairs:
+            if (edge, first) not in sides or (edge, second) not in sides:
+                raise MeasurementError(f"crossing vectors {first} and {second} of the {edge} edge are not in the group")
+        parted = sum(1 for edge, first, second in pairs if sides[(edge, first)][pin] != sides[(edge, second)][pin])
+        if not parted:
+            continue
+        levels = {}
+        for key, side in sides.items():
+            if key in screened:
+                levels.setdefault((key[0], side[pin]), []).append(screened[key])
+        within = 0.0
+        for group in levels.values():
+            for point in zip(*group):
+                for figure in (0, 1):
+                    values = [value[figure] for value in point]
+                    within = max(within, excess(max(values), min(values)))
+        candidates.append((-parted, within, pin))
+    if not candidates:
+        return None
+    return min(candidates)[2]

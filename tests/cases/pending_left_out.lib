@@ -1,0 +1,22 @@
+library (pending_left_out) {
+  cell (flop) {
+    pin (Q) {
+      direction : output;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (scalar) {
+          values ("0.1");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        when : "CLK";
+        timing_type : clear;
+        cell_fall (scalar) {
+          values ("0.2");
+        }
+      }
+    }
+  }
+}
