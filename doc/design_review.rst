@@ -255,3 +255,23 @@ The first build changed three things in the plan's measurement: the load on the 
      - blocks the release
      - The budget is taken from measured row times in ``doc/reports/runtime.md``; a looser truncation bound is only adopted after a check over the whole grid.
      - ``doc/reports/runtime.md``; the budget for six cells is judged in plan step 3
+
+Centre check where the slowest side state changes
+-------------------------------------------------
+
+This case was found by reading the rule of the build on 296cbcf that took a centre transition between the corner states' own as met in a grid cell whose corners have different slowest side states. That rule eased the check between points, and the plan's paragraph on side states gives the rule that replaced it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - sg13g2_dfrbp_2, RESET_B to Q_N rise without ``when``: the slowest side state changes inside the grid cell around 251.7 ps and 3.86 fF, where the corner states' own transitions differ by 6.25 times the bound. The table's 36.71 ps passed the eased check against 30.28 ps for the slowest state (+21.2%), and SET_B to Q_N fall of sg13g2_sdfbbp_1 passed with +17.5% at 2196.3 ps and 5.20 fF.
+     - wrong model shipped
+     - Every checked centre is judged against the delay and the transition of the state that is slowest there, and every cell whose corners have different slowest states is checked. A group whose step there passes the bound is split with ``when`` by the side pin that parts the crossing states, and each part is screened and refined as a group of its own. A group with a centre past the bound is left out of the library and stands in ``signoff/pending`` as ``project:timing``, and ``glean pending`` fails on a row that would waive the centre check.
+     - ``tests/test_grid.py`` (``test_a_crossing_centre_is_judged_against_the_slowest_state_alone``, ``test_a_crossing_centre_just_inside_and_just_past_the_bound``, ``test_a_step_just_inside_and_just_past_the_bound``); ``tests/test_screening.py`` (``test_a_step_past_the_bound_splits_the_group_by_the_pin_that_parts_the_states``, ``test_a_step_just_inside_the_bound_splits_nothing``); ``tests/test_pending.py``; the groups of ``doc/reports/timing_tt.md`` from ``make release``

@@ -207,7 +207,7 @@ Side states in which another clear or preset is active are not normal mode. They
 
 OpenSTA 3.1.0 makes every timing group of an arc an arc of its own, with or without ``when``, and with no case analysis none of them is disabled. A max path takes the largest delay of these arcs and, apart from it, the largest slew, and a min path the smallest of each. So a design is timed with the slowest state of the arc, because the ``when`` groups together hold every state of normal mode, and where the group without ``when`` is left out the result is the same delay. The slew on a max path is the largest of the groups' transitions, which can come from another group than the delay and is then pessimistic. This was measured with ``report_dcalc`` and ``report_checks`` on one instance of sg13g2_dfrbp_2 with and without the groups of its RESET_B arcs that have no ``when`` (``sta/when_groups.tcl``, ``doc/reports/when_groups.md``, checked by ``tests/test_when_groups.py``). OpenSTA searches no path from a clear or preset pin unless ``sta_preset_clear_arcs_enabled`` is set. ``report_dcalc`` prints one block for each group, and its headers do not name the ``when``.
 
-In the build at tt, RESET_B of sg13g2_dfrbp_2 is split by CLK (its side states differ by 27 ps at the smallest point and 119 ps at the largest). The CLK to Q arcs of both scan flip-flops are not split, because SCE moves their delays by less than 1 ps. ``glean report timing`` lists the screening, the groups and the grid of every arc.
+In the build at tt, RESET_B of sg13g2_dfrbp_2 is split by CLK (its side states differ by 27 ps at the smallest point and 119 ps at the largest). The CLK to Q arcs of both scan flip-flops are not split, because SCE moves their delays by less than 1 ps. ``glean report timing`` lists the screening, the groups and the grid of every arc. In the release on f0c75bb the step splits four more groups: RESET_B to Q of sg13g2_dllrq_1 by GATE_N (a step of 1.62 times the bound), SET_B to Q and SET_B to Q_N of sg13g2_sdfbbp_1 by CLK (4.14 and 4.43 times), and CLK to GCLK fall of sg13g2_lgcp_1 by GATE (1.15 times, in a cell that only the added midpoints make). Two groups without ``when`` miss the strict check and are left out: RESET_B to Q_N rise of sg13g2_dfrbp_2 (36.71 ps against 30.28 ps at 251.7 ps and 3.86 fF) and SET_B to Q_N fall of sg13g2_sdfbbp_1 (84.97 ps against 72.32 ps at 2196.3 ps and 5.20 fF). Every other group whose slowest state changes inside a cell meets it, the worst at 0.80 of the bound (RESET_B to Q fall of sg13g2_dfrbp_2, without ``when``), as ``doc/reports/timing_tt.md`` lists.
 
 Between grid points
 ~~~~~~~~~~~~~~~~~~~

@@ -402,8 +402,11 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
             grids[cell][index] = ArcGrid(job.slews, job.loads, every_centre)
             register(cell, index, plan["groups"])
 
-    def measure(stage, wanted):
-        """Run the points that each vector still lacks, and keep the results."""
+    def measure(stage, wanted, batch_name=None):
+        """Run the points that each vector still lacks, and keep the results.
+
+        The stage names the decks, and the batch in the run statistics unless a name is given.
+        """
         batch = []
         for cell, job in jobs_by_cell.items():
             for (index, edge, number), points in sorted(vectors[cell].items()):
@@ -413,7 +416,7 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
         if not batch:
             return
         results, stats = run_decks([Deck(title, row.text) for _, _, row, title in batch], jobs=jobs, build=build)
-        batches.append(dict(vars(stats), name=STAGES[stage.rstrip("0123456789")]))
+        batches.append(dict(vars(stats), name=batch_name or STAGES[stage.rstrip("0123456789")]))
         for (job, key, row, title), values in zip(batch, results):
             points = vectors[job.name][key]
             for point, value in zip(row.points, read_delays(row, values, corner.vdd, title)):
@@ -468,7 +471,9 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
             if not added:
                 break
             splits += 1
-            measure(f"split{splits}", lambda cell, index: grids[cell][index].points() if (cell, index) in added else set())
+            # named as the rows of the first states, so that the power step finds them in the cache
+            measure("rows", lambda cell, index: grids[cell][index].points() if (cell, index) in added else set(),
+                    STAGES["split"])
 
         # midpoints where a centre misses the bound
         for round_number in range(REFINE_ROUNDS):
@@ -512,7 +517,8 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
         if not active:
             break
         splits += 1
-        measure(f"split{splits}", lambda cell, index: grids[cell][index].points() if (cell, index) in active else set())
+        measure("rows", lambda cell, index: grids[cell][index].points() if (cell, index) in active else set(),
+                STAGES["split"])
         for cell, index in active:
             grids[cell][index].restart()
 

@@ -8,7 +8,7 @@ A table of an input pin holds hidden energy, that of an edge of the pin that mov
 
 The largest error is 0.976 fJ (4.79% of the direct value, 0.96 of the bound) in the hidden fall_power of CLK when (SCE*Q_N*RESET_B*SCD)+(SCE*!Q_N*!SCD*SET_B)+(!SCE*Q_N*D*RESET_B)+(!SCE*!Q_N*!D*SET_B) of sg13g2_sdfbbp_1 at the interior point, against state D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N.
 
-Of the 285 decks, 285 ran in ngspice in 1033.6 CPU s and 0 came from the cache. The 835 direct runs of hidden energy fill 122 of the decks, up to 7 instances each, of which 122 ran in 698.3 CPU s.
+Of the 285 decks, 285 ran in ngspice in 1028.8 CPU s and 0 came from the cache. The 835 direct runs of hidden energy fill 122 of the decks, up to 7 instances each, of which 122 ran in 677.9 CPU s.
 
 ## sg13g2_dfrbp_2
 
@@ -281,26 +281,26 @@ Of the 285 decks, 285 ran in ngspice in 1033.6 CPU s and 0 came from the cache. 
 | Q | RESET_B | CLK&D&SCD&SCE | fall | last interval | 2009.6 | 252.00 | 21.386 | 2 | 1 fall v15 | 42.697 | 0.074 | pass |
 | Q | SET_B | - | rise | interior | 236.2 | 49.32 | 17.963 | 2 | mean of 32 | 35.780 | 0.146 | pass |
 | Q | SET_B | - | rise | last interval | 2009.6 | 252.00 | 22.513 | 2 | mean of 32 | 44.982 | 0.044 | pass |
-| Q | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v0 | 32.388 | 0.774 | pass |
-| Q | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.368 | 2 | 2 rise v0 | 42.666 | 0.070 | pass |
+| Q | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v0 | 32.388 | 0.773 | pass |
+| Q | SET_B | !CLK&!D&!RESET_B&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.367 | 2 | 2 rise v0 | 42.666 | 0.068 | pass |
 | Q | SET_B | !CLK&!D&!RESET_B&!SCD&SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v1 | 32.388 | 0.774 | pass |
-| Q | SET_B | !CLK&!D&!RESET_B&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 21.368 | 2 | 2 rise v1 | 42.666 | 0.070 | pass |
-| Q | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v2 | 32.388 | 0.774 | pass |
-| Q | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.368 | 2 | 2 rise v2 | 42.667 | 0.069 | pass |
+| Q | SET_B | !CLK&!D&!RESET_B&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 21.367 | 2 | 2 rise v1 | 42.666 | 0.068 | pass |
+| Q | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v2 | 32.388 | 0.773 | pass |
+| Q | SET_B | !CLK&!D&!RESET_B&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.367 | 2 | 2 rise v2 | 42.667 | 0.068 | pass |
 | Q | SET_B | !CLK&!D&!RESET_B&SCD&SCE | rise | interior | 236.2 | 49.32 | 17.321 | 2 | 2 rise v3 | 34.589 | 0.054 | pass |
 | Q | SET_B | !CLK&!D&!RESET_B&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 22.474 | 2 | 2 rise v3 | 44.859 | 0.089 | pass |
-| Q | SET_B | !CLK&!D&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v4 | 33.100 | 0.062 | pass |
-| Q | SET_B | !CLK&!D&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.368 | 2 | 2 rise v4 | 42.705 | 0.030 | pass |
+| Q | SET_B | !CLK&!D&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v4 | 33.100 | 0.061 | pass |
+| Q | SET_B | !CLK&!D&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.367 | 2 | 2 rise v4 | 42.705 | 0.029 | pass |
 | Q | SET_B | !CLK&!D&!SCD&SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v5 | 33.100 | 0.062 | pass |
-| Q | SET_B | !CLK&!D&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 21.368 | 2 | 2 rise v5 | 42.702 | 0.034 | pass |
-| Q | SET_B | !CLK&!D&SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v6 | 33.100 | 0.062 | pass |
-| Q | SET_B | !CLK&!D&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.368 | 2 | 2 rise v6 | 42.705 | 0.031 | pass |
+| Q | SET_B | !CLK&!D&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 21.367 | 2 | 2 rise v5 | 42.702 | 0.033 | pass |
+| Q | SET_B | !CLK&!D&SCD&!SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v6 | 33.100 | 0.061 | pass |
+| Q | SET_B | !CLK&!D&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 21.367 | 2 | 2 rise v6 | 42.705 | 0.030 | pass |
 | Q | SET_B | !CLK&!D&SCD&SCE | rise | interior | 236.2 | 49.32 | 13.810 | 2 | 2 rise v7 | 27.573 | 0.046 | pass |
 | Q | SET_B | !CLK&!D&SCD&SCE | rise | last interval | 2009.6 | 252.00 | 16.595 | 2 | 2 rise v7 | 33.188 | 0.002 | pass |
 | Q | SET_B | !CLK&D&!RESET_B&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 17.321 | 2 | 2 rise v8 | 34.589 | 0.054 | pass |
 | Q | SET_B | !CLK&D&!RESET_B&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 22.474 | 2 | 2 rise v8 | 44.859 | 0.089 | pass |
-| Q | SET_B | !CLK&D&!RESET_B&!SCD&SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v9 | 32.388 | 0.774 | pass |
-| Q | SET_B | !CLK&D&!RESET_B&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 21.368 | 2 | 2 rise v9 | 42.667 | 0.069 | pass |
+| Q | SET_B | !CLK&D&!RESET_B&!SCD&SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v9 | 32.388 | 0.773 | pass |
+| Q | SET_B | !CLK&D&!RESET_B&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 21.367 | 2 | 2 rise v9 | 42.667 | 0.068 | pass |
 | Q | SET_B | !CLK&D&!RESET_B&SCD&!SCE | rise | interior | 236.2 | 49.32 | 17.321 | 2 | 2 rise v10 | 34.589 | 0.054 | pass |
 | Q | SET_B | !CLK&D&!RESET_B&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 22.474 | 2 | 2 rise v10 | 44.859 | 0.089 | pass |
 | Q | SET_B | !CLK&D&!RESET_B&SCD&SCE | rise | interior | 236.2 | 49.32 | 17.321 | 2 | 2 rise v11 | 34.589 | 0.054 | pass |
@@ -308,7 +308,7 @@ Of the 285 decks, 285 ran in ngspice in 1033.6 CPU s and 0 came from the cache. 
 | Q | SET_B | !CLK&D&!SCD&!SCE | rise | interior | 236.2 | 49.32 | 13.810 | 2 | 2 rise v12 | 27.574 | 0.045 | pass |
 | Q | SET_B | !CLK&D&!SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 16.595 | 2 | 2 rise v12 | 33.191 | -0.001 | pass |
 | Q | SET_B | !CLK&D&!SCD&SCE | rise | interior | 236.2 | 49.32 | 16.581 | 2 | 2 rise v13 | 33.101 | 0.061 | pass |
-| Q | SET_B | !CLK&D&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 21.368 | 2 | 2 rise v13 | 42.702 | 0.033 | pass |
+| Q | SET_B | !CLK&D&!SCD&SCE | rise | last interval | 2009.6 | 252.00 | 21.367 | 2 | 2 rise v13 | 42.702 | 0.032 | pass |
 | Q | SET_B | !CLK&D&SCD&!SCE | rise | interior | 236.2 | 49.32 | 13.810 | 2 | 2 rise v14 | 27.574 | 0.045 | pass |
 | Q | SET_B | !CLK&D&SCD&!SCE | rise | last interval | 2009.6 | 252.00 | 16.595 | 2 | 2 rise v14 | 33.188 | 0.002 | pass |
 | Q | SET_B | !CLK&D&SCD&SCE | rise | interior | 236.2 | 49.32 | 13.810 | 2 | 2 rise v15 | 27.572 | 0.047 | pass |
