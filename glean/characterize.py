@@ -441,7 +441,7 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
                     grid.watch(grid_cell for grid_cell, _ in found)
 
     def split(arcs):
-        """Arcs of which a group was split, with the rows of the new groups' states to run."""
+        """Groups split where a checked cell steps past the bound; returns the arcs that gained groups."""
         added = set()
         for cell, index in sorted(arcs):
             grid = grids[cell][index]

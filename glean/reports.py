@@ -489,20 +489,25 @@ def left_out_rows(record):
     return rows
 
 
-def left_out_lines(cells):
+def table_section(heading, cells, empty, intro, header):
+    """A report section: its heading, then the sentence for no rows, or the intro and the table of every cell's rows."""
     rows = [row for _, cell_rows in cells for row in cell_rows]
-    lines = ["## Groups left out", ""]
+    lines = [f"## {heading}", ""]
     if not rows:
-        return lines + ["No group was left out.", ""]
-    return lines + [
+        return lines + [empty, ""]
+    columns = header.count("|") - 1
+    return lines + [intro, "", header, "|" + "---|" * columns] + rows + [""]
+
+
+def left_out_lines(cells):
+    return table_section(
+        "Groups left out", cells, "No group was left out.",
         "Each of these groups misses the bound at a checked cell centre after the last round of midpoints, so it"
         " is not in the library. The row gives its worst centre against the state that is slowest there. The"
         " error is the table value less the ngspice value, and the excess is that error as a share of the bound.",
-        "",
         "| cell | arc | when | edge | table | slew (ps) | load (fF) | table value (ps) | ngspice (ps) | error (ps)"
         " | error | excess |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
-    ] + rows + [""]
+    )
 
 
 def crossing_rows(record):
@@ -528,21 +533,17 @@ def crossing_rows(record):
 
 
 def crossing_lines(cells):
-    rows = [row for _, cell_rows in cells for row in cell_rows]
-    lines = ["## Cells where the slowest side state changes", ""]
-    if not rows:
-        return lines + ["No checked cell centre lies in a grid cell whose corners have different slowest states.", ""]
-    return lines + [
+    return table_section(
+        "Cells where the slowest side state changes", cells,
+        "No checked cell centre lies in a grid cell whose corners have different slowest states.",
         "In a grid cell whose corners have different slowest side states, the transition steps where the slowest"
         " state changes. The step is the gap between the corner states' own transitions at the centre, and the"
         " worst centre is the largest miss of the table's transition there against the transition of the state"
         " that is slowest at the centre, both as shares of the bound. A group whose step passes the bound is"
         " split by the side pin named, and a group is written only where every checked centre meets the bound.",
-        "",
         "| cell | arc | when | edge | such centres | largest step | worst centre | slew (ps) | load (fF) |"
         " table (ps) | slowest state (ps) | error | split | group |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
-    ] + rows + [""]
+    )
 
 
 def point_results(key, rows):
