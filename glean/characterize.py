@@ -454,18 +454,18 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
 
     def checked_centres(cell, index):
         grid = grids[cell][index]
-        points = set.intersection(*(set(points) for key, points in vectors[cell].items() if key[0] == index))
-        return {grid_cell for grid_cell, point in centres(grid.slews, grid.loads) if point in points}
+        arc_vectors = {key: points for key, points in vectors[cell].items() if key[0] == index}
+        return set(checked_cells(arc_vectors, grid.slews, grid.loads))
 
     # a split fixes one more side pin in the when of a group, so the splits end within the count of side pins
     active = {(cell, index) for cell in plans for index in plans[cell]}
     splits = 0
-    for pass_number in range(SPLIT_ROUNDS + 1):
+    for _ in range(SPLIT_ROUNDS + 1):
         # centres of the cells where a group's slowest state changes, and groups split where one steps past the bound
         while True:
             for cell, index in active:
                 watch_crossings(cell, index)
-            stage = "centres" if splits == 0 and pass_number == 0 else f"split centres{splits}"
+            stage = "centres" if splits == 0 else f"split centres{splits}"
             measure(stage, lambda cell, index: centre_points(cell, index) if (cell, index) in active else set())
             added = split(active) if splits < SPLIT_ROUNDS else set()
             if not added:
@@ -511,7 +511,7 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
             measure(f"recheck{round_number}", lambda cell, index: centre_points(cell, index) if grids[cell][index].check else set())
 
         # a refined grid can show a step in a cell that the coarser one did not have
-        if pass_number == SPLIT_ROUNDS or splits == SPLIT_ROUNDS:
+        if splits == SPLIT_ROUNDS:
             break
         active = split(active)
         if not active:

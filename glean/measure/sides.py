@@ -127,14 +127,14 @@ def separating_pin(pairs, sides, screened):
     if not pairs:
         raise MeasurementError("no crossing to split")
     pins = sorted({pin for side in sides.values() for pin in side})
+    for key, side in sides.items():
+        if set(side) != set(pins):
+            raise MeasurementError(f"side vector {key[1]} of the {key[0]} edge lacks a level of {', '.join(pins)}")
+    for edge, first, second in pairs:
+        if (edge, first) not in sides or (edge, second) not in sides:
+            raise MeasurementError(f"crossing vectors {first} and {second} of the {edge} edge are not in the group")
     candidates = []
     for pin in pins:
-        for key, side in sides.items():
-            if pin not in side:
-                raise MeasurementError(f"side vector {key[1]} of the {key[0]} edge has no level for {pin}")
-        for edge, first, second in pairs:
-            if (edge, first) not in sides or (edge, second) not in sides:
-                raise MeasurementError(f"crossing vectors {first} and {second} of the {edge} edge are not in the group")
         parted = sum(1 for edge, first, second in pairs if sides[(edge, first)][pin] != sides[(edge, second)][pin])
         if not parted:
             continue
