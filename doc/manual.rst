@@ -167,7 +167,11 @@ libngspice is loaded through ctypes once in each worker process, and parallel ru
 
 Every run is limited by a count of time points, so that a run that hangs halts and fails instead of holding its worker. The limit is 24 times the sum of the deck's stop time over its largest step and the number of PWL corners of its sources, and ngspice's ``stop after`` halts the run there. A halted run fails with the deck's name, the limit and the count. In the clean-clone CI run on commit 5fe0730 (``doc/reports/runtime.md``) the largest count was 1,030 points against a limit of 4,761, in an added column of sg13g2_dfrbp_2, and a confirmation deck of the same cell took 600 of its 2,562 points.
 
-ngspice 45 grows slower with every deck that one instance runs: one sg13g2_dllrq_1 constraint deck took 0.45 CPU s in a fresh worker and 1.9 CPU s after 180 decks in the same worker. The pool of workers is therefore replaced after 15 decks a worker. New decks wait until the old pool's last deck is back, and then a fresh pool takes them. Searches submit each step as soon as their last one is back, so one pool serves every table of every cell.
+A worker keeps up to 48 circuits loaded, and a deck whose frame matches one of them reruns it instead of loading again. The frame is the deck without its title, its comments and the corners of its PWL sources, together with its point limit. A rerun sets each source whose corners changed with ``alter @vNAME[pwl] = [ ... ]`` and runs the deck's own ``.tran`` and ``.meas`` cards again, and it gives the same measures, bit for bit, as a fresh load of the same deck. The point limit is set once, when the circuit is loaded, because a second ``stop after`` adds a second breakpoint. A deck that fails drops its circuit, so the next deck of that frame loads afresh. The result cache is keyed by the whole deck, so a rerun and a fresh run of one stimulus share an entry.
+
+A deck is sent to the worker that last ran a deck of its frame, unless that worker is busy while another is idle, in which case the idle worker loads the frame. Constraint decks are laid out so that the probes of one search share a frame (see Constraints). Delay row decks hold all the transitions of one load, so each row deck is a frame of its own and only loads.
+
+ngspice 45 grows slower with every circuit that one instance removes. A sg13g2_dfrbp_2 constraint deck took 1.01 CPU s to load in a fresh worker and 1.79 CPU s after 144 loads when 8 circuits were kept, but 1.03 to 1.29 CPU s when every circuit was kept, and reruns stayed at 0.5 to 0.6 CPU s. A worker is therefore replaced once it has loaded 48 circuits, before it would have to remove one. It takes no new decks from then on, and a fresh worker starts in its folder once its last deck is back. Searches submit each step as soon as their last one is back, so the workers serve every table of every cell.
 
 Results are cached in ``build/cache/`` under the SHA-256 of the deck with its included netlists expanded, the ngspice version, the kit's ``versions.txt`` and the ``.spiceinit`` text. An included file enters the key by its content and the SHA-256 of that content, never by its path, so a copy of the project in another folder (signoff's fault copies) reuses every run whose deck and netlist it has not changed. Only successful runs are cached.
 
@@ -289,6 +293,8 @@ A search starts from a bracket whose two ends are both run first. A bracket that
 Every entry is the worst over all side states at its own point. One experiment leads: it is searched, every other experiment is run once at its value, and each that fails there is searched upwards from it, so the largest value is exact and an experiment that passes is known not to be worse. The smallest and the largest point of a table come first, led by the first experiment, from a bracket that runs from a quarter of the sum of both ramps plus 100 ps before the related edge to a quarter of that sum plus 300 ps after it (from 2 ps to half a ramp plus 300 ps for a pulse). Every other point follows in waves, led by the experiment that was worst at its nearest done point, from a seed predicted by its done neighbours (bilinear from three, linear along an axis from two, or the nearest one) along the square roots of the transitions, 3 ps wide on each side plus 2% of the change it predicts. The tables of the six cells bend least along those axes, where a seed from the other entries missed by 9 ps at the median, against 47 ps along the transitions. Two-point screening alone was not enough: in sg13g2_sdfbbp_1 the SCE hold for a falling SCE is set by one side state at both table ends and by another at an interior point, where signoff found the cell failing 17 ps above a table written from the first.
 
 Each probe runs in a deck of its own. In five interleaved pairs of seven offsets of the sg13g2_dfrbp_2 setup experiment, with the product's deck settings on an otherwise idle machine, one deck of seven cost 1.15 times the CPU of seven decks of one in all, and more in four of the five pairs, because the time step is global and every instance is solved at the fine steps of every other instance's edges (``doc/reports/constraint_batching.md``).
+
+The time base of a probe's deck, which is where its measurements start, where it stops and where the first edge is placed, covers a span of offsets and not the probe's offset alone. The span is the first bracket of the point, or that bracket widened by its own width on each side, then by three widths and so on, the first one that holds the offset. The probes of one search then differ only in the corners of the moving pin's PWL source, and a worker reruns one circuit for all of them (see Simulation).
 
 ``glean check constraints`` runs every constraint table of the built library (``build/lib/tt/glean_sg13g2_tt.lib``, or the file given by ``--library``) at one interior point (index 1 of the constrained transition and index 2 of the related one, or index 2 of a pulse table), which no screening run touched, with decks that include the kit's SPICE file as shipped. The value is read from the library, and the library's transitions at that point must be the kit template's. Every table that the discovery lists must be in the library, and the library may hold no other constraint group. Every experiment of the table must pass at the table value. Where this build's constraint results hold the same value to the writer's 6 significant digits, the experiment that set it must fail 5 ps inside it. Otherwise, as for the cells that CI takes from the committed library, every experiment is run 5 ps inside, and at least one must fail. The report names the rule used for each table (``doc/reports/constraints_tt.md``). The ``non_seq`` pair is checked there too, and signoff does not simulate it.
 

@@ -29,6 +29,9 @@ SLEW_SHARE = 1e-6
 TOURNAMENT_WIDTH = 20e-12
 # the shortest pulse that a deck can hold
 SHORTEST_PULSE = 2e-12
+# spans of deck time bases, each twice as wide as the one before on each side; the last reaches past
+# every bracket that the widenings of a search can make
+FRAME_SPANS = 12
 
 
 @dataclass
@@ -130,7 +133,23 @@ def references(context, table, wanted):
 
 def probe_at(context, table, vector, point, offset):
     first, second = table.slews(vector, point)
-    return Probe(table.vectors[vector], first, second, offset)
+    return Probe(table.vectors[vector], first, second, offset, frame_span(context, table, vector, point, offset))
+
+
+def frame_span(context, table, vector, point, offset):
+    """The offsets that share a deck's time base: the first bracket of the point, or that bracket widened
+    by its own width on each side, then by three widths and so on, the first that holds the offset.
+
+    A search's probes then differ in the moving pin's pwl corners alone, so a worker reruns one circuit.
+    """
+    low, high, floor = first_bracket(context, table, vector, point)
+    width = high - low
+    for doubling in range(FRAME_SPANS):
+        reach = (2**doubling - 1) * width
+        span = (low - reach if floor is None else max(floor, low - reach), high + reach)
+        if span[0] <= offset <= span[1]:
+            return span
+    raise MeasurementError(f"{table.label} v{vector} at {point}: offset {offset * 1e12:.1f} ps lies past every span")
 
 
 def run_searches(context, table, searches):

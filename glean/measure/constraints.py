@@ -24,12 +24,25 @@ STEPS = 40
 
 @dataclass
 class Probe:
-    """One cell instance: an experiment at a pair of slews and an offset between its two edges."""
+    """One cell instance: an experiment at a pair of slews and an offset between its two edges.
+
+    The deck's time base (its stop, and where its measurements start) covers every offset of the span,
+    so that the decks of one span differ in their pwl corners alone and rerun one loaded circuit.
+    """
 
     experiment: dict
     first_slew: float
     second_slew: float
     offset: float
+    span: tuple | None = None
+
+    def ends(self):
+        low, high = self.span if self.span is not None else (self.offset, self.offset)
+        if not low <= self.offset <= high:
+            raise MeasurementError(
+                f"offset {self.offset * 1e12:.3f} ps lies outside its span {low * 1e12:.3f} to {high * 1e12:.3f} ps"
+            )
+        return low, high
 
 
 @dataclass
@@ -82,12 +95,12 @@ def edge_ramp(thresholds, edge, slew):
     return input_ramp(thresholds, edge, slew)
 
 
-def probe_times(probe, thresholds):
+def probe_times(probe, thresholds, offset=None):
     """50% times of the two edges relative to the first, and their full ramps."""
     first_edge = probe.experiment["first"][1]
     second_edge = probe.experiment["second"][1]
     ramps = (edge_ramp(thresholds, first_edge, probe.first_slew), edge_ramp(thresholds, second_edge, probe.second_slew))
-    return (0.0, probe.offset), ramps
+    return (0.0, probe.offset if offset is None else offset), ramps
 
 
 def long_offset(experiment, first_slew, second_slew, thresholds):
@@ -106,16 +119,18 @@ def constraint_deck(discovery, corner, netlist, probes, thresholds, load, title)
     hold = STEP_SECONDS + HOLD_SECONDS_PER_FARAD * load
     events_start = longest * STEP_SECONDS + hold + LEAD_SECONDS
 
-    # the first edges share one 50% time, late enough for the earliest ramp of any instance
+    # the first edges share one 50% time, late enough for the earliest ramp of any instance and span
     lead = 0.0
     for probe in probes:
-        (first, second), (ramp_first, ramp_second) = probe_times(probe, thresholds)
-        lead = max(lead, ramp_first / 2, ramp_second / 2 - second)
+        for end in probe.ends():
+            (first, second), (ramp_first, ramp_second) = probe_times(probe, thresholds, end)
+            lead = max(lead, ramp_first / 2, ramp_second / 2 - second)
     anchor = events_start + lead
     stop = 0.0
     for probe in probes:
-        (first, second), (ramp_first, ramp_second) = probe_times(probe, thresholds)
-        stop = max(stop, anchor + first + ramp_first / 2, anchor + second + ramp_second / 2)
+        for end in probe.ends():
+            (first, second), (ramp_first, ramp_second) = probe_times(probe, thresholds, end)
+            stop = max(stop, anchor + first + ramp_first / 2, anchor + second + ramp_second / 2)
     stop += SETTLE_SECONDS
 
     instances, measures, causes, moves = [], [], [], []
@@ -162,7 +177,8 @@ def constraint_deck(discovery, corner, netlist, probes, thresholds, load, title)
         for output in discovery["outputs"]:
             instances.append(f"c{prefix}_{output} {prefix}_{output} 0 {farads(load)}")
 
-        window = min(halves[0] - ramps[0] / 2, halves[1] - ramps[1] / 2)
+        earliest = anchor + probe.ends()[0]
+        window = min(halves[0] - ramps[0] / 2, earliest - ramps[1] / 2)
         cause_time = {}
         counts = {}
         for output in discovery["outputs"]:

@@ -1,9 +1,11 @@
 import ctypes
 import ctypes.util
+import hashlib
 import math
 import os
 import re
 import shutil
+from collections import OrderedDict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,6 +21,9 @@ POINTS_PER_CORNER = 1
 FACTOR = 24
 # ngspice reads the count into a 32-bit int
 LARGEST_LIMIT = 2**31 - 1
+# circuits that one ngspice instance keeps loaded for reruns; a constraint deck's takes about 2.6 MB
+# and a delay row deck's of seven instances 12 MB
+KEPT_CIRCUITS = 48
 
 _send_char = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _send_status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -47,6 +52,8 @@ _BREAKPOINT = re.compile(r"^\s*\d+\s+stop\s+after\s+(\d+)\s*$", re.MULTILINE)
 _SCALE_LENGTH = re.compile(r"\b(\d+) long \[default scale\]")
 _ANALYSIS_CARD = re.compile(r"^\.(tran|dc)(?:\s+(.*))?$", re.IGNORECASE)
 _PWL = re.compile(r"\bpwl\s*\(([^)]*)\)", re.IGNORECASE)
+_PWL_SOURCE = re.compile(r"^(v\S+)\s+(\S+)\s+(\S+)\s+pwl\s*\(([^)]*)\)\s*$", re.IGNORECASE)
+_CIRCUIT_LINE = re.compile(r"^(?:current\s+)?(\d+)\s+(.*)$", re.IGNORECASE)
 _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?s?$", re.IGNORECASE)
 _SCALES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
@@ -206,6 +213,46 @@ class Result:
     analysis_seconds: float
     rows: int
     limit: int
+    rerun: bool = False
+
+
+@dataclass(frozen=True)
+class Frame:
+    """A deck without its title, its comments and the corners of its pwl sources, which alter can set."""
+
+    key: str
+    sources: dict[str, str]
+
+
+def deck_frame(deck_text: str, limit: int) -> Frame:
+    """The frame of a deck; decks of one frame differ only in their pwl corners and rerun one loaded circuit."""
+    cards, sources = [], {}
+    for card in _cards("\n".join(deck_text.splitlines()[1:])):
+        match = _PWL_SOURCE.match(card)
+        if not match:
+            cards.append(card)
+            included = re.match(r"^\.inc(?:lude)?\s+(\S+)", card, re.IGNORECASE)
+            if included:
+                # an included file that changes on disk makes another frame
+                path = Path(included.group(1).strip("\"'"))
+                state = path.stat() if path.is_file() else None
+                cards.append(f"* {state.st_size} {state.st_mtime_ns}" if state else "* missing")
+            continue
+        name = match.group(1).lower()
+        if name in sources:
+            raise SimulationError(f"source {name} is defined more than once")
+        sources[name] = " ".join(text for text in re.split(r"[\s,]+", match.group(4)) if text)
+        cards.append(f"{match.group(1)} {match.group(2)} {match.group(3)} pwl()")
+    cards.append(f"* limit {limit}")
+    return Frame(hashlib.sha256("\n".join(cards).encode()).hexdigest(), sources)
+
+
+@dataclass
+class _Circuit:
+    title: str
+    sources: dict[str, str | None]
+    # ngspice adds up the analysis time of every run of one circuit
+    analysis_seconds: float = 0.0
 
 
 @dataclass
@@ -286,6 +333,10 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.output = Output()
         self.exit_status: int | None = None
+        self.circuits: OrderedDict[str, _Circuit] = OrderedDict()
+        self.current: str | None = None
+        self.serial = 0
+        self.loads = 0
 
         # ngSpice_nospiceinit crashes ngspice 45, so a session without the
         # kit set-up gets an empty .spiceinit instead
@@ -347,18 +398,19 @@ class Session:
         return "\n".join(line for line in lines if line)
 
     def run(self, deck_text: str, label: str) -> Result:
+        """One deck's measures; a deck whose frame is loaded reruns that circuit with its sources altered."""
         names = measure_names(deck_text)
         if not names:
             raise SimulationError(f"{label}: the deck has no .meas line")
         limit = point_limit(deck_text, label)
-        (self.folder / "deck.sp").write_text(deck_text)
+        frame = deck_frame(deck_text, limit)
+        rerun = frame.key in self.circuits
         try:
-            loaded = self.command("source deck.sp", label)
-            _raise_errors(loaded, label, "loading")
-            self.command(f"stop after {limit}", label)
-            status = self.command("status", label)
-            if _BREAKPOINT.findall(status.text()) != [str(limit)]:
-                raise SimulationError(f"{label}: ngspice did not take the limit of {limit} points\n{_excerpt(status)}")
+            if rerun:
+                self._select(frame.key, label)
+                self._alter(frame, label)
+            else:
+                self._load(deck_text, frame, limit, label)
             finished = self.command("run", label)
             rows = _data_rows(finished, label)
             if _STOP_MET.search(finished.text()) or rows == limit:
@@ -371,12 +423,84 @@ class Session:
             match = _ANALYSIS_TIME.search(usage.text())
             if not match:
                 raise SimulationError(f"{label}: ngspice reported no analysis time\n{_excerpt(usage)}")
-            return Result(measures, float(match.group(1)), rows, limit)
+            circuit = self.circuits[frame.key]
+            total = float(match.group(1))
+            seconds, circuit.analysis_seconds = total - circuit.analysis_seconds, total
+            return Result(measures, seconds, rows, limit, rerun)
+        except BaseException:
+            self._drop(frame.key)
+            raise
         finally:
             if self.exit_status is None:
-                self.library.ngSpice_Command(b"delete all")
-                self.library.ngSpice_Command(b"remcirc")
                 self.library.ngSpice_Command(b"destroy all")
+
+    def limit(self, points: int, label: str) -> None:
+        """The point limit of the current circuit, which is set once: a second stop after adds a breakpoint."""
+        standing = _BREAKPOINT.findall(self.command("status", label).text())
+        if standing:
+            raise SimulationError(
+                f"{label}: the circuit already stops after {', '.join(standing)} points, and a second stop after"
+                " would add a second breakpoint"
+            )
+        self.command(f"stop after {points}", label)
+        status = self.command("status", label)
+        if _BREAKPOINT.findall(status.text()) != [str(points)]:
+            raise SimulationError(f"{label}: ngspice did not take the limit of {points} points\n{_excerpt(status)}")
+
+    def _load(self, deck_text: str, frame: Frame, limit: int, label: str) -> None:
+        while len(self.circuits) >= KEPT_CIRCUITS:
+            self._drop(next(iter(self.circuits)))
+        self.serial += 1
+        title = f"glean circuit {self.serial}:"
+        lines = deck_text.splitlines()
+        (self.folder / "deck.sp").write_text("\n".join([f"* {title} {lines[0].lstrip('* ')}"] + lines[1:]) + "\n")
+        self.current = None
+        loaded = self.command("source deck.sp", label)
+        self.circuits[frame.key] = _Circuit(title, dict(frame.sources))
+        self.current = frame.key
+        self.loads += 1
+        _raise_errors(loaded, label, "loading")
+        self.limit(limit, label)
+
+    def _select(self, key: str, label: str) -> None:
+        self.circuits.move_to_end(key)
+        if self.current == key:
+            return
+        title = self.circuits[key].title
+        listing = self.command("setcirc", label)
+        numbers = []
+        for _, line in listing.lines:
+            match = _CIRCUIT_LINE.match(line.strip())
+            if match and match.group(2).lstrip("* ").startswith(title):
+                numbers.append(match.group(1))
+        if len(numbers) != 1:
+            raise SimulationError(f"{label}: ngspice lists {len(numbers)} circuits titled '{title}'\n{_excerpt(listing)}")
+        self.current = None
+        _raise_errors(self.command(f"setcirc {numbers[0]}", label), label, "circuit selection")
+        self.current = key
+
+    def _alter(self, frame: Frame, label: str) -> None:
+        circuit = self.circuits[frame.key]
+        for name, values in frame.sources.items():
+            if circuit.sources.get(name) == values:
+                continue
+            # the circuit is dropped if alter fails, so a half-altered one is never rerun
+            circuit.sources[name] = None
+            _raise_errors(self.command(f"alter @{name}[pwl] = [ {values} ]", label), label, f"alter of {name}")
+            circuit.sources[name] = values
+
+    def _drop(self, key: str) -> None:
+        if key not in self.circuits:
+            return
+        try:
+            if self.exit_status is None:
+                self._select(key, "drop")
+                self.library.ngSpice_Command(b"remcirc")
+        except SimulationError:
+            pass
+        finally:
+            del self.circuits[key]
+            self.current = None
 
     def _halted(self, rows: int | None, limit: int, label: str) -> None:
         if rows is None:

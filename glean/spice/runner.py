@@ -2,7 +2,6 @@ import fcntl
 import functools
 import multiprocessing
 import os
-import queue
 import sys
 import tempfile
 import threading
@@ -13,15 +12,18 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from glean.spice import cache as result_cache
-from glean.spice.ngspice import Result, Session, SimulationError, kit, library_path, measure_names, point_limit
+from glean.spice.ngspice import (
+    KEPT_CIRCUITS, Result, Session, SimulationError, deck_frame, kit, library_path, measure_names, point_limit,
+)
 
 __all__ = ["Deck", "RunStats", "SimulationError", "Workers", "cache_key", "ngspice_version", "run_decks"]
 
 PROGRESS_INTERVAL = 2.0
-# ngspice 45 grows slower with every deck that one instance runs (0.45 s a deck at first, 1.9 s after 180
-# decks of sg13g2_dllrq_1), so the pool is replaced after this many decks a worker
-DECKS_PER_WORKER = 15
-
+# ngspice 45 grows slower with every circuit that one instance removes (a constraint deck of
+# sg13g2_dfrbp_2 took 1.01 s to load at first and 1.79 s after 144 loads with 8 circuits kept, but
+# 1.03 to 1.29 s with all kept, and reruns stayed at 0.5 to 0.6 s), so a worker is replaced once it
+# has loaded as many circuits as it keeps, before it would remove one
+LOADS_PER_WORKER = KEPT_CIRCUITS
 
 @dataclass(frozen=True)
 class Deck:
@@ -40,6 +42,7 @@ class RunStats:
     largest_rows: int = 0
     largest_rows_limit: int = 0
     largest_rows_deck: str = ""
+    reruns: int = 0
     runs_by_deck: list[dict] = field(default_factory=list)
     cached_decks: list[str] = field(default_factory=list)
 
@@ -50,8 +53,10 @@ class RunStats:
             "wall_seconds": wall_seconds,
             "analysis_seconds": result.analysis_seconds,
             "rows": result.rows,
+            "rerun": result.rerun,
         })
         self.runs += 1
+        self.reruns += int(result.rerun)
         self.cpu_seconds += cpu_seconds
         self.analysis_seconds += result.analysis_seconds
         if result.rows > self.largest_rows:
@@ -85,11 +90,25 @@ def _library_banner() -> str:
     return banner
 
 
+@dataclass
+class _Slot:
+    """One worker process and its run folder."""
+
+    index: int
+    pool: ProcessPoolExecutor | None = None
+    inflight: int = 0
+    loads: int = 0
+    retiring: bool = False
+    rotation: threading.Thread | None = None
+
+
 class Workers:
     """ngspice worker processes, each with its own run folder, behind the result cache.
 
     Decks can be submitted one at a time while others run, so a search can send its next step as soon
-    as its last one is back. The pool starts with the first deck that misses the cache.
+    as its last one is back. A deck goes to the worker that last ran a deck of its frame, which reruns
+    the loaded circuit, unless that worker is busy while another stands idle. Workers start with the
+    first deck that misses the cache.
     """
 
     def __init__(self, jobs: int = 1, build: Path = Path("build")):
@@ -105,14 +124,11 @@ class Workers:
         self.banner = _banner()
         self.run = self.build / "run"
         self.stats = RunStats(0, 0, 0, 0.0, 0.0, 0.0)
-        self.pool = None
-        self.slots = None
-        self.in_pool = 0
-        self.inflight = 0
-        self.rotating = False
-        self.rotation = None
+        self.slots = [_Slot(index) for index in range(jobs)]
+        self.frames: dict[str, int] = {}
         self.deferred = []
         self.lock = None
+        self.closed = False
         self.pending: dict[str, Future] = {}
         self.guard = threading.RLock()
         self.started = time.perf_counter()
@@ -125,39 +141,44 @@ class Workers:
         return False
 
     def close(self, cancel: bool = False) -> None:
-        if self.rotation is not None:
-            self.rotation.join()
+        with self.guard:
+            self.closed = True
+            rotations = [slot.rotation for slot in self.slots if slot.rotation is not None]
+        for rotation in rotations:
+            rotation.join()
         with self.guard:
             deferred, self.deferred = self.deferred, []
-        for _, _, result in deferred:
+        for _, _, _, result in deferred:
             result.set_exception(SimulationError("the run was stopped before this deck started"))
-        if self.pool is not None:
-            self.pool.shutdown(wait=True, cancel_futures=cancel)
-            self.pool = None
+        for slot in self.slots:
+            if slot.pool is not None:
+                slot.pool.shutdown(wait=True, cancel_futures=cancel)
+                slot.pool = None
         if self.lock is not None:
             self.lock.close()
             self.lock = None
         self.stats.wall_seconds = time.perf_counter() - self.started
 
-    def _start(self) -> None:
+    def _open(self) -> None:
         if self.lock is None:
             self.run.mkdir(parents=True, exist_ok=True)
             self.lock = open(self.run / "lock", "w")
             fcntl.flock(self.lock, fcntl.LOCK_EX)
             for marker in self.run.glob("worker-*/running"):
                 marker.unlink()
-        context = multiprocessing.get_context("spawn")
-        # workers start as decks come, so the queue is kept as long as its pool
-        self.slots = context.Queue()
-        for index in range(self.jobs):
-            self.slots.put(index)
-        self.in_pool = 0
-        self.pool = ProcessPoolExecutor(
-            self.jobs, mp_context=context, initializer=_start_worker, initargs=(self.slots, str(self.run))
-        )
 
-    def check(self, deck: Deck) -> tuple[list[str], str]:
-        """The deck's measurement names and cache key, or an error before anything runs."""
+    def _start(self, slot: _Slot) -> None:
+        self._open()
+        slot.pool = ProcessPoolExecutor(
+            1, mp_context=multiprocessing.get_context("spawn"), initializer=_start_worker,
+            initargs=(slot.index, str(self.run)),
+        )
+        slot.inflight = 0
+        slot.loads = 0
+        slot.retiring = False
+
+    def check(self, deck: Deck) -> tuple[list[str], str, str]:
+        """The deck's measurement names, cache key and frame, or an error before anything runs."""
         try:
             names = measure_names(deck.text)
             if not names:
@@ -165,12 +186,16 @@ class Workers:
             key = result_cache.key(deck.text, self.banner, self.versions_text, self.spiceinit_text)
         except SimulationError as error:
             raise SimulationError(f"{deck.name}: {error}") from error
-        point_limit(deck.text, deck.name)
-        return names, key
+        limit = point_limit(deck.text, deck.name)
+        try:
+            frame = deck_frame(deck.text, limit).key
+        except SimulationError as error:
+            raise SimulationError(f"{deck.name}: {error}") from error
+        return names, key, frame
 
     def submit(self, deck: Deck) -> Future:
         """A future of the deck's measurements."""
-        names, key = self.check(deck)
+        names, key, frame = self.check(deck)
         with self.guard:
             self.stats.decks += 1
             cached = self.cache.load(key, names, deck.name)
@@ -185,62 +210,81 @@ class Workers:
                 return _copy(self.pending[key])
             result = Future()
             self.pending[key] = result
-            if self.pool is None:
-                self._start()
-            if self.rotating or self.in_pool >= self.jobs * DECKS_PER_WORKER:
-                self.deferred.append((deck, key, result))
-                self._retire()
-            else:
-                self._dispatch(deck, key, result)
+            if not self._dispatch(deck, key, frame, result):
+                self.deferred.append((deck, key, frame, result))
         return result
 
-    def _dispatch(self, deck, key, result) -> None:
-        self.in_pool += 1
-        self.inflight += 1
-        running = self.pool.submit(_run_deck, deck.name, deck.text)
-        running.add_done_callback(lambda future: self._finish(future, key, deck.name, result))
+    def _choose(self, frame: str) -> _Slot | None:
+        open_slots = [slot for slot in self.slots if not slot.retiring]
+        if not open_slots:
+            return None
+        idle = min(open_slots, key=lambda slot: (slot.inflight, slot.index))
+        bound = self.frames.get(frame)
+        if bound is not None:
+            slot = self.slots[bound]
+            if not slot.retiring and (slot.inflight == 0 or idle.inflight > 0):
+                return slot
+        self.frames[frame] = idle.index
+        return idle
 
-    def _retire(self) -> None:
-        # the pool takes no more decks; once its last one is back, a fresh pool takes the deferred ones
-        self.rotating = True
-        if self.inflight == 0 and (self.rotation is None or not self.rotation.is_alive()):
-            self.rotation = threading.Thread(target=self._rotate)
-            self.rotation.start()
+    def _dispatch(self, deck, key, frame, result) -> bool:
+        slot = self._choose(frame)
+        if slot is None:
+            return False
+        if slot.pool is None:
+            self._start(slot)
+        slot.inflight += 1
+        running = slot.pool.submit(_run_deck, deck.name, deck.text)
+        running.add_done_callback(lambda future: self._finish(future, slot, key, deck.name, result))
+        return True
 
-    def _rotate(self) -> None:
-        self.pool.shutdown(wait=True)
+    def _retire(self, slot: _Slot) -> None:
+        # the worker takes no more decks; once its last one is back, a fresh one starts in its folder
+        if not slot.retiring:
+            slot.retiring = True
+            for frame in [frame for frame, index in self.frames.items() if index == slot.index]:
+                del self.frames[frame]
+        if slot.inflight == 0 and (slot.rotation is None or not slot.rotation.is_alive()):
+            slot.rotation = threading.Thread(target=self._rotate, args=(slot,))
+            slot.rotation.start()
+
+    def _rotate(self, slot: _Slot) -> None:
+        slot.pool.shutdown(wait=True)
         with self.guard:
-            deferred, self.deferred = self.deferred, []
-            self.rotating = False
-            try:
-                self._start()
-            except BaseException as error:
-                for _, _, result in deferred:
-                    result.set_exception(error)
+            slot.pool = None
+            slot.retiring = False
+            slot.loads = 0
+            if self.closed:
                 return
-            for position, (deck, key, result) in enumerate(deferred):
-                if self.in_pool >= self.jobs * DECKS_PER_WORKER:
+            deferred, self.deferred = self.deferred, []
+            for position, (deck, key, frame, result) in enumerate(deferred):
+                try:
+                    dispatched = self._dispatch(deck, key, frame, result)
+                except BaseException as error:
+                    result.set_exception(error)
+                    continue
+                if not dispatched:
                     self.deferred = deferred[position:] + self.deferred
-                    self.rotating = True
                     break
-                self._dispatch(deck, key, result)
 
-    def _finish(self, future, key, name, result) -> None:
+    def _finish(self, future, slot, key, name, result) -> None:
+        crashed = False
         try:
             outcome, cpu_seconds, wall_seconds = future.result()
         except BrokenProcessPool:
+            crashed = True
             outcome = SimulationError(f"an ngspice worker crashed while running {_crashed(self.run)}")
         except BaseException as error:
             outcome = error
         with self.guard:
-            self.inflight -= 1
+            slot.inflight -= 1
             self.pending.pop(key, None)
             if not isinstance(outcome, BaseException):
                 self.cache.store(key, name, outcome.measures)
                 self.stats.add(name, outcome, cpu_seconds, wall_seconds)
-            if self.rotating and self.inflight == 0:
-                self.rotation = threading.Thread(target=self._rotate)
-                self.rotation.start()
+                slot.loads += int(not outcome.rerun)
+            if not self.closed and (crashed or slot.loads >= LOADS_PER_WORKER or slot.retiring):
+                self._retire(slot)
         if isinstance(outcome, BaseException):
             result.set_exception(outcome)
         else:
@@ -322,13 +366,8 @@ _session: Session | None = None
 _startup_error: SimulationError | None = None
 
 
-def _start_worker(slots, run: str) -> None:
+def _start_worker(index: int, run: str) -> None:
     global _session, _startup_error
-    try:
-        index = slots.get(timeout=10)
-    except queue.Empty:
-        _startup_error = SimulationError("no free run folder for a new ngspice worker")
-        return
     folder = Path(run) / f"worker-{index}"
     folder.mkdir(parents=True, exist_ok=True)
 
