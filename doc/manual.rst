@@ -286,7 +286,7 @@ A pulse shorter than its ramps is a triangle whose 50% points are still the give
 
 A search starts from a bracket whose two ends are both run first. A bracket that does not hold the boundary is moved towards the failing side and doubled in width, eight times at most, and then the search fails with the constraint's name. Inside the bracket each step is a secant step on the push-out less 1.1 where both ends carry a push-out (an end kept while the other moves counts half for each step it was kept), and a bisection otherwise, because a held output's measure is bistable. A search ends when its bracket is 1 ps wide, and the passing end is written.
 
-Every entry is the worst over all side states at its own point. One experiment leads: it is searched, every other experiment is run once at its value, and each that fails there is searched upwards from it, so the largest value is exact and an experiment that passes is known not to be worse. The smallest and the largest point of a table come first, led by the first experiment, from a bracket that runs from a quarter of the sum of both ramps plus 100 ps before the related edge to a quarter of that sum plus 300 ps after it (from 2 ps to half a ramp plus 300 ps for a pulse). Every other point follows in waves, led by the experiment that was worst at its nearest done point, from a seed predicted by its done neighbours (bilinear from three, linear along an axis from two, or the nearest one) along the square roots of the transitions, 3 ps wide on each side plus 2% of the change it predicts. The tables of the six cells bend least along those axes, where a seed from the other entries missed by 9 ps at the median, against 47 ps along the transitions. Two-point screening alone was not enough: in sg13g2_sdfbbp_1 the SCE hold for a falling SCE is set by one side state at both table ends and by another at an interior point, where signoff found the cell failing 17 ps above a table written from the first.
+Every entry is the worst over all side states at its own point. One experiment leads: it is searched, every other experiment is run once at its value, and each that fails there is searched upwards from it, so the largest value is exact and an experiment that passes is known not to be worse. The smallest and the largest point of a table come first, led by the first experiment, from a bracket that runs from a quarter of the sum of both ramps plus 100 ps before the related edge to a quarter of that sum plus 300 ps after it (from 2 ps to half a ramp plus 300 ps for a pulse). Every other point follows in waves, led by the experiment that was worst at its nearest done point, from a seed predicted by done points along the square roots of the transitions. The seed comes from the nearest rectangle of three done points (2 ps wide on each side), else by interpolation between done points on both sides along an axis (2 ps), else by extrapolation from two adjacent done points along an axis (4 ps), else from the adjacent done point (1.5 ps per root picosecond of the step to it). A rectangle may reach the other table end, and a pulse table interpolates between its two ends. The tables of the six cells bend least along those axes, where a seed from the other entries missed by 9 ps at the median, against 47 ps along the transitions. Two-point screening alone was not enough: in sg13g2_sdfbbp_1 the SCE hold for a falling SCE is set by one side state at both table ends and by another at an interior point, where signoff found the cell failing 17 ps above a table written from the first.
 
 Each probe runs in a deck of its own. In five interleaved pairs of seven offsets of the sg13g2_dfrbp_2 setup experiment, with the product's deck settings on an otherwise idle machine, one deck of seven cost 1.15 times the CPU of seven decks of one in all, and more in four of the five pairs, because the time step is global and every instance is solved at the fine steps of every other instance's edges (``doc/reports/constraint_batching.md``).
 

@@ -19,12 +19,12 @@ from glean.spice.runner import Deck, Workers
 # the first search of a table spans this much beyond half of both ramps
 FIRST_REACH = 300e-12
 FIRST_SHORT = 100e-12
-# a search seeded from done points starts this wide on each side, at least
-SEED_WIDTH = 3e-12
-# and wider by this share of the change that the seed predicts from its nearest neighbour, or, where one
-# lone neighbour gives no slope, by this many seconds per root second of the step to it
-SEED_SHARE = 0.02
-SLEW_SHARE = 1e-6
+# half-widths of a seeded search by the kind of its seed, and for a seed from one neighbour, by root
+# second of the step to it. They are narrower than the usual miss (2.6 ps from a rectangle, 8.5 ps along a
+# line, in the make release run on commit f0c75bb) because a narrow bracket that widens once costs fewer
+# runs than one wide enough to hold.
+SEED_WIDTHS = {"rectangle": 2e-12, "between": 2e-12, "line": 4e-12}
+LONE_SHARE = 1.5e-6
 # a vector that fails at the leading vector's value is searched from there up, this far at first
 TOURNAMENT_WIDTH = 20e-12
 # the shortest pulse that a deck can hold
@@ -240,8 +240,8 @@ def tournament(context, table, point, leader, bracket=None):
 
 
 def predicted(table, point, done):
-    """A seed for a point from done points: bilinear from three, linear along an axis from two, or the
-    nearest one, with the change it predicts from its nearest neighbour.
+    """A seed for a point from done points, as its guess, half-width and kind: the nearest rectangle of
+    three, two on both sides of it along an axis, two on one side next to it, or one next to it.
 
     The axes are the square roots of the transitions, along which the tables of the six cells at tt bend
     least: seeds taken so from the other entries of those tables missed by 9 ps at the median, and by
@@ -250,32 +250,53 @@ def predicted(table, point, done):
     i, j = point
     x = [math.sqrt(value) for value in table.index_1]
     y = [math.sqrt(value) for value in table.index_2 if value is not None] or [0.0]
-    for di in (-1, 1):
-        for dj in (-1, 1):
-            corner = (i + di, j + dj)
-            across, along = (i + di, j), (i, j + dj)
-            if corner in done and across in done and along in done:
-                guess = done[across] + done[along] - done[corner]
-                return guess, abs(guess - done[across]) + abs(guess - done[along]), False
-    best = None
+    if not (0 <= i < len(x) and 0 <= j < len(y)):
+        raise MeasurementError(f"{table.label}: no point {point} in a table of {len(x)} by {len(y)}")
+
+    # the tables are nearly sums of one function of each transition, so a rectangle of done points predicts
+    # best, however far its corners lie
+    rectangles = []
+    for k in range(len(x)):
+        for m in range(len(y)):
+            if k != i and m != j and (k, m) in done and (i, m) in done and (k, j) in done:
+                span = (abs(k - i) + abs(m - j), abs(x[k] - x[i]) * abs(y[m] - y[j]))
+                rectangles.append((span, done[(i, m)] + done[(k, j)] - done[(k, m)]))
+    if rectangles:
+        return min(rectangles, key=lambda rectangle: rectangle[0])[1], SEED_WIDTHS["rectangle"], "rectangle"
+
+    between, lines = [], []
     for axis, index in ((0, x), (1, y)):
-        for step in (-1, 1):
-            near = (i + step, j) if axis == 0 else (i, j + step)
-            far = (i + 2 * step, j) if axis == 0 else (i, j + 2 * step)
-            if near not in done:
+        position = point[axis]
+
+        def at(number):
+            return (number, j) if axis == 0 else (i, number)
+
+        below = [number for number in range(position - 1, -1, -1) if at(number) in done]
+        above = [number for number in range(position + 1, len(index)) if at(number) in done]
+        if below and above:
+            low, high = below[0], above[0]
+            share = (index[position] - index[low]) / (index[high] - index[low])
+            guess = done[at(low)] + share * (done[at(high)] - done[at(low)])
+            between.append((min(position - low, high - position), guess))
+        for side, step in ((below, -1), (above, 1)):
+            if not side or side[0] != position + step:
                 continue
-            distance = abs(index[point[axis]] - index[near[axis]])
-            if far in done:
-                slope = (done[near] - done[far]) / (index[near[axis]] - index[far[axis]])
-                guess = done[near] + slope * (index[point[axis]] - index[near[axis]])
-                candidate = (0, distance, guess, abs(guess - done[near]), False)
+            near = side[0]
+            distance = abs(index[position] - index[near])
+            if len(side) > 1 and side[1] == near + step:
+                far = side[1]
+                slope = (done[at(near)] - done[at(far)]) / (index[near] - index[far])
+                lines.append((0, distance, done[at(near)] + slope * (index[position] - index[near])))
             else:
-                candidate = (1, distance, done[near], distance, True)
-            if best is None or candidate[:2] < best[:2]:
-                best = candidate
-    if best is None:
+                lines.append((1, distance, done[at(near)]))
+    if between:
+        return min(between, key=lambda seed: seed[0])[1], SEED_WIDTHS["between"], "between"
+    if not lines:
         return None
-    return best[2], best[3], best[4]
+    lone, distance, guess = min(lines, key=lambda seed: seed[:2])
+    if lone:
+        return guess, LONE_SHARE * distance, "lone"
+    return guess, SEED_WIDTHS["line"], "line"
 
 
 def table_task(context, table):
@@ -293,8 +314,7 @@ def table_task(context, table):
             seed = predicted(table, point, done)
             if seed is None:
                 continue
-            guess, change, lone = seed
-            width = SEED_WIDTH + (SLEW_SHARE if lone else SEED_SHARE) * change
+            guess, width, _ = seed
             nearest = min(found, key=lambda other: (abs(other[0] - point[0]) + abs(other[1] - point[1]), other))
             wave.append((point, found[nearest]["worst"], (guess - width, guess + width)))
         if not wave:

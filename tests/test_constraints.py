@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from glean import constrain, kit
-from glean.constrain import Table, constraint_groups, predicted, read_constraints, tournament, table_task
+from glean.constrain import (
+    LONE_SHARE, SEED_WIDTHS, Table, constraint_groups, predicted, read_constraints, tournament, table_task,
+)
 from glean.measure.constraints import (
     PUSH_OUT, RESOLUTION, WIDENINGS, Probe, Search, SearchError, Trace, constraint_deck, judge, judge_probe,
     moves_of, pulse_points, read_traces,
@@ -341,14 +343,27 @@ INDEX_2 = [16 * PS, 49 * PS, 289 * PS]
 
 def test_a_seed_is_bilinear_from_three_done_points():
     done = {(0, 0): 30 * PS, (0, 1): 37 * PS, (1, 0): 25 * PS}
-    guess, change, lone = predicted(grid(INDEX_1, INDEX_2), (1, 1), done)
+    guess, width, kind = predicted(grid(INDEX_1, INDEX_2), (1, 1), done)
     assert guess == pytest.approx(32 * PS)
-    assert change == pytest.approx(12 * PS)
-    assert not lone
+    assert width == SEED_WIDTHS["rectangle"]
+    assert kind == "rectangle"
 
     done = {(1, 1): 32 * PS, (0, 1): 37 * PS, (1, 0): 25 * PS}
     guess, _, _ = predicted(grid(INDEX_1, INDEX_2), (0, 0), done)
     assert guess == pytest.approx(30 * PS)
+
+
+def test_a_rectangle_takes_the_other_table_end():
+    done = {(0, 0): 30 * PS, (2, 2): 90 * PS, (0, 2): 50 * PS}
+    guess, _, kind = predicted(grid(INDEX_1, INDEX_2), (2, 0), done)
+    assert guess == pytest.approx(70 * PS)
+    assert kind == "rectangle"
+
+
+def test_the_nearest_rectangle_wins():
+    done = {(0, 0): 30 * PS, (0, 1): 37 * PS, (1, 0): 25 * PS, (2, 0): 10 * PS, (2, 1): 40 * PS}
+    guess, _, _ = predicted(grid(INDEX_1, INDEX_2), (1, 1), done)
+    assert guess == pytest.approx(32 * PS)
 
 
 @pytest.mark.parametrize(
@@ -358,29 +373,75 @@ def test_a_seed_is_bilinear_from_three_done_points():
         ({(0, 0): 30 * PS, (1, 0): 25 * PS}, (2, 0), (1, 0), 15 * PS),
         ({(2, 0): 5 * PS, (1, 0): 25 * PS}, (0, 0), (1, 0), 35 * PS),
         ({(0, 0): 30 * PS, (0, 1): 37 * PS}, (0, 2), (0, 1), 37 * PS + 7 / 3 * 10 * PS),
+        ({(0, 0): 37 * PS, (0, 1): 30 * PS}, (0, 2), (0, 1), 30 * PS - 7 / 3 * 10 * PS),
     ],
 )
 def test_a_seed_is_linear_along_an_axis_from_two_done_points(done, point, near, expected):
-    guess, change, lone = predicted(grid(INDEX_1, INDEX_2), point, done)
+    guess, width, kind = predicted(grid(INDEX_1, INDEX_2), point, done)
     assert guess == pytest.approx(expected)
-    assert change == pytest.approx(abs(expected - done[near]))
-    assert not lone
+    assert width == SEED_WIDTHS["line"]
+    assert kind == "line"
+
+
+@pytest.mark.parametrize("low, high", [(44 * PS, 71 * PS), (71 * PS, 44 * PS)])
+def test_a_seed_between_two_done_points_follows_the_larger(low, high):
+    # the point lies 3 of 13 root ps from the first neighbour along the second axis
+    done = {(1, 0): low, (1, 2): high}
+    guess, width, kind = predicted(grid(INDEX_1, INDEX_2), (1, 1), done)
+    assert guess == pytest.approx(low + 3 / 13 * (high - low))
+    assert abs(guess - low) < abs(guess - high)
+    assert width == SEED_WIDTHS["between"]
+    assert kind == "between"
+
+
+def test_a_pulse_seed_takes_the_other_table_end():
+    table = Table("sg13g2_dfrbp_2", 0, {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width"},
+                  "rise", [], INDEX_1, [None])
+    guess, _, kind = predicted(table, (1, 0), {(0, 0): 100 * PS, (2, 0): 190 * PS})
+    assert guess == pytest.approx(130 * PS)
+    assert kind == "between"
+
+    guess, width, kind = predicted(table, (1, 0), {(0, 0): 100 * PS})
+    assert guess == 100 * PS
+    assert width == pytest.approx(LONE_SHARE * 3e-6)
+    assert kind == "lone"
 
 
 @pytest.mark.parametrize(
-    "index_2, nearest", [([16 * PS, 49 * PS, 289 * PS], (1, 0)), ([16 * PS, 256 * PS, 289 * PS], (1, 2))]
+    "index_2, nearest, step",
+    [([25 * PS, 49 * PS, 289 * PS], (1, 0), 2e-6), ([1 * PS, 49 * PS, 289 * PS], (0, 1), 3e-6)],
 )
-def test_a_seed_from_lone_points_takes_the_nearest(index_2, nearest):
-    done = {(1, 0): 44 * PS, (1, 2): 71 * PS}
-    guess, change, lone = predicted(grid(INDEX_1, index_2), (1, 1), done)
+def test_a_seed_from_lone_points_takes_the_nearest(index_2, nearest, step):
+    done = {(1, 0): 44 * PS, (0, 1): 71 * PS}
+    guess, width, kind = predicted(grid(INDEX_1, index_2), (1, 1), done)
     assert guess == done[nearest]
-    # the step to the nearest point, in root seconds: 3 or 1 root ps
-    assert change == pytest.approx((3 if nearest == (1, 0) else 1) * 1e-6)
-    assert lone
+    # the step to the nearest point is 2 or 3 root ps
+    assert width == pytest.approx(LONE_SHARE * step)
+    assert kind == "lone"
+
+
+@pytest.mark.parametrize("place, widened", [(-0.01, 1), (0.01, 0), (1.99, 0), (2.01, 1)])
+def test_a_seeded_search_widens_only_past_its_bracket(place, widened):
+    # the rectangle predicts 32 ps, so the bracket runs from 30 ps to 34 ps and holds a boundary above 30 ps
+    # up to 34 ps
+    done = {(0, 0): 30 * PS, (0, 1): 37 * PS, (1, 0): 25 * PS}
+    guess, width, _ = predicted(grid(INDEX_1, INDEX_2), (1, 1), done)
+    assert width == 2 * PS
+    boundary = guess - width + place * width
+    search = run(Search("seeded", guess - width, guess + width), held_at(boundary))
+    assert search.widened == widened
+    assert boundary <= search.value <= boundary + RESOLUTION
 
 
 def test_no_seed_without_a_done_neighbour():
     assert predicted(grid(INDEX_1, INDEX_2), (2, 2), {(0, 0): 30 * PS}) is None
+    assert predicted(grid(INDEX_1, INDEX_2), (1, 1), {}) is None
+
+
+@pytest.mark.parametrize("point", [(3, 0), (0, 3), (-1, 1)])
+def test_a_point_outside_the_table_raises(point):
+    with pytest.raises(MeasurementError, match=re.escape(f"no point {point} in a table of 3 by 3")):
+        predicted(grid(INDEX_1, INDEX_2), point, {(0, 0): 30 * PS})
 
 
 # worst vector
