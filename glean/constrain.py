@@ -237,6 +237,7 @@ def tournament(context, table, point, leader, bracket=None):
     value = searches[(leader, point)].value
     found = {leader: value}
     runs = searches[(leader, point)].steps
+    leading = {"leader_runs": runs, "widened": searches[(leader, point)].widened}
 
     others = [vector for vector in vectors if vector != leader]
     decks = [context.deck(probe_at(context, table, vector, point, value), f"{table.label} v{vector} {point} at leader")
@@ -255,7 +256,7 @@ def tournament(context, table, point, leader, bracket=None):
         found[vector] = search.value
         runs += search.steps
     worst = max(found, key=lambda vector: (found[vector], -vector))
-    return {"worst": worst, "value": found[worst], "values": found, "runs": runs}
+    return {"worst": worst, "value": found[worst], "values": found, "runs": runs, **leading}
 
 
 def predicted(table, point, done):
@@ -324,6 +325,7 @@ def table_task(context, table):
     points = table.points()
     ends = [points[0], points[-1]]
     found = dict(zip(ends, (yield from gather(tournament(context, table, point, 0) for point in ends))))
+    seeds = dict.fromkeys(ends, "first")
     while len(found) < len(points):
         done = {point: result["value"] for point, result in found.items()}
         wave = []
@@ -333,12 +335,14 @@ def table_task(context, table):
             seed = predicted(table, point, done)
             if seed is None:
                 continue
-            guess, width, _ = seed
+            guess, width, kind = seed
             nearest = min(found, key=lambda other: (abs(other[0] - point[0]) + abs(other[1] - point[1]), other))
             wave.append((point, found[nearest]["worst"], (guess - width, guess + width)))
+            seeds[point] = kind
         if not wave:
             point = next(point for point in points if point not in found)
             wave = [(point, 0, None)]
+            seeds[point] = "first"
         results = yield from gather(tournament(context, table, point, leader, bracket) for point, leader, bracket in wave)
         for (point, _, _), result in zip(wave, results):
             found[point] = result
@@ -354,6 +358,9 @@ def table_task(context, table):
         "values": [[found[(i, j)]["value"] for j in range(columns)] for i in range(rows)],
         "worst": [[found[(i, j)]["worst"] for j in range(columns)] for i in range(rows)],
         "runs": [[found[(i, j)]["runs"] for j in range(columns)] for i in range(rows)],
+        "leader_runs": [[found[(i, j)]["leader_runs"] for j in range(columns)] for i in range(rows)],
+        "widened": [[found[(i, j)]["widened"] for j in range(columns)] for i in range(rows)],
+        "seeds": [[seeds[(i, j)] for j in range(columns)] for i in range(rows)],
         "vectors": len(table.vectors),
         "corners": {
             f"{point[0]} {point[1]}": {str(vector): value for vector, value in sorted(found[point]["values"].items())}

@@ -526,6 +526,17 @@ def test_a_vector_worst_only_inside_the_table_sets_those_entries(boundaries):
     assert all(result["worst"][i][j] == 0 for i in range(3) for j in range(3) if (i, j) != (1, 1))
 
 
+def test_a_table_records_each_leader_search_with_its_seed(boundaries):
+    # a plane is predicted exactly from a rectangle, so no seeded search widens
+    boundaries[0] = lambda point: (50 + 10 * point[0] + 5 * point[1]) * PS
+    boundaries[1] = lambda point: 0.0
+    result = finish(table_task(Planned(), d_table()))
+    assert result["seeds"][0][0] == result["seeds"][2][2] == "first"
+    assert {result["seeds"][i][j] for i in range(3) for j in range(3)} - {"first"} <= {"rectangle", "between", "line", "lone"}
+    assert all(result["leader_runs"][i][j] <= result["runs"][i][j] for i in range(3) for j in range(3))
+    assert all(result["widened"][i][j] == 0 for i in range(3) for j in range(3) if result["seeds"][i][j] == "rectangle")
+
+
 # liberty groups and stored results
 
 def table_record(edge, values, index_1=(1.0, 2.0), index_2=(3.0, 4.0), timing_type="setup_rising"):
