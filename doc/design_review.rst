@@ -275,3 +275,65 @@ This case was found by reading the rule of the build on 296cbcf that took a cent
      - wrong model shipped
      - Every checked centre is judged against the delay and the transition of the state that is slowest there, and every cell whose corners have different slowest states is checked. A group whose step there passes the bound is split with ``when`` by the side pin that parts the crossing states, and each part is screened and refined as a group of its own. A group with a centre past the bound is left out of the library and stands in ``signoff/pending`` as ``project:timing``, and ``glean pending`` fails on a row that would waive the centre check.
      - ``tests/test_grid.py`` (``test_a_crossing_centre_is_judged_against_the_slowest_state_alone``, ``test_a_crossing_centre_just_inside_and_just_past_the_bound``, ``test_a_step_just_inside_and_just_past_the_bound``); ``tests/test_screening.py`` (``test_a_step_past_the_bound_splits_the_group_by_the_pin_that_parts_the_states``, ``test_a_step_just_inside_the_bound_splits_nothing``); ``tests/test_pending.py``; the groups of ``doc/reports/timing_tt.md`` from ``make release``
+
+Review of the speed changes
+---------------------------
+
+The speed work changed the plan's simulation in five ways: a worker keeps up to 48 circuits loaded and reruns a deck whose frame matches one of them with ``alter`` of its PWL sources, decks are sent to the worker that holds their frame, workers are replaced after 48 loads instead of every 15 decks, constraint decks take their time base from a span of offsets, and seeded brackets come from the nearest rectangle of done entries or from done entries on both sides. A reader who had no part in the plan was given the specification, the plan and a summary of these changes, and worked cases through them with short runs of ngspice 45 of its own, mostly on a sg13g2_dfrbp_2 setup deck written for the review, without reading the project's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - A deck with a ``.meas ... param=`` card is rerun on its loaded circuit. From the second run on, ngspice reports every ``param=`` measure as failed, while the measures it is built from repeat exactly, so a rerun fails where a fresh load of the same text passes.
+     - wrong model shipped
+     - A deck with a ``param=`` measurement has no frame and is loaded afresh and removed for every run. None of the templates in ``glean/decks/`` has one.
+     - the reader's run of the setup deck with three ``param=`` measures; ``tests/test_spice_sessions.py`` (``test_a_deck_with_a_param_measurement_loads_afresh_every_time``)
+   * - 2
+     - Read as 24 times the stop over the largest step plus one point for each PWL corner, the point limit leaves no margin on a short deck at a 1 ns largest step (96 to 110 points against 109), and a halted run prints no measures, so a search could read it as a failing probe.
+     - hides a failure
+     - The limit is 24 times the sum of the two (408 points for that deck). A halted run is an error that names the deck, its limit and its count, and never a probe's outcome.
+     - the reader's runs of the setup deck at offsets from 50 to 300 ps; ``tests/test_spice_runner.py`` (``test_deck_past_its_limit_raises_naming_it``), ``tests/test_spice_ngspice.py`` (``test_a_halt_does_not_reach_the_next_run``)
+   * - 3
+     - ngspice numbers loaded circuits from the newest, so every load and every ``remcirc`` renumbers the older ones. A worker that kept a circuit's number from its load would rerun another frame's circuit, and cache its measures under this deck's key.
+     - wrong model shipped
+     - Every circuit is loaded under a title of its own, and its number is read from the ``setcirc`` listing by that title before every switch.
+     - the reader's run with four circuits, one removed from the middle; ``tests/test_spice_sessions.py`` (``test_a_middle_circuit_dropped_leaves_the_others_to_rerun_as_fresh_loads``, ``test_the_least_recently_run_circuit_is_removed_first``)
+   * - 4
+     - An alter stays in force for every later run. Judged against the deck that loaded the circuit, a source that goes A, B, A would keep B's corners for the second A.
+     - wrong model shipped
+     - A source is altered where its corners differ from those last applied to that circuit.
+     - ``tests/test_spice_sessions.py`` (``test_a_rerun_with_an_altered_source_gives_the_measures_of_a_fresh_deck``, which runs A, B and A)
+   * - 5
+     - ngspice accepts a PWL source whose times do not increase with a warning only, printed in the reply to ``alter`` or at load and not by ``run``, and then simulates a stimulus other than the one written.
+     - hides a failure
+     - A deck with a PWL source whose times do not increase is refused before anything runs. The constraint deck places both edges after the set-up sequence, its hold and the quiet time at every span.
+     - the reader's run with D altered to non-increasing corners; ``tests/test_spice_sessions.py`` (``test_a_pwl_source_whose_times_do_not_increase_is_refused``)
+   * - 6
+     - A span that widens moves the start of the crossing measurements earlier. Once it opens before the last output edge of the set-up sequence, that edge is counted and the probe fails at any offset, and a stop short of the latest edge turns a passing probe into a missing crossing.
+     - wrong model shipped
+     - The first edge is placed late enough for the earliest offset of the span, so the measurements never open before the end of the set-up sequence, its hold and the 1 ns quiet time, and the stop follows the latest offset of the span.
+     - ``tests/test_constraints.py`` (``test_a_span_opens_no_earlier_than_its_own_probe_could_and_stops_no_sooner``, ``test_the_decks_of_one_span_differ_in_the_moving_pin_alone``)
+   * - 7
+     - If seeds followed the order in which parallel runs complete, two builds of the same code could write constraint values that differ by up to the 1 ps bracket, which breaks the determinism rule and can trip ``[[rebuilt]]``.
+     - blocks the release
+     - A wave of entries is planned only from the entries done before it, and it is planned after every entry of the wave before it is done. The nearest done entry is taken by index distance and then by index.
+     - not decided by a run; the rule is in ``table_task``, and signoff's ``[[rebuilt]]`` item compares CI's sample with the committed library on every landing
+   * - 8
+     - The own constraint check runs at the table value and 5 ps inside it, so a value written as the middle of the last bracket, or rounded towards the failing side, could fail at the table value.
+     - check cannot pass
+     - The passing end of the last bracket is written. It is written to 6 significant digits, which can round it towards the failing side by at most 0.5 fs for a value under 1 ns, against a bracket of 1 ps.
+     - ``glean check constraints`` in ``make check``
+   * - 9
+     - The frame is taken from the deck text with its include lines as written, so a netlist rewritten under the same path during a worker's life would rerun the old circuit.
+     - minor
+     - The size and modification time of every included file are part of the frame.
+     - ``tests/test_spice_sessions.py`` (``test_an_included_file_that_changes_makes_another_frame``)
+
+The reader ruled these out by runs. A bistable operating point is not carried over, because sg13g2_dlhq_1 with GATE low at time zero started at Q of 1.2 V on a fresh load and again on a rerun after a run that had written Q low. Alters that changed a source from 3 to 4 corners, moved its edge earlier and later and reversed its direction gave waveforms bit-identical to fresh loads over eight alters of one circuit. Numbers written in an alter vector and in the deck parse to the same doubles (59 values with and without scale suffixes). ``stop after`` belongs to its circuit and counts each run afresh. After a deck that aborted with a singular matrix, a halted deck removed with ``remcirc`` and a load that failed, the next circuit ran bit-identical to its fresh load. With a fixed largest step the stop time did not change the clock-to-Q delay (230.162 ps for stop times from 4 ns to 16 ns at 100 ps), so probes of one offset in different spans agree. Memory is not a limit, because 48 loaded sg13g2_dfrbp_2 circuits took one instance from 26.6 MB to 211 MB resident, and 48 reruns added 2.5 MB.

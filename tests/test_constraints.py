@@ -9,11 +9,12 @@ from glean.constrain import (
     LONE_SHARE, SEED_WIDTHS, Table, constraint_groups, predicted, read_constraints, tournament, table_task,
 )
 from glean.measure.constraints import (
-    PUSH_OUT, RESOLUTION, WIDENINGS, Probe, Search, SearchError, Trace, constraint_deck, judge, judge_probe,
+    LEAD_SECONDS, PUSH_OUT, RESOLUTION, WIDENINGS, Probe, Search, SearchError, Trace, constraint_deck, judge, judge_probe,
     moves_of, pulse_points, read_traces,
 )
 from glean.measure.timing import MeasurementError, Thresholds
-from glean.spice.ngspice import measure_names
+from glean.measure.stimulus import HOLD_SECONDS_PER_FARAD
+from glean.spice.ngspice import deck_frame, measure_names, point_limit
 from glean.spice.runner import Deck, run_decks
 
 from constraint_fakes import Planned, finish, no_references
@@ -195,6 +196,43 @@ def test_a_runt_pulse_on_a_held_clock_output_fails_past_ten_percent(tmp_path):
     assert verdicts[0].passed
     assert not verdicts[1].passed
     assert "crosses 10% of VDD 1 times" in verdicts[1].reason
+
+
+def span_deck(offset, span):
+    discovery = dict(GATE, cell="constraint_runt_under")
+    probe = Probe(GATE_FALL, 50 * PS, 80 * PS, offset, span)
+    netlist = str(CASES / "constraint_standin.spice")
+    return constraint_deck(discovery, kit.corner("tt"), netlist, [probe], Thresholds(), LOAD, f"span {offset}")
+
+
+def deck_times(deck):
+    windows = [float(value) * PS for value in re.findall(r"td=([\d.]+)p", deck.text)]
+    stop = float(re.search(r"^\.tran \S+ ([\d.]+)p", deck.text, re.MULTILINE).group(1)) * PS
+    return windows, stop
+
+
+@pytest.mark.parametrize("offset", [-150 * PS, 20 * PS, 400 * PS])
+def test_the_decks_of_one_span_differ_in_the_moving_pin_alone(offset):
+    span = (-150 * PS, 400 * PS)
+    decks = [span_deck(offset, span), span_deck(60 * PS, span)]
+    frames = [deck_frame(deck.text, point_limit(deck.text, deck.title)) for deck in decks]
+    assert frames[0].key == frames[1].key
+    assert [name for name in frames[0].sources if frames[0].sources[name] != frames[1].sources[name]] == (
+        [] if offset == 60 * PS else ["vi0_clk"])
+
+
+def test_a_span_opens_no_earlier_than_its_own_probe_could_and_stops_no_sooner():
+    alone = deck_times(span_deck(20 * PS, None))
+    spanned = deck_times(span_deck(20 * PS, (-150 * PS, 400 * PS)))
+    # the window opens after the set-up sequence in both, and the spanned deck runs past its latest edge
+    events = 1e-9 + 1e-9 + HOLD_SECONDS_PER_FARAD * LOAD + LEAD_SECONDS
+    assert min(alone[0]) >= events - 1e-15 and min(spanned[0]) >= events - 1e-15
+    assert spanned[1] >= alone[1] + 380 * PS - 1e-15
+
+
+def test_an_offset_outside_its_span_is_refused():
+    with pytest.raises(MeasurementError, match="outside its span"):
+        span_deck(500 * PS, (-150 * PS, 400 * PS))
 
 
 # search

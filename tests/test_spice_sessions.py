@@ -165,3 +165,47 @@ def test_a_worker_is_replaced_once_it_has_loaded_its_share(tmp_path, monkeypatch
     # the third load starts the second worker, which has lost the first deck's circuit
     assert starts == [0, 0]
     assert [run["rerun"] for run in workers.stats.runs_by_deck] == [False, False, False, False]
+
+
+def run_through_failures(folder: str, texts: list[str]) -> list[tuple[str, dict | None]]:
+    from glean.spice.ngspice import Session, kit
+
+    session = Session(Path(folder), kit().spiceinit)
+    outcomes = []
+    for number, text in enumerate(texts):
+        try:
+            result = session.run(text, f"deck {number}")
+            outcomes.append(("rerun" if result.rerun else "loaded", result.measures))
+        except SimulationError as error:
+            outcomes.append((str(error).splitlines()[0].split("; ")[0], None))
+    return outcomes
+
+
+def test_a_middle_circuit_dropped_leaves_the_others_to_rerun_as_fresh_loads(tmp_path):
+    # circuits a, b and c are loaded, b then fails on a rerun and is removed from between the other two
+    loads = [INVERTER.replace("cload out 0 10f", f"cload out 0 {value}f") for value in (10, 12, 14)]
+    later = "pwl(0 0 130p 0 200p 1.2 560p 1.2 590p 0)"
+    failing = loads[1].replace(RAMP, "pwl(0 0 100p 0 150p 1.2 600p 1.2 650p 1.2)")
+    reruns = [text.replace(RAMP, later) for text in (loads[0], loads[2])]
+    outcomes = in_worker(run_through_failures, str(tmp_path / "one"), loads + [failing] + reruns)
+    assert [status for status, _ in outcomes] == ["loaded", "loaded", "loaded", "deck 3: measurement rise failed",
+                                                  "rerun", "rerun"]
+
+    fresh = [in_worker(run_in_order, str(tmp_path / f"fresh {number}"), [text])[0] for number, text in enumerate(reruns)]
+    assert [measures for _, measures in outcomes[4:]] == [measures for _, measures in fresh]
+    assert fresh[0][1] != fresh[1][1]
+
+
+def test_a_deck_with_a_param_measurement_loads_afresh_every_time(tmp_path):
+    text = INVERTER.replace(".end", ".meas tran doubled param='fall*2'\n.end")
+    assert deck_frame(text, point_limit(text, "param")).key is None
+    results = in_worker(run_in_order, str(tmp_path), [text, text.replace(RAMP, RAMP.replace("150p", "160p")), text])
+    assert [rerun for rerun, _ in results] == [False, False, False]
+    assert results[0][1] == results[2][1]
+    assert results[0][1]["doubled"] == pytest.approx(2 * results[0][1]["fall"], rel=1e-6)
+
+
+@pytest.mark.parametrize("ramp", ["pwl(0 0 100p 0 100p 1.2)", "pwl(0 0 150p 0 100p 1.2)"])
+def test_a_pwl_source_whose_times_do_not_increase_is_refused(ramp):
+    with pytest.raises(SimulationError, match="its times do not increase"):
+        point_limit(INVERTER.replace(RAMP, ramp), "steps back")

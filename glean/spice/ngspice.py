@@ -53,6 +53,7 @@ _SCALE_LENGTH = re.compile(r"\b(\d+) long \[default scale\]")
 _ANALYSIS_CARD = re.compile(r"^\.(tran|dc)(?:\s+(.*))?$", re.IGNORECASE)
 _PWL = re.compile(r"\bpwl\s*\(([^)]*)\)", re.IGNORECASE)
 _PWL_SOURCE = re.compile(r"^(v\S+)\s+(\S+)\s+(\S+)\s+pwl\s*\(([^)]*)\)\s*$", re.IGNORECASE)
+_PARAMETER = re.compile(r"\bparam\s*=", re.IGNORECASE)
 _CIRCUIT_LINE = re.compile(r"^(?:current\s+)?(\d+)\s+(.*)$", re.IGNORECASE)
 _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?s?$", re.IGNORECASE)
 _SCALES = {
@@ -150,10 +151,13 @@ def point_limit(deck_text: str, label: str) -> int:
         for match in _PWL.finditer(card):
             values = [text for text in re.split(r"[\s,]+", match.group(1)) if text]
             try:
-                for text in values:
-                    spice_number(text)
+                numbers = [spice_number(text) for text in values]
                 if not values or len(values) % 2:
                     raise ValueError(f"{len(values)} values")
+                # ngspice only warns of such a source, and then runs a stimulus other than the one written
+                times = numbers[::2]
+                if any(later <= earlier for earlier, later in zip(times, times[1:])):
+                    raise ValueError("its times do not increase")
             except ValueError as error:
                 raise SimulationError(f"{label}: garbled pwl source in '{card}': {error}") from error
             corners += len(values) // 2
@@ -218,9 +222,13 @@ class Result:
 
 @dataclass(frozen=True)
 class Frame:
-    """A deck without its title, its comments and the corners of its pwl sources, which alter can set."""
+    """A deck without its title, its comments and the corners of its pwl sources, which alter can set.
 
-    key: str
+    A deck with a param= measurement has no key and is never rerun, because ngspice 45 reports every
+    such measurement as failed from the second run of a circuit on.
+    """
+
+    key: str | None
     sources: dict[str, str]
 
 
@@ -244,6 +252,8 @@ def deck_frame(deck_text: str, limit: int) -> Frame:
         sources[name] = " ".join(text for text in re.split(r"[\s,]+", match.group(4)) if text)
         cards.append(f"{match.group(1)} {match.group(2)} {match.group(3)} pwl()")
     cards.append(f"* limit {limit}")
+    if any(_MEASURE_CARD.match(card) and _PARAMETER.search(card) for card in cards):
+        return Frame(None, sources)
     return Frame(hashlib.sha256("\n".join(cards).encode()).hexdigest(), sources)
 
 
@@ -404,6 +414,12 @@ class Session:
             raise SimulationError(f"{label}: the deck has no .meas line")
         limit = point_limit(deck_text, label)
         frame = deck_frame(deck_text, limit)
+        if frame.key is None:
+            self.serial += 1
+            frame = Frame(f"once {self.serial}", frame.sources)
+            once = True
+        else:
+            once = False
         rerun = frame.key in self.circuits
         try:
             if rerun:
@@ -426,6 +442,8 @@ class Session:
             circuit = self.circuits[frame.key]
             total = float(match.group(1))
             seconds, circuit.analysis_seconds = total - circuit.analysis_seconds, total
+            if once:
+                self._drop(frame.key)
             return Result(measures, seconds, rows, limit, rerun)
         except BaseException:
             self._drop(frame.key)

@@ -219,6 +219,8 @@ class Workers:
         if not open_slots:
             return None
         idle = min(open_slots, key=lambda slot: (slot.inflight, slot.index))
+        if frame is None:
+            return idle
         bound = self.frames.get(frame)
         if bound is not None:
             slot = self.slots[bound]
