@@ -173,6 +173,13 @@ def test_read_traces_rejects_a_failed_end_level():
         read_traces(deck, values, ["GCLK"])
 
 
+def test_constraint_deck_keeps_its_largest_step_and_quiet_time():
+    # one set-up vector, a 1 ns hold with 20 ps for the 1 fF load, then 1 ns of lead
+    deck = gate_deck("constraint_runt_under")
+    assert re.search(r"^\.tran 10p [\d.]+p 0 100p$", deck.text, re.MULTILINE)
+    assert set(re.findall(r"td=([\d.]+p)", deck.text)) == {"3020.0000p"}
+
+
 def test_a_runt_pulse_on_a_held_clock_output_fails_past_ten_percent(tmp_path):
     decks = [gate_deck("constraint_runt_under"), gate_deck("constraint_runt_over")]
     for deck in decks:

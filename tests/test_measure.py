@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from glean.measure.static import read_capacitance, read_leakage
@@ -173,6 +175,16 @@ def test_other_output_carries_the_smallest_load():
     lines = deck.text.splitlines()
     assert "ci0_Q i0_Q 0 78f" in lines and "ci0_Q_N i0_Q_N 0 1f" in lines
     assert "ci1_Q i1_Q 0 600f" in lines and "ci1_Q_N i1_Q_N 0 1f" in lines
+
+
+def test_row_deck_keeps_its_largest_step_and_hold():
+    # one set-up vector, then a 1 ns hold and 20 ps per fF of the largest load
+    arc = {"pin": "Q", "related_pin": "CLK"}
+    vector = {"related_edge": "rise", "output_edge": "rise", "sequence": [{"CLK": 0}]}
+    points = [Point(1e-11, 7.8e-14), Point(1e-11, 6e-13)]
+    deck = delay_deck(FLOP, CORNER, "/dev/null", arc, vector, points, Thresholds(), "flop", 1e-15)
+    assert deck.t_event == pytest.approx(1e-9 + 1e-9 + 12e-9, rel=1e-9, abs=0)
+    assert re.search(r"^\.tran 10p [\d.]+p 0 100p$", deck.text, re.MULTILINE)
 
 
 def test_deck_runs_longer_for_a_larger_load():

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from glean.measure.stimulus import EDGE_SECONDS, HOLD_SECONDS_PER_FARAD, STEP_SECONDS, farads, render, seconds, volts
+from glean.measure.stimulus import EDGE_SECONDS, STEP_SECONDS, farads, render, seconds, volts
 from glean.measure.timing import MAX_STEP, STEP, MeasurementError, input_ramp
 
 # an output that moves must reach 50% within this factor of its delay at a long offset
@@ -12,8 +12,14 @@ LEVELS = (10, 50, 90)
 LONG_SECONDS = 2e-9
 # the deck runs on after the last edge, so that a late or reverting output is seen
 SETTLE_SECONDS = 3e-9
+# the last vector of the set-up sequence is held this long, and this much longer per farad of load
+HOLD_SECONDS = 1e-9
+HOLD_SECONDS_PER_FARAD = 20e-9 / 1e-12
 # quiet time between the set-up sequence and the first ramp
 LEAD_SECONDS = 1e-9
+# largest transient step. Larger steps and shorter quiet times were tried on whole tables and each moved
+# some crossing by more than 0.1 ps (doc/reports/deck_study.md), so these are kept.
+LARGEST_STEP = MAX_STEP
 # the search stops when its bracket is this narrow
 RESOLUTION = 1e-12
 # a bracket that holds no answer is widened, twice as wide each time, this many times, then the search fails
@@ -103,7 +109,7 @@ def constraint_deck(discovery, corner, netlist, probes, thresholds, load, title)
     vdd = corner.vdd
     inputs = discovery["inputs"]
     longest = max(len(probe.experiment["sequence"]) for probe in probes)
-    hold = STEP_SECONDS + HOLD_SECONDS_PER_FARAD * load
+    hold = HOLD_SECONDS + HOLD_SECONDS_PER_FARAD * load
     events_start = longest * STEP_SECONDS + hold + LEAD_SECONDS
 
     # the first edges share one 50% time, late enough for the earliest ramp of any instance
@@ -185,7 +191,7 @@ def constraint_deck(discovery, corner, netlist, probes, thresholds, load, title)
     text = render(
         "constraint", title=title, section=corner.section, netlist=netlist,
         temperature=f"{corner.temperature:g}", instances="\n".join(instances),
-        step=STEP, max_step=MAX_STEP, stop=seconds(stop), measures="\n".join(measures),
+        step=STEP, max_step=LARGEST_STEP, stop=seconds(stop), measures="\n".join(measures),
     )
     return ConstraintDeck(title, text, list(probes), causes, moves)
 

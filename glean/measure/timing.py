@@ -1,8 +1,6 @@
 from dataclasses import dataclass
 
-from glean.measure.stimulus import (
-    Event, event_time, final_hold, instance_lines, ramp_seconds, render, seconds,
-)
+from glean.measure.stimulus import STEP_SECONDS, Event, instance_lines, ramp_seconds, render, seconds
 
 # an output ends within this share of the swing from its rail
 RAIL_SHARE = 0.1
@@ -13,6 +11,12 @@ SETTLE_SECONDS = 2e-9
 SETTLE_SECONDS_PER_FARAD = 20e-9 / 1e-12
 STEP = "10p"
 MAX_STEP = "100p"
+# delay rows: largest step, and how long the vector before the event is held, also per farad of the largest load.
+# a 300p step or a hold cut to 3/4 moved an energy-window time by over 2 ps (doc/reports/deck_study.md), so
+# these are kept
+ROW_LARGEST_STEP = MAX_STEP
+ROW_HOLD_SECONDS = 1e-9
+ROW_HOLD_SECONDS_PER_FARAD = 20e-9 / 1e-12
 
 
 class MeasurementError(RuntimeError):
@@ -85,8 +89,9 @@ def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, titl
         loads = {output: other_load for output in discovery["outputs"]}
         loads[pin] = point.load
         events.append(Event(vector["sequence"], related, related_edge, point.slew, loads))
-    t_event = event_time(events)
-    hold = final_hold(events)
+    largest = max(load for event in events for load in event.loads.values())
+    hold = ROW_HOLD_SECONDS + ROW_HOLD_SECONDS_PER_FARAD * largest
+    t_event = max(len(event.sequence) for event in events) * STEP_SECONDS + hold
     ramps = [input_ramp(thresholds, related_edge, point.slew) for point in points]
     stop = t_event + max(ramps) + settle_seconds(points)
 
@@ -123,7 +128,7 @@ def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, titl
     text = render(
         "delay", title=title, section=corner.section, netlist=netlist,
         temperature=f"{corner.temperature:g}", instances="\n".join(instances),
-        step=STEP, max_step=MAX_STEP, stop=seconds(stop), measures="\n".join(measures),
+        step=STEP, max_step=ROW_LARGEST_STEP, stop=seconds(stop), measures="\n".join(measures),
     )
     return RowDeck(
         cell, pin, related, vector, points, text, stop, t_event,
