@@ -36,13 +36,13 @@ def ramp_seconds(slew, lower_pct, upper_pct):
     return slew * 100.0 / (upper_pct - lower_pct)
 
 
-def final_hold(events):
+def final_hold(events, base=STEP_SECONDS, per_farad=HOLD_SECONDS_PER_FARAD):
     largest = max((load for e in events for load in e.loads.values()), default=0.0)
-    return STEP_SECONDS + HOLD_SECONDS_PER_FARAD * largest
+    return base + per_farad * largest
 
 
-def event_time(events):
-    return max(len(e.sequence) for e in events) * STEP_SECONDS + final_hold(events)
+def event_time(events, hold=None):
+    return max(len(e.sequence) for e in events) * STEP_SECONDS + (final_hold(events) if hold is None else hold)
 
 
 def vector_times(count, t_event, hold):

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from glean.measure.stimulus import STEP_SECONDS, Event, instance_lines, ramp_seconds, render, seconds
+from glean.measure.stimulus import Event, event_time, final_hold, instance_lines, ramp_seconds, render, seconds
 
 # an output ends within this share of the swing from its rail
 RAIL_SHARE = 0.1
@@ -89,9 +89,8 @@ def delay_deck(discovery, corner, netlist, arc, vector, points, thresholds, titl
         loads = {output: other_load for output in discovery["outputs"]}
         loads[pin] = point.load
         events.append(Event(vector["sequence"], related, related_edge, point.slew, loads))
-    largest = max(load for event in events for load in event.loads.values())
-    hold = ROW_HOLD_SECONDS + ROW_HOLD_SECONDS_PER_FARAD * largest
-    t_event = max(len(event.sequence) for event in events) * STEP_SECONDS + hold
+    hold = final_hold(events, ROW_HOLD_SECONDS, ROW_HOLD_SECONDS_PER_FARAD)
+    t_event = event_time(events, hold)
     ramps = [input_ramp(thresholds, related_edge, point.slew) for point in points]
     stop = t_event + max(ramps) + settle_seconds(points)
 
