@@ -15,7 +15,7 @@ def run(deck, cpu, wall, analysis, rows=100):
 def batch(name, runs, cached=(), wall=1.0):
     largest = max(runs, key=lambda record: record["rows"], default={"rows": 0, "deck": ""})
     return {
-        "name": name, "decks": len(runs) + len(cached), "cache_hits": len(cached), "runs": len(runs),
+        "name": name, "decks": len(runs) + len(cached), "cache_hits": len(cached), "runs": len(runs), "reruns": 0,
         "cpu_seconds": sum(record["cpu_seconds"] for record in runs), "wall_seconds": wall,
         "analysis_seconds": sum(record["analysis_seconds"] for record in runs),
         "largest_rows": largest["rows"], "largest_rows_limit": 10 * largest["rows"], "largest_rows_deck": largest["deck"],
@@ -83,8 +83,8 @@ def test_total_names_the_deck_with_most_rows_in_either_order(tmp_path, order):
     write_runtime(tmp_path, [batches[index] for index in order])
     text = runtime_report(tmp_path, "tt")
     total = next(line for line in text.splitlines() if line.startswith("| total"))
-    assert "| 4 | 0 | 4 | 40.0 | 20.0 | 9.0 | 700 / 7000 | one c |" in total
-    assert "| small | 2 | 0 | 2 | 10.0 | 5.0 | 1.0 | 300 / 3000 | one a |" in text
+    assert "| 4 | 0 | 4 | 0 | 40.0 | 20.0 | 9.0 | 700 / 7000 | one c |" in total
+    assert "| small | 2 | 0 | 2 | 0 | 10.0 | 5.0 | 1.0 | 300 / 3000 | one a |" in text
     assert "No confirmation record" in text
 
 
@@ -127,7 +127,7 @@ def test_batch_taken_from_the_cache_has_as_many_columns_as_its_header(tmp_path):
     write_runtime(tmp_path, batches, CELLS)
     lines = runtime_report(tmp_path, "tt").splitlines()
     row = next(line for line in lines if line.startswith("| cell centres"))
-    assert row == "| cell centres | 1 | 1 | 0 | 0.0 | 0.0 | 1.0 | none run | |"
+    assert row == "| cell centres | 1 | 1 | 0 | 0 | 0.0 | 0.0 | 1.0 | none run | |"
     assert row.count("|") == lines[4].count("|")
     assert "| sg13g2_dfrbp_2 | 4 | 1 | 3 | 15.0 | 17.0 | 12.5 | 73.5 % |" in lines
 
