@@ -171,7 +171,7 @@ A worker keeps up to 48 circuits loaded, and a deck whose frame matches one of t
 
 A deck is sent to the worker that last ran a deck of its frame, unless that worker is busy while another is idle, in which case the idle worker loads the frame. Constraint decks are laid out so that the probes of one search share a frame (see Constraints). Delay row decks hold all the transitions of one load, so each row deck is a frame of its own and only loads.
 
-ngspice 45 grows slower with every circuit that one instance removes. A sg13g2_dfrbp_2 constraint deck took 1.01 CPU s to load in a fresh worker and 1.79 CPU s after 144 loads when 8 circuits were kept, but 1.03 to 1.29 CPU s when every circuit was kept, and reruns stayed at 0.5 to 0.6 CPU s. A worker is therefore replaced once it has loaded 48 circuits, before it would have to remove one. It takes no new decks from then on, and a fresh worker starts in its folder once its last deck is back. Searches submit each step as soon as their last one is back, so the workers serve every table of every cell.
+ngspice 45 grows slower with every circuit that one instance removes. In runs of 144 product constraint decks of sg13g2_dfrbp_2 and sg13g2_lgcp_1 through one worker (both ends of each of their tables at three offsets), the loads took 1.01 CPU s on average over the first 28 and 1.79 CPU s over the last 28 when 8 circuits were kept and the others removed, but 1.04 and 0.75 CPU s when every circuit was kept, and reruns of six sg13g2_dfrbp_2 circuits stayed at 0.5 to 0.6 CPU s over 360 runs. A worker is therefore replaced once it has loaded 48 circuits, before it would have to remove one. It takes no new decks from then on, and a fresh worker starts in its folder once its last deck is back. Searches submit each step as soon as their last one is back, so the workers serve every table of every cell.
 
 Results are cached in ``build/cache/`` under the SHA-256 of the deck with its included netlists expanded, the ngspice version, the kit's ``versions.txt`` and the ``.spiceinit`` text. An included file enters the key by its content and the SHA-256 of that content, never by its path, so a copy of the project in another folder (signoff's fault copies) reuses every run whose deck and netlist it has not changed. Only successful runs are cached.
 

@@ -53,7 +53,8 @@ def replay_table(module, cell, number, record):
     def answer(point):
         finished[point] = True
         yield []
-        return {"worst": worst[point], "value": values[point], "values": {worst[point]: values[point]}, "runs": 0}
+        return {"worst": worst[point], "value": values[point], "values": {worst[point]: values[point]}, "runs": 0,
+                "leader_runs": 0, "widened": 0}
 
     module.tournament = tournament
     task = module.table_task(Replay(), table)

@@ -19,10 +19,10 @@ from glean.spice.ngspice import (
 __all__ = ["Deck", "RunStats", "SimulationError", "Workers", "cache_key", "ngspice_version", "run_decks"]
 
 PROGRESS_INTERVAL = 2.0
-# ngspice 45 grows slower with every circuit that one instance removes (a constraint deck of
-# sg13g2_dfrbp_2 took 1.01 s to load at first and 1.79 s after 144 loads with 8 circuits kept, but
-# 1.03 to 1.29 s with all kept, and reruns stayed at 0.5 to 0.6 s), so a worker is replaced once it
-# has loaded as many circuits as it keeps, before it would remove one
+# ngspice 45 grows slower with every circuit that one instance removes (144 constraint decks loaded in
+# one worker took 1.01 s each over the first 28 and 1.79 s over the last 28 with 8 circuits kept, but
+# 1.04 and 0.75 s with all kept), so a worker is replaced once it has loaded as many circuits as it
+# keeps, before it would remove one
 LOADS_PER_WORKER = KEPT_CIRCUITS
 
 @dataclass(frozen=True)

@@ -6,70 +6,70 @@ Each constraint table is checked at one interior point (constrained pin transiti
 
 | cell | pin | related pin | timing_type | edge | constrained, related transition (ps) | value (ps) | vectors passing at value | rule | failing 5 ps inside | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | fall | 1263.0 | 355.7 | 2 of 2 | worst from results | 1 of 1 | pass |
-| sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | rise | 1263.0 | 468.8 | 2 of 2 | worst from results | 1 of 1 | pass |
-| sg13g2_dfrbp_2 | D | CLK | hold_rising | fall | 516.4, 1263.0 | -13.0 | 2 of 2 | worst from results | 1 of 1 | pass |
-| sg13g2_dfrbp_2 | D | CLK | hold_rising | rise | 516.4, 1263.0 | -98.2 | 2 of 2 | worst from results | 1 of 1 | pass |
-| sg13g2_dfrbp_2 | D | CLK | setup_rising | fall | 516.4, 1263.0 | 92.5 | 2 of 2 | worst from results | 1 of 1 | pass |
-| sg13g2_dfrbp_2 | D | CLK | setup_rising | rise | 516.4, 1263.0 | 148.2 | 2 of 2 | worst from results | 1 of 1 | pass |
-| sg13g2_dfrbp_2 | RESET_B | CLK | recovery_rising | rise | 516.4, 1263.0 | 158.0 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dfrbp_2 | RESET_B | CLK | removal_rising | rise | 516.4, 1263.0 | -147.3 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dfrbp_2 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 659.0 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_dlhq_1 | D | GATE | hold_falling | fall | 516.4, 1263.0 | 48.0 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dlhq_1 | D | GATE | hold_falling | rise | 516.4, 1263.0 | -154.5 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dlhq_1 | D | GATE | setup_falling | fall | 516.4, 1263.0 | -41.2 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dlhq_1 | D | GATE | setup_falling | rise | 516.4, 1263.0 | 222.6 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dlhq_1 | GATE | GATE | min_pulse_width | rise | 1263.0 | 366.4 | 2 of 2 | worst from results | 1 of 1 | pass |
-| sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | 516.4, 1263.0 | -167.8 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dllrq_1 | D | GATE_N | hold_rising | rise | 516.4, 1263.0 | -20.1 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | fall | 1263.0 | 356.1 | 2 of 2 | worst from results | 1 of 1 | pass |
+| sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | rise | 1263.0 | 469.0 | 2 of 2 | worst from results | 1 of 1 | pass |
+| sg13g2_dfrbp_2 | D | CLK | hold_rising | fall | 516.4, 1263.0 | -12.9 | 2 of 2 | worst from results | 1 of 1 | pass |
+| sg13g2_dfrbp_2 | D | CLK | hold_rising | rise | 516.4, 1263.0 | -98.5 | 2 of 2 | worst from results | 1 of 1 | pass |
+| sg13g2_dfrbp_2 | D | CLK | setup_rising | fall | 516.4, 1263.0 | 92.2 | 2 of 2 | worst from results | 1 of 1 | pass |
+| sg13g2_dfrbp_2 | D | CLK | setup_rising | rise | 516.4, 1263.0 | 148.5 | 2 of 2 | worst from results | 1 of 1 | pass |
+| sg13g2_dfrbp_2 | RESET_B | CLK | recovery_rising | rise | 516.4, 1263.0 | 157.4 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dfrbp_2 | RESET_B | CLK | removal_rising | rise | 516.4, 1263.0 | -147.5 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dfrbp_2 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 658.8 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_dlhq_1 | D | GATE | hold_falling | fall | 516.4, 1263.0 | 48.3 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dlhq_1 | D | GATE | hold_falling | rise | 516.4, 1263.0 | -154.0 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dlhq_1 | D | GATE | setup_falling | fall | 516.4, 1263.0 | -41.3 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dlhq_1 | D | GATE | setup_falling | rise | 516.4, 1263.0 | 222.3 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dlhq_1 | GATE | GATE | min_pulse_width | rise | 1263.0 | 366.1 | 2 of 2 | worst from results | 1 of 1 | pass |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | 516.4, 1263.0 | -167.3 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | rise | 516.4, 1263.0 | -19.7 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | D | GATE_N | setup_rising | fall | 516.4, 1263.0 | 227.3 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 516.4, 1263.0 | 25.3 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 1263.0 | 435.2 | 2 of 2 | worst from results | 1 of 1 | pass |
-| sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | 516.4, 1263.0 | -123.8 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dllrq_1 | RESET_B | GATE_N | removal_rising | rise | 516.4, 1263.0 | 139.9 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 516.4, 1263.0 | 25.7 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 1263.0 | 434.7 | 2 of 2 | worst from results | 1 of 1 | pass |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | 516.4, 1263.0 | -124.1 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | removal_rising | rise | 516.4, 1263.0 | 139.7 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 376.0 | 3 of 3 | worst from results | 1 of 1 | pass |
 | sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | fall | 1263.0 | 396.1 | 3 of 3 | worst from results | 1 of 1 | pass |
-| sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | rise | 1263.0 | 353.0 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | rise | 1263.0 | 353.6 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_lgcp_1 | GATE | CLK | hold_rising | fall | 516.4, 1263.0 | 21.0 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_lgcp_1 | GATE | CLK | hold_rising | rise | 516.4, 1263.0 | -126.5 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_lgcp_1 | GATE | CLK | setup_rising | fall | 516.4, 1263.0 | 17.8 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_lgcp_1 | GATE | CLK | setup_rising | rise | 516.4, 1263.0 | 187.7 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | fall | 1263.0 | 353.4 | 8 of 8 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | rise | 1263.0 | 425.9 | 8 of 8 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | D | CLK | hold_rising | fall | 516.4, 1263.0 | -56.8 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | D | CLK | hold_rising | rise | 516.4, 1263.0 | -148.0 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | D | CLK | setup_rising | fall | 516.4, 1263.0 | 108.7 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | D | CLK | setup_rising | rise | 516.4, 1263.0 | 166.0 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | RESET_B | CLK | recovery_rising | rise | 516.4, 1263.0 | 29.6 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_lgcp_1 | GATE | CLK | hold_rising | rise | 516.4, 1263.0 | -127.0 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_lgcp_1 | GATE | CLK | setup_rising | fall | 516.4, 1263.0 | 18.3 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_lgcp_1 | GATE | CLK | setup_rising | rise | 516.4, 1263.0 | 187.5 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | fall | 1263.0 | 353.8 | 8 of 8 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | rise | 1263.0 | 425.5 | 8 of 8 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | fall | 516.4, 1263.0 | -57.0 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | rise | 516.4, 1263.0 | -148.4 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | fall | 516.4, 1263.0 | 108.4 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | rise | 516.4, 1263.0 | 165.8 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | RESET_B | CLK | recovery_rising | rise | 516.4, 1263.0 | 29.4 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | RESET_B | CLK | removal_rising | rise | 516.4, 1263.0 | -6.4 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 498.4 | 16 of 16 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | fall | 516.4, 1263.0 | -84.5 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | rise | 516.4, 1263.0 | -184.3 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 516.4, 1263.0 | 137.3 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 516.4, 1263.0 | 203.9 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | 516.4, 1263.0 | -41.1 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | 516.4, 1263.0 | -50.7 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 516.4, 1263.0 | 154.1 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 516.4, 1263.0 | 185.7 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 498.0 | 16 of 16 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | fall | 516.4, 1263.0 | -84.7 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | rise | 516.4, 1263.0 | -183.8 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 516.4, 1263.0 | 137.0 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 516.4, 1263.0 | 203.8 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | 516.4, 1263.0 | -41.4 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | 516.4, 1263.0 | -50.8 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 516.4, 1263.0 | 153.9 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 516.4, 1263.0 | 185.4 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SET_B | CLK | recovery_rising | rise | 516.4, 1263.0 | -65.4 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SET_B | CLK | removal_rising | rise | 516.4, 1263.0 | 147.7 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SET_B | RESET_B | non_seq_hold_rising | rise | 516.4, 1263.0 | -118.5 | 16 of 16 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SET_B | RESET_B | non_seq_setup_rising | rise | 516.4, 1263.0 | 241.4 | 16 of 16 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SET_B | CLK | removal_rising | rise | 516.4, 1263.0 | 147.4 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SET_B | RESET_B | non_seq_hold_rising | rise | 516.4, 1263.0 | -118.7 | 16 of 16 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SET_B | RESET_B | non_seq_setup_rising | rise | 516.4, 1263.0 | 241.5 | 16 of 16 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SET_B | SET_B | min_pulse_width | fall | 1263.0 | 559.4 | 32 of 32 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | CLK | CLK | min_pulse_width | fall | 1263.0 | 353.7 | 8 of 8 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | CLK | CLK | min_pulse_width | rise | 1263.0 | 394.0 | 8 of 8 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | D | CLK | hold_rising | fall | 516.4, 1263.0 | -91.0 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | D | CLK | hold_rising | rise | 516.4, 1263.0 | -174.7 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | D | CLK | setup_rising | fall | 516.4, 1263.0 | 153.9 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | CLK | CLK | min_pulse_width | fall | 1263.0 | 353.1 | 8 of 8 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | CLK | CLK | min_pulse_width | rise | 1263.0 | 393.6 | 8 of 8 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | hold_rising | fall | 516.4, 1263.0 | -91.1 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | hold_rising | rise | 516.4, 1263.0 | -174.6 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | setup_rising | fall | 516.4, 1263.0 | 153.6 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfrbpq_1 | D | CLK | setup_rising | rise | 516.4, 1263.0 | 223.2 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | RESET_B | CLK | recovery_rising | rise | 516.4, 1263.0 | 162.6 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | RESET_B | CLK | removal_rising | rise | 516.4, 1263.0 | -140.9 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 581.2 | 16 of 16 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | SCD | CLK | hold_rising | fall | 516.4, 1263.0 | -91.0 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | SCD | CLK | hold_rising | rise | 516.4, 1263.0 | -174.7 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | SCD | CLK | setup_rising | fall | 516.4, 1263.0 | 154.0 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | SCD | CLK | setup_rising | rise | 516.4, 1263.0 | 223.2 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | fall | 516.4, 1263.0 | -90.7 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | rise | 516.4, 1263.0 | -109.6 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | RESET_B | CLK | recovery_rising | rise | 516.4, 1263.0 | 163.4 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | RESET_B | CLK | removal_rising | rise | 516.4, 1263.0 | -140.5 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 580.7 | 16 of 16 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | hold_rising | fall | 516.4, 1263.0 | -91.2 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | hold_rising | rise | 516.4, 1263.0 | -174.5 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | setup_rising | fall | 516.4, 1263.0 | 153.7 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | setup_rising | rise | 516.4, 1263.0 | 223.1 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | fall | 516.4, 1263.0 | -91.0 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | rise | 516.4, 1263.0 | -109.9 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | fall | 516.4, 1263.0 | 237.7 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | rise | 516.4, 1263.0 | 224.8 | 4 of 4 | worst from results | 1 of 1 | pass |

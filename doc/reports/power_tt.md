@@ -8,7 +8,7 @@ A table of an input pin holds hidden energy, that of an edge of the pin that mov
 
 The largest error is 0.976 fJ (4.79% of the direct value, 0.96 of the bound) in the hidden fall_power of CLK when (SCE*Q_N*RESET_B*SCD)+(SCE*!Q_N*!SCD*SET_B)+(!SCE*Q_N*D*RESET_B)+(!SCE*!Q_N*!D*SET_B) of sg13g2_sdfbbp_1 at the interior point, against state D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N.
 
-Of the 285 decks, 285 ran in ngspice in 1028.8 CPU s and 0 came from the cache. The 835 direct runs of hidden energy fill 122 of the decks, up to 7 instances each, of which 122 ran in 677.9 CPU s.
+Of the 285 decks, 285 ran in ngspice in 991.7 CPU s and 0 came from the cache. The 835 direct runs of hidden energy fill 122 of the decks, up to 7 instances each, of which 122 ran in 643.5 CPU s.
 
 ## sg13g2_dfrbp_2
 
