@@ -324,7 +324,7 @@ The speed work changed the plan's simulation in five ways: a worker keeps up to 
      - If seeds followed the order in which parallel runs complete, two builds of the same code could write constraint values that differ by up to the 1 ps bracket, which breaks the determinism rule and can trip ``[[rebuilt]]``.
      - blocks the release
      - A wave of entries is planned only from the entries done before it, and it is planned after every entry of the wave before it is done. The nearest done entry is taken by index distance and then by index.
-     - not decided by a run; the rule is in ``table_task``, and signoff's ``[[rebuilt]]`` item compares CI's sample with the committed library on every landing
+     - ``glean constrain`` of sg13g2_sdfrbpq_1 and sg13g2_dfrbp_2 with 3 workers on commits aa41f59 and 240df01 wrote records equal, entry for entry, to those of ``make release`` with 7 workers on the same commits (``doc/reports/speed_tt.md``); signoff's ``[[rebuilt]]`` item compares CI's sample with the committed library on every landing
    * - 8
      - The own constraint check runs at the table value and 5 ps inside it, so a value written as the middle of the last bracket, or rounded towards the failing side, could fail at the table value.
      - check cannot pass

@@ -49,6 +49,8 @@ So 559 of the 758 seeded searches widened, against 517 of 758 with the seeds of 
 
 Its CPU rose from 94.6 to 110.7 CPU-minutes because the machine ran slower: the 5,276 constraint decks that this run and the run on aa41f59 ran with the same text took 3,195.0 CPU s here against 2,570.6 s there (1.243 times). At the speed of the run on aa41f59, this stage took 89.1 CPU-minutes, 5.5 less.
 
+To measure the lever at one machine speed, `glean constrain` ran sg13g2_sdfrbpq_1 and sg13g2_dfrbp_2 on commits aa41f59 and 240df01 at the same time, each with 3 workers, from the confirmation records of the run on 240df01. Without the new seeds it took 4,359 runs in 2,924.4 CPU s, and with them 4,208 runs in 2,896.4 CPU s, 3.5% fewer runs and 1.0% less CPU. The records of both equal those of the make release run on the same commit with 7 workers, entry for entry, so the number of workers does not change the library.
+
 Against the run before, no delay or transition changed and no constraint entry moved by more than 0.882 ps, within the 1 ps resolution of the search.
 
 ## Shorter decks
