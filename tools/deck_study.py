@@ -2,7 +2,6 @@ import argparse
 import hashlib
 import json
 import multiprocessing
-import os
 import re
 import sys
 import time
@@ -16,8 +15,7 @@ from glean.liberty.header import cell_indices
 from glean.measure import constraints, timing
 from glean.measure.constraints import judge_probe, read_traces, reference_delays
 from glean.measure.timing import MeasurementError, Point, delay_deck, read_delays
-from glean.spice.ngspice import Session, SimulationError
-from glean.spice.ngspice import kit as spice_kit
+from transient_settings import simulate, start_worker
 
 CORNER = "tt"
 LIMIT_SECONDS = 0.1e-12
@@ -140,36 +138,6 @@ def row_decks(source):
                 discovery, source.corner, netlist, arc, vector, points, source.thresholds, title, loads[0],
             )
     return decks
-
-
-# worker side
-_session = None
-
-
-def start_worker(slots, run):
-    global _session
-    folder = Path(run) / f"worker-{slots.get(timeout=10)}"
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # ngspice writes its progress to file descriptor 1
-    log = os.open(folder / "ngspice.log", os.O_WRONLY | os.O_CREAT | os.O_TRUNC, 0o644)
-    os.dup2(log, 1)
-    os.close(log)
-    _session = Session(folder, spice_kit().spiceinit)
-
-
-def simulate(label, text):
-    start = time.process_time()
-    try:
-        result = _session.run(text, label)
-    except SimulationError as error:
-        if _session.exit_status is not None:
-            raise
-        return {"error": str(error), "cpu_seconds": time.process_time() - start}
-    return {
-        "measures": result.measures, "rows": result.rows,
-        "analysis_seconds": result.analysis_seconds, "cpu_seconds": time.process_time() - start,
-    }
 
 
 def run_all(work, jobs, scratch):
