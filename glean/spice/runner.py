@@ -214,7 +214,7 @@ class Workers:
                 self.deferred.append((deck, key, frame, result))
         return result
 
-    def _choose(self, frame: str) -> _Slot | None:
+    def _choose(self, frame: str | None) -> _Slot | None:
         open_slots = [slot for slot in self.slots if not slot.retiring]
         if not open_slots:
             return None
