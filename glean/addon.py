@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 from glean import kit
 from glean.checks.arcs import ArcsError, evaluate
 from glean.context import confirmed_cell
+from glean.files import write_text
 from glean.liberty.addon import AddonError, add_power
 from glean.liberty.header import cell_indices, read_header
 from glean.liberty.parse import LibertyError, parse_liberty
@@ -142,9 +142,7 @@ def add_batches(build, corner_name, batches):
         stats["batches"] += batches
     except (OSError, ValueError, KeyError, TypeError):
         raise AddonError(f"{path}: no readable run statistics; run glean characterize first") from None
-    part = path.with_suffix(".json.part")
-    part.write_text(json.dumps(stats, indent=1) + "\n")
-    part.replace(path)
+    write_text(path, json.dumps(stats, indent=1) + "\n")
 
 
 def addon(seed_path, out_path, corner_name, cells, jobs, build=Path("build"), measure=True):
@@ -197,10 +195,7 @@ def addon(seed_path, out_path, corner_name, cells, jobs, build=Path("build"), me
     summary["out_bytes"] = len(out_text.encode())
     summary["cells"] = list(groups)
 
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    part = out_path.with_name(f".{out_path.name}.{os.getpid()}.part")
-    part.write_text(out_text)
-    part.replace(out_path)
+    write_text(out_path, out_text)
     return summary, batches, time.time() - started
 
 

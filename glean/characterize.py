@@ -5,6 +5,7 @@ from pathlib import Path
 
 from glean import kit
 from glean.context import confirmed_cell, corner_setup
+from glean.files import write_text
 from glean.liberty.header import cell_indices
 from glean.measure import energy as energy_module
 from glean.measure.grid import (
@@ -537,7 +538,7 @@ def characterize(cells, corner_name, jobs, build=Path("build"), every_centre=Fal
         "wall_seconds": time.time() - started,
         "batches": batches,
     }
-    (build / "results" / corner_name / "runtime.json").write_text(json.dumps(stats, indent=1) + "\n")
+    write_text(build / "results" / corner_name / "runtime.json", json.dumps(stats, indent=1) + "\n")
     return written, stats
 
 
@@ -560,10 +561,7 @@ def crossing_record(maps, grid, found, label):
 
 
 def write_record(path, record):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    part = path.with_suffix(".json.part")
-    part.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-    part.replace(path)
+    write_text(path, json.dumps(record, indent=1, sort_keys=True) + "\n")
 
 
 def read_record(build, corner_name, cell):
@@ -840,9 +838,7 @@ def hidden_again(cells, corner_name, jobs, build=Path("build")):
     for cell in cells:
         records[cell].update(hidden[cell])
         path = build / "results" / corner_name / f"{cell}.json"
-        part = path.with_suffix(".json.part")
-        part.write_text(json.dumps(records[cell], indent=1, sort_keys=True) + "\n")
-        part.replace(path)
+        write_text(path, json.dumps(records[cell], indent=1, sort_keys=True) + "\n")
     return hidden["batches"]
 
 

@@ -4,6 +4,8 @@ import sys
 import time
 from pathlib import Path
 
+from glean.files import write_text
+
 DEFAULT_CELLS = [
     "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_sdfrbpq_1", "sg13g2_lgcp_1", "sg13g2_dlhq_1",
 ]
@@ -173,7 +175,7 @@ def command_report(args):
         return 1
     out = args.build / "reports" / f"{args.kind}_{args.corner}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    write_text(out, text)
     print(text, end="")
     return 0
 

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glean.context import confirmed_cell, corner_setup
+from glean.files import write_text
 from glean.liberty.header import cell_indices
 from glean.measure.constraints import (
     Probe, Search, cause_of, constraint_deck, edge_ramp, judge_probe, long_offset, read_traces, reference_delays,
@@ -463,12 +464,12 @@ def constrain(cells, corner_name, jobs, build=Path("build")):
         }
         out = build / "results" / corner_name / f"{cell}.constraints.json"
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+        write_text(out, json.dumps(record, indent=1, sort_keys=True) + "\n")
         written.append(record)
     summary = dict(vars(stats), name="constraints", cells=list(contexts), wall=time.time() - started)
     summary.pop("runs_by_deck", None)
     summary.pop("cached_decks", None)
-    (build / "results" / corner_name / "constraints_runtime.json").write_text(json.dumps(summary, indent=1) + "\n")
+    write_text(build / "results" / corner_name / "constraints_runtime.json", json.dumps(summary, indent=1) + "\n")
     return written, stats
 
 
@@ -519,4 +520,4 @@ def add_to_runtime(build, corner_name, stats, wall_seconds):
         runtime["wall_seconds"] += wall_seconds
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise MeasurementError(f"cannot add the constraint runs to {path}: {error}") from None
-    path.write_text(json.dumps(runtime, indent=1) + "\n")
+    write_text(path, json.dumps(runtime, indent=1) + "\n")

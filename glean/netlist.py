@@ -3,6 +3,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from glean.files import write_text
+
 
 class NetlistError(Exception):
     pass
@@ -292,5 +294,5 @@ def write_flat(cell: Cell, directory: Path) -> Path:
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     path = directory / f"{cell.name}.spice"
-    path.write_text(flat_text(cell))
+    write_text(path, flat_text(cell))
     return path

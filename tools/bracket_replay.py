@@ -6,7 +6,6 @@ import sys
 import types
 from pathlib import Path
 
-from glean.measure.constraints import Search
 from glean.measure.timing import Thresholds
 
 ROOT = Path(__file__).resolve().parent.parent

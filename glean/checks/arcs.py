@@ -4,6 +4,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from glean.files import write_text
 from glean.liberty.parse import LibertyError, parse_file
 
 NOT_KNOWN = "cause not known"
@@ -412,7 +413,7 @@ def compare_command(build, kit_lib, cells):
     command = f"glean compare arcs{option} {' '.join(cells)}".rstrip()
     out = build / "reports" / "arcs_vs_kit.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report_text(results, command, label))
+    write_text(out, report_text(results, command, label))
     for result in results:
         both, glean_only, kit_only, groups = result.counts()
         print(f"{result.cell}: {both} in both, {glean_only} only Glean, {kit_only} only kit, {groups} group differences")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from glean import kit, recognition
 from glean.context import thresholds_of
+from glean.files import write_text
 from glean.liberty.header import cell_indices, read_header
 from glean.liberty.parse import LibertyError
 from glean.recognition import RecognitionError
@@ -304,7 +305,7 @@ def confirm_cell(build, corner, cell, jobs, kit_lib, thresholds, header, netlist
 def write_record(build, record):
     path = build / "confirm" / record["corner"] / f"{record['cell']}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    write_text(path, json.dumps(record, indent=1, sort_keys=True) + "\n")
     return path
 
 
@@ -406,6 +407,6 @@ def confirm_command(cells, corner_name, jobs, build, command):
 
     report = build / "reports" / f"confirm_{corner.name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(records, command, corner, netlist.name))
+    write_text(report, report_text(records, command, corner, netlist.name))
     print(f"wrote {report}")
     return 0 if all(record["passed"] for record in records) else 1

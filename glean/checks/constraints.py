@@ -8,6 +8,7 @@ from glean.checks.confirm import ConfirmError, subckt_ports
 from glean.checks.pending import PendingError, listed_items, settle
 from glean.constrain import Context, drive, probe_at, read_constraints, references, tables_of, verdict
 from glean.context import corner_setup, load_discovery
+from glean.files import write_text
 from glean.liberty.header import CONSTRAINT_TABLES, cell_indices, cell_tables, read_header
 from glean.liberty.parse import LibertyError, parse_file
 from glean.liberty.writer import number
@@ -265,11 +266,11 @@ def check_constraints(cells, corner_name, jobs, build, pending, command, library
 
     out = build / "checks" / corner_name / "constraints.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({f"{cell} {name}": result for (cell, name), result in sorted(results.items())},
-                              indent=1, sort_keys=True) + "\n")
+    write_text(out, json.dumps({f"{cell} {name}": result for (cell, name), result in sorted(results.items())},
+                               indent=1, sort_keys=True) + "\n")
     report = build / "reports" / f"constraints_{corner_name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(results, command, corner, library))
+    write_text(report, report_text(results, command, corner, library))
     passed = sum(result["passed"] for result in results.values())
     every = sum(result["rule"] == EVERY_RULE for result in results.values())
     print(f"{passed} of {len(results)} constraint tables meet their definition at the table value"

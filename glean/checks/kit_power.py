@@ -8,6 +8,7 @@ from itertools import product
 from pathlib import Path
 
 from glean.checks.arcs import ArcsError, escape, evaluate, kit_label
+from glean.files import temporary_name, write_text
 from glean.liberty.header import cell_leakage, cell_power, read_header
 from glean.liberty.parse import LibertyError
 from glean.liberty.table import TableError, lookup
@@ -438,7 +439,9 @@ def write_histograms(comparison, folder):
         axes.tick_params(labelsize=7)
         figure.tight_layout()
         path = folder / f"{slug(kind)}.png"
-        figure.savefig(path, dpi=100)
+        part = temporary_name(path)
+        figure.savefig(part, dpi=100, format="png")
+        part.replace(path)
         pyplot.close(figure)
         written[kind] = path
     return written
@@ -731,7 +734,7 @@ def compare_power(cells, corner_name, build, library=None, kit_lib=None, command
     out = build / "reports" / f"power_vs_kit_{corner_name}.md"
     folder = out.parent / "power_vs_kit"
     write_histograms(comparison, folder)
-    out.write_text(report_text(comparison, command, library, label, corner, folder.name, lines))
+    write_text(out, report_text(comparison, command, library, label, corner, folder.name, lines))
     raw, adjusted, count = medians(comparison.pairs)
     for kind, pairs in class_entries(comparison).items():
         _, class_median, entries = medians(pairs)

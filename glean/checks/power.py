@@ -9,6 +9,7 @@ from glean.checks.arcs import ArcsError, evaluate
 from glean.checks.confirm import ConfirmError, subckt_ports
 from glean.checks.pending import PendingError, listed_items, settle
 from glean.context import corner_setup, load_discovery
+from glean.files import write_text
 from glean.kit import KitError
 from glean.liberty.header import cell_indices, cell_leakage, cell_power, read_header
 from glean.liberty.parse import LibertyError, parse_file
@@ -612,10 +613,10 @@ def check_power(cells, corner_name, jobs, build, pending, command, library=None)
                    "runs": len(ran), "cpu_seconds": sum(entry["cpu_seconds"] for entry in ran)}
     runs = {"decks": stats.decks, "runs": stats.runs, "cache_hits": stats.cache_hits, "cpu_seconds": stats.cpu_seconds,
             "wall_seconds": stats.wall_seconds, "hidden": hidden_runs}
-    out.write_text(json.dumps({"tables": results, "runs": runs}, indent=1, sort_keys=True) + "\n")
+    write_text(out, json.dumps({"tables": results, "runs": runs}, indent=1, sort_keys=True) + "\n")
     report = build / "reports" / f"power_{corner_name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(results, command, corner, library, stats, hidden_runs))
+    write_text(report, report_text(results, command, corner, library, stats, hidden_runs))
     counts = []
     for hidden_only in (False, True):
         chosen = [result for result in results.values() if result.get("hidden", False) is hidden_only]

@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 from glean import kit
+from glean.files import write_text
 from glean.liberty.header import THRESHOLDS, Header, parse_unit, read_header
 
 
@@ -420,5 +421,5 @@ def write_library(header, corner, cells, path, run="glean characterize"):
     text = library_text(header, corner, cells, run)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    write_text(path, text)
     return path

@@ -4,6 +4,7 @@ import sys
 from itertools import product
 from pathlib import Path
 
+from glean.files import write_text
 from glean.logic import X, condition_text, function_text, minimise, negative_literals
 from glean.netlist import Cell, NetlistError, load_cell, write_flat
 from glean.recognition.arcs import arc_table, explore, transitions
@@ -342,7 +343,7 @@ def read_discovery(path: Path) -> tuple[dict, str]:
 def write_discovery(discovery: dict, path: Path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(discovery, indent=2, sort_keys=True) + "\n")
+    write_text(path, json.dumps(discovery, indent=2, sort_keys=True) + "\n")
     return path
 
 
