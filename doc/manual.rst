@@ -100,7 +100,7 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - ``build/reports/runtime_tt.md``
    * - timing decisions
      - ``glean report timing``
-     - ``build/results/tt/CELL.json``
+     - ``build/results/tt/runtime.json`` for the list of cells, and ``build/results/tt/CELL.json`` of each
      - ``build/reports/timing_tt.md``
    * - run time of ``make check``
      - ``glean report check``
@@ -112,6 +112,8 @@ Each stage reads the files of the stage before, so any stage can be run again al
      - the list on standard output
 
 ``glean characterize`` writes the timing-only library ``build/lib/tt/timing/glean_sg13g2_tt.lib``, and ``make lib`` then adds power to it with ``glean addon``, which writes ``build/lib/tt/glean_sg13g2_tt.lib``. The shipped library is therefore always the add-on's output. ``glean write`` writes both again from the results alone, with no simulation, through the same add-on code.
+
+Every command takes the cells to work on, and with none it takes all six (sg13g2_dfrbp_2, sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_sdfrbpq_1, sg13g2_lgcp_1 and sg13g2_dlhq_1), as its ``--help`` says. ``--corner`` takes a corner that the kit ships (tt, ss or ff), and a corner that Glean does not build yet (ss and ff) is refused. ``-j`` must be a whole number of at least 1. These arguments are checked before anything runs, and a usage error ends the command with one line and exit status 2. An error of an input, of the kit or of a run (a missing netlist, ``PDK_ROOT`` unset or naming a folder without the kit, a netlist that does not parse, a cell that is not sequential, a failed ngspice run) ends it with one line that names the input and what is wrong, and exit status 1. A traceback is printed only for a fault inside Glean. Every output file is written under a name of its own and renamed when complete, so an interrupted run leaves no half file, and a cell that fails recognition leaves no flat netlist behind. A confirmation that ran and failed is still recorded as failed.
 
 Power add-on
 ------------
@@ -165,7 +167,7 @@ Simulation
 
 libngspice is loaded through ctypes once in each worker process, and parallel runs are separate processes with one ngspice thread each. Each worker owns the run folder ``build/run/worker-K``, which holds a copy of the kit's ``.spiceinit``; the worker changes into it before ``ngSpice_Init`` and sets ``PDK=ihp-sg13g2``. Decks are the templates in ``glean/decks/``, which load the corner with ``.lib cornerMOSlv.lib mos_CORNER`` and include the flat cell. Every ``.meas`` must give a value, and a failed measurement, a failed run or an output that is not at the expected rail is an error. No value is ever defaulted.
 
-Every run is limited by a count of time points, so that a run that hangs halts and fails instead of holding its worker. The limit is 24 times the sum of the deck's stop time over its largest step and the number of PWL corners of its sources, and ngspice's ``stop after`` halts the run there. A halted run fails with the deck's name, the limit and the count. In the clean-clone CI run on commit 5fe0730 (``doc/reports/runtime.md``) the largest count was 1,030 points against a limit of 4,761, in an added column of sg13g2_dfrbp_2, and a confirmation deck of the same cell took 600 of its 2,562 points.
+Every run is limited by a count of time points, so that a run that hangs halts and fails instead of holding its worker. The limit is 24 times the sum of the deck's stop time over its largest step and the number of PWL corners of its sources, and ngspice's ``stop after`` halts the run there. A halted run fails with the deck's name, the limit and the count. In the make release run on commit 240df01 (``doc/reports/runtime.md``) the largest count was 1,051 points against a limit of 4,761, in an added column of sg13g2_dfrbp_2, and a confirmation deck of the same cell took 600 of its 2,562 points.
 
 A worker keeps up to 48 circuits loaded, and a deck whose frame matches one of them reruns it instead of loading again. The frame is the deck without its title, its comments and the corners of its PWL sources, together with its point limit. A rerun sets each source whose corners changed with ``alter @vNAME[pwl] = [ ... ]`` and runs the deck's own ``.tran`` and ``.meas`` cards again, and it gives the same measures, bit for bit, as a fresh load of the same deck. The point limit is set once, when the circuit is loaded, because a second ``stop after`` adds a second breakpoint. A deck that fails drops its circuit, so the next deck of that frame loads afresh. The result cache is keyed by the whole deck, so a rerun and a fresh run of one stimulus share an entry.
 

@@ -5,10 +5,67 @@ import time
 from pathlib import Path
 
 from glean.files import write_text
+from glean.kit import CORNERS
 
 DEFAULT_CELLS = [
     "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_sdfrbpq_1", "sg13g2_lgcp_1", "sg13g2_dlhq_1",
 ]
+CELLS_HELP = f"cells to take (default: all six, {', '.join(DEFAULT_CELLS)})"
+# of the corners that the kit ships, those that Glean builds so far
+BUILT_CORNERS = ("tt",)
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # a usage error is one line, as every other refusal, and writes nothing
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def worker_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {value}")
+    return value
+
+
+def add_corner(parser):
+    parser.add_argument("--corner", default="tt", choices=list(CORNERS),
+                        help=f"a corner of the kit (built so far: {', '.join(BUILT_CORNERS)})")
+
+
+def add_jobs(parser):
+    parser.add_argument("-j", "--jobs", type=worker_count, default=os.cpu_count() or 1,
+                        help="ngspice worker processes, at least 1 (default: the number of cores)")
+
+
+def user_errors():
+    """Errors of Glean's own checks and of the kit and its inputs, which end a command with one line."""
+    from glean.checks.arcs import ArcsError
+    from glean.checks.confirm import ConfirmError
+    from glean.checks.kit_power import KitPowerError
+    from glean.checks.pending import PendingError
+    from glean.kit import KitError
+    from glean.liberty.addon import AddonError
+    from glean.liberty.parse import LibertyError
+    from glean.liberty.splice import SpliceError
+    from glean.liberty.table import TableError
+    from glean.liberty.writer import WriterError
+    from glean.logic import LogicError
+    from glean.measure.timing import MeasurementError
+    from glean.netlist import NetlistError
+    from glean.recognition.switch import RecognitionError
+    from glean.reports import ReportError
+    from glean.spice.ngspice import SimulationError
+
+    return (
+        ArcsError, ConfirmError, KitPowerError, PendingError, KitError, AddonError, LibertyError, SpliceError,
+        TableError, WriterError, LogicError, MeasurementError, NetlistError, RecognitionError, ReportError,
+        SimulationError, OSError,
+    )
 
 
 def library_paths(build, corner):
@@ -30,18 +87,11 @@ def command_discover(args):
 
 def command_confirm(args):
     from glean.checks.confirm import confirm_command
-    from glean.kit import KitError
-    from glean.liberty.parse import LibertyError
-    from glean.measure.timing import MeasurementError
 
     cells = args.cells or DEFAULT_CELLS
     build = "" if args.build == Path("build") else f" --build {args.build}"
     command = f"glean{build} confirm --corner {args.corner} -j {args.jobs} {' '.join(cells)}"
-    try:
-        return confirm_command(cells, args.corner, args.jobs, args.build, command)
-    except (KitError, LibertyError, MeasurementError) as error:
-        print(f"confirm: {error}", file=sys.stderr)
-        return 1
+    return confirm_command(cells, args.corner, args.jobs, args.build, command)
 
 
 def write_timing_library(build, corner_name, records, constraints, run):
@@ -100,10 +150,9 @@ def command_write(args):
         records = [json.loads((folder / f"{cell}.json").read_text()) for cell in cells]
         constraints = {cell: json.loads((folder / f"{cell}.constraints.json").read_text()) for cell in cells}
         run = json.loads((folder / "runtime.json").read_text())["run"]
-        timing_path = write_timing_library(args.build, args.corner, records, constraints, run)
-    except (OSError, ValueError, KeyError, TypeError, WriterError) as error:
-        print(f"write: {error}", file=sys.stderr)
-        return 1
+    except (ValueError, KeyError, TypeError) as error:
+        raise WriterError(f"garbled results in {folder}: {error}") from None
+    timing_path = write_timing_library(args.build, args.corner, records, constraints, run)
     print(f"wrote {timing_path}")
     _, final_path = library_paths(args.build, args.corner)
     return addon_command(timing_path, final_path, args.corner, [], 1, args.build, measure=False)
@@ -121,10 +170,9 @@ def command_check_addon(args):
     try:
         seed_text = args.seed.read_text()
         out_text = args.output.read_text()
-        counts = check_addon(seed_text, out_text, str(args.seed), str(args.output))
-    except (OSError, UnicodeDecodeError, AddonError) as error:
-        print(f"check addon: {error}", file=sys.stderr)
-        return 1
+    except UnicodeDecodeError as error:
+        raise AddonError(f"{args.seed} or {args.output} is not text: {error}") from None
+    counts = check_addon(seed_text, out_text, str(args.seed), str(args.output))
     print(f"check addon: {args.output} is {args.seed} with {counts['inserted_groups']} groups inserted"
           f" ({counts['templates']} power_lut_template, {counts['internal_power']} internal_power);"
           f" {counts['unchanged_bytes']} bytes unchanged, {counts['out_bytes']} bytes in all")
@@ -133,16 +181,9 @@ def command_check_addon(args):
 
 def command_hidden(args):
     from glean.characterize import hidden_again
-    from glean.kit import KitError
-    from glean.measure.timing import MeasurementError
-    from glean.spice.runner import SimulationError
 
     cells = args.cells or DEFAULT_CELLS
-    try:
-        batches = hidden_again(cells, args.corner, args.jobs, args.build)
-    except (KitError, MeasurementError, SimulationError) as error:
-        print(f"hidden: {error}", file=sys.stderr)
-        return 1
+    batches = hidden_again(cells, args.corner, args.jobs, args.build)
     runs = sum(batch["runs"] for batch in batches)
     cpu = sum(batch["cpu_seconds"] for batch in batches)
     print(f"hidden power of {', '.join(cells)} measured again: {runs} runs, {cpu:.0f} CPU s")
@@ -151,13 +192,8 @@ def command_hidden(args):
 
 def command_constrain(args):
     from glean.constrain import constrain
-    from glean.measure.timing import MeasurementError
 
-    try:
-        records, stats = constrain(args.cells or DEFAULT_CELLS, args.corner, args.jobs, args.build)
-    except MeasurementError as error:
-        print(f"constrain: {error}", file=sys.stderr)
-        return 1
+    records, stats = constrain(args.cells or DEFAULT_CELLS, args.corner, args.jobs, args.build)
     for record in records:
         print(f"{record['cell']}: {len(record['tables'])} constraint tables")
     print(f"{stats.runs} runs, {stats.cache_hits} cached, {stats.cpu_seconds:.0f} CPU s")
@@ -167,12 +203,13 @@ def command_constrain(args):
 def command_report(args):
     from glean.reports import check_report, runtime_report, timing_report
 
+    from glean.reports import ReportError
+
     make = {"runtime": runtime_report, "timing": timing_report, "check": check_report}[args.kind]
     try:
         text = make(args.build, args.corner)
-    except (OSError, ValueError) as error:
-        print(f"report: {error}", file=sys.stderr)
-        return 1
+    except ValueError as error:
+        raise ReportError(str(error)) from None
     out = args.build / "reports" / f"{args.kind}_{args.corner}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     write_text(out, text)
@@ -220,13 +257,9 @@ def command_check_power(args):
 
 
 def command_splice(args):
-    from glean.liberty.splice import SpliceError, splice_files
+    from glean.liberty.splice import splice_files
 
-    try:
-        out = splice_files(args.committed, args.fresh, args.output, args.cells)
-    except SpliceError as error:
-        print(f"splice: {error}", file=sys.stderr)
-        return 1
+    out = splice_files(args.committed, args.fresh, args.output, args.cells)
     print(f"wrote {out} with {', '.join(sorted(args.cells))} from {args.fresh}")
     return 0
 
@@ -238,99 +271,99 @@ def command_pending(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="glean")
+    parser = Parser(prog="glean")
     parser.add_argument("--build", type=Path, default=Path("build"))
     commands = parser.add_subparsers(dest="command", required=True)
 
     discover = commands.add_parser("discover", help="import and recognition")
     discover.add_argument("--netlist", help="SPICE file (default: the kit's standard cells)")
     discover.add_argument("--kit-lib", type=Path, help="Liberty file to compare each cell's arcs with")
-    discover.add_argument("cells", nargs="*")
+    discover.add_argument("cells", nargs="*", help=CELLS_HELP)
     discover.set_defaults(run=command_discover)
 
     confirm = commands.add_parser("confirm", help="arc confirmation in ngspice at a corner")
-    confirm.add_argument("--corner", default="tt")
-    confirm.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    confirm.add_argument("cells", nargs="*")
+    add_corner(confirm)
+    add_jobs(confirm)
+    confirm.add_argument("cells", nargs="*", help=CELLS_HELP)
     confirm.set_defaults(run=command_confirm)
 
     characterize = commands.add_parser("characterize", help="timing runs and the timing library")
-    characterize.add_argument("--corner", default="tt")
-    characterize.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    add_corner(characterize)
+    add_jobs(characterize)
     characterize.add_argument(
         "--every-centre", action="store_true",
         help="check interpolation at the centre of every grid cell, not only along the first load and last slew interval",
     )
     characterize.add_argument("--run", dest="run_name", default="glean characterize",
                               help="the run that the library's comment names")
-    characterize.add_argument("cells", nargs="*")
+    characterize.add_argument("cells", nargs="*", help=CELLS_HELP)
     characterize.set_defaults(run=command_characterize)
 
     constrain = commands.add_parser("constrain", help="setup, hold, recovery, removal, pulse width and non_seq tables")
-    constrain.add_argument("--corner", default="tt")
-    constrain.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    constrain.add_argument("cells", nargs="*")
+    add_corner(constrain)
+    add_jobs(constrain)
+    constrain.add_argument("cells", nargs="*", help=CELLS_HELP)
     constrain.set_defaults(run=command_constrain)
 
     hidden = commands.add_parser("hidden", help="hidden power of characterised cells again, into their results")
-    hidden.add_argument("--corner", default="tt")
-    hidden.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    hidden.add_argument("cells", nargs="*")
+    add_corner(hidden)
+    add_jobs(hidden)
+    hidden.add_argument("cells", nargs="*", help=CELLS_HELP)
     hidden.set_defaults(run=command_hidden)
 
     addon = commands.add_parser("addon", help="power groups added to a timing-only library that Glean wrote")
-    addon.add_argument("--corner", default="tt")
-    addon.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    add_corner(addon)
+    add_jobs(addon)
     addon.add_argument("seed", type=Path, help="the timing-only library")
     addon.add_argument("-o", "--output", type=Path, required=True, help="the library with power")
     addon.add_argument("cells", nargs="*", help="cells of the seed to add power to (default: all)")
     addon.set_defaults(run=command_addon)
 
     write = commands.add_parser("write", help="the timing library and the library with power from the results alone")
-    write.add_argument("--corner", default="tt")
-    write.add_argument("cells", nargs="*")
+    add_corner(write)
+    write.add_argument("cells", nargs="*", help=CELLS_HELP)
     write.set_defaults(run=command_write)
 
     report = commands.add_parser("report", help="short reports from the last build")
     report.add_argument("kind", choices=["runtime", "timing", "check"])
-    report.add_argument("--corner", default="tt")
+    add_corner(report)
     report.set_defaults(run=command_report)
 
     compare = commands.add_parser("compare", help="comparisons with the kit's Liberty")
     kinds = compare.add_subparsers(dest="kind", required=True)
     arcs = kinds.add_parser("arcs", help="arc sets and groups of the discovery files against the kit")
     arcs.add_argument("--kit-lib", type=Path, help="Liberty file (default: the kit's typical library)")
-    arcs.add_argument("cells", nargs="*")
+    arcs.add_argument("cells", nargs="*", help=CELLS_HELP)
     arcs.set_defaults(run=command_compare)
     kit_power = kinds.add_parser("power", help="internal_power tables against the kit's at its index points")
-    kit_power.add_argument("--corner", default="tt")
+    add_corner(kit_power)
     kit_power.add_argument("--library", type=Path,
                            help="the library to compare (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
     kit_power.add_argument("--kit-lib", type=Path, help="Liberty file (default: the kit's library of the corner)")
     kit_power.add_argument("--reason", action="store_true",
                            help="run one ngspice deck that measures why the errors spread")
-    kit_power.add_argument("cells", nargs="*")
+    kit_power.add_argument("cells", nargs="*", help=CELLS_HELP)
     kit_power.set_defaults(run=command_compare_power)
 
     check = commands.add_parser("check", help="Glean's own checks against direct runs")
     checks = check.add_subparsers(dest="kind", required=True)
     constraints = checks.add_parser("constraints", help="each constraint table at one point, at its value and 5 ps inside")
-    constraints.add_argument("--corner", default="tt")
-    constraints.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    add_corner(constraints)
+    add_jobs(constraints)
     constraints.add_argument("--pending", type=Path, default=Path("signoff/pending"),
                              help="the list whose project:constraint-check rows name known misses")
     constraints.add_argument("--library", type=Path,
                              help="the library to check (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
-    constraints.add_argument("cells", nargs="*")
+    constraints.add_argument("cells", nargs="*", help=CELLS_HELP)
     constraints.set_defaults(run=command_check)
     power = checks.add_parser("power", help="each internal_power table at two points off the grid against direct runs")
-    power.add_argument("--corner", default="tt")
-    power.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    add_corner(power)
+    add_jobs(power)
     power.add_argument("--pending", type=Path, default=Path("signoff/pending"),
                        help="the list whose project:power-check rows name known misses")
     power.add_argument("--library", type=Path,
                        help="the library to check (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
-    power.add_argument("cells", nargs="*")
+    power.add_argument("cells", nargs="*", help=CELLS_HELP)
     power.set_defaults(run=command_check_power)
 
     check_addon = checks.add_parser("addon", help="a library with power against its seed: whole power groups inserted, every other byte kept")
@@ -359,7 +392,22 @@ def main(argv=None):
         if args.command != "addon" or any(item.startswith("-") for item in extra):
             parser.error(f"unrecognized arguments: {' '.join(extra)}")
         args.cells += extra
-    return args.run(args)
+    label = " ".join(part for part in (args.command, getattr(args, "kind", None)) if part)
+    corner = getattr(args, "corner", None)
+    if corner is not None and corner not in BUILT_CORNERS:
+        print(f"glean {label}: corner {corner} is not built yet (only {', '.join(BUILT_CORNERS)})", file=sys.stderr)
+        return 2
+    try:
+        return args.run(args)
+    except Exception as error:
+        if not isinstance(error, user_errors()):
+            raise
+        if isinstance(error, OSError) and error.filename:
+            text = f"{error.filename}: {error.strerror}"
+        else:
+            text = (str(error).strip().splitlines() or [type(error).__name__])[0]
+        print(f"glean {label}: {text}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -229,10 +229,16 @@ def flatten(library: dict[str, Subcircuit], name: str, table: dict[str, str]) ->
                 expand(inner, inner_mapping, prefix + element.name + SEPARATOR, stack + (model,))
                 continue
             polarity = table.get(model)
+            if polarity is None and len(element.nodes) < 4:
+                raise NetlistError(
+                    f"cell {name}: device line {element.line} ({' '.join([element.name, *element.nodes, element.model])})"
+                    f" is cut short: a transistor needs 4 nodes and a model, and {element.model} is neither a"
+                    " subcircuit nor a model of the device table glean/devices.toml"
+                )
             if polarity is None:
                 raise NetlistError(
-                    f"cell {name}: device {prefix + element.name} (line {element.line}) "
-                    f"uses model {element.model}, which is neither a subcircuit nor in the device table"
+                    f"cell {name}: device {prefix + element.name} (line {element.line}) uses model {element.model},"
+                    " which is neither a subcircuit nor a model of the device table glean/devices.toml"
                 )
             if len(element.nodes) != 4:
                 raise NetlistError(
@@ -269,7 +275,12 @@ def find_supplies(name: str, ports: list[str], devices: list[Device]) -> tuple[s
 
 
 def load_cell(path: Path, name: str, table: dict[str, str] | None = None) -> Cell:
-    library = read_spice(path)
+    if not Path(path).is_file():
+        raise NetlistError(f"netlist {path} does not exist")
+    try:
+        library = read_spice(path)
+    except NetlistError as error:
+        raise NetlistError(f"{path}, {error}") from None
     table = table if table is not None else load_device_table()
     top = library.get(name.lower())
     if top is None:

@@ -7,6 +7,10 @@ from glean.liberty.table import TableError, lookup
 from glean.measure.grid import centres
 from glean.measure.sides import tolerance
 
+
+class ReportError(ValueError):
+    pass
+
 DECK_FIGURES = ("cpu_seconds", "wall_seconds", "analysis_seconds")
 CELL_FIGURES = ("decks", "cache_hits", "runs") + DECK_FIGURES
 

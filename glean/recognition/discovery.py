@@ -27,7 +27,9 @@ def recognise(cell: Cell) -> dict:
     graph = model.net_graph()
     loops = feedback_loops(graph)
     if not loops:
-        raise RecognitionError(f"cell {cell.name}: no feedback loop, so no storage")
+        raise RecognitionError(
+            f"cell {cell.name} has no feedback loop, so it stores nothing; Glean characterises sequential cells only"
+        )
 
     # controls first, then the final cut at forced nets
     model.set_cut(choose_cut(model, graph, loops))
@@ -320,9 +322,11 @@ def constraints(kind, clock, clock_level, clock_gate, roles, controls, inputs):
 
 def discover(netlist_path: Path, cell: str, flat_dir: Path | None = None) -> dict:
     flat = load_cell(Path(netlist_path), cell)
+    discovery = recognise(flat)
+    # written only once the cell is recognised, so a refused cell leaves nothing behind
     if flat_dir is not None:
         write_flat(flat, flat_dir)
-    return recognise(flat)
+    return discovery
 
 
 def read_discovery(path: Path) -> tuple[dict, str]:
@@ -380,7 +384,8 @@ def discover_command(netlist: Path, cells: list[str], out_dir: Path) -> int:
         try:
             discovery = discover(netlist, cell, out_dir / "netlists")
         except (NetlistError, RecognitionError) as error:
-            print(f"cell {cell}: {error}", file=sys.stderr)
+            text = str(error)
+            print(f"glean discover: {text if text.startswith(f'cell {cell}') else f'cell {cell}: {text}'}", file=sys.stderr)
             failed += 1
             continue
         write_discovery(discovery, out_dir / "discovery" / f"{discovery['cell']}.json")

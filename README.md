@@ -2,9 +2,21 @@
 
 Glean characterises sequential standard cells of the IHP SG13G2 kit from their transistor netlists alone. It recognises the ports, storage, group, functions and arcs of each cell, measures every table value in its own ngspice runs, and writes Liberty. No seed library is read for values; the kit's Liberty header supplies units, thresholds and index grids.
 
+## Before the commands
+
+These must be on the machine first. `make` installs only the Python packages.
+
+| needed | for |
+|---|---|
+| Python 3.11 (`python3.11`) | Glean itself, in a virtual environment that `make` creates |
+| ngspice 45 with its shared library `libngspice` | every simulation, through ctypes |
+| the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` set) | the cells' SPICE netlists, the device models and the Liberty header |
+| OpenSTA (`sta`) and Yosys on `PATH` | reading the Liberty inside `signoff` |
+| `signoff` on `PATH` | the project's sign-off, which `make check` runs |
+
 ## Commands
 
-On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
+From the repository root:
 
 | command | does |
 |---|---|
@@ -12,6 +24,8 @@ On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
 | `make check` | runs the tests, recognises, compares and confirms the six cells, characterises a fixed sample of three cells afresh, checks the add-on's output against its seed with `glean check addon`, splices the sample into the committed library, runs `glean check constraints`, `glean check power` and `glean compare power` on all six cells and `signoff run signoff/glean.toml`, and prints `signoff/pending` and the run time of each part |
 
 Both create a Python 3.11 virtual environment in `.venv` and install the package with its dependencies (numpy, scipy, networkx, lark, pytest) on first use. `.ci/run` installs the system packages it needs and calls `make check`.
+
+`make lib` characterises all six cells, which took 31 minutes of wall time for the characterisation on 8 cores (7 workers) in the make release run on commit 240df01, and 226.9 CPU-minutes (`doc/reports/runtime.md`). On 2 cores it was not run; from its CPU time it takes about two hours. `make check` took 18 minutes and 83.9 CPU-minutes on 8 cores in the clean-clone CI run on commit b38bde0.
 
 The library that CI judges, `build/lib/tt/glean_sg13g2_tt.lib`, is the committed `lib/glean_sg13g2_tt.lib` with the groups of sg13g2_dlhq_1, sg13g2_lgcp_1 and sg13g2_dfrbp_2 replaced by fresh ones, because characterising all six cells takes more than CI's CPU budget. signoff's `[[rebuilt]]` item fails when a fresh group differs from the committed one by more than 1% or 0.5 ps. `make release` then characterises all six cells from an empty cache, writes `lib/glean_sg13g2_tt.lib` and runs the same checks, and must be run whenever a change moves a figure.
 
@@ -23,7 +37,9 @@ The library that CI judges, `build/lib/tt/glean_sg13g2_tt.lib`, is the committed
 | `signoff` | the project's sign-off of the written Liberty (kind `models`, configured in `signoff/glean.toml`) |
 | OpenSTA (`sta`), Yosys | read the Liberty inside `signoff` |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of figures and parts not met or not built yet, which `make check` prints at its end.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of figures and parts not met or not built yet, which `make check` prints at its end. It is to be expected while a row of that list names one of signoff's own items, and no release is cut while the list holds any row. The list's other rows are the project's own (parts not built yet, budgets missed), which signoff does not judge, so a run can end in `SIGNOFF PASS` while they stand, as it does now.
+
+A command that is refused prints one line that names the input and what is wrong: exit status 2 for a usage error, checked before anything runs (such as `-j 0`, or `--corner ss`, which the kit ships but Glean does not build yet), and 1 for an error of an input, the kit or a run (such as `PDK_ROOT` unset). A traceback means a fault inside Glean. The commands take all six cells when none is given.
 
 ## Flow
 
