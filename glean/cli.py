@@ -47,6 +47,7 @@ def user_errors():
     from glean.checks.arcs import ArcsError
     from glean.checks.confirm import ConfirmError
     from glean.checks.kit_power import KitPowerError
+    from glean.checks.mapping import MappingError
     from glean.checks.pending import PendingError
     from glean.kit import KitError
     from glean.liberty.addon import AddonError
@@ -62,9 +63,9 @@ def user_errors():
     from glean.spice.ngspice import SimulationError
 
     return (
-        ArcsError, ConfirmError, KitPowerError, PendingError, KitError, AddonError, LibertyError, SpliceError,
-        TableError, WriterError, LogicError, MeasurementError, NetlistError, RecognitionError, ReportError,
-        SimulationError, OSError,
+        ArcsError, ConfirmError, KitPowerError, MappingError, PendingError, KitError, AddonError, LibertyError,
+        SpliceError, TableError, WriterError, LogicError, MeasurementError, NetlistError, RecognitionError,
+        ReportError, SimulationError, OSError,
     )
 
 
@@ -256,6 +257,19 @@ def command_check_power(args):
     return check_power(cells, args.corner, args.jobs, args.build, args.pending, command, args.library)
 
 
+def command_map(args):
+    from glean.checks.mapping import map_counter
+
+    _, library = library_paths(args.build, args.corner)
+    mapping = map_counter(args.library or library, args.build / "synth" / args.corner)
+    width = max(len(name) for name in [*mapping.counts, "total"])
+    for name, count in sorted(mapping.counts.items()):
+        print(f"{name:<{width}}  {count}")
+    print(f"{'total':<{width}}  {mapping.total}")
+    print(f"wrote {mapping.netlist}")
+    return 0
+
+
 def command_splice(args):
     from glean.liberty.splice import splice_files
 
@@ -370,6 +384,12 @@ def main(argv=None):
     check_addon.add_argument("seed", type=Path)
     check_addon.add_argument("output", type=Path)
     check_addon.set_defaults(run=command_check_addon)
+
+    mapping = commands.add_parser("map", help="the counter mapped by Yosys onto the library alone, and its cell counts")
+    add_corner(mapping)
+    mapping.add_argument("--library", type=Path,
+                         help="the library to map onto (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
+    mapping.set_defaults(run=command_map)
 
     splice = commands.add_parser("splice", help="fresh cells in place of their groups in a committed library")
     splice.add_argument("committed", type=Path, help="the committed library")
