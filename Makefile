@@ -20,7 +20,7 @@ TIMES := build/reports/check_times.tsv
 # wall, user and system seconds of one part of make check, its children included
 timed = /usr/bin/time -a -o $(TIMES) -f "$(1)\t%e\t%U\t%S" $(2)
 
-.PHONY: lib discover compare confirm characterize addon write write-sample rehidden rewrite splice check-addon check-power checks test check release signoff pending clean
+.PHONY: lib discover compare confirm characterize addon write write-sample rehidden rewrite splice check-addon check-power dcalc checks test check release signoff pending clean
 
 lib: discover compare confirm characterize
 
@@ -74,10 +74,15 @@ rewrite: write-sample
 check-power: $(VENV)/installed
 	$(GLEAN) check power --corner $(CORNER) -j $(JOBS) $(RECOGNISED)
 
+# report_dcalc on every timing group of the built library
+dcalc: $(VENV)/installed
+	$(GLEAN) check dcalc --corner $(CORNER)
+
 checks: $(VENV)/installed
 	status=0; \
 	$(GLEAN) check constraints --corner $(CORNER) -j $(JOBS) $(RECOGNISED) || status=1; \
 	$(MAKE) --no-print-directory check-power || status=1; \
+	$(MAKE) --no-print-directory dcalc || status=1; \
 	$(GLEAN) compare power --corner $(CORNER) $(RECOGNISED) || status=1; \
 	exit $$status
 

@@ -46,6 +46,7 @@ def user_errors():
     """Errors of Glean's own checks and of the kit and its inputs, which end a command with one line."""
     from glean.checks.arcs import ArcsError
     from glean.checks.confirm import ConfirmError
+    from glean.checks.dcalc import DcalcError
     from glean.checks.kit_power import KitPowerError
     from glean.checks.pending import PendingError
     from glean.kit import KitError
@@ -62,9 +63,9 @@ def user_errors():
     from glean.spice.ngspice import SimulationError
 
     return (
-        ArcsError, ConfirmError, KitPowerError, PendingError, KitError, AddonError, LibertyError, SpliceError,
-        TableError, WriterError, LogicError, MeasurementError, NetlistError, RecognitionError, ReportError,
-        SimulationError, OSError,
+        ArcsError, ConfirmError, DcalcError, KitPowerError, PendingError, KitError, AddonError, LibertyError,
+        SpliceError, TableError, WriterError, LogicError, MeasurementError, NetlistError, RecognitionError,
+        ReportError, SimulationError, OSError,
     )
 
 
@@ -256,6 +257,15 @@ def command_check_power(args):
     return check_power(cells, args.corner, args.jobs, args.build, args.pending, command, args.library)
 
 
+def command_check_dcalc(args):
+    from glean.checks.dcalc import dcalc_command
+
+    build = "" if args.build == Path("build") else f" --build {args.build}"
+    library = f" --library {args.library}" if args.library else ""
+    command = f"glean{build} check dcalc --corner {args.corner}{library}"
+    return dcalc_command(args.corner, args.build, args.library, command)
+
+
 def command_splice(args):
     from glean.liberty.splice import splice_files
 
@@ -365,6 +375,12 @@ def main(argv=None):
                        help="the library to check (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
     power.add_argument("cells", nargs="*", help=CELLS_HELP)
     power.set_defaults(run=command_check_power)
+
+    dcalc = checks.add_parser("dcalc", help="report_dcalc in OpenSTA on every timing group against Glean's own lookup")
+    add_corner(dcalc)
+    dcalc.add_argument("--library", type=Path,
+                       help="the library to check (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
+    dcalc.set_defaults(run=command_check_dcalc)
 
     check_addon = checks.add_parser("addon", help="a library with power against its seed: whole power groups inserted, every other byte kept")
     check_addon.add_argument("seed", type=Path)

@@ -238,7 +238,8 @@ def _table_rows(table, indices):
 
 
 def _group_tables(path, cell, kind, types, attributes):
-    """Tables of the given types in a cell's pin groups of one kind, with the group attributes asked for.
+    """Tables of the given types in a cell's pin groups of one kind, with the group attributes asked for and
+    the line of the group.
 
     A scalar table has no indices and its one value as a row of one.
     """
@@ -264,6 +265,7 @@ def _group_tables(path, cell, kind, types, attributes):
                     "index_2": indices[1] if len(indices) == 2 else None,
                     "values": rows,
                     "line": table.line,
+                    "group": group.line,
                 })
     return found
 
@@ -295,7 +297,7 @@ def cell_leakage(path, cell):
 
 
 def cell_arcs(path, cell):
-    """Timing groups of a cell as pin, related_pin, timing_type, timing_sense, when and tables."""
+    """Timing groups of a cell as pin, related_pin, timing_type, timing_sense, when, tables and line."""
     library = parse_file(path)
     arcs = []
     for name, pin in _pins(_cell(library, cell)):
@@ -307,5 +309,6 @@ def cell_arcs(path, cell):
                 "timing_sense": timing.value("timing_sense", ""),
                 "when": timing.value("when", ""),
                 "tables": sorted(table.type for table in timing.groups),
+                "line": timing.line,
             })
     return arcs
