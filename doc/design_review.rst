@@ -337,3 +337,33 @@ The speed work changed the plan's simulation in five ways: a worker keeps up to 
      - ``tests/test_spice_sessions.py`` (``test_an_included_file_that_changes_makes_another_frame``)
 
 The reader ruled these out by runs. A bistable operating point is not carried over, because sg13g2_dlhq_1 with GATE low at time zero started at Q of 1.2 V on a fresh load and again on a rerun after a run that had written Q low. Alters that changed a source from 3 to 4 corners, moved its edge earlier and later and reversed its direction gave waveforms bit-identical to fresh loads over eight alters of one circuit. Numbers written in an alter vector and in the deck parse to the same doubles (59 values with and without scale suffixes). ``stop after`` belongs to its circuit and counts each run afresh. After a deck that aborted with a singular matrix, a halted deck removed with ``remcirc`` and a load that failed, the next circuit ran bit-identical to its fresh load. With a fixed largest step the stop time did not change the clock-to-Q delay (230.162 ps for stop times from 4 ns to 16 ns at 100 ps), so probes of one offset in different spans agree. Memory is not a limit, because 48 loaded sg13g2_dfrbp_2 circuits took one instance from 26.6 MB to 211 MB resident, and 48 reruns added 2.5 MB.
+
+Fifth review (side-state splits, the counter, the corners)
+----------------------------------------------------------
+
+A reader who had no part in the plan read the specification and the plan after the strict centre check with ``when`` splits, ``report_dcalc`` on every group, the ripple counter on Glean's library alone with its timed paths and ``report_power``, and the corner steps were added. It ran OpenSTA on the committed tt library and found no fault in the split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - ``make check`` on 2 cores took 37.0 minutes of wall time for 69.4 CPU-minutes, so signoff at two more corners, sg13g2_dlhq_1 built at ss and ff and the counter's deck would push CI to 104 to 122 CPU-minutes, 55 to 65 minutes on 2 cores.
+     - blocks the release
+     - The corner step starts from a 2-core clean-clone run by part and may add no more than the speed work saved. At ss and ff CI's own checks judge the fresh sample cell, and ``make release`` runs them on all six cells.
+     - not built yet: the corner step stands in ``signoff/pending`` (``project:unbuilt:corner-ss``, ``project:unbuilt:corner-ff``); ``make check`` now takes 83.9 CPU-minutes on 8 cores (``doc/reports/runtime.md``)
+   * - 2
+     - A generated clock sourced at the CLK pin of the sg13g2_dfrbp_2 that divides it makes OpenSTA 3.1.0 run for minutes with no output, and ``report_clock_latency`` counts a later stage's source latency twice.
+     - check cannot pass
+     - The first generated clock is sourced at the clock port and each later one at the Q_N of the stage before, and arrivals are read from ``report_checks``.
+     - not built yet: the counter's timed paths stand in ``signoff/pending`` (``project:unbuilt:yosys-power``)
+   * - 3
+     - ``report_dcalc`` of sg13g2_dfrbp_2 RESET_B to Q_N prints three blocks with no ``when``, and at 174 ps and 46.8 fF two of the groups give the same values, so a block cannot be told by name or by value there.
+     - check cannot pass
+     - The blocks of each pin pair are counted against the library's groups and compared in order with Glean's own lookup at a point where the groups differ, and a pair with no such point fails.
+     - ``tests/test_dcalc.py`` (``test_missing_block_fails``, ``test_extra_block_fails``, ``test_groups_out_of_order_fail``, ``test_pair_whose_groups_are_equal_everywhere_fails``, ``test_pair_equal_at_the_middle_moves_off_the_grid``, ``test_real_run_passes``); ``glean check dcalc`` in ``make check``

@@ -307,6 +307,13 @@ The library ``glean_sg13g2_CORNER`` takes the kit header's units and thresholds 
 
 A clock gate is written as a ``latch`` group with the cell attribute ``clock_gating_integrated_cell`` (``latch_posedge`` where the latch is open while the clock is low) and the pin attributes ``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and ``clock_gate_out_pin``, with the output function over the clock and the stored value (``CLK*IQ`` for sg13g2_lgcp_1). The kit writes the same cell as a ``statetable``. OpenSTA read a library with a cell in this form with no warning, and Yosys read it, in a run outside the flow. The form is judged by signoff once sg13g2_lgcp_1 has its timing tables, and a ``statetable`` is written instead if signoff or either tool refuses it.
 
+Designs on the library
+----------------------
+
+``glean check dcalc`` runs ``sta/dcalc.tcl`` in OpenSTA 3.1.0 on the built library and a netlist that it writes under ``build/checks/tt/dcalc/``, with one instance of each cell and every pin on a port. Every input is driven with 0.3294 ns, the middle of the transition values that every delay table of the library shares. Every output is loaded with the middle of the load values common to the cell's own delay tables, the lower one for an even count (0.1296 pF for sg13g2_dfrbp_2, 0.039 pF for sg13g2_dlhq_1 and sg13g2_lgcp_1, and 0.0648 pF for the other three cells). ``report_dcalc -max`` runs for every pin pair that a timing group names, and ``-min`` as well for a pair that holds a hold check, because ``-max`` leaves hold checks out and ``-min`` leaves setup checks out. OpenSTA heads each block with the cell, the arc type and the edges but never the ``when``, and it prints the groups of a pin pair in the reverse of their library order. Each printed group is therefore compared in that order with the library's group, and every delay, slew and check value must lie within 0.5% of Glean's own bilinear lookup at the point that the block prints. Two groups printed in one report with the same edges must differ by more than 1% in some value there, so that no block can lie within the bound of both. A pin pair whose groups are equal at the middle point gets an instance of its own, at the nearest point midway between neighbouring index values where they differ. A pair with no such point fails, and so do a missing or extra block, an OpenSTA error or warning, and a line that is not parsed. On the committed tt library, 109 blocks of the 74 timing groups in 45 pin pairs were compared, four pairs were moved (RESET_B to Q of sg13g2_dfrbp_2 and of sg13g2_dllrq_1, CLK to GCLK of sg13g2_lgcp_1 and SET_B to Q of sg13g2_sdfbbp_1), and the worst error was 0.000017%.
+
+The counter of ``synth/counter.v`` is a 4-bit ripple counter with an enable and an active-low asynchronous reset. ``glean map`` runs ``synth/map.ys`` in Yosys 0.69 on the built library and writes ``build/synth/CORNER/counter_mapped.v``, with the filled-in script and the Yosys log beside it. The script runs ``synth``, ``clockgate`` with a minimum net size of 1, ``dfflibmap`` and ``opt_clean``. The mapping gives five cells: one sg13g2_lgcp_1, which takes ``clk`` and ``en`` and clocks the flip-flop of q[0], and four sg13g2_dfrbp_2, each with its Q_N on its own D and on the next stage's CLK, its RESET_B on ``rst_n`` and its Q on its bit of ``q``. ABC is not run, because the library holds no combinational cell and ABC warns when it finds none, and after ``dfflibmap`` no logic is left for it. The check fails when Yosys exits with an error, when a log line starts with ERROR or Warning, when a generic cell or a cell outside the library is left, or when the ``stat`` report is missing or holds a line that cannot be read. ``make check`` runs both on the spliced library.
+
 Sign-off
 --------
 

@@ -58,6 +58,8 @@ A command that is refused prints one line that names the input and what is wrong
 | power check of the built library against direct runs | `glean check power --corner tt [--library FILE] -j N CELL...` | `build/checks/tt/power.json`, `build/reports/power_tt.md` |
 | comparison of the built library's power tables with the kit's | `glean compare power --corner tt [--library FILE] [--kit-lib FILE] [--reason] CELL...` | `build/reports/power_vs_kit_tt.md`, `build/reports/power_vs_kit/CLASS.png` |
 | sample cells into the committed library | `glean splice lib/glean_sg13g2_tt.lib build/lib/tt/glean_sg13g2_tt.lib -o build/lib/tt/glean_sg13g2_tt.lib CELL...` | `build/lib/tt/glean_sg13g2_tt.lib` |
+| `report_dcalc` in OpenSTA on every timing group of the built library against Glean's own lookup | `glean check dcalc --corner tt [--library FILE]` | `build/checks/tt/dcalc/`, `build/reports/dcalc_tt.md` |
+| the counter of `synth/counter.v` mapped by Yosys onto the built library alone | `glean map --corner tt [--library FILE]` | `build/synth/tt/counter_mapped.v` and the Yosys log |
 | run time | `glean report runtime` | `build/reports/runtime_tt.md` |
 | run time of `make check` by part | `glean report check` | `build/reports/check_tt.md` |
 | timing decisions | `glean report timing` | `build/reports/timing_tt.md` |
