@@ -38,6 +38,15 @@ signoff reports the wall time of each of its checks, not their CPU time. Its `fa
 | spec | 0.0 |
 | goals | 0.0 |
 
+## Checks of designs on the library
+
+`make check` runs these among its own checks, on the spliced library. The figures are from runs by hand on commit 43bf790 on the committed library, with nothing else running.
+
+| part | command | CPU s | wall s |
+|---|---|---|---|
+| report_dcalc on every timing group | `glean check dcalc --corner tt` | 1.1 | 1.1 |
+| Yosys mapping of the counter | `glean map --corner tt` | 1.1 | 1.1 |
+
 ## make check on 2 cores
 
 The clean-clone run of `.ci/run` on commit 0e786db, before internal power, with an empty HOME, restricted to two cores (`taskset -c 0,1`, so `nproc` gave 2 workers). It was green, signoff said SIGNOFF PASS, and the whole `.ci/run` took 37 min 0 s of wall time and 69.4 CPU-minutes, against the specification's 60 minutes of CI and 100 CPU-minutes. An earlier 2-core run on commit bf6309c, whose code differs only in its tests, took 40 min 15 s and 74.8 CPU-minutes.
