@@ -40,7 +40,7 @@ signoff reports the wall time of each of its checks, not their CPU time. Its `fa
 
 ## Checks of designs on the library
 
-`make check` runs these among its own checks, on the spliced library. The figures are from runs by hand on commit 43bf790 on the committed library, with nothing else running.
+`make check` runs these among its own checks, on the spliced library. The figures are from one run of each command on commit 43bf790 on the committed library, with nothing else running.
 
 | part | command | CPU s | wall s |
 |---|---|---|---|
