@@ -213,7 +213,6 @@ def command_report(args):
     except ValueError as error:
         raise ReportError(str(error)) from None
     out = args.build / "reports" / f"{args.kind}_{args.corner}.md"
-    out.parent.mkdir(parents=True, exist_ok=True)
     write_text(out, text)
     print(text, end="")
     return 0

@@ -463,7 +463,6 @@ def constrain(cells, corner_name, jobs, build=Path("build")):
             "tables": [results[name] for name in sorted(results) if name[0] == cell],
         }
         out = build / "results" / corner_name / f"{cell}.constraints.json"
-        out.parent.mkdir(parents=True, exist_ok=True)
         write_text(out, json.dumps(record, indent=1, sort_keys=True) + "\n")
         written.append(record)
     summary = dict(vars(stats), name="constraints", cells=list(contexts), wall=time.time() - started)

@@ -412,7 +412,6 @@ def compare_command(build, kit_lib, cells):
     option = f" --kit-lib {label}" if kit_lib else ""
     command = f"glean compare arcs{option} {' '.join(cells)}".rstrip()
     out = build / "reports" / "arcs_vs_kit.md"
-    out.parent.mkdir(parents=True, exist_ok=True)
     write_text(out, report_text(results, command, label))
     for result in results:
         both, glean_only, kit_only, groups = result.counts()

@@ -304,7 +304,6 @@ def confirm_cell(build, corner, cell, jobs, kit_lib, thresholds, header, netlist
 
 def write_record(build, record):
     path = build / "confirm" / record["corner"] / f"{record['cell']}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
     write_text(path, json.dumps(record, indent=1, sort_keys=True) + "\n")
     return path
 
@@ -406,7 +405,6 @@ def confirm_command(cells, corner_name, jobs, build, command):
             print(failure, file=sys.stderr)
 
     report = build / "reports" / f"confirm_{corner.name}.md"
-    report.parent.mkdir(parents=True, exist_ok=True)
     write_text(report, report_text(records, command, corner, netlist.name))
     print(f"wrote {report}")
     return 0 if all(record["passed"] for record in records) else 1

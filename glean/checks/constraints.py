@@ -265,11 +265,9 @@ def check_constraints(cells, corner_name, jobs, build, pending, command, library
     status = settle("check constraints", outcomes, listed, pending, cells)
 
     out = build / "checks" / corner_name / "constraints.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
     write_text(out, json.dumps({f"{cell} {name}": result for (cell, name), result in sorted(results.items())},
                                indent=1, sort_keys=True) + "\n")
     report = build / "reports" / f"constraints_{corner_name}.md"
-    report.parent.mkdir(parents=True, exist_ok=True)
     write_text(report, report_text(results, command, corner, library))
     passed = sum(result["passed"] for result in results.values())
     every = sum(result["rule"] == EVERY_RULE for result in results.values())

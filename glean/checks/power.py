@@ -615,7 +615,6 @@ def check_power(cells, corner_name, jobs, build, pending, command, library=None)
             "wall_seconds": stats.wall_seconds, "hidden": hidden_runs}
     write_text(out, json.dumps({"tables": results, "runs": runs}, indent=1, sort_keys=True) + "\n")
     report = build / "reports" / f"power_{corner_name}.md"
-    report.parent.mkdir(parents=True, exist_ok=True)
     write_text(report, report_text(results, command, corner, library, stats, hidden_runs))
     counts = []
     for hidden_only in (False, True):

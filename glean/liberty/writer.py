@@ -420,6 +420,5 @@ def write_library(header, corner, cells, path, run="glean characterize"):
     """Write one library for a corner from cells in SI units, naming the run in its comment; returns the path."""
     text = library_text(header, corner, cells, run)
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     write_text(path, text)
     return path

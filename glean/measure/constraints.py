@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from glean.measure.stimulus import EDGE_SECONDS, STEP_SECONDS, farads, render, seconds, volts
+from glean.measure.stimulus import EDGE_SECONDS, HOLD_SECONDS_PER_FARAD, STEP_SECONDS, farads, render, seconds, volts
 from glean.measure.timing import MAX_STEP, STEP, MeasurementError, input_ramp
 
 # an output that moves must reach 50% within this factor of its delay at a long offset
@@ -12,9 +12,8 @@ LEVELS = (10, 50, 90)
 LONG_SECONDS = 2e-9
 # the deck runs on after the last edge, so that a late or reverting output is seen
 SETTLE_SECONDS = 3e-9
-# the last vector of the set-up sequence is held this long, and this much longer per farad of load
-HOLD_SECONDS = 1e-9
-HOLD_SECONDS_PER_FARAD = 20e-9 / 1e-12
+# the last vector of the set-up sequence is held as in the delay decks, and longer by HOLD_SECONDS_PER_FARAD
+HOLD_SECONDS = STEP_SECONDS
 # quiet time between the set-up sequence and the first ramp
 LEAD_SECONDS = 1e-9
 # largest transient step. Larger steps and shorter quiet times were tried on whole tables and each moved

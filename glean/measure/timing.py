@@ -1,6 +1,8 @@
 from dataclasses import dataclass
 
-from glean.measure.stimulus import Event, event_time, final_hold, instance_lines, ramp_seconds, render, seconds
+from glean.measure.stimulus import (
+    HOLD_SECONDS_PER_FARAD, STEP_SECONDS, Event, event_time, final_hold, instance_lines, ramp_seconds, render, seconds,
+)
 
 # an output ends within this share of the swing from its rail
 RAIL_SHARE = 0.1
@@ -15,8 +17,8 @@ MAX_STEP = "100p"
 # a 300p step or a hold cut to 3/4 moved an energy-window time by over 2 ps (doc/reports/deck_study.md), so
 # these are kept
 ROW_LARGEST_STEP = MAX_STEP
-ROW_HOLD_SECONDS = 1e-9
-ROW_HOLD_SECONDS_PER_FARAD = 20e-9 / 1e-12
+ROW_HOLD_SECONDS = STEP_SECONDS
+ROW_HOLD_SECONDS_PER_FARAD = HOLD_SECONDS_PER_FARAD
 
 
 class MeasurementError(RuntimeError):

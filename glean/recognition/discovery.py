@@ -346,7 +346,6 @@ def read_discovery(path: Path) -> tuple[dict, str]:
 
 def write_discovery(discovery: dict, path: Path) -> Path:
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     write_text(path, json.dumps(discovery, indent=2, sort_keys=True) + "\n")
     return path
 
