@@ -218,7 +218,7 @@ In the build at tt, RESET_B of sg13g2_dfrbp_2 is split by CLK (its side states d
 Between grid points
 ~~~~~~~~~~~~~~~~~~~
 
-Each timing group is checked between grid points by simulating cell centres (the arithmetic midpoints of both axes) and comparing them with the bilinear interpolation of ``glean/liberty/table.py``, which follows OpenSTA's lookup. The first check runs the centres along the first load interval and along the last slew interval. A run of every centre of the six cells at tt (``glean characterize --every-centre``, ``doc/reports/interpolation_tt.md``) found misses of up to 2.5 times the bound in the first load interval of the kit's grid and at most a third of the bound in every other cell, with the largest miss of each load interval in its last slew interval.
+Each delay timing group is checked between grid points by simulating cell centres (the arithmetic midpoints of both axes) and comparing them with the bilinear interpolation of ``glean/liberty/table.py``, which follows OpenSTA's lookup. The first check runs the centres along the first load interval and along the last slew interval. A run of every centre of the six cells at tt (``glean characterize --every-centre``, ``doc/reports/interpolation_tt.md``) found misses of up to 2.5 times the bound in the first load interval of the kit's grid and at most a third of the bound in every other cell, with the largest miss of each load interval in its last slew interval.
 
 Where a centre misses half the bound between points (2.5% or 1 ps) for delay or transition, the midpoint of one axis is added to the arc's index, on the axis whose second difference over the cell predicts the larger straight-line error. The other half of the bound is left for side states and for the difference between two simulations. The new row or column is simulated for every characterised vector of the arc, and the parts of the missed cells are checked again. A transition miss in a cell whose corners have different slowest states adds no midpoint, because a midpoint does not remove a step. After six rounds every checked centre of every group is judged against the whole bound, a group with a centre past it is left out of the library, and ``glean characterize`` prints it with the table value and the ngspice value. The added points belong to that arc's tables only, so they get their own template.
 
@@ -294,11 +294,15 @@ A search starts from a bracket whose two ends are both run first. A bracket that
 
 Every entry is the worst over all side states at its own point. One experiment leads: it is searched, every other experiment is run once at its value, and each that fails there is searched upwards from it, so the largest value is exact and an experiment that passes is known not to be worse. The smallest and the largest point of a table come first, led by the first experiment, from a bracket that runs from a quarter of the sum of both ramps plus 100 ps before the related edge to a quarter of that sum plus 300 ps after it (from 2 ps to half a ramp plus 300 ps for a pulse). Every other point follows in waves, led by the experiment that was worst at its nearest done point, from a seed predicted by done points along the square roots of the transitions. The seed comes from the nearest rectangle of three done points (2 ps wide on each side), else by interpolation between done points on both sides along an axis (2 ps), else by extrapolation from two adjacent done points along an axis (4 ps), else from the adjacent done point (1.5 ps per root picosecond of the step to it). A rectangle may reach the other table end, and a pulse table interpolates between its two ends. The tables of the six cells bend least along those axes, where a seed from the other entries missed by 9 ps at the median, against 47 ps along the transitions. Two-point screening alone was not enough: in sg13g2_sdfbbp_1 the SCE hold for a falling SCE is set by one side state at both table ends and by another at an interior point, where signoff found the cell failing 17 ps above a table written from the first.
 
+Constraint tables are checked between grid points too. Once the kit's points of a table are done, the centres of its first and of its last cell (the first and the last interval of each axis, or of the one axis of a pulse table) are searched as points of their own. Each search is led by the experiment that was worst at the cell's first corner, from a bracket of the bound around the table's bilinear value there. Where the needed value differs from that value by more than half the bound between points (2.5% or 1 ps of the needed value), a midpoint is added to the table's index. It goes on the axis whose bend over the cell predicts the larger miss, and on the other axis as well where that one predicts at least half as much. The bend of an axis is the miss at the midpoint of a value that is straight in the root of the transition, from the cell's own entries. A searched centre that becomes a point of the table is its entry, the other new points are searched as above, and the centres of the parts of each missed cell are searched again, for three rounds. The rise and fall tables of one group then take the union of their points, because Liberty gives the group one template. A table whose current centres still include one past the whole bound is left out of the library and stands in ``signoff/pending`` as ``project:constraint:CELL/PIN/RELATED_PIN/TIMING_TYPE/EDGE`` with its error. The added points belong to that group's tables only, so they get their own template.
+
 Each probe runs in a deck of its own. In five interleaved pairs of seven offsets of the sg13g2_dfrbp_2 setup experiment, with the product's deck settings on an otherwise idle machine, one deck of seven cost 1.15 times the CPU of seven decks of one in all, and more in four of the five pairs, because the time step is global and every instance is solved at the fine steps of every other instance's edges (``doc/reports/constraint_batching.md``).
 
 The time base of a probe's deck, which is where its measurements start, where it stops and where the first edge is placed, covers a span of offsets and not the probe's offset alone. The span is the first bracket of the point, or that bracket widened by its own width on each side, then by three widths and so on, the first one that holds the offset. The probes of one search then differ only in the corners of the moving pin's PWL source, and a worker reruns one circuit for all of them (see Simulation).
 
 ``glean check constraints`` runs every constraint table of the built library (``build/lib/tt/glean_sg13g2_tt.lib``, or the file given by ``--library``) at one interior point (index 1 of the constrained transition and index 2 of the related one, or index 2 of a pulse table), which no screening run touched, with decks that include the kit's SPICE file as shipped. The value is read from the library, and the library's transitions at that point must be the kit template's. Every table that the discovery lists must be in the library, and the library may hold no other constraint group. Every experiment of the table must pass at the table value. Where this build's constraint results hold the same value to the writer's 6 significant digits, the experiment that set it must fail 5 ps inside it. Otherwise, as for the cells that CI takes from the committed library, every experiment is run 5 ps inside, and at least one must fail. The report names the rule used for each table (``doc/reports/constraints_tt.md``). The ``non_seq`` pair is checked there too, and signoff does not simulate it.
+
+The same command runs every table between its grid points, at the centres of its first and of its last cell on the library's own index, added points included, against the table's bilinear value there. The needed value must lie within the bound between points of that value, so every experiment must pass at the largest needed value that meets the bound, and some experiment must fail at the smallest. The experiments most pushed out at the largest are run first at the smallest, in batches of 1, 2, 4 and so on, until one fails. A centre that misses is searched to 1 ps and reported with its error in units of the bound. These centres are an accuracy gate, so a miss fails the command whatever the pending list holds, and a table that the library lacks must stand in the list as left out. On the library of the make release run on commit 240df01, before points were added, 35 of the 134 centres missed. The worst were the recovery of SET_B against CLK of sg13g2_sdfbbp_1 (35.7 ps in the table against 22.6 ps needed at 267.5 ps on both pins, 6.55 times the bound below) and the low pulse width of RESET_B of sg13g2_dllrq_1 (172.4 ps against 203.1 ps at 267.5 ps, 3.02 times the bound above). Eight of the 15 pulse width tables were 1.5 to 3.1 times the bound too narrow at that centre, because the width climbs steeply over the first interval (from 75.7 ps at 18.6 ps to 254.1 ps at 516.36 ps for GATE of sg13g2_dlhq_1).
 
 Liberty
 -------

@@ -136,6 +136,17 @@ def command_characterize(args):
                 f" at slew {miss['slew'] * 1e12:.1f} ps, load {miss['load'] * 1e15:.1f} fF: the table gives"
                 f" {miss['interpolated'] * 1e12:.1f} ps, ngspice {miss['simulated'] * 1e12:.1f} ps"
             )
+    for record in constraints:
+        for table in record["tables"]:
+            miss = table["left_out"]
+            if miss:
+                slews = f"{miss['constrained_slew'] * 1e12:.1f}" + (
+                    "" if miss["related_slew"] is None else f", {miss['related_slew'] * 1e12:.1f}")
+                print(
+                    f"left out: {record['cell']} {table['pin']} {table['timing_type']} {table['related_pin']}"
+                    f" {table['edge']} at {slews} ps: the table gives {miss['interpolated'] * 1e12:.1f} ps, ngspice"
+                    f" needs {miss['needed'] * 1e12:.1f} ps ({miss['error']:+.2f} times the bound)"
+                )
     print(f"wrote {timing_path}")
     return 0
 

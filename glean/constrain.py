@@ -4,15 +4,18 @@ import queue
 import sys
 import threading
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from glean.context import confirmed_cell, corner_setup
 from glean.files import write_text
 from glean.liberty.header import cell_indices
+from glean.liberty.table import lookup
 from glean.measure.constraints import (
     Probe, Search, cause_of, constraint_deck, edge_ramp, judge_probe, long_offset, read_traces, reference_delays,
 )
+from glean.measure.grid import midpoint, refine
+from glean.measure.sides import BOUND_SECONDS, BOUND_SHARE, tolerance
 from glean.measure.timing import MeasurementError
 from glean.recognition.constraints import kind_of
 from glean.spice.runner import Deck, Workers
@@ -33,6 +36,10 @@ SHORTEST_PULSE = 2e-12
 # spans of deck time bases, each twice as wide as the one before on each side; the last reaches past
 # every bracket that the widenings of a search can make
 FRAME_SPANS = 12
+# a cell centre that misses this share of the bound between points adds index points to its table
+SPLIT_SHARE = 0.5
+# rounds of added points, after which a table with a centre past the whole bound is left out
+ATTEMPTS = 3
 
 
 @dataclass
@@ -58,6 +65,10 @@ class Table:
 
     def points(self):
         return [(i, j) for i in range(len(self.index_1)) for j in range(len(self.index_2))]
+
+    def key(self, point):
+        """A point by its transitions, which stay when index points are added."""
+        return self.index_1[point[0]], self.index_2[point[1]]
 
     def slews(self, vector, point):
         """Slews of the first and second edges of a vector's experiment at a table point."""
@@ -320,35 +331,184 @@ def predicted(table, point, done):
     return guess, SEED_WIDTHS["line"], "line"
 
 
-def table_task(context, table):
-    """Every point of a table, the smallest and largest first, then in waves seeded from done neighbours,
-    each point the worst over every vector."""
+def fill(context, table, found, seeds):
+    """Every point of a table that found lacks, the smallest and largest first where found is empty, then in
+    waves seeded from done neighbours, each point the worst over every vector. found and seeds are keyed by
+    transitions."""
     points = table.points()
-    ends = [points[0], points[-1]]
-    found = dict(zip(ends, (yield from gather(tournament(context, table, point, 0) for point in ends))))
-    seeds = dict.fromkeys(ends, "first")
-    while len(found) < len(points):
-        done = {point: result["value"] for point, result in found.items()}
+    if not found:
+        ends = [points[0], points[-1]]
+        for point, result in zip(ends, (yield from gather(tournament(context, table, point, 0) for point in ends))):
+            found[table.key(point)] = result
+            seeds[table.key(point)] = "first"
+    while any(table.key(point) not in found for point in points):
+        done = {point: found[table.key(point)]["value"] for point in points if table.key(point) in found}
         wave = []
         for point in points:
-            if point in found:
+            if point in done:
                 continue
             seed = predicted(table, point, done)
             if seed is None:
                 continue
             guess, width, kind = seed
-            nearest = min(found, key=lambda other: (abs(other[0] - point[0]) + abs(other[1] - point[1]), other))
-            wave.append((point, found[nearest]["worst"], (guess - width, guess + width)))
-            seeds[point] = kind
+            nearest = min(done, key=lambda other: (abs(other[0] - point[0]) + abs(other[1] - point[1]), other))
+            wave.append((point, found[table.key(nearest)]["worst"], (guess - width, guess + width)))
+            seeds[table.key(point)] = kind
         if not wave:
-            point = next(point for point in points if point not in found)
+            point = next(point for point in points if point not in done)
             wave = [(point, 0, None)]
-            seeds[point] = "first"
+            seeds[table.key(point)] = "first"
         results = yield from gather(tournament(context, table, point, leader, bracket) for point, leader, bracket in wave)
         for (point, _, _), result in zip(wave, results):
-            found[point] = result
+            found[table.key(point)] = result
 
+
+def accepted(value, share=1.0):
+    """The needed values that a table value meets within a share of the bound between points, as (low, high).
+
+    The bound is taken on the needed value, as 5% of it or 2 ps, the larger.
+    """
+    seconds, ratio = BOUND_SECONDS * share, BOUND_SHARE * share
+    if value >= 0:
+        return min(value - seconds, value / (1 + ratio)), max(value + seconds, value / (1 - ratio))
+    return min(value - seconds, value / (1 - ratio)), max(value + seconds, value / (1 + ratio))
+
+
+def centre_error(interpolated, needed):
+    """How many times the bound the table's value lies below the needed value (negative: above it)."""
+    return (needed - interpolated) / tolerance(needed)
+
+
+def centre_cells(table):
+    """The first and the last cell of the table: the first and the last interval of each axis."""
+    last = (len(table.index_1) - 2, 0 if table.pulse else len(table.index_2) - 2)
+    return sorted({(0, 0), last})
+
+
+def centre_of(table, cell):
+    i, j = cell
+    return midpoint(table.index_1, i), None if table.pulse else midpoint(table.index_2, j)
+
+
+def at_centre(table, cell):
+    """The table with the centre of a cell among its points, and that point."""
+    first, second = centre_of(table, cell)
+    index_1 = sorted(table.index_1 + [first])
+    index_2 = [None] if table.pulse else sorted(table.index_2 + [second])
+    return replace(table, index_1=index_1, index_2=index_2), (index_1.index(first), index_2.index(second))
+
+
+def table_values(table, found):
+    return [[found[table.key((i, j))]["value"] for j in range(len(table.index_2))] for i in range(len(table.index_1))]
+
+
+def interpolated(table, values, cell):
+    """The table's bilinear value at a cell centre, as OpenSTA looks it up."""
+    first, second = centre_of(table, cell)
+    if table.pulse:
+        return lookup(table.index_1, None, [row[0] for row in values], first)
+    return lookup(table.index_1, table.index_2, values, first, second)
+
+
+def bend(index, position, low, high):
+    """The straight-line miss at an interval's midpoint of a value that is straight in the root of the
+    transition, the axis along which the tables bend least."""
+    a, b = math.sqrt(index[position]), math.sqrt(index[position + 1])
+    middle = math.sqrt(midpoint(index, position))
+    return abs(high - low) * (middle - (a + b) / 2) / (b - a)
+
+
+def split_axes(table, values, cell):
+    """The axes to add a midpoint on for a cell that misses: the one whose bend predicts the larger miss,
+    and the other where it predicts at least half as much."""
+    i, j = cell
+    if table.pulse:
+        return ["slew"]
+    along_1 = max(bend(table.index_1, i, values[i][k], values[i + 1][k]) for k in (j, j + 1))
+    along_2 = max(bend(table.index_2, j, values[k][j], values[k][j + 1]) for k in (i, i + 1))
+    larger = max(along_1, along_2)
+    return [axis for axis, value in (("slew", along_1), ("load", along_2)) if value >= larger / 2]
+
+
+def centre_search(context, table, found, cell):
+    """The needed value at a cell centre, searched as a table point from a bracket of the bound around the
+    table's value, led by the vector that was worst at the cell's first corner."""
+    value = interpolated(table, table_values(table, found), cell)
+    centre, point = at_centre(table, cell)
+    leader = found[table.key(cell)]["worst"]
+    width = tolerance(value)
+    result = yield from tournament(context, centre, point, leader, (value - width, value + width))
+    first, second = centre_of(table, cell)
+    return {
+        "cell": list(cell), "constrained_slew": first, "related_slew": second, "interpolated": value,
+        "needed": result["value"], "error": centre_error(value, result["value"]), "worst": result["worst"],
+        "runs": result["runs"], "result": result,
+    }
+
+
+def current(table, centre):
+    """Whether a checked centre is still the centre of a cell: no index point was added inside its cell."""
+
+    def between(index, value):
+        below = [point for point in index if point < value]
+        above = [point for point in index if point > value]
+        return bool(below and above) and value not in index and (below[-1] + above[0]) / 2 == value
+
+    if not between(table.index_1, centre["constrained_slew"]):
+        return False
+    return table.pulse or between(table.index_2, centre["related_slew"])
+
+
+def added(table, splits):
+    """The table with the midpoints of the split cells added, and the parts of those cells to check again."""
+    if table.pulse:
+        index_1 = sorted(set(table.index_1) | {midpoint(table.index_1, cell[0]) for _, cell in splits})
+        recheck = sorted({(position, 0) for position in range(len(index_1) - 1) for _, cell in splits
+                          if table.index_1[cell[0]] <= index_1[position] < table.index_1[cell[0] + 1]})
+        return replace(table, index_1=index_1), recheck
+    index_1, index_2, recheck = refine(table.index_1, table.index_2, splits)
+    return replace(table, index_1=index_1, index_2=index_2), recheck
+
+
+def table_task(context, table):
+    """A table on the kit's grid, then centres of its first and last cells, with midpoints added where a
+    centre misses half the bound, for ATTEMPTS rounds."""
+    found, seeds = {}, {}
+    yield from fill(context, table, found, seeds)
+    cells = centre_cells(table)
+    centres = []
+    for attempt in range(1, ATTEMPTS + 2):
+        checked = yield from gather(centre_search(context, table, found, cell) for cell in cells)
+        for centre in checked:
+            centre["attempt"] = attempt
+        centres.extend(checked)
+        missed = [centre for centre in checked if abs(centre["error"]) > SPLIT_SHARE]
+        if not missed or attempt > ATTEMPTS:
+            break
+        values = table_values(table, found)
+        splits = [(axis, tuple(centre["cell"])) for centre in missed for axis in split_axes(table, values, tuple(centre["cell"]))]
+        table, cells = added(table, splits)
+        # a centre that is now a grid point keeps its search
+        for centre in checked:
+            key = (centre["constrained_slew"], centre["related_slew"])
+            if key[0] in table.index_1 and key[1] in table.index_2:
+                found[key] = centre["result"]
+                seeds[key] = "centre"
+        yield from fill(context, table, found, seeds)
+    return table, found, seeds, centres
+
+
+def table_record(table, found, seeds, centres, kit_points):
     rows, columns = len(table.index_1), len(table.index_2)
+
+    def grid(name):
+        return [[found[table.key((i, j))][name] for j in range(columns)] for i in range(rows)]
+
+    kept = [{key: value for key, value in centre.items() if key != "result"} for centre in centres]
+    for centre in kept:
+        centre["current"] = current(table, centre)
+    misses = [centre for centre in kept if centre["current"] and abs(centre["error"]) > 1]
+    ends = [table.key(point) for point in (table.points()[0], table.points()[-1])]
     return {
         "pin": table.constraint["pin"],
         "related_pin": table.constraint["related_pin"],
@@ -356,18 +516,34 @@ def table_task(context, table):
         "edge": table.edge,
         "index_1": table.index_1,
         "index_2": None if table.pulse else table.index_2,
-        "values": [[found[(i, j)]["value"] for j in range(columns)] for i in range(rows)],
-        "worst": [[found[(i, j)]["worst"] for j in range(columns)] for i in range(rows)],
-        "runs": [[found[(i, j)]["runs"] for j in range(columns)] for i in range(rows)],
-        "leader_runs": [[found[(i, j)]["leader_runs"] for j in range(columns)] for i in range(rows)],
-        "widened": [[found[(i, j)]["widened"] for j in range(columns)] for i in range(rows)],
-        "seeds": [[seeds[(i, j)] for j in range(columns)] for i in range(rows)],
+        "values": grid("value"),
+        "worst": grid("worst"),
+        "runs": grid("runs"),
+        "leader_runs": grid("leader_runs"),
+        "widened": grid("widened"),
+        "seeds": [[seeds[table.key((i, j))] for j in range(columns)] for i in range(rows)],
         "vectors": len(table.vectors),
+        "added": rows * columns - kit_points,
         "corners": {
-            f"{point[0]} {point[1]}": {str(vector): value for vector, value in sorted(found[point]["values"].items())}
-            for point in ends
+            f"{point[0]} {point[1]}": {str(vector): value for vector, value in sorted(found[key]["values"].items())}
+            for point, key in zip((table.points()[0], table.points()[-1]), ends)
         },
+        "centres": kept,
+        "left_out": max(misses, key=lambda centre: (abs(centre["error"]), centre["cell"])) if misses else None,
     }
+
+
+def group_task(context, tables):
+    """The tables of one constraint group (its constrained edges), each refined on its own, then filled out
+    to the union of their indices, which Liberty's one template for the group needs."""
+    finished = yield from gather(table_task(context, table) for table in tables)
+    index_1 = sorted({value for table, *_ in finished for value in table.index_1})
+    index_2 = sorted({value for table, *_ in finished for value in table.index_2}, key=lambda value: (value is None, value))
+    refilled = [replace(table, index_1=index_1, index_2=index_2) for table, *_ in finished]
+    yield from gather(fill(context, table, found, seeds) for table, (_, found, seeds, _) in zip(refilled, finished))
+    kit_points = len(tables[0].points())
+    return [table_record(table, found, seeds, centres, kit_points)
+            for table, (_, found, seeds, centres) in zip(refilled, finished)]
 
 
 def drive(tasks, workers, progress=None):
@@ -442,12 +618,13 @@ def constrain(cells, corner_name, jobs, build=Path("build")):
         context = Context(discovery, corner, str(netlist), thresholds, load)
         contexts[cell] = context
         for table in tables_of(discovery, indices, time_scale):
-            name = (cell, table.number, table.edge)
-            tables[name] = table
-            tasks[name] = table_task(context, table)
+            tables.setdefault((cell, table.number), []).append(table)
+        for name in [name for name in tables if name[0] == cell]:
+            tasks[name] = group_task(context, tables[name])
 
     def progress(name, done, total):
-        print(f"constraints {done}/{total}: {tables[name].label}, {workers.stats.runs} runs,"
+        label = " and ".join(table.label for table in tables[name])
+        print(f"constraints {done}/{total}: {label}, {workers.stats.runs} runs,"
               f" {time.time() - started:.0f} s", file=sys.stderr, flush=True)
 
     with Workers(jobs, build) as workers:
@@ -460,7 +637,7 @@ def constrain(cells, corner_name, jobs, build=Path("build")):
             "cell": cell,
             "corner": corner_name,
             "load": context.load,
-            "tables": [results[name] for name in sorted(results) if name[0] == cell],
+            "tables": [table for name in sorted(results) if name[0] == cell for table in results[name]],
         }
         out = build / "results" / corner_name / f"{cell}.constraints.json"
         write_text(out, json.dumps(record, indent=1, sort_keys=True) + "\n")
@@ -477,6 +654,8 @@ def constraint_groups(record):
     constrained edge."""
     groups = {}
     for table in record["tables"]:
+        if table.get("left_out"):
+            continue
         key = (table["pin"], table["related_pin"], table["timing_type"])
         group = groups.setdefault(key, {
             "pin": table["pin"], "related_pin": table["related_pin"], "timing_type": table["timing_type"],

@@ -72,12 +72,15 @@ def constraint_lines(build, corner, cells):
         f"## Constraint searches at {corner}",
         "",
         f"From the constraint results in `{folder.as_posix()}`. Runs count every probe of an entry's search and of"
-        " its other side states, whether it ran or came from the cache; long-offset references are not included.",
+        " its other side states, whether it ran or came from the cache; long-offset references are not included."
+        " Added entries are those of index points added where a cell centre missed half the bound between points,"
+        " and centre runs are the searches at the checked centres.",
         "",
-        "| cell | tables | entries | runs | runs an entry |",
-        "|---|---|---|---|---|",
+        "| cell | tables | entries | added entries | runs | runs an entry | centres | centre runs |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    total = {"tables": 0, "entries": 0, "runs": 0}
+    names = ("tables", "entries", "added", "runs", "centres", "centre_runs")
+    total = dict.fromkeys(names, 0)
     for cell in cells:
         path = folder / f"{cell}.constraints.json"
         if not path.exists():
@@ -85,14 +88,19 @@ def constraint_lines(build, corner, cells):
         try:
             tables = json.loads(path.read_text())["tables"]
             runs = [count for table in tables for row in table["runs"] for count in row]
+            centres = [centre for table in tables for centre in table["centres"]]
         except (ValueError, KeyError, TypeError):
             raise ValueError(f"{path}: garbled constraint results") from None
-        figures = {"tables": len(tables), "entries": len(runs), "runs": sum(runs)}
+        figures = {"tables": len(tables), "entries": len(runs), "added": sum(table["added"] for table in tables), "runs": sum(runs),
+                   "centres": len(centres), "centre_runs": sum(centre["runs"] for centre in centres)}
         for key in total:
             total[key] += figures[key]
         for name, row in ((cell, figures),):
-            lines.append(f"| {name} | {row['tables']} | {row['entries']} | {row['runs']} | {_per(row)} |")
-    lines.append(f"| total | {total['tables']} | {total['entries']} | {total['runs']} | {_per(total)} |")
+            lines.append(f"| {name} | {row['tables']} | {row['entries']} | {row['added']} | {row['runs']} | {_per(row)}"
+                         f" | {row['centres']} | {row['centre_runs']} |")
+    row = total
+    lines.append(f"| total | {row['tables']} | {row['entries']} | {row['added']} | {row['runs']} | {_per(row)}"
+                 f" | {row['centres']} | {row['centre_runs']} |")
     lines.append("")
     return lines
 

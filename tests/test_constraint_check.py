@@ -161,10 +161,21 @@ def test_a_pulse_table_is_checked_at_its_third_transition(bench):
 
 @pytest.mark.parametrize("worst", [-1, 3, True, "0"])
 def test_a_worst_vector_that_the_table_lacks_raises(worst):
-    entry = {"values": [[1e-9] * 4 for _ in INDEX_1], "worst": [[0] * 4 for _ in INDEX_1]}
+    entry = {"values": [[1e-9] * 4 for _ in INDEX_1], "worst": [[0] * 4 for _ in INDEX_1], "index_1": INDEX_1,
+             "index_2": INDEX_2}
     entry["worst"][1][2] = worst
     with pytest.raises(MeasurementError, match="worst"):
-        entry_at("sg13g2_dfrbp_1", setup_table(), entry, CHECK_POINT)
+        entry_at("sg13g2_dfrbp_1", setup_table(), entry, CHECK_POINT, 1e-9)
+
+
+def test_a_result_entry_is_found_by_its_transitions_among_added_points():
+    index_1 = sorted(INDEX_1 + [35 * PS])
+    entry = {"values": [[float(i * 10 + j) * PS for j in range(4)] for i in range(5)],
+             "worst": [[i for j in range(4)] for i in range(5)], "index_1": index_1, "index_2": INDEX_2}
+    assert entry_at("sg13g2_dfrbp_1", setup_table(), entry, CHECK_POINT, 1e-9) == (22 * PS, 2)
+    del entry["index_1"][2]
+    with pytest.raises(MeasurementError, match="no value"):
+        entry_at("sg13g2_dfrbp_1", setup_table(), entry, CHECK_POINT, 1e-9)
 
 
 # tasks of one cell from its discovery, the built library and results
@@ -250,9 +261,10 @@ def flop(tmp_path, tt_setup):
     return build, netlist, tt_setup[2]
 
 
-def tasks_of(build, netlist):
-    return check_cell_tasks(build, kit.corner("tt"), CELL, Thresholds(), 1e-9, 1e-12, KIT_LIBRARY, netlist,
-                            library_path(build))
+def tasks_of(build, netlist, centres=False):
+    grid, centre = check_cell_tasks(build, kit.corner("tt"), CELL, Thresholds(), 1e-9, 1e-12, KIT_LIBRARY, netlist,
+                                    library_path(build))
+    return centre if centres else grid
 
 
 def results_of(tasks):
@@ -303,10 +315,10 @@ def test_the_value_is_the_library_value_at_the_point_in_seconds(flop, planned):
 
 
 @pytest.mark.parametrize("key, index, position, transitions", [
-    (KEYS[2], "index_1", 2, "101 ps"),
-    (SETUP_RISE, "index_2", 2, "50, 121 ps"),
+    (KEYS[2], "index_1", 2, "100 ps"),
+    (SETUP_RISE, "index_2", 2, "50, 120 ps"),
 ])
-def test_a_library_transition_at_the_point_that_is_not_the_templates_raises(flop, key, index, position, transitions):
+def test_a_library_that_lacks_the_templates_transition_at_the_point_raises(flop, key, index, position, transitions):
     build, netlist, header = flop
     record = flop_record()
     for table in record["tables"]:
@@ -314,8 +326,8 @@ def test_a_library_transition_at_the_point_that_is_not_the_templates_raises(flop
             table[index] = list(table[index])
             table[index][position] += 1 * PS
     write_library(build, header, record)
-    with pytest.raises(MeasurementError, match=f"{CELL} {key[0]}/{key[1]} {key[2]} .* table has transitions"
-                                               f" {transitions} at"):
+    with pytest.raises(MeasurementError, match=f"{CELL} {key[0]}/{key[1]} {key[2]} .* table lacks the kit template's"
+                                               f" transitions {transitions}"):
         tasks_of(build, netlist)
 
 
@@ -507,6 +519,14 @@ def outcome(passed, pulse=False):
     }
 
 
+def centre_outcome(passed):
+    return {
+        "cell": [0, 0], "constrained_slew": 35 * PS, "related_slew": 45 * PS, "value": 50 * PS, "low": 48 * PS,
+        "high": 52 * PS, "vectors": 2, "failing_high": [] if passed else [1], "failing_low": 0, "tried_low": 1,
+        "needed": None if passed else 55 * PS, "error": None if passed else 1.2, "passed": passed,
+    }
+
+
 class Checking:
     """check_constraints with prepared results in place of the runs."""
 
@@ -514,6 +534,7 @@ class Checking:
         self.build = tmp_path / "build"
         self.pending = tmp_path / "pending"
         self.results = {(FLOP, SETUP_NAME): outcome(True), (FLOP, PULSE_NAME): outcome(True, pulse=True)}
+        self.centres = {(FLOP, f"{SETUP_NAME} centre 0,0"): centre_outcome(True)}
         self.driven = None
         self.libraries = set()
         monkeypatch.setattr(check, "corner_setup", lambda corner_name: setup)
@@ -521,12 +542,13 @@ class Checking:
         monkeypatch.setattr(check, "drive", self.drive)
 
     def tasks(self, build, corner, cell, *rest):
-        self.libraries.add(rest[-1])
-        return {key: f"task for {key[1]}" for key in self.results if key[0] == cell}
+        self.libraries.add(rest[-2])
+        return ({key: f"task for {key[1]}" for key in self.results if key[0] == cell},
+                {key: f"task for {key[1]}" for key in self.centres if key[0] == cell})
 
     def drive(self, tasks, workers):
         self.driven = sorted(tasks)
-        return {key: self.results[key] for key in tasks}
+        return {key: (self.results if key[0] == "grid" else self.centres)[key[1:]] for key in tasks}
 
     def run(self, listed=(), write=True, library=None):
         if write:
@@ -546,12 +568,16 @@ def test_every_table_passing_exits_zero_and_writes_the_report(checking, capsys):
     assert status == 0 and err == ""
     assert ("2 of 2 constraint tables meet their definition at the table value"
             " (1 worst from results, 1 every vector inside)") in out
-    assert checking.driven == sorted(checking.results)
+    assert checking.driven == sorted([("grid",) + key for key in checking.results]
+                                     + [("centre",) + key for key in checking.centres])
+    assert "1 of 1 cell centres of the constraint tables are within the bound between points" in out
     assert checking.libraries == {checking.build / "lib" / "tt" / "glean_sg13g2_tt.lib"}
 
     record = json.loads((checking.build / "checks" / "tt" / "constraints.json").read_text())
-    assert record == {f"{FLOP} {name}": result for (_, name), result in checking.results.items()}
+    assert record == {f"{FLOP} {name}": result for (_, name), result in {**checking.results, **checking.centres}.items()}
     report = (checking.build / "reports" / "constraints_tt.md").read_text()
+    assert (f"| {FLOP} | D | CLK | setup_rising | rise | 35.0, 45.0 | 50.0 | 48.0, 52.0 | 0 of 2 | 1 |  |  | pass |"
+            in report)
     assert "Generated by `glean check constraints` at the tt corner" in report
     assert f"from the tables of `{checking.build / 'lib' / 'tt' / 'glean_sg13g2_tt.lib'}`" in report
     assert (f"| {FLOP} | D | CLK | setup_rising | rise | 50.0, 120.0 | 60.0 | 2 of 2 | worst from results | 1 of 1"
@@ -610,6 +636,14 @@ def test_a_listed_row_that_no_table_checks_exits_one(checking, capsys):
     _, err = capsys.readouterr()
     assert status == 1
     assert f"check constraints: {checking.pending} lists {stale}, which no table checks" in err
+
+
+def test_a_centre_past_the_bound_fails_whatever_the_pending_list_says(checking, capsys):
+    checking.centres[(FLOP, f"{SETUP_NAME} centre 0,0")] = centre_outcome(False)
+    status = checking.run([SETUP_NAME])
+    _, err = capsys.readouterr()
+    assert status == 1
+    assert "between grid points" in err and "+1.20 times the bound" in err
 
 
 def test_a_listed_row_of_a_cell_outside_the_run_is_left_alone(checking, capsys):

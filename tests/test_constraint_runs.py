@@ -1,6 +1,11 @@
+import json
+from dataclasses import replace
+from pathlib import Path
+
 import pytest
 
 from glean import kit
+from glean.checks.constraints import centre_task
 from glean.context import thresholds_of
 from glean.constrain import Context, drive, probe_at, references, run_searches, tables_of, verdict
 from glean.liberty.header import cell_indices, read_header
@@ -195,3 +200,42 @@ def test_flip_flop_removal_fails_when_reset_is_released_before_the_clock(workers
     assert captured["Q"].end > 0.9 * vdd
     assert long
     assert held["Q"].end < 0.1 * vdd
+
+
+# centres between grid points, on tables of the library before points were added
+
+CENTRE_TABLES = {
+    tuple(table[key] for key in ("cell", "pin", "related_pin", "timing_type", "edge")): table
+    for table in json.loads((Path(__file__).resolve().parent / "cases" / "centre_tables_240df01.json").read_text())["tables"]
+}
+NS = 1e-9
+
+
+def centre_result(workers, table_of, key):
+    context, table = table_of(*key)
+    stored = CENTRE_TABLES[key]
+    values = [[value * NS for value in row] for row in stored["values"]]
+    own = replace(table, index_1=[value * NS for value in stored["index_1"]],
+                  index_2=[None] if stored["index_2"] is None else [value * NS for value in stored["index_2"]])
+    return drive({"centre": centre_task(context, own, values, tuple(stored["centre"]))}, workers)["centre"]
+
+
+@pytest.mark.parametrize("key, sign", [
+    (("sg13g2_dlhq_1", "GATE", "GATE", "min_pulse_width", "rise"), 1),
+    (("sg13g2_sdfbbp_1", "SET_B", "CLK", "recovery_rising", "rise"), -1),
+])
+def test_a_centre_where_the_table_bends_misses_the_bound(workers, table_of, key, sign):
+    result = centre_result(workers, table_of, key)
+    assert not result["passed"]
+    assert sign * result["error"] > 1
+
+
+@pytest.mark.xfail(reason="project:test:centre-cases: Glean's own runs find these centres within the bound",
+                   strict=True)
+@pytest.mark.parametrize("key", [
+    ("sg13g2_lgcp_1", "GATE", "CLK", "hold_rising", "fall"),
+    ("sg13g2_dlhq_1", "D", "GATE", "hold_falling", "fall"),
+    ("sg13g2_dlhq_1", "D", "GATE", "setup_falling", "fall"),
+])
+def test_a_centre_found_past_the_bound_by_another_run_misses(workers, table_of, key):
+    assert not centre_result(workers, table_of, key)["passed"]

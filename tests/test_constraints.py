@@ -6,7 +6,7 @@ import pytest
 
 from glean import constrain, kit
 from glean.constrain import (
-    LONE_SHARE, SEED_WIDTHS, Table, constraint_groups, predicted, read_constraints, tournament, table_task,
+    LONE_SHARE, SEED_WIDTHS, Table, constraint_groups, group_task, predicted, read_constraints, tournament,
 )
 from glean.measure.constraints import (
     LEAD_SECONDS, PUSH_OUT, RESOLUTION, WIDENINGS, Probe, Search, SearchError, Trace, constraint_deck, judge, judge_probe,
@@ -507,7 +507,7 @@ def boundaries(monkeypatch):
     found = {}
 
     def verdict(context, table, vector, point, deck, values):
-        return deck.offset >= found[vector](point), None
+        return deck.offset >= found[vector](table.key(point)), None
 
     monkeypatch.setattr(constrain, "references", no_references)
     monkeypatch.setattr(constrain, "verdict", verdict)
@@ -546,40 +546,57 @@ def test_equal_boundaries_pick_the_leader(boundaries):
     assert result["worst"] == 0 and list(result["values"]) == [0]
 
 
+def position(slew):
+    """Where a transition lies along SLEWS, straight between its points, so that a table of it is exact."""
+    for number in range(len(SLEWS) - 1):
+        if slew <= SLEWS[number + 1]:
+            return number + (slew - SLEWS[number]) / (SLEWS[number + 1] - SLEWS[number])
+    return len(SLEWS) - 1
+
+
+def entry(record, name, first, second):
+    return record[name][record["index_1"].index(first)][record["index_2"].index(second)]
+
+
 def test_a_table_takes_the_larger_of_two_vectors_at_every_point(boundaries):
     # vector 0 is the worse at the smallest transitions and vector 1 at the largest
-    boundaries[0] = lambda point: (60 - 10 * (point[0] + point[1])) * PS
-    boundaries[1] = lambda point: (40 + 15 * (point[0] + point[1])) * PS
-    result = finish(table_task(Planned(), d_table()))
+    boundaries[0] = lambda slews: (60 - 10 * (position(slews[0]) + position(slews[1]))) * PS
+    boundaries[1] = lambda slews: (40 + 15 * (position(slews[0]) + position(slews[1]))) * PS
+    record = finish(group_task(Planned(), [d_table()]))[0]
 
-    assert result["worst"][0][0] == 0
-    assert result["worst"][2][2] == 1
-    for i, row in enumerate(result["values"]):
-        for j, value in enumerate(row):
-            larger = max(boundaries[0]((i, j)), boundaries[1]((i, j)))
-            assert larger <= value <= larger + RESOLUTION
-            assert result["worst"][i][j] == (0 if boundaries[0]((i, j)) > boundaries[1]((i, j)) else 1)
+    assert entry(record, "worst", SLEWS[0], SLEWS[0]) == 0
+    assert entry(record, "worst", SLEWS[2], SLEWS[2]) == 1
+    for i, first in enumerate(record["index_1"]):
+        for j, second in enumerate(record["index_2"]):
+            larger = max(boundaries[0]((first, second)), boundaries[1]((first, second)))
+            assert larger <= record["values"][i][j] <= larger + RESOLUTION
+            assert record["worst"][i][j] == (0 if boundaries[0]((first, second)) > boundaries[1]((first, second)) else 1)
 
 
 def test_a_vector_worst_only_inside_the_table_sets_those_entries(boundaries):
     # vector 1 is the worse at the centre alone, which screening at the two ends cannot see
-    boundaries[0] = lambda point: 50 * PS
-    boundaries[1] = lambda point: (70 if point == (1, 1) else 30) * PS
-    result = finish(table_task(Planned(), d_table()))
-    assert result["worst"][1][1] == 1
-    assert 70 * PS <= result["values"][1][1] <= 70 * PS + RESOLUTION
-    assert all(result["worst"][i][j] == 0 for i in range(3) for j in range(3) if (i, j) != (1, 1))
+    boundaries[0] = lambda slews: 50 * PS
+    boundaries[1] = lambda slews: (70 if slews == (SLEWS[1], SLEWS[1]) else 30) * PS
+    record = finish(group_task(Planned(), [d_table()]))[0]
+    assert entry(record, "worst", SLEWS[1], SLEWS[1]) == 1
+    assert 70 * PS <= entry(record, "values", SLEWS[1], SLEWS[1]) <= 70 * PS + RESOLUTION
+    assert all(entry(record, "worst", first, second) == 0 for first in SLEWS for second in SLEWS
+               if (first, second) != (SLEWS[1], SLEWS[1]))
 
 
 def test_a_table_records_each_leader_search_with_its_seed(boundaries):
-    # a plane is predicted exactly from a rectangle, so no seeded search widens
-    boundaries[0] = lambda point: (50 + 10 * point[0] + 5 * point[1]) * PS
-    boundaries[1] = lambda point: 0.0
-    result = finish(table_task(Planned(), d_table()))
-    assert result["seeds"][0][0] == result["seeds"][2][2] == "first"
-    assert {result["seeds"][i][j] for i in range(3) for j in range(3)} - {"first"} <= {"rectangle", "between", "line", "lone"}
-    assert all(result["leader_runs"][i][j] <= result["runs"][i][j] for i in range(3) for j in range(3))
-    assert all(result["widened"][i][j] == 0 for i in range(3) for j in range(3) if result["seeds"][i][j] == "rectangle")
+    # a plane is predicted exactly from a rectangle, so no seeded search widens, and its centres meet the table
+    boundaries[0] = lambda slews: (50 + 10 * position(slews[0]) + 5 * position(slews[1])) * PS
+    boundaries[1] = lambda slews: 0.0
+    record = finish(group_task(Planned(), [d_table()]))[0]
+    assert record["index_1"] == record["index_2"] == SLEWS
+    assert record["seeds"][0][0] == record["seeds"][2][2] == "first"
+    assert {record["seeds"][i][j] for i in range(3) for j in range(3)} - {"first"} <= {"rectangle", "between", "line", "lone"}
+    assert all(record["leader_runs"][i][j] <= record["runs"][i][j] for i in range(3) for j in range(3))
+    assert all(record["widened"][i][j] == 0 for i in range(3) for j in range(3) if record["seeds"][i][j] == "rectangle")
+    assert [centre["cell"] for centre in record["centres"]] == [[0, 0], [1, 1]]
+    assert all(abs(centre["error"]) <= 0.5 and centre["current"] for centre in record["centres"])
+    assert record["left_out"] is None
 
 
 # liberty groups and stored results

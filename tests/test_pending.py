@@ -81,11 +81,15 @@ def test_rows_that_waive_the_centre_check_fail(tmp_path, key):
 LIBRARY = "tests/cases/pending_left_out.lib"
 
 
-def write_results(tmp_path, left_out):
+def write_results(tmp_path, left_out, constraints=()):
     folder = tmp_path / "results"
     folder.mkdir()
     (folder / "runtime.json").write_text(json.dumps({"cells": ["flop"]}))
     (folder / "flop.json").write_text(json.dumps({"cell": "flop", "left_out": left_out}))
+    tables = [{"pin": pin, "related_pin": related, "timing_type": timing_type, "edge": edge,
+               "left_out": {"error": 1.5} if left else None}
+              for pin, related, timing_type, edge, left in constraints]
+    (folder / "flop.constraints.json").write_text(json.dumps({"cell": "flop", "tables": tables}))
     return folder
 
 
@@ -127,3 +131,39 @@ def test_a_garbled_library_or_missing_results_fail(tmp_path):
     assert pending_command(path, garbled) == 1
     assert pending_command(path, tmp_path / "missing.lib") == 1
     assert pending_command(path, LIBRARY, tmp_path / "no_results") == 1
+
+
+# constraint tables left out
+
+SETUP_FALL = ("D", "CLK", "setup_rising", "fall")
+SETUP_RISE = ("D", "CLK", "setup_rising", "rise")
+
+
+def test_a_left_out_constraint_table_absent_from_the_library_and_listed_passes(tmp_path):
+    path = write(tmp_path, "project:constraint:flop/D/CLK/setup_rising/fall  past the bound between points\n")
+    results = write_results(tmp_path, [], [SETUP_FALL + (True,), SETUP_RISE + (False,)])
+    assert pending_command(path, LIBRARY, results) == 0
+
+
+def test_a_listed_constraint_table_that_the_library_holds_fails(tmp_path, capsys):
+    path = write(tmp_path, "project:constraint:flop/D/CLK/setup_rising/rise  past the bound between points\n")
+    assert pending_command(path, LIBRARY) == 1
+    assert "flop/D/CLK/setup_rising/rise is in" in capsys.readouterr().out
+
+
+def test_a_left_out_constraint_table_that_the_list_lacks_fails(tmp_path, capsys):
+    path = write(tmp_path, "project:unbuilt:x  not built\n")
+    assert pending_command(path, LIBRARY, write_results(tmp_path, [], [SETUP_FALL + (True,)])) == 1
+    assert "flop/D/CLK/setup_rising/fall is left out" in capsys.readouterr().out
+
+
+def test_a_constraint_row_that_names_too_few_fields_fails(tmp_path):
+    path = write(tmp_path, "project:constraint:flop/D/CLK/fall  past the bound\n")
+    assert pending_command(path, LIBRARY) == 1
+
+
+def test_constraint_results_without_their_file_fail(tmp_path, capsys):
+    folder = write_results(tmp_path, [])
+    (folder / "flop.constraints.json").unlink()
+    assert pending_command(write(tmp_path, "project:unbuilt:x  not built\n"), LIBRARY, folder) == 1
+    assert "no readable characterisation results" in capsys.readouterr().out

@@ -44,16 +44,18 @@ def write_runtime(build, batches, cells=("one",), runs=((9, 7), (5, 3))):
         "wall_seconds": 9.0, "batches": batches,
     }))
     for cell in cells:
-        tables = [{"runs": [list(row) for row in runs]}, {"runs": [[4], [6]]}]
+        tables = [{"runs": [list(row) for row in runs], "added": 0, "centres": [{"runs": 7}, {"runs": 5}]},
+                  {"runs": [[4], [6], [3]], "added": 1, "centres": [{"runs": 9}]}]
         (path.parent / f"{cell}.constraints.json").write_text(json.dumps({"cell": cell, "tables": tables}))
 
 
 def test_constraint_runs_are_counted_an_entry(tmp_path):
     write_runtime(tmp_path, two_batches(), CELLS)
     rows = table_rows(runtime_report(tmp_path, "tt"), "## Constraint searches at tt")
-    # two tables of four and two entries, 34 runs in all, for each of the three cells
-    assert rows[0] == "| sg13g2_dlhq_1 | 2 | 6 | 34 | 5.7 |"
-    assert rows[-1] == "| total | 6 | 18 | 102 | 5.7 |"
+    # two tables of four and three entries, one of them added, 37 runs and three centres of 21 runs, for each
+    # of the three cells
+    assert rows[0] == "| sg13g2_dlhq_1 | 2 | 7 | 1 | 37 | 5.3 | 3 | 21 |"
+    assert rows[-1] == "| total | 6 | 21 | 3 | 111 | 5.3 | 9 | 63 |"
 
 
 @pytest.mark.parametrize("text", [None, "{}", "not json"])

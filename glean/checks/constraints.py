@@ -1,12 +1,16 @@
 import json
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from glean import kit
 from glean.checks.confirm import ConfirmError, subckt_ports
 from glean.checks.pending import PendingError, listed_items, settle
-from glean.constrain import Context, drive, probe_at, read_constraints, references, tables_of, verdict
+from glean.constrain import (
+    Context, accepted, at_centre, centre_cells, centre_error, centre_of, drive, interpolated, probe_at, read_constraints,
+    references, tables_of, tournament, verdict,
+)
 from glean.context import corner_setup, load_discovery
 from glean.files import write_text
 from glean.liberty.header import CONSTRAINT_TABLES, cell_indices, cell_tables, read_header
@@ -22,6 +26,9 @@ PULSE_POINT = (2, 0)
 # the run inside the table value is this much shorter
 INSIDE = 5e-12
 PENDING_KEY = "project:constraint-check"
+# a constraint table left out of the library, as CELL/PIN/RELATED_PIN/TIMING_TYPE/EDGE
+LEFT_OUT_KEY = "project:constraint"
+LEFT_OUT_FIELDS = ("CELL", "PIN", "RELATED_PIN", "TIMING_TYPE", "EDGE")
 # which vectors run inside the value
 WORST_RULE = "worst from results"
 EVERY_RULE = "every vector inside"
@@ -36,10 +43,21 @@ def printed(value, scale):
     return number(value / scale)
 
 
-def entry_at(cell, table, entry, point):
-    """The value and the worst vector of a result entry at a point, after checking both."""
-    i, j = point
+def position(index, value, scale):
+    """Where a kit transition lies in an index that may hold added points, compared as the library prints them."""
+    for number, own in enumerate(index):
+        if own is not None and printed(own, scale) == printed(value, scale):
+            return number
+    return None
+
+
+def entry_at(cell, table, entry, point, scale):
+    """The value and the worst vector of a result entry at a kit point, after checking both."""
     try:
+        i = position(entry["index_1"], table.index_1[point[0]], scale)
+        j = 0 if table.pulse else position(entry["index_2"], table.index_2[point[1]], scale)
+        if i is None or j is None:
+            raise KeyError(point)
         value = float(entry["values"][i][j])
         worst = entry["worst"][i][j]
     except (KeyError, IndexError, TypeError, ValueError):
@@ -92,6 +110,59 @@ def check_task(context, table, value, point, worst=None):
     }
 
 
+def centre_task(context, table, values, cell):
+    """A cell centre off the grid against the table's bilinear value: every vector must pass at the largest
+    needed value that meets the bound, and some vector must fail at the smallest. The vectors most pushed
+    out there are run first at the smallest, in batches of 1, 2, 4 and so on, until one fails. A centre
+    that misses is searched, so that its error is known."""
+    centre, point = at_centre(table, cell)
+    value = interpolated(table, values, cell)
+    low, high = accepted(value)
+    vectors = list(range(len(table.vectors)))
+    yield from references(context, centre, [(vector, point) for vector in vectors])
+
+    decks = [context.deck(probe_at(context, centre, vector, point, high),
+                          f"{table.label} v{vector} centre {cell} at {high * 1e12:.3f} ps") for vector in vectors]
+    measures = yield decks
+    outcomes = [verdict(context, centre, vector, point, deck, found) for vector, deck, found in zip(vectors, decks, measures)]
+    failing_high = [vector for vector, (passed, _) in zip(vectors, outcomes) if not passed]
+    order = sorted(vectors, key=lambda vector: (-(outcomes[vector][1] or 0.0), vector))
+
+    failing_low, tried, batch = None, 0, 1
+    while failing_low is None and tried < len(order):
+        batch_vectors = order[tried:tried + batch]
+        decks = [context.deck(probe_at(context, centre, vector, point, low),
+                              f"{table.label} v{vector} centre {cell} at {low * 1e12:.3f} ps") for vector in batch_vectors]
+        measures = yield decks
+        for vector, deck, found in zip(batch_vectors, decks, measures):
+            if failing_low is None and not verdict(context, centre, vector, point, deck, found)[0]:
+                failing_low = vector
+        tried += len(batch_vectors)
+        batch *= 2
+
+    needed = None
+    if failing_high or failing_low is None:
+        width = high - low
+        leader, bracket = (failing_high[0], (high, high + width)) if failing_high else (order[0], (low - width, low))
+        needed = (yield from tournament(context, centre, point, leader, bracket))["value"]
+    first, second = centre_of(table, cell)
+    return {
+        "cell": list(cell),
+        "constrained_slew": first,
+        "related_slew": second,
+        "value": value,
+        "low": low,
+        "high": high,
+        "vectors": len(vectors),
+        "failing_high": failing_high,
+        "failing_low": failing_low,
+        "tried_low": tried,
+        "needed": needed,
+        "error": None if needed is None else centre_error(value, needed),
+        "passed": needed is None,
+    }
+
+
 def library_tables(path, cell):
     """The library's time unit and a cell's constraint tables in it in seconds, by pin, related pin, timing
     type and constrained edge."""
@@ -132,13 +203,12 @@ def library_value(cell, table, found, point, scale):
     pairs = [(found["index_1"], table.index_1, i)]
     if not table.pulse:
         pairs.append((found["index_2"], table.index_2, j))
-    own = [index[position] if position < len(index) else None for index, _, position in pairs]
-    template = [index[position] for _, index, position in pairs]
-    if None in own or [printed(value, scale) for value in own] != [printed(value, scale) for value in template]:
-        shown = ", ".join("none" if value is None else f"{value * 1e12:g}" for value in own)
-        raise MeasurementError(f"{cell}: the library's {table.label} table has transitions {shown} ps at {point},"
-                               f" where the kit template has {', '.join(f'{value * 1e12:g}' for value in template)} ps")
-    return found["values"][i][j]
+    places = [position(own, index[number], scale) for own, index, number in pairs]
+    if None in places:
+        template = [index[number] for _, index, number in pairs]
+        raise MeasurementError(f"{cell}: the library's {table.label} table lacks the kit template's transitions"
+                               f" {', '.join(f'{value * 1e12:g}' for value in template)} ps")
+    return found["values"][places[0]][places[1] if len(places) > 1 else 0]
 
 
 def fresh_results(build, corner_name, cell):
@@ -149,7 +219,10 @@ def fresh_results(build, corner_name, cell):
     return read_constraints(build, corner_name, cell)
 
 
-def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_unit, kit_lib, netlist, library):
+def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_unit, kit_lib, netlist, library,
+                     left_out=frozenset()):
+    """The grid-point check and the centre checks of every constraint table of a cell that the library holds,
+    as two maps of tasks by item name."""
     discovery, _ = load_discovery(build, cell)
     ports = subckt_ports(netlist.read_text(), cell)
     if [port.lower() for port in ports] != [port.lower() for port in discovery["ports"]]:
@@ -171,9 +244,13 @@ def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_un
     if unlisted:
         raise MeasurementError(f"{cell}: the library {library} holds constraint tables {unlisted} that the discovery"
                                f" does not list")
-    missing = sorted(set(tables) - set(built))
+    missing = sorted(key for key in set(tables) - set(built) if item_name(cell, key) not in left_out)
     if missing:
         raise MeasurementError(f"{cell}: the library {library} lacks the constraint tables {missing}")
+    present = sorted(item_name(cell, key) for key in built if item_name(cell, key) in left_out)
+    if present:
+        raise MeasurementError(f"{cell}: the library {library} holds {', '.join(present)}, which the pending list"
+                               f" names as left out")
 
     # fresh results
     record = fresh_results(build, corner.name, cell)
@@ -185,20 +262,25 @@ def check_cell_tasks(build, corner, cell, thresholds, time_scale, capacitance_un
                 raise MeasurementError(f"{cell}: the results hold a table {key} that the discovery does not list")
             entries[key] = entry
 
-    tasks = {}
-    for key in sorted(tables):
+    tasks, centres = {}, {}
+    for key in sorted(built):
         table = tables[key]
         point = PULSE_POINT if table.pulse else CHECK_POINT
         value = library_value(cell, table, built[key], point, library_time)
         worst = None
         if key in entries:
-            recorded, recorded_worst = entry_at(cell, table, entries[key], point)
+            recorded, recorded_worst = entry_at(cell, table, entries[key], point, library_time)
             if printed(recorded, library_time) == printed(value, library_time):
                 worst = recorded_worst
         tasks[(cell, item_name(cell, key))] = (table, value, point, worst)
+
+        own = replace(table, index_1=built[key]["index_1"], index_2=built[key]["index_2"] or [None])
+        for cell_number in centre_cells(own):
+            name = f"{item_name(cell, key)} centre {cell_number[0]},{cell_number[1]}"
+            centres[(cell, name)] = centre_task(context, own, built[key]["values"], cell_number)
     if any(worst is not None for *_, worst in tasks.values()) and abs(load - record["load"]) > 1e-18:
         raise MeasurementError(f"{cell}: the constraint results were measured with another load")
-    return {name: check_task(context, *task) for name, task in tasks.items()}
+    return {name: check_task(context, *task) for name, task in tasks.items()}, centres
 
 
 def pending_items(path):
@@ -238,6 +320,47 @@ def report_text(results, command, corner, library):
     return "\n".join(lines)
 
 
+def centre_report(centres):
+    lines = [
+        "",
+        "## Between grid points",
+        "",
+        "Each constraint table is run at the centre of its first and of its last cell (the first and the last"
+        " interval of each axis, of its own index with any added points), against the table's bilinear value. The"
+        " needed value there must lie within 5% or 2 ps, the larger, of it. So every side vector must pass at the"
+        " largest needed value that meets the bound (high), and some vector must fail at the smallest (low). A"
+        " centre that misses is searched to 1 ps, and its error is given in units of the bound, positive where"
+        " the table asks for less than the cell needs.",
+        "",
+        "| cell | pin | related pin | timing_type | edge | constrained, related transition (ps) | table (ps)"
+        " | low, high (ps) | failing at high | vectors run at low | needed (ps) | error in bounds | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for (cell, name), result in sorted(centres.items()):
+        _, pin, related, timing_type, rest = name.split("/")
+        edge = rest.split()[0]
+        slews = f"{result['constrained_slew'] * 1e12:.1f}"
+        if result["related_slew"] is not None:
+            slews += f", {result['related_slew'] * 1e12:.1f}"
+        needed = "" if result["needed"] is None else f"{result['needed'] * 1e12:.1f}"
+        error = "" if result["error"] is None else f"{result['error']:+.2f}"
+        lines.append(
+            f"| {cell} | {pin} | {related} | {timing_type} | {edge} | {slews} | {result['value'] * 1e12:.1f}"
+            f" | {result['low'] * 1e12:.1f}, {result['high'] * 1e12:.1f} | {len(result['failing_high'])} of"
+            f" {result['vectors']} | {result['tried_low']} | {needed} | {error} | {'pass' if result['passed'] else 'miss'} |"
+        )
+    lines.append("")
+    return "\n".join(lines)
+
+
+def centre_text(name, result):
+    error = "" if result["error"] is None else f", {result['error']:+.2f} times the bound"
+    needed = "" if result["needed"] is None else f" against {result['needed'] * 1e12:.1f} ps needed"
+    return (f"{name} at {result['constrained_slew'] * 1e12:.1f}"
+            + ("" if result["related_slew"] is None else f", {result['related_slew'] * 1e12:.1f}")
+            + f" ps: the table gives {result['value'] * 1e12:.1f} ps{needed}{error}")
+
+
 def check_constraints(cells, corner_name, jobs, build, pending, command, library=None):
     build = Path(build)
     library = Path(library) if library else build / "lib" / corner_name / f"glean_sg13g2_{corner_name}.lib"
@@ -246,16 +369,21 @@ def check_constraints(cells, corner_name, jobs, build, pending, command, library
     tasks = {}
     try:
         listed = pending_items(pending)
+        left_out = listed_items(pending, LEFT_OUT_KEY, LEFT_OUT_FIELDS)
         for cell in cells:
-            tasks.update(check_cell_tasks(
+            grid, centres = check_cell_tasks(
                 build, corner, cell, thresholds, header.units["time"], header.units["capacitance"], kit_lib, netlist,
-                library,
-            ))
+                library, left_out,
+            )
+            tasks.update({("grid",) + name: task for name, task in grid.items()})
+            tasks.update({("centre",) + name: task for name, task in centres.items()})
         with Workers(jobs, build) as workers:
-            results = drive(tasks, workers)
+            found = drive(tasks, workers)
     except (MeasurementError, SimulationError, PendingError, ConfirmError, RecognitionError) as error:
         print(f"check constraints: {error}", file=sys.stderr)
         return 1
+    results = {name[1:]: result for name, result in found.items() if name[0] == "grid"}
+    centres = {name[1:]: result for name, result in found.items() if name[0] == "centre"}
 
     outcomes = [
         (name, result["passed"], "" if result["passed"]
@@ -264,13 +392,21 @@ def check_constraints(cells, corner_name, jobs, build, pending, command, library
     ]
     status = settle("check constraints", outcomes, listed, pending, cells)
 
+    # the centres are an accuracy gate, so no pending row waives a miss
+    for (_, name), result in sorted(centres.items()):
+        if not result["passed"]:
+            print(f"check constraints: between grid points, {centre_text(name, result)}", file=sys.stderr)
+            status = 1
+
     out = build / "checks" / corner_name / "constraints.json"
-    write_text(out, json.dumps({f"{cell} {name}": result for (cell, name), result in sorted(results.items())},
+    write_text(out, json.dumps({f"{cell} {name}": result for (cell, name), result in sorted({**results, **centres}.items())},
                                indent=1, sort_keys=True) + "\n")
     report = build / "reports" / f"constraints_{corner_name}.md"
-    write_text(report, report_text(results, command, corner, library))
+    write_text(report, report_text(results, command, corner, library) + centre_report(centres))
     passed = sum(result["passed"] for result in results.values())
     every = sum(result["rule"] == EVERY_RULE for result in results.values())
     print(f"{passed} of {len(results)} constraint tables meet their definition at the table value"
           f" ({len(results) - every} {WORST_RULE}, {every} {EVERY_RULE}); wrote {report}")
+    within = sum(result["passed"] for result in centres.values())
+    print(f"{within} of {len(centres)} cell centres of the constraint tables are within the bound between points")
     return status

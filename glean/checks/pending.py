@@ -11,6 +11,10 @@ GATE_KEYS = (
 LEFT_OUT = "project:timing"
 LEFT_OUT_FIELDS = ("cell", "related_pin", "pin", "when", "edge")
 DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
+# a constraint table left out of the library, as CELL/PIN/RELATED_PIN/TIMING_TYPE/EDGE
+LEFT_OUT_CONSTRAINT = "project:constraint"
+CONSTRAINT_FIELDS = ("cell", "pin", "related_pin", "timing_type", "edge")
+CONSTRAINT_TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 # an item may name a when, as in project:power-check:CELL/Q/GATE/!D&GATE/rise or
 # project:power-check:CELL/GATE/-/(D*Q)+(!D*!Q)/fall
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./!&()+-]+){1,2}$")
@@ -84,7 +88,8 @@ def left_out_item(cell, miss):
 
 
 def library_groups(path):
-    """(cell, related pin, pin, when, edge) of every delay table of a library."""
+    """(cell, related pin, pin, when, edge) of every delay table of a library, and (cell, pin, related pin,
+    timing type, edge) of every constraint table."""
     from glean.liberty.parse import LibertyError, parse_file
 
     try:
@@ -92,6 +97,7 @@ def library_groups(path):
     except (OSError, UnicodeDecodeError, LibertyError) as error:
         raise PendingError(f"{path}: cannot be read as Liberty ({str(error).splitlines()[0] if str(error) else 'empty'})") from None
     found = set()
+    constraints = set()
     cells = set()
     for cell in library.subgroups("cell"):
         cells.add(cell.name)
@@ -100,30 +106,46 @@ def library_groups(path):
                 for edge, table in DELAY_TABLES.items():
                     if timing.subgroups(table):
                         found.add((cell.name, timing.value("related_pin", ""), pin.name, timing.value("when", ""), edge))
-    return cells, found
+                for edge, table in CONSTRAINT_TABLES.items():
+                    if timing.subgroups(table):
+                        constraints.add((cell.name, pin.name, timing.value("related_pin", ""),
+                                         timing.value("timing_type", ""), edge))
+    return cells, found, constraints
+
+
+def listed_left_out(rows, path, prefix, fields):
+    listed = set()
+    for key, _ in rows:
+        if key.startswith(prefix + ":"):
+            item = key[len(prefix) + 1:]
+            if len(item.split("/")) != len(fields) or not all(item.split("/")):
+                raise PendingError(f"{path}: {key} does not name {'/'.join(fields)}")
+            listed.add(item)
+    return listed
 
 
 def left_out_status(rows, path, library=None, results=None):
     """Exit status of the left-out rows against the library that must lack them and the results that name them."""
     import json
 
-    listed = set()
-    for key, _ in rows:
-        if key.startswith(LEFT_OUT + ":"):
-            item = key[len(LEFT_OUT) + 1:]
-            if len(item.split("/")) != len(LEFT_OUT_FIELDS) or not all(item.split("/")):
-                raise PendingError(f"{path}: {key} does not name {'/'.join(LEFT_OUT_FIELDS)}")
-            listed.add(item)
+    listed = listed_left_out(rows, path, LEFT_OUT, LEFT_OUT_FIELDS)
+    constraint_listed = listed_left_out(rows, path, LEFT_OUT_CONSTRAINT, CONSTRAINT_FIELDS)
     status = 0
     if library is not None:
-        cells, groups = library_groups(library)
-        for item in sorted(listed):
+        cells, groups, constraints = library_groups(library)
+
+        def delay_key(item):
             cell, related, pin, when, edge = item.split("/")
-            if cell not in cells:
-                print(f"pending: {LEFT_OUT}:{item} names a cell that {library} lacks")
+            return cell, related, pin, "" if when == "-" else when, edge
+
+        named = [(LEFT_OUT, item, delay_key(item), groups) for item in sorted(listed)]
+        named += [(LEFT_OUT_CONSTRAINT, item, tuple(item.split("/")), constraints) for item in sorted(constraint_listed)]
+        for prefix, item, key, present in named:
+            if key[0] not in cells:
+                print(f"pending: {prefix}:{item} names a cell that {library} lacks")
                 status = 1
-            elif (cell, related, pin, "" if when == "-" else when, edge) in groups:
-                print(f"pending: {LEFT_OUT}:{item} is in {library}, so its row must leave the list")
+            elif key in present:
+                print(f"pending: {prefix}:{item} is in {library}, so its row must leave the list")
                 status = 1
     if results is not None:
         folder = Path(results)
@@ -131,11 +153,16 @@ def left_out_status(rows, path, library=None, results=None):
             cells = json.loads((folder / "runtime.json").read_text())["cells"]
             records = {cell: json.loads((folder / f"{cell}.json").read_text()) for cell in cells}
             left = {left_out_item(cell, miss) for cell, record in records.items() for miss in record["left_out"]}
+            tables = [(cell, table) for cell in cells
+                      for table in json.loads((folder / f"{cell}.constraints.json").read_text())["tables"]]
+            left_constraints = {"/".join((cell, table["pin"], table["related_pin"], table["timing_type"], table["edge"]))
+                                for cell, table in tables if table["left_out"]}
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise PendingError(f"{folder}: no readable characterisation results ({error})") from None
-        for item in sorted(left - listed):
-            print(f"pending: {item} is left out of the library but {path} has no {LEFT_OUT} row for it")
-            status = 1
+        for prefix, missing in ((LEFT_OUT, left - listed), (LEFT_OUT_CONSTRAINT, left_constraints - constraint_listed)):
+            for item in sorted(missing):
+                print(f"pending: {item} is left out of the library but {path} has no {prefix} row for it")
+                status = 1
     return status
 
 

@@ -1,5 +1,15 @@
 library (pending_left_out) {
   cell (flop) {
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.05");
+        }
+      }
+    }
     pin (Q) {
       direction : output;
       timing () {
