@@ -248,9 +248,9 @@ The energy of an output event comes from the same delay decks as its delay and t
 
 A falling output discharges its load into VSS and draws nothing from VDD for it, so only a rising output's load is taken off. The energy that the input source spends on the pin capacitance never passes through VDD and is in neither figure. The tables are on the kit's 7 by 7 power template, with the cell's own load index, in pJ (the header's voltage unit times its capacitance unit), and the inserted midpoints of the delay tables are not used.
 
-Every side state of an output pin and related pin is screened for energy at the smallest and the largest grid point, the first two points of the same screening decks as for delay. States whose energies agree within 5% or 1 fJ, the larger, at both points share one measured table, which belongs to the first of them, taking the states that timing characterises anyway first. Where the states of an output edge do not all agree, an ``internal_power`` group with ``when`` is written for every state, and the group without ``when`` carries the mean over the states. Otherwise the group without ``when`` is the only one. The ``when`` of a state is the arc's condition, or the levels of its side pins where the arc has none. A representative that timing does not characterise is run on the kit's grid only.
+Every side state of an output pin and related pin is screened for energy at the smallest and the largest grid point, the first two points of the same screening decks as for delay. States whose energies agree within 5% or 1 fJ, the larger, at both points share one measured table, which belongs to the first of them, taking the states that timing characterises anyway first. Where the states of an output edge do not all agree, an ``internal_power`` group with ``when`` is written for every state, and the group without ``when`` carries the mean over the states. Otherwise the group without ``when`` is the only one. The ``when`` of a state is the arc's condition, or the levels of its side pins where the arc has none. Where another clear or preset is active in some side state of the output pin and related pin, the ``when`` of every state in normal mode also names normal mode, as the timing groups do, so that no group holds a state of another group. SET_B to Q of sg13g2_sdfbbp_1 thus has ``!CLK&D&!SCD&!SCE&RESET_B`` beside ``!CLK&D&!RESET_B&!SCD&!SCE``. A representative that timing does not characterise is run on the kit's grid only.
 
-``glean check power`` interpolates every ``internal_power`` table of the built library at two points off the grid in both axes, one inside an interior grid cell and one in the last interval, and compares each with direct runs of the same event on decks that include the kit's SPICE file as shipped. The bound is 5% or 1 fJ, the larger. The check reads nothing from the characterisation results, so it judges cells taken from the committed library as well as fresh ones. The states behind a table come from the discovery file. A table with ``when`` holds the one side state of its edge whose ``when`` is the same, and the table without ``when`` holds every side state of its edge. Each table must match at least one state, a ``when`` must match exactly one, and every pin, related pin and edge that moves an output must have a table without ``when``. The leakage taken off over each event window comes from the cell's own ``leakage_power`` groups in the library, so a cell without them fails. The table value times the number of outputs that switch in the direct runs is compared with the whole event's energy, averaged over the table's states, and every state of a table must switch the same number of outputs at both points. Where a table holds a single state, or the pin has no group with ``when``, every state is also compared alone, so every state that was merged into another is run directly. A table that misses stands in ``signoff/pending`` as ``project:power-check:CELL/PIN/RELATED/WHEN/EDGE`` with its error, and the check fails on a miss that is not listed and on a listed row that passes.
+``glean check power`` interpolates every ``internal_power`` table of the built library at two points off the grid in both axes, one inside an interior grid cell and one in the last interval, and compares each with direct runs of the same event on decks that include the kit's SPICE file as shipped. The bound is 5% or 1 fJ, the larger. The check reads nothing from the characterisation results, so it judges cells taken from the committed library as well as fresh ones. The states behind a table come from the discovery file. The ``when`` of every table is evaluated as a condition on the side levels of every reachable state in which the related pin's edge moves the output that way (the side vectors of the arcs), and the table holds each state in which it is true. A table with ``when`` must hold at least one state, a ``when`` that names a pin that is no side pin fails, and every pin, related pin and edge that moves an output must have a table without ``when``. As in Liberty, the table without ``when`` is the default for the states that no table with ``when`` of its edge holds. The leakage taken off over each event window comes from the cell's own ``leakage_power`` groups in the library, so a cell without them fails. The table value times the number of outputs that switch in the direct runs is compared with the whole event's energy, averaged over the table's states, and every state of a table must switch the same number of outputs at both points. A table with ``when`` is also compared with each state that it holds alone. The table without ``when`` is compared with the mean of every state of its edge, and alone with each state that it holds as the default, so every state that was merged into another is run directly. Where two tables with ``when`` hold one state, they are compared with each other at every index point of both and at both check points, and both miss where they differ by more than the bound anywhere. Each state is run once for all the tables that hold it, so these comparisons add no run. A table that misses stands in ``signoff/pending`` as ``project:power-check:CELL/PIN/RELATED/WHEN/EDGE`` with its error, and the check fails on a miss that is not listed and on a listed row that passes.
 
 Hidden power
 ~~~~~~~~~~~~

@@ -12,12 +12,14 @@ from glean.measure.grid import (
     centres, checked_cells, crossing_cells, crossings, deviations, first_cells, misses, refine, slowest_vectors,
     split_axis, tables,
 )
-from glean.measure.sides import arc_groups, screening_points, separating_pin, slowest, split_pin
+from glean.measure.sides import (
+    arc_groups, inactive, joined, overriding, screening_points, separating_pin, slowest, split_pin,
+)
 from glean.measure.static import (
     capacitance_deck, capacitance_figures, capacitance_values, leakage_deck, read_leakage,
 )
 from glean.measure.hidden import hidden_deck, read_hidden
-from glean.measure.power import groups as power_groups, held_when, hidden_classes, mean_table, pin_plan, state_when
+from glean.measure.power import groups as power_groups, held_when, hidden_classes, mean_table, pin_plan, state_whens
 from glean.measure.timing import MeasurementError, Point, delay_deck, read_delays
 from glean.spice.runner import Deck, run_decks
 
@@ -174,14 +176,17 @@ def power_plans(job, screened_energy, timing_keys):
     by_pin = {}
     for (index, edge), vectors in job.vectors.items():
         arc = job.discovery["arcs"][index]
-        states = by_pin.setdefault((arc["pin"], arc["related_pin"]), {"states": {}, "screened": {}})
-        keyed = states["states"].setdefault(edge, {})
-        for number, vector in enumerate(vectors):
-            keyed[(index, edge, number)] = state_when(vector)
+        states = by_pin.setdefault((arc["pin"], arc["related_pin"]), {"states": {}, "screened": {}, "sides": []})
+        states["states"].setdefault(edge, {})
+        states["sides"] += [((index, edge, number), arc, vector) for number, vector in enumerate(vectors)]
         if (index, edge) in screened_energy:
             states["screened"].setdefault(edge, {}).update(
                 {(index, edge, number): values for number, values in screened_energy[(index, edge)].items()}
             )
+    for entry in by_pin.values():
+        whens = state_whens(job.discovery, [(arc, vector) for _, arc, vector in entry["sides"]])
+        for (key, _, _), when in zip(entry["sides"], whens):
+            entry["states"][key[1]][key] = when
     plans = {}
     for key, entry in sorted(by_pin.items()):
         split, classes = pin_plan(entry["states"], entry["screened"], timing_keys)
@@ -190,29 +195,6 @@ def power_plans(job, screened_energy, timing_keys):
             "groups": power_groups(entry["states"], classes, split),
         }
     return plans
-
-
-def overriding(discovery, arc, vector):
-    """The conditions of the other clear and preset pins that a side vector holds active, joined by &."""
-    from glean.checks.arcs import ArcsError, evaluate
-
-    active = []
-    for pin, entry in sorted(discovery["pins"].items()):
-        role = entry.get("role")
-        if role not in ("clear", "preset") or pin == arc["related_pin"]:
-            continue
-        expression = discovery["group"].get(role)
-        if not expression:
-            raise MeasurementError(f"{discovery['cell']}: pin {pin} has role {role} but the group has no {role}")
-        try:
-            level = evaluate(expression, vector["side"])
-        except ArcsError as error:
-            raise MeasurementError(f"{discovery['cell']}: {error}") from None
-        if level is None:
-            raise MeasurementError(f"{discovery['cell']}: a side vector of {arc['related_pin']} lacks a pin of {expression}")
-        if level:
-            active.append(expression)
-    return "&".join(active)
 
 
 def sdf_condition(when):
@@ -245,25 +227,6 @@ def timing_group(when, candidates, chosen, normal=""):
     """
     return {"when": when, "sdf_cond": sdf_condition(when) if when else "", "candidates": candidates,
             "chosen": chosen, "split": None, "normal": normal}
-
-
-def joined(*conditions):
-    return "&".join(condition for condition in conditions if condition)
-
-
-def inactive(expressions):
-    """The condition that no clear or preset of the given active conditions (products of literals) is active."""
-    literals = []
-    for expression in expressions:
-        for literal in expression.split("&"):
-            literal = literal.strip()
-            name = literal.lstrip("!")
-            if not name.isidentifier() or literal.count("!") > 1:
-                raise MeasurementError(f"cannot negate the clear or preset condition {expression!r}")
-            negated = name if literal.startswith("!") else f"!{name}"
-            if negated not in literals:
-                literals.append(negated)
-    return "&".join(literals)
 
 
 def arc_plan(job, screened):

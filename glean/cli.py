@@ -379,7 +379,8 @@ def main(argv=None):
                              help="the library to check (default: build/lib/CORNER/glean_sg13g2_CORNER.lib)")
     constraints.add_argument("cells", nargs="*", help=CELLS_HELP)
     constraints.set_defaults(run=command_check)
-    power = checks.add_parser("power", help="each internal_power table at two points off the grid against direct runs")
+    power = checks.add_parser("power", help="each internal_power table at two points off the grid against direct runs"
+                              " of every state its when holds, and tables whose whens hold one state against each other")
     add_corner(power)
     add_jobs(power)
     power.add_argument("--pending", type=Path, default=Path("signoff/pending"),

@@ -1,9 +1,14 @@
+from types import SimpleNamespace
+
 import pytest
 
+from glean.characterize import power_plans
+from glean.checks.arcs import evaluate
 from glean.measure.energy import (
     Window, bound, close_time, differ, end_state_leakage, internal_energy, read_window, shares, switching_outputs,
 )
-from glean.measure.power import energy_classes, groups, mean_table, pin_plan
+from glean.measure.power import energy_classes, groups, mean_table, pin_plan, state_when, state_whens
+from glean.measure.sides import arc_groups
 from glean.measure.timing import MeasurementError
 
 VDD = 1.2
@@ -257,6 +262,79 @@ def test_split_groups_with_garbled_whens_fail():
         groups({"rise": {"r0": "D", "r1": ""}}, classes, True)
     with pytest.raises(MeasurementError):
         groups({"rise": {"r0": "D", "r1": "D"}}, classes, True)
+
+
+# the when of a side state
+
+BOTH = {
+    "cell": "both", "group": {"clear": "!R", "preset": "!S"},
+    "pins": {"R": {"role": "clear"}, "S": {"role": "preset"}, "A": {"role": "data"}},
+}
+PRESET = {"related_pin": "S", "pin": "Q"}
+
+
+def preset_state(reset, data, edge="rise"):
+    # recognition drops R from the condition where it only says that the clear is inactive
+    condition = ("A" if data else "!A") + ("" if reset else "&!R")
+    return {"output_edge": edge, "condition": condition, "side": {"A": data, "R": reset}}
+
+
+def test_a_state_when_adds_the_literals_of_normal_mode_it_lacks():
+    assert state_when(preset_state(1, 1)) == "A"
+    assert state_when(preset_state(1, 1), "R") == "A&R"
+    assert state_when({"condition": "A&R"}, "R") == "A&R"
+    assert state_when({"condition": "", "side": {"R": 1, "A": 0}}, "R") == "!A&R"
+    assert state_when({"condition": "A"}, "R&S") == "A&R&S"
+
+
+@pytest.mark.parametrize("vector, normal", [
+    ({"condition": "A&!R"}, "R"), ({"condition": ""}, ""), ({"side": {}}, "R"),
+], ids=["opposite literal", "no condition or side", "empty side"])
+def test_a_state_when_that_cannot_be_written_fails(vector, normal):
+    with pytest.raises(MeasurementError):
+        state_when(vector, normal)
+
+
+def test_normal_mode_is_named_where_another_control_is_active_in_some_state():
+    states = [preset_state(1, 0), preset_state(1, 1), preset_state(0, 0), preset_state(0, 1)]
+    assert state_whens(BOTH, [(PRESET, vector) for vector in states]) == ["!A&R", "A&R", "!A&!R", "A&!R"]
+    assert state_whens(BOTH, [(PRESET, vector) for vector in states[:2]]) == ["!A", "A"]
+
+
+def test_every_written_when_holds_its_own_state_alone():
+    # states of both modes whose energies all differ, so every state gets a group with when
+    vectors = [preset_state(1, 0), preset_state(1, 1), preset_state(0, 0), preset_state(0, 1)]
+    discovery = dict(BOTH, arcs=[dict(PRESET, vectors=vectors)])
+    job = SimpleNamespace(discovery=discovery, vectors={(0, "rise"): vectors})
+    screened = {(0, "rise"): {number: (100 * FJ * (1.1 ** number), 200 * FJ) for number in range(4)}}
+    plan = power_plans(job, screened, set())[("Q", "S")]
+
+    written = [when for when, _ in plan["groups"]]
+    assert written == ["", "!A&!R", "!A&R", "A&!R", "A&R"]
+    for when, edges in plan["groups"][1:]:
+        holds = [number for number, vector in enumerate(vectors) if evaluate(when, vector["side"])]
+        assert [(0, "rise", number) for number in holds] == edges["rise"]
+    assert plan["groups"][0] == ("", {"rise": [(0, "rise", number) for number in range(4)]})
+
+
+def test_no_when_of_sg13g2_sdfbbp_1_holds_a_state_of_another_group(discovered):
+    # every state of every edge gets a group of its own, as where all energies differ
+    discovery = discovered("sg13g2_sdfbbp_1")
+    vectors = {(index, edge): found for index, edge, found in arc_groups(discovery)}
+    screened = {key: {number: (100 * FJ * 1.1 ** number, 200 * FJ) for number in range(len(found))}
+                for key, found in vectors.items()}
+    plans = power_plans(SimpleNamespace(discovery=discovery, vectors=vectors), screened, set())
+
+    whens = {when for plan in plans.values() for when, _ in plan["groups"]}
+    assert {"!CLK&D&!SCD&!SCE&RESET_B", "!CLK&D&!RESET_B&!SCD&!SCE"} <= whens
+    for (pin, related), plan in plans.items():
+        for when, edges in plan["groups"][1:]:
+            for edge, keys in edges.items():
+                states = [(index, edge, number) for (index, found_edge), found in vectors.items()
+                          if found_edge == edge and discovery["arcs"][index]["related_pin"] == related
+                          and discovery["arcs"][index]["pin"] == pin for number in range(len(found))]
+                holds = [key for key in states if evaluate(when, vectors[key[:2]][key[2]]["side"])]
+                assert holds == keys, (pin, related, when, edge)
 
 
 def test_mean_table():

@@ -45,10 +45,11 @@ def test_the_worst_error_is_the_largest_share_of_its_bound(order):
     assert worst(comparisons[::order])["direct"] == pytest.approx(10 * FS)
 
 
-def table_of(values, states=("0 rise v0",), alone=True):
+def table_of(values, states=("0 rise v0",), alone=None, overlaps=()):
     points = [("interior", Point(1e-10, 1e-14)), ("last interval", Point(2e-9, 2.5e-13))]
-    return PowerTable(CELL, "Q", "D", "", "rise", [(state, "GATE") for state in states], alone, points,
-                      [value * FS for value in values])
+    return PowerTable(CELL, "Q", "D", "", "rise", [(state, "GATE") for state in states],
+                      list(states if alone is None else alone), points, [value * FS for value in values],
+                      list(overlaps))
 
 
 @pytest.mark.parametrize("event, count, passed", [(20, 2, True), (10, 2, False), (20, 1, False), (10, 1, True)])
@@ -64,7 +65,7 @@ def test_states_of_a_table_that_switch_different_counts_fail(counts):
     # the energies meet the table times each run's own count, so the counts alone fail the table
     direct = {state: [(10 * FS, 10 * count * FS, count) for count in row]
               for state, row in zip(("0 rise v0", "0 rise v1"), counts)}
-    result = judge(table_of([10, 10], states=sorted(direct), alone=False), direct)
+    result = judge(table_of([10, 10], states=sorted(direct), alone=()), direct)
     assert not result["passed"] and result["shared"] is None
     assert result["problems"] == [
         "its states do not switch one number of outputs at both points"
@@ -72,14 +73,25 @@ def test_states_of_a_table_that_switch_different_counts_fail(counts):
     ]
 
 
-@pytest.mark.parametrize("alone", [True, False])
-def test_a_merged_state_is_judged_alone_where_no_when_splits_its_pin(alone):
+@pytest.mark.parametrize("alone", [["0 rise v0", "0 rise v1"], ["0 rise v1"], ["0 rise v0"], []])
+def test_a_state_the_table_holds_alone_is_judged_alone(alone):
     # the mean of 19 and 21 fJ meets the table, the 21 fJ state alone does not
     direct = {"0 rise v0": [(19 * FS, 19 * FS, 1)] * 2, "0 rise v1": [(21 * FS, 21 * FS, 1)] * 2}
     result = judge(table_of([19.9, 19.9], states=sorted(direct), alone=alone), direct)
     assert result["points"][0]["mean"]["passed"]
-    assert result["passed"] is not alone
-    assert [entry["state"] for entry in result["points"][0]["states"]] == (sorted(direct) if alone else [])
+    assert result["passed"] is ("0 rise v1" not in alone)
+    assert [entry["state"] for entry in result["points"][0]["states"]] == alone
+
+
+@pytest.mark.parametrize("apart", [True, False])
+def test_a_state_in_two_tables_that_differ_fails_both(apart):
+    overlap = {"state": "0 rise v0", "when": "!A", "slew": 1e-10, "load": 1e-14, "values": [10 * FS, 12 * FS],
+               "excess": 2.0, "differ": apart}
+    result = judge(table_of([10, 10], overlaps=[overlap]), {"0 rise v0": [(10 * FS, 10 * FS, 1)] * 2})
+    assert result["passed"] is not apart
+    assert result["problems"] == ([
+        "state 0 rise v0 is also held by the table with when !A, and at 100.0 ps and 10.00 fF the two give 10.000"
+        " and 12.000 fJ"] if apart else [])
 
 
 def test_the_points_lie_off_the_grid_in_both_axes():
@@ -160,17 +172,49 @@ def test_a_state_has_one_deck_for_every_table_that_holds_it(tmp_path, latch):
 
 
 def test_the_table_without_when_holds_every_state_of_its_edge(tmp_path, latch):
-    # (Q, GATE) is split by its when group and (Q, D) is not
-    discovery = with_vector(latch, (0, "fall"), (1, "fall"))
+    # the when D of (Q, GATE) rise holds both rise states, and (Q, D) has no when
+    discovery = with_vector(latch, (0, "fall"), (1, "rise"))
     tables, decks, _, _ = planned(tmp_path, write_inputs(tmp_path, discovery))
 
     found = {table.name: table for table, _ in tables}
     merged = found[f"{CELL}/Q/D/-/fall"]
-    assert [state for state, _ in merged.states] == ["0 fall v0", "0 fall v1"] and merged.alone
-    split = found[f"{CELL}/Q/GATE/-/fall"]
-    assert [state for state, _ in split.states] == ["1 fall v0", "1 fall v1"] and not split.alone
-    assert found[f"{CELL}/Q/GATE/D/rise"].alone and found[f"{CELL}/Q/GATE/-/rise"].alone
+    assert [state for state, _ in merged.states] == ["0 fall v0", "0 fall v1"]
+    assert merged.alone == ["0 fall v0", "0 fall v1"]
+    held = found[f"{CELL}/Q/GATE/D/rise"]
+    assert [state for state, _ in held.states] == ["1 rise v0", "1 rise v1"]
+    assert held.alone == ["1 rise v0", "1 rise v1"]
+    default = found[f"{CELL}/Q/GATE/-/rise"]
+    assert [state for state, _ in default.states] == ["1 rise v0", "1 rise v1"] and default.alone == []
+    assert found[f"{CELL}/Q/GATE/-/fall"].alone == ["1 fall v0"]
     assert len(decks) == 6
+
+
+def with_gate_group(text, when, values):
+    """The library with one more rise_power group of Q related to GATE, every entry at one value in pJ."""
+    rows = ", ".join(['"' + ", ".join([f"{values:g}"] * 7) + '"'] * 7)
+    group = (f'      internal_power () {{\n        related_pin : "GATE";\n        when : "{when}";\n'
+             f"        rise_power (energy_7x7) {{\n          values ({rows});\n        }}\n      }}\n")
+    opening = '      internal_power () {\n        related_pin : "GATE";\n        when : "D";\n'
+    assert opening in text
+    return text.replace(opening, group + opening, 1)
+
+
+@pytest.mark.parametrize("value, apart", [(0.0169, False), (0.01701, True), (0.0151, False), (0.01499, True)],
+                         ids=["0.9 fJ above", "1.01 fJ above", "0.9 fJ below", "1.01 fJ below"])
+def test_a_state_held_by_two_whens_is_an_overlap_past_the_bound(tmp_path, latch, value, apart):
+    # every table of the case holds 16 fJ, where the bound is 1 fJ; D+!D holds the rise state that D holds
+    library = write_inputs(tmp_path, latch, with_gate_group(LIBRARY.read_text(), "D+!D", value))
+    tables, decks, _, _ = planned(tmp_path, library)
+
+    found = {table.name: table for table, _ in tables}
+    assert len(decks) == 4
+    both = (found[f"{CELL}/Q/GATE/D/rise"], found[f"{CELL}/Q/GATE/D+!D/rise"])
+    assert [table.alone for table in both] == [["1 rise v0"], ["1 rise v0"]]
+    assert found[f"{CELL}/Q/GATE/-/rise"].alone == []
+    assert [[overlap["when"] for overlap in table.overlaps] for table in both] == [["D+!D"], ["D"]]
+    assert [overlap["differ"] for table in both for overlap in table.overlaps] == [apart, apart]
+    first, second = (table.overlaps[0]["values"] for table in both)
+    assert first == second[::-1] and first[0] == pytest.approx(16 * FS) and first[1] == pytest.approx(value * 1e-12)
 
 
 def without_group(text):
@@ -192,8 +236,9 @@ def hidden_group(when, related="", table="passive_energy_7", values='"' + ", ".j
 @pytest.mark.parametrize("damage, says", [
     ("no group", r"lacks the internal_power tables \[\('Q', 'GATE', '', 'fall'\), \('Q', 'GATE', '', 'rise'\)\]"),
     ("group without a state", r"table sg13g2_dlhq_1/Q/GATE/-/fall matches no side state"),
-    ("when without a state", r"table sg13g2_dlhq_1/Q/GATE/!D/rise matches no side state"),
-    ("two states with one when", r"table sg13g2_dlhq_1/Q/GATE/D/rise matches the states 1 rise v0, 1 rise v1,"),
+    ("when without a state", r"table sg13g2_dlhq_1/Q/GATE/!D/rise holds no side state"),
+    ("when of no side pin", r"table sg13g2_dlhq_1/Q/GATE/Q/rise has a when that names a pin that is no side pin"),
+    ("garbled when", r"line \d+: condition 'D&' ends early"),
     ("no leakage", r"has no leakage_power group"),
     ("garbled", r"garbled Liberty"),
     ("hidden group with a related pin", r"line \d+: rise_power of input D has the related_pin GATE, which a hidden"),
@@ -215,8 +260,10 @@ def test_a_missing_or_garbled_input_fails_in_one_line_before_any_run(tmp_path, l
                                            if vector["output_edge"] == "rise"]
     elif damage == "when without a state":
         text = text.replace('when : "D";', 'when : "!D";')
-    elif damage == "two states with one when":
-        discovery = with_vector(latch, (1, "rise"))
+    elif damage == "when of no side pin":
+        text = text.replace('when : "D";', 'when : "Q";')
+    elif damage == "garbled when":
+        text = text.replace('when : "D";', 'when : "D&";')
     elif damage == "no leakage":
         text = re.sub(r"    leakage_power \(\) \{.*?\n    \}\n", "", text, flags=re.S)
     elif damage == "garbled":
@@ -322,3 +369,20 @@ def test_a_held_state_meets_the_hidden_table_within_5_percent_or_1_fj(direct, ta
     assert result["worst"]["error"] == pytest.approx((table - direct) * FS)
     assert bool(result["problems"]) is not passed
 
+
+
+# the committed library
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the committed library predates the normal-mode whens, so 16"
+                                       " pairs of SET_B tables of sg13g2_sdfbbp_1 hold one state and differ")
+def test_no_two_tables_of_the_committed_sg13g2_sdfbbp_1_hold_one_state_apart(tmp_path, discovered):
+    cell = "sg13g2_sdfbbp_1"
+    (tmp_path / "discovery").mkdir()
+    (tmp_path / "discovery" / f"{cell}.json").write_text(json.dumps(discovered(cell)))
+    corner, kit_lib, header, thresholds, _, _ = corner_setup("tt")
+    tables, _, _, _ = plan_cell(tmp_path, corner, cell, thresholds, header.units["capacitance"], kit_lib,
+                                kit.spice_netlist(), Path(__file__).resolve().parents[1] / "lib" / "glean_sg13g2_tt.lib")
+
+    apart = sorted({tuple(sorted((table.when, overlap["when"]))) + (table.pin,) for table, _ in tables
+                    for overlap in table.overlaps if overlap["differ"]})
+    assert apart == []

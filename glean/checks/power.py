@@ -1,7 +1,7 @@
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from glean import kit
@@ -14,9 +14,9 @@ from glean.kit import KitError
 from glean.liberty.header import cell_indices, cell_leakage, cell_power, read_header
 from glean.liberty.parse import LibertyError, parse_file
 from glean.liberty.table import TableError, lookup, lookup_1d
-from glean.measure.energy import bound, row_energies
+from glean.measure.energy import bound, differ, row_energies
 from glean.measure.hidden import hidden_deck, read_hidden
-from glean.measure.power import state_when
+from glean.measure.power import state_whens
 from glean.measure.sides import arc_groups
 from glean.measure.timing import MeasurementError, Point, delay_deck
 from glean.recognition import RecognitionError
@@ -31,7 +31,11 @@ HIDDEN_PER_DECK = 7
 
 @dataclass
 class PowerTable:
-    """One rise_power or fall_power table of the library with the states behind it and its values at the points."""
+    """One rise_power or fall_power table of the library with the states behind it and its values at the points.
+
+    alone lists the states that are also compared with the table one by one, and overlaps the other tables
+    with when that hold a state of this one.
+    """
 
     cell: str
     pin: str
@@ -39,9 +43,10 @@ class PowerTable:
     when: str
     edge: str
     states: list
-    alone: bool
+    alone: list
     points: list
     values: list
+    overlaps: list = field(default_factory=list)
 
     @property
     def name(self):
@@ -128,9 +133,9 @@ def judge(table, direct):
         # with mixed counts the mean event is set against the table times the mean count
         mean = dict(compare(value, shared or sum(switching) / len(switching), sum(events) / len(events)), point=name)
         singles = []
-        if table.alone and len(table.states) > 1:
+        if len(table.states) > 1:
             singles = [dict(compare(value, count, event), point=name, state=state)
-                       for (state, _), event, count in zip(table.states, events, switching)]
+                       for (state, _), event, count in zip(table.states, events, switching) if state in table.alone]
         where = f"at the {name} point ({point.slew * 1e12:.1f} ps, {point.load * 1e15:.2f} fF)"
         for entry in [mean] + singles:
             if not entry["passed"]:
@@ -139,11 +144,16 @@ def judge(table, direct):
                                 f" {entry['direct'] * 1e15:.3f} fJ, an error of {entry['error'] * 1e15:+.3f} fJ")
         points.append({"name": name, "slew": point.slew, "load": point.load, "mean": mean, "states": singles,
                        "counts": {state: counts[state][position] for state, _ in table.states}})
+    for overlap in table.overlaps:
+        if overlap["differ"]:
+            problems.append(f"state {overlap['state']} is also held by the table with when {overlap['when']}, and at"
+                            f" {overlap['slew'] * 1e12:.1f} ps and {overlap['load'] * 1e15:.2f} fF the two give"
+                            f" {femto(overlap['values'][0])} and {femto(overlap['values'][1])} fJ")
     comparisons = [entry for point in points for entry in [point["mean"]] + point["states"]]
     return {
         "cell": table.cell, "pin": table.pin, "related_pin": table.related_pin, "when": table.when,
         "edge": table.edge, "shared": shared, "states": [state for state, _ in table.states],
-        "alone": table.alone, "points": points, "worst": worst(comparisons),
+        "alone": list(table.alone), "overlaps": table.overlaps, "points": points, "worst": worst(comparisons),
         "passed": not problems, "problems": problems,
     }
 
@@ -252,39 +262,124 @@ def side_states(cell, discovery):
     """(label, when, arc, vector) of every side state by output pin, related pin and edge.
 
     The label is 'I EDGE vN', for arc I and the N-th of its vectors that move the output EDGE, as the
-    characterisation numbers them.
+    characterisation numbers them, and the when is the one the characterisation writes for the state.
     """
-    states = {}
+    by_pin = {}
     try:
         outputs = set(discovery["outputs"])
         for index, edge, vectors in arc_groups(discovery):
             arc = discovery["arcs"][index]
-            if arc["pin"] not in outputs:
-                continue
-            for number, vector in enumerate(vectors):
-                try:
-                    when = state_when(vector)
-                except MeasurementError as error:
-                    raise MeasurementError(f"{cell}: arc {index} {edge} v{number}: {error}") from None
-                states.setdefault((arc["pin"], arc["related_pin"], edge), []).append(
-                    (f"{index} {edge} v{number}", when, arc, vector))
+            if arc["pin"] in outputs:
+                by_pin.setdefault((arc["pin"], arc["related_pin"]), []).extend(
+                    (f"{index} {edge} v{number}", edge, arc, vector) for number, vector in enumerate(vectors))
+        states = {}
+        for (pin, related), found in by_pin.items():
+            try:
+                whens = state_whens(discovery, [(arc, vector) for _, _, arc, vector in found])
+            except MeasurementError as error:
+                raise MeasurementError(f"{cell}: states of {related} to {pin}: {error}") from None
+            for (label, edge, arc, vector), when in zip(found, whens):
+                states.setdefault((pin, related, edge), []).append((label, when, arc, vector))
     except (KeyError, IndexError, TypeError, AttributeError):
         raise MeasurementError(f"{cell}: garbled discovery file") from None
     return states
 
 
-def table_states(cell, library, key, found, states):
-    """The side states behind one library table: the one state of its when, or every state of its edge."""
+def when_states(cell, library, built, states):
+    """The side states that the when of each library table holds, by table key.
+
+    Every when is evaluated on the side levels of every state of its pin, related pin and edge. A table
+    without when is the default, so it holds the states that no table with when of its edge holds.
+    """
+    held = {}
+    for key, found in built.items():
+        pin, related, when, edge = key
+        if not when:
+            continue
+        name = "/".join((cell, pin, related, when, edge))
+        held[key] = []
+        for state in states.get((pin, related, edge), []):
+            try:
+                meets = evaluate(when, state[3]["side"])
+            except ArcsError as error:
+                raise MeasurementError(f"{cell}: the library {library} line {found['line']}: {error}") from None
+            except (KeyError, TypeError, AttributeError):
+                raise MeasurementError(f"{cell}: garbled discovery file") from None
+            if meets is None:
+                raise MeasurementError(f"{cell}: the library {library} line {found['line']}: table {name} has a"
+                                       f" when that names a pin that is no side pin of the state {state[0]}")
+            if meets:
+                held[key].append(state)
+        if not held[key]:
+            raise MeasurementError(f"{cell}: the library {library} line {found['line']}: table {name} holds no side"
+                                   f" state of the discovery")
+    for key in built:
+        pin, related, when, edge = key
+        if not when:
+            taken = {state[0] for other, chosen in held.items() if other[:2] + other[3:] == (pin, related, edge)
+                     for state in chosen}
+            held[key] = [state for state in states.get((pin, related, edge), []) if state[0] not in taken]
+    return held
+
+
+def table_states(cell, library, key, found, states, held):
+    """The side states behind one library table, and those compared with it one by one.
+
+    A table with when stands for every state it holds, and each is compared alone. A table without when
+    stands for every state of its edge, by their mean, and the states it holds as the default are compared
+    alone.
+    """
     pin, related, when, edge = key
-    chosen = [state for state in states.get((pin, related, edge), []) if not when or state[1] == when]
-    name = "/".join((cell, pin, related, when or "-", edge))
+    chosen = held[key] if when else states.get((pin, related, edge), [])
     if not chosen:
+        name = "/".join((cell, pin, related, when or "-", edge))
         raise MeasurementError(f"{cell}: the library {library} line {found['line']}: table {name} matches no side"
                                f" state of the discovery")
-    if when and len(chosen) > 1:
-        raise MeasurementError(f"{cell}: the library {library} line {found['line']}: table {name} matches the"
-                               f" states {', '.join(state[0] for state in chosen)}, which share one when")
-    return chosen
+    return chosen, [state[0] for state in held[key]]
+
+
+def grid_points(first, second):
+    """Index points of both tables and their check points, where both tables have them inside their grids."""
+    found = set()
+    for table in (first, second):
+        found |= {(slew, load) for slew in table["index_1"] for load in table["index_2"]}
+        found |= {(point.slew, point.load) for _, point in check_points(table["index_1"], table["index_2"])}
+    inside = lambda table, slew, load: (table["index_1"][0] <= slew <= table["index_1"][-1]
+                                        and table["index_2"][0] <= load <= table["index_2"][-1])
+    return sorted(point for point in found if inside(first, *point) and inside(second, *point))
+
+
+def overlaps(cell, library, built, held):
+    """Each pair of tables with when of one pin, related pin and edge that hold one state, with the largest gap
+    between their values at the index and check points of both, as {table key: [overlap]}."""
+    found = {}
+    keys = sorted(key for key in held if key[2])
+    for position, first in enumerate(keys):
+        for second in keys[position + 1:]:
+            if first[:2] + first[3:] != second[:2] + second[3:]:
+                continue
+            shared = [state[0] for state in held[first] if state[0] in {state[0] for state in held[second]}]
+            if not shared:
+                continue
+            tables = (built[first], built[second])
+            gaps = []
+            for slew, load in grid_points(*tables):
+                try:
+                    values = [lookup(table["index_1"], table["index_2"], table["values"], slew, load)
+                              for table in tables]
+                except TableError as error:
+                    raise MeasurementError(f"{cell}: {library} line {tables[0]['line']}: {error}") from None
+                gap = abs(values[0] - values[1]) / bound(max(abs(value) for value in values))
+                gaps.append((gap, slew, load, values))
+            if not gaps:
+                raise MeasurementError(f"{cell}: {library} lines {tables[0]['line']} and {tables[1]['line']}: the"
+                                       f" tables with when {first[2]} and {second[2]} share no point of their grids")
+            gap, slew, load, values = max(gaps, key=lambda entry: entry[0])
+            for key, other, pair in ((first, second, values), (second, first, values[::-1])):
+                found.setdefault(key, []).extend(
+                    {"state": state, "when": other[2], "slew": slew, "load": load, "values": pair, "excess": gap,
+                     "differ": differ(*pair)} for state in shared)
+    return found
 
 
 def hidden_name(cell, key):
@@ -390,14 +485,15 @@ def plan_cell(build, corner, cell, thresholds, capacitance_unit, kit_lib, netlis
     missing = sorted((pin, related, "", edge) for pin, related, edge in states if (pin, related, "", edge) not in built)
     if missing:
         raise MeasurementError(f"{cell}: the library {library} lacks the internal_power tables {missing}")
-    split = {(pin, related) for pin, related, when, _ in built if when}
+    holding = when_states(cell, library, built, states)
+    shared = overlaps(cell, library, built, holding)
 
     checked = []
     decks = {}
     for key in sorted(built):
         pin, related, when, edge = key
         found = built[key]
-        chosen = table_states(cell, library, key, found, states)
+        chosen, alone = table_states(cell, library, key, found, states, holding)
         points = check_points(found["index_1"], found["index_2"])
         try:
             values = [lookup(found["index_1"], found["index_2"], found["values"], point.slew, point.load)
@@ -416,8 +512,8 @@ def plan_cell(build, corner, cell, thresholds, capacitance_unit, kit_lib, netlis
             except (KeyError, IndexError, TypeError):
                 raise MeasurementError(f"{cell}: garbled discovery file") from None
             decks[run] = (row, discovery, leakage, title)
-        table = PowerTable(cell, pin, related, when, edge, [(label, side) for label, side, _, _ in chosen],
-                           len(chosen) == 1 or (pin, related) not in split, points, values)
+        table = PowerTable(cell, pin, related, when, edge, [(label, side) for label, side, _, _ in chosen], alone,
+                           points, values, shared.get(key, []))
         checked.append((table, where))
 
     hidden = hidden_tables(cell, library, held, discovery)
@@ -477,6 +573,26 @@ def output_rows(results):
     return lines
 
 
+def overlap_rows(results):
+    lines = [
+        "| pin | related pin | edge | state | when | other when | transition (ps) | load (fF) | table (fJ)"
+        " | other (fJ) | gap (bounds) | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in sorted(results, key=lambda result: (result["pin"], result["related_pin"], result["edge"],
+                                                      result["when"])):
+        for overlap in result["overlaps"]:
+            if overlap["when"] < result["when"]:
+                continue
+            lines.append(
+                f"| {result['pin']} | {result['related_pin']} | {result['edge']} | {overlap['state']}"
+                f" | {result['when']} | {overlap['when']} | {overlap['slew'] * 1e12:.1f} | {overlap['load'] * 1e15:.2f}"
+                f" | {femto(overlap['values'][0])} | {femto(overlap['values'][1])} | {overlap['excess']:.2f}"
+                f" | {'miss' if overlap['differ'] else 'pass'} |"
+            )
+    return lines
+
+
 def hidden_rows(results):
     lines = [
         "| pin | when | edge | states | point | transition (ps) | table (fJ) | direct run | direct (fJ) | error (fJ)"
@@ -509,12 +625,15 @@ def report_text(results, command, corner, library, stats, hidden_runs):
         " (last interval). The library value is interpolated bilinearly, as OpenSTA does, and multiplied by the"
         " number of outputs that switch in the direct runs. It is compared with the mean event energy of the"
         " table's side states, each run directly with both points in one deck that includes the kit's SPICE file as"
-        " shipped. The states come from the discovery. A table with a when holds the one state of its edge with that"
-        " when, and a table without when holds every state of its edge. Where a table has one state, or no group of"
-        " its pin and related pin has a when, every state is also compared on its own. The leakage subtracted over"
-        " each event window is that of the library's leakage_power group for the state the event ends in. The bound"
-        " is 5% of the direct value or 1 fJ, whichever is larger. Every state of a table must switch the same number"
-        " of outputs at both points.",
+        " shipped. The states come from the discovery. The when of every table is evaluated on the side levels of"
+        " every state of its pin, related pin and edge, and the table holds the states where it is true, each also"
+        " compared on its own. A table without when is the default. It is compared with the mean of every state of"
+        " its edge, and on its own with each state that no table with when holds. Where two tables with when hold"
+        " one state, they are compared with each other at every index point of both and at both check points, and"
+        " both miss where they differ anywhere by more than the bound. The leakage subtracted over each event window"
+        " is that of the library's leakage_power group for the state the event ends in. The bound is 5% of the"
+        " direct value or 1 fJ, whichever is larger. Every state of a table must switch the same number of outputs at"
+        " both points.",
         "",
         "A table of an input pin holds hidden energy, that of an edge of the pin that moves no output. Its held"
         " states are the hidden entries of the discovery for the pin and edge whose side and output levels meet the"
@@ -549,6 +668,8 @@ def report_text(results, command, corner, library, stats, hidden_runs):
         lines += [f"## {cell}", ""]
         if outputs:
             lines += output_rows(outputs) + [""]
+        if any(result["overlaps"] for result in outputs):
+            lines += [f"### Tables of {cell} with when that hold one state", ""] + overlap_rows(outputs) + [""]
         if hidden:
             lines += [f"### Hidden power of {cell}", ""] + hidden_rows(hidden) + [""]
     return "\n".join(lines)

@@ -10,17 +10,40 @@ states; otherwise the group without when is the only one.
 
 from glean.logic import condition_text, minimise, sop_text
 from glean.measure.energy import differ
+from glean.measure.sides import inactive, joined, overriding
 from glean.measure.timing import MeasurementError
 
 
-def state_when(vector):
-    """The when of a side state: the arc's condition, or the levels of its side pins."""
+def state_when(vector, normal=""):
+    """The when of a side state: the arc's condition, or the levels of its side pins, and then the literals of
+    normal mode that it lacks."""
     if vector.get("condition"):
-        return vector["condition"]
-    side = vector.get("side")
-    if not side:
-        raise MeasurementError("a side state without condition or side pins")
-    return condition_text(dict(sorted(side.items())))
+        when = vector["condition"]
+    else:
+        side = vector.get("side")
+        if not side:
+            raise MeasurementError("a side state without condition or side pins")
+        when = condition_text(dict(sorted(side.items())))
+    present = when.split("&")
+    added = []
+    for literal in normal.split("&") if normal else []:
+        opposite = literal[1:] if literal.startswith("!") else f"!{literal}"
+        if opposite in present:
+            raise MeasurementError(f"a side state of normal mode ({normal}) has the when {when!r}")
+        if literal not in present:
+            added.append(literal)
+    return joined(when, *added)
+
+
+def state_whens(discovery, states):
+    """The when of each side state of one output pin and related pin, given as (arc, vector).
+
+    Where another clear or preset is active in some of the states, the when of every other state also
+    names normal mode, as the timing groups do (CLK&RESET_B), so that it holds no state of the other mode.
+    """
+    modes = [overriding(discovery, arc, vector) for arc, vector in states]
+    normal = inactive(sorted(set(modes) - {""}))
+    return [state_when(vector, "" if mode else normal) for (_, vector), mode in zip(states, modes)]
 
 
 def energy_classes(screened, preferred=()):

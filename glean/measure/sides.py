@@ -152,3 +152,45 @@ def separating_pin(pairs, sides, screened):
     if not candidates:
         return None
     return min(candidates)[2]
+
+
+def overriding(discovery, arc, vector):
+    """The conditions of the other clear and preset pins that a side vector holds active, joined by &."""
+    from glean.checks.arcs import ArcsError, evaluate
+
+    active = []
+    for pin, entry in sorted(discovery["pins"].items()):
+        role = entry.get("role")
+        if role not in ("clear", "preset") or pin == arc["related_pin"]:
+            continue
+        expression = discovery["group"].get(role)
+        if not expression:
+            raise MeasurementError(f"{discovery['cell']}: pin {pin} has role {role} but the group has no {role}")
+        try:
+            level = evaluate(expression, vector["side"])
+        except ArcsError as error:
+            raise MeasurementError(f"{discovery['cell']}: {error}") from None
+        if level is None:
+            raise MeasurementError(f"{discovery['cell']}: a side vector of {arc['related_pin']} lacks a pin of {expression}")
+        if level:
+            active.append(expression)
+    return "&".join(active)
+
+
+def joined(*conditions):
+    return "&".join(condition for condition in conditions if condition)
+
+
+def inactive(expressions):
+    """The condition that no clear or preset of the given active conditions (products of literals) is active."""
+    literals = []
+    for expression in expressions:
+        for literal in expression.split("&"):
+            literal = literal.strip()
+            name = literal.lstrip("!")
+            if not name.isidentifier() or literal.count("!") > 1:
+                raise MeasurementError(f"cannot negate the clear or preset condition {expression!r}")
+            negated = name if literal.startswith("!") else f"!{name}"
+            if negated not in literals:
+                literals.append(negated)
+    return "&".join(literals)
