@@ -12,9 +12,10 @@ from glean.files import write_text
 from glean.liberty.header import cell_indices
 from glean.liberty.table import lookup
 from glean.measure.constraints import (
-    Probe, Search, cause_of, constraint_deck, edge_ramp, judge_probe, long_offset, read_traces, reference_delays,
+    RESOLUTION, Probe, Search, cause_of, constraint_deck, edge_ramp, judge_probe, long_offset, read_traces,
+    reference_delays,
 )
-from glean.measure.grid import midpoint, refine
+from glean.measure.grid import midpoint
 from glean.measure.sides import BOUND_SECONDS, BOUND_SHARE, tolerance
 from glean.measure.timing import MeasurementError
 from glean.recognition.constraints import kind_of
@@ -36,8 +37,8 @@ SHORTEST_PULSE = 2e-12
 # spans of deck time bases, each twice as wide as the one before on each side; the last reaches past
 # every bracket that the widenings of a search can make
 FRAME_SPANS = 12
-# a cell centre that misses this share of the bound between points adds index points to its table
-SPLIT_SHARE = 0.5
+# a cell centre that misses the bound between points less the search resolution adds index points to its table,
+# because a table value is the passing end of a bracket up to that much wide
 # rounds of added points, after which a table with a centre past the whole bound is left out
 ATTEMPTS = 3
 
@@ -431,19 +432,39 @@ def split_axes(table, values, cell):
 
 
 def centre_search(context, table, found, cell):
-    """The needed value at a cell centre, searched as a table point from a bracket of the bound around the
-    table's value, led by the vector that was worst at the cell's first corner."""
+    """A cell centre against the table's bilinear value there. The vector that was worst at the cell's first
+    corner must fail at the smallest needed value that meets the bound less the search resolution, and every
+    vector must pass at the largest. Otherwise the centre is searched as a table point, from a bracket of the
+    bound around the table's value."""
     value = interpolated(table, table_values(table, found), cell)
     centre, point = at_centre(table, cell)
     leader = found[table.key(cell)]["worst"]
+    low, high = accepted(value)
+    low, high = low + RESOLUTION, high - RESOLUTION
+    vectors = [leader] + [vector for vector in range(len(table.vectors)) if vector != leader]
+    yield from references(context, centre, [(vector, point) for vector in vectors])
+    runs = [(leader, low)] + [(vector, high) for vector in vectors]
+    decks = [context.deck(probe_at(context, centre, vector, point, offset), f"{table.label} v{vector} centre {cell}"
+                          f" at {offset * 1e12:.3f} ps") for vector, offset in runs]
+    measures = yield decks
+    passed = [verdict(context, centre, vector, point, deck, values)[0]
+              for (vector, _), deck, values in zip(runs, decks, measures)]
+    first, second = centre_of(table, cell)
+    record = {"cell": list(cell), "constrained_slew": first, "related_slew": second, "interpolated": value,
+              "needed": None, "error": None, "worst": None, "runs": len(runs), "result": None}
+    if not passed[0] and all(passed[1:]):
+        return record
+
     width = tolerance(value)
     result = yield from tournament(context, centre, point, leader, (value - width, value + width))
-    first, second = centre_of(table, cell)
-    return {
-        "cell": list(cell), "constrained_slew": first, "related_slew": second, "interpolated": value,
-        "needed": result["value"], "error": centre_error(value, result["value"]), "worst": result["worst"],
-        "runs": result["runs"], "result": result,
-    }
+    record.update(needed=result["value"], error=centre_error(value, result["value"]), worst=result["worst"],
+                  runs=len(runs) + result["runs"], result=result)
+    return record
+
+
+def split(centre):
+    """Whether a searched centre misses the bound less the search resolution."""
+    return centre["needed"] is not None and abs(centre["needed"] - centre["interpolated"]) > tolerance(centre["needed"]) - RESOLUTION
 
 
 def current(table, centre):
@@ -459,20 +480,34 @@ def current(table, centre):
     return table.pulse or between(table.index_2, centre["related_slew"])
 
 
+def root_midpoint(index, position):
+    """The middle of an interval along the root of the transition, where a value straight in the root misses a
+    straight line the most, so a point there takes away most of the miss."""
+    return ((math.sqrt(index[position]) + math.sqrt(index[position + 1])) / 2) ** 2
+
+
 def added(table, splits):
-    """The table with the midpoints of the split cells added, and the parts of those cells to check again."""
-    if table.pulse:
-        index_1 = sorted(set(table.index_1) | {midpoint(table.index_1, cell[0]) for _, cell in splits})
-        recheck = sorted({(position, 0) for position in range(len(index_1) - 1) for _, cell in splits
-                          if table.index_1[cell[0]] <= index_1[position] < table.index_1[cell[0] + 1]})
-        return replace(table, index_1=index_1), recheck
-    index_1, index_2, recheck = refine(table.index_1, table.index_2, splits)
-    return replace(table, index_1=index_1, index_2=index_2), recheck
+    """The table with a point added inside each split cell on each split axis, and the parts of those cells
+    to check again."""
+    indices = [list(table.index_1), list(table.index_2)]
+    for axis, cell in splits:
+        number = 0 if axis == "slew" else 1
+        indices[number].append(root_midpoint([table.index_1, table.index_2][number], cell[number]))
+    index_1, index_2 = sorted(set(indices[0])), [None] if table.pulse else sorted(set(indices[1]))
+    recheck = set()
+    for _, (i, j) in splits:
+        for a in range(len(index_1) - 1):
+            for b in range(len(index_2) - 1 if not table.pulse else 1):
+                inside_1 = table.index_1[i] <= index_1[a] and index_1[a + 1] <= table.index_1[i + 1]
+                inside_2 = table.pulse or (table.index_2[j] <= index_2[b] and index_2[b + 1] <= table.index_2[j + 1])
+                if inside_1 and inside_2:
+                    recheck.add((a, b))
+    return replace(table, index_1=index_1, index_2=index_2), sorted(recheck)
 
 
 def table_task(context, table):
-    """A table on the kit's grid, then centres of its first and last cells, with midpoints added where a
-    centre misses half the bound, for ATTEMPTS rounds."""
+    """A table on the kit's grid, then the centres of its first and last cells, with points added where a
+    centre misses, for ATTEMPTS rounds."""
     found, seeds = {}, {}
     yield from fill(context, table, found, seeds)
     cells = centre_cells(table)
@@ -482,18 +517,12 @@ def table_task(context, table):
         for centre in checked:
             centre["attempt"] = attempt
         centres.extend(checked)
-        missed = [centre for centre in checked if abs(centre["error"]) > SPLIT_SHARE]
+        missed = [centre for centre in checked if split(centre)]
         if not missed or attempt > ATTEMPTS:
             break
         values = table_values(table, found)
         splits = [(axis, tuple(centre["cell"])) for centre in missed for axis in split_axes(table, values, tuple(centre["cell"]))]
         table, cells = added(table, splits)
-        # a centre that is now a grid point keeps its search
-        for centre in checked:
-            key = (centre["constrained_slew"], centre["related_slew"])
-            if key[0] in table.index_1 and key[1] in table.index_2:
-                found[key] = centre["result"]
-                seeds[key] = "centre"
         yield from fill(context, table, found, seeds)
     return table, found, seeds, centres
 
@@ -507,7 +536,7 @@ def table_record(table, found, seeds, centres, kit_points):
     kept = [{key: value for key, value in centre.items() if key != "result"} for centre in centres]
     for centre in kept:
         centre["current"] = current(table, centre)
-    misses = [centre for centre in kept if centre["current"] and abs(centre["error"]) > 1]
+    misses = [centre for centre in kept if centre["current"] and centre["error"] is not None and abs(centre["error"]) > 1]
     ends = [table.key(point) for point in (table.points()[0], table.points()[-1])]
     return {
         "pin": table.constraint["pin"],
@@ -534,16 +563,10 @@ def table_record(table, found, seeds, centres, kit_points):
 
 
 def group_task(context, tables):
-    """The tables of one constraint group (its constrained edges), each refined on its own, then filled out
-    to the union of their indices, which Liberty's one template for the group needs."""
+    """The tables of one constraint group (its constrained edges), each with points of its own."""
     finished = yield from gather(table_task(context, table) for table in tables)
-    index_1 = sorted({value for table, *_ in finished for value in table.index_1})
-    index_2 = sorted({value for table, *_ in finished for value in table.index_2}, key=lambda value: (value is None, value))
-    refilled = [replace(table, index_1=index_1, index_2=index_2) for table, *_ in finished]
-    yield from gather(fill(context, table, found, seeds) for table, (_, found, seeds, _) in zip(refilled, finished))
     kit_points = len(tables[0].points())
-    return [table_record(table, found, seeds, centres, kit_points)
-            for table, (_, found, seeds, centres) in zip(refilled, finished)]
+    return [table_record(*result, kit_points) for result in finished]
 
 
 def drive(tasks, workers, progress=None):
@@ -651,7 +674,7 @@ def constrain(cells, corner_name, jobs, build=Path("build")):
 
 def constraint_groups(record):
     """Liberty timing groups of one cell's constraint tables: rise_constraint and fall_constraint by the
-    constrained edge."""
+    constrained edge. The group's indices are its first table's, and a table whose points differ carries its own."""
     groups = {}
     for table in record["tables"]:
         if table.get("left_out"):
@@ -664,10 +687,12 @@ def constraint_groups(record):
         name = f"{table['edge']}_constraint"
         if name in group:
             raise MeasurementError(f"{record['cell']}: two {name} tables for {key}")
-        if group["index_1"] != table["index_1"] or group.get("index_2", table["index_2"]) != table["index_2"]:
-            raise MeasurementError(f"{record['cell']}: the tables of {key} differ in their indices")
         if table["index_2"] is not None:
-            group["index_2"] = table["index_2"]
+            group.setdefault("index_2", table["index_2"])
+        if group["index_1"] != table["index_1"] or group.get("index_2") != table["index_2"]:
+            group[f"{name}_index_1"] = table["index_1"]
+            if table["index_2"] is not None:
+                group[f"{name}_index_2"] = table["index_2"]
         if table["index_2"] is None:
             group[name] = [row[0] for row in table["values"]]
         else:

@@ -6,8 +6,8 @@ from glean import constrain
 from glean.checks import constraints as check
 from glean.checks.constraints import centre_task
 from glean.constrain import (
-    ATTEMPTS, Table, accepted, added, at_centre, bend, centre_cells, centre_error, current, group_task, interpolated,
-    split_axes,
+    ATTEMPTS, Table, accepted, added, at_centre, bend, centre_cells, centre_error, centre_search, current, group_task,
+    interpolated, root_midpoint, split, split_axes,
 )
 from glean.measure.constraints import RESOLUTION
 from glean.measure.grid import midpoint
@@ -18,6 +18,8 @@ PS = 1e-12
 INDEX = [20 * PS, 500 * PS, 1200 * PS, 2500 * PS]
 FIRST = midpoint(INDEX, 0)
 LAST = midpoint(INDEX, 2)
+ROOT_FIRST = root_midpoint(INDEX, 0)
+ROOT_LAST = root_midpoint(INDEX, 2)
 SETUP = [
     {"constrained_edge": "rise", "first": ["D", "rise"], "second": ["CLK", "rise"], "side": {"RESET_B": 1},
      "outputs": {"Q": [0, 0, 1]}},
@@ -144,14 +146,23 @@ def test_a_pulse_table_splits_its_one_axis():
     assert split_axes(pulse_table(), [[1.0], [2.0], [3.0], [4.0]], (1, 0)) == ["slew"]
 
 
-def test_added_midpoints_give_the_parts_of_the_split_cells():
+def test_a_point_is_added_in_the_middle_of_the_root_of_the_transitions():
+    assert ROOT_FIRST == pytest.approx(180 * PS) and ROOT_LAST == pytest.approx(1791.0 * PS, abs=0.1 * PS)
+    # a value straight in the root misses a straight line most there, where its slope is the secant's
+    assert 1 / (2 * math.sqrt(ROOT_FIRST)) == pytest.approx((math.sqrt(INDEX[1]) - math.sqrt(INDEX[0])) / (INDEX[1] - INDEX[0]))
+
+
+def test_added_points_give_the_parts_of_the_split_cells():
     table, recheck = added(setup_table(), [("slew", (0, 0))])
-    assert table.index_1 == sorted(INDEX + [FIRST]) and table.index_2 == INDEX
+    assert table.index_1 == sorted(INDEX + [ROOT_FIRST]) and table.index_2 == INDEX
     assert recheck == [(0, 0), (1, 0)]
     table, recheck = added(setup_table(), [("slew", (0, 0)), ("load", (0, 0))])
+    assert table.index_2 == sorted(INDEX + [ROOT_FIRST])
     assert recheck == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    table, recheck = added(setup_table(), [("slew", (2, 2)), ("load", (0, 0))])
+    assert recheck == [(0, 0), (0, 1), (2, 3), (3, 3)]
     pulse, recheck = added(pulse_table(), [("slew", (2, 0))])
-    assert pulse.index_1 == sorted(INDEX + [LAST]) and recheck == [(2, 0), (3, 0)]
+    assert pulse.index_1 == sorted(INDEX + [ROOT_LAST]) and pulse.index_2 == [None] and recheck == [(2, 0), (3, 0)]
 
 
 def test_a_centre_stays_current_until_a_point_is_added_inside_its_cell():
@@ -159,6 +170,7 @@ def test_a_centre_stays_current_until_a_point_is_added_inside_its_cell():
     assert current(setup_table(), centre)
     assert not current(added(setup_table(), [("slew", (0, 0))])[0], centre)
     assert not current(added(setup_table(), [("load", (0, 0))])[0], centre)
+    assert not current(setup_table(INDEX[:1] + [FIRST] + INDEX[1:]), centre)
     assert current(added(setup_table(), [("slew", (2, 2))])[0], centre)
     assert current(pulse_table(), {"constrained_slew": FIRST, "related_slew": None})
     assert not current(pulse_table(), {"constrained_slew": FIRST + 1 * PS, "related_slew": None})
@@ -227,16 +239,16 @@ def root_pulse(slews):
     return 75 * PS + 8e-6 * math.sqrt(slews[0])
 
 
-def test_a_pulse_table_that_bends_gains_points_until_its_centres_meet_half_the_bound(cell):
+def test_a_pulse_table_that_bends_gains_points_until_its_centres_meet_the_bound_less_the_resolution(cell):
     cell.boundaries = [root_pulse]
     record = finish(group_task(Planned(), [pulse_table()]))[0]
     assert len(record["index_1"]) > len(INDEX) and set(INDEX) <= set(record["index_1"])
     assert record["left_out"] is None
     kept = [centre for centre in record["centres"] if centre["current"]]
-    assert kept and all(abs(centre["error"]) <= 0.5 for centre in kept)
+    assert kept and not any(split(centre) for centre in kept)
+    assert any(split(centre) for centre in record["centres"] if not centre["current"])
     assert all(centre["attempt"] <= ATTEMPTS + 1 for centre in record["centres"])
-    # a centre searched where a midpoint was added becomes that entry
-    assert "centre" in {seed for row in record["seeds"] for seed in row}
+    assert record["added"] == len(record["index_1"]) - len(INDEX)
 
 
 def test_a_step_inside_the_first_cell_is_left_out_after_the_attempts(cell):
@@ -246,10 +258,43 @@ def test_a_step_inside_the_first_cell_is_left_out_after_the_attempts(cell):
     assert max(centre["attempt"] for centre in record["centres"]) == ATTEMPTS + 1
 
 
-def test_the_tables_of_a_group_share_the_union_of_their_points(cell):
+def test_each_table_of_a_group_keeps_its_own_points(cell):
     bending, straight = pulse_table(), pulse_table()
-    straight.edge, straight.vectors = "fall", [dict(PULSE[0], constrained_edge="fall")]
+    straight.edge, straight.vectors = "fall", [dict(PULSE[0], constrained_edge="fall", first=["GATE", "fall"])]
     cell.boundaries = [root_pulse]
     rise, fall = finish(group_task(Planned(), [bending, straight]))
-    assert rise["index_1"] == fall["index_1"] and len(rise["index_1"]) > len(INDEX)
+    assert len(rise["index_1"]) > len(INDEX)
     assert len(fall["values"]) == len(fall["index_1"])
+
+
+# the centre search of the characterisation
+
+def test_a_centre_within_the_bound_less_the_resolution_is_not_searched(cell):
+    cell.boundaries = [lambda slews: 40 * PS, lambda slews: 30 * PS]
+    table = setup_table()
+    found = {table.key(point): {"value": 40 * PS, "worst": 0} for point in table.points()}
+    centre = finish(centre_search(Planned(), table, found, (0, 0)))
+    assert centre["needed"] is None and centre["runs"] == 3 and not split(centre)
+    assert [(vector, offset) for vector, _, offset in cell.runs] == [(0, pytest.approx(39 * PS)),
+                                                                     (0, pytest.approx(41 * PS)),
+                                                                     (1, pytest.approx(41 * PS))]
+
+
+@pytest.mark.parametrize("boundaries, worst", [((30, 41.2), 1), ((37, 36), 0)])
+def test_a_centre_past_the_bound_less_the_resolution_is_searched_and_split(cell, boundaries, worst):
+    # a vector fails at the largest value, or the leader passes at the smallest
+    cell.boundaries = [lambda slews, value=value: value * PS for value in boundaries]
+    table = setup_table()
+    found = {table.key(point): {"value": 40 * PS, "worst": 0} for point in table.points()}
+    centre = finish(centre_search(Planned(), table, found, (0, 0)))
+    assert centre["worst"] == worst
+    assert max(boundaries) * PS <= centre["needed"] <= max(boundaries) * PS + RESOLUTION
+    assert split(centre) and centre["runs"] > 3
+
+
+def test_split_needs_a_searched_value():
+    assert not split({"needed": None, "interpolated": 40 * PS})
+    assert split({"needed": 38.8 * PS, "interpolated": 40 * PS}) and not split({"needed": 39.1 * PS, "interpolated": 40 * PS})
+    # 5% of 200 ps is 10 ps, less 1 ps
+    assert split({"needed": 209.6 * PS, "interpolated": 200 * PS})
+    assert not split({"needed": 209.4 * PS, "interpolated": 200 * PS})

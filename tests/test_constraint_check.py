@@ -261,9 +261,9 @@ def flop(tmp_path, tt_setup):
     return build, netlist, tt_setup[2]
 
 
-def tasks_of(build, netlist, centres=False):
+def tasks_of(build, netlist, centres=False, left_out=frozenset()):
     grid, centre = check_cell_tasks(build, kit.corner("tt"), CELL, Thresholds(), 1e-9, 1e-12, KIT_LIBRARY, netlist,
-                                    library_path(build))
+                                    library_path(build), left_out)
     return centre if centres else grid
 
 
@@ -336,6 +336,30 @@ def test_a_table_missing_from_the_library_raises(flop):
     write_library(build, header, flop_record(KEYS[:2]))
     with pytest.raises(MeasurementError, match="lacks the constraint tables.*min_pulse_width"):
         tasks_of(build, netlist)
+
+
+def test_a_table_missing_from_the_library_and_listed_as_left_out_is_not_checked(flop):
+    build, netlist, header = flop
+    write_library(build, header, flop_record(KEYS[:2]))
+    left_out = {"/".join((CELL,) + KEYS[2])}
+    assert len(tasks_of(build, netlist, left_out=left_out)) == 2
+    assert sorted(tasks_of(build, netlist, centres=True, left_out=left_out)) == sorted(
+        (CELL, f"{'/'.join((CELL,) + key)} centre {cell}") for key in KEYS[:2] for cell in ("0,0", "2,2"))
+
+
+def test_a_table_listed_as_left_out_that_the_library_holds_raises(flop):
+    build, netlist, header = flop
+    write_library(build, header, flop_record())
+    with pytest.raises(MeasurementError, match="which the pending list names as left out"):
+        tasks_of(build, netlist, left_out={"/".join((CELL,) + KEYS[2])})
+
+
+def test_every_table_is_checked_at_the_centres_of_its_first_and_last_cells(flop):
+    build, netlist, header = flop
+    write_library(build, header, flop_record())
+    names = sorted(tasks_of(build, netlist, centres=True))
+    assert names == sorted((CELL, f"{'/'.join((CELL,) + key)} centre {cell}") for key in KEYS
+                           for cell in (("0,0", "2,0") if key[2] == "min_pulse_width" else ("0,0", "2,2")))
 
 
 def test_a_library_group_that_the_discovery_does_not_list_raises(flop):

@@ -570,7 +570,8 @@ def test_a_table_takes_the_larger_of_two_vectors_at_every_point(boundaries):
         for j, second in enumerate(record["index_2"]):
             larger = max(boundaries[0]((first, second)), boundaries[1]((first, second)))
             assert larger <= record["values"][i][j] <= larger + RESOLUTION
-            assert record["worst"][i][j] == (0 if boundaries[0]((first, second)) > boundaries[1]((first, second)) else 1)
+            # a vector that passes at the leader's value is not searched, so the worst is exact to the resolution
+            assert boundaries[record["worst"][i][j]]((first, second)) >= larger - RESOLUTION
 
 
 def test_a_vector_worst_only_inside_the_table_sets_those_entries(boundaries):
@@ -595,7 +596,7 @@ def test_a_table_records_each_leader_search_with_its_seed(boundaries):
     assert all(record["leader_runs"][i][j] <= record["runs"][i][j] for i in range(3) for j in range(3))
     assert all(record["widened"][i][j] == 0 for i in range(3) for j in range(3) if record["seeds"][i][j] == "rectangle")
     assert [centre["cell"] for centre in record["centres"]] == [[0, 0], [1, 1]]
-    assert all(abs(centre["error"]) <= 0.5 and centre["current"] for centre in record["centres"])
+    assert all(centre["needed"] is None and centre["current"] for centre in record["centres"])
     assert record["left_out"] is None
 
 
@@ -631,18 +632,21 @@ def test_two_tables_of_one_edge_raise():
         constraint_groups({"cell": "sg13g2_dfrbp_2", "tables": tables})
 
 
-def test_tables_with_other_first_indices_raise():
-    tables = [table_record("rise", [[1.0, 2.0], [3.0, 4.0]]),
-              table_record("fall", [[5.0, 6.0], [7.0, 8.0]], index_1=(1.0, 2.5))]
-    with pytest.raises(MeasurementError, match="differ in their indices"):
-        constraint_groups({"cell": "sg13g2_dfrbp_2", "tables": tables})
+@pytest.mark.parametrize("index_1, index_2", [((1.0, 1.5, 2.0), (3.0, 4.0)), ((1.0, 2.0), (3.0, 3.5, 4.0))])
+def test_a_table_with_other_points_carries_its_own_indices(index_1, index_2):
+    values = [[5.0 + i + j for j in range(len(index_2))] for i in range(len(index_1))]
+    tables = [table_record("rise", [[1.0, 2.0], [3.0, 4.0]]), table_record("fall", values, index_1, index_2)]
+    group, = constraint_groups({"cell": "sg13g2_dfrbp_2", "tables": tables})
+    assert group["index_1"] == [1.0, 2.0] and group["index_2"] == [3.0, 4.0]
+    assert group["fall_constraint_index_1"] == list(index_1) and group["fall_constraint_index_2"] == list(index_2)
+    assert "rise_constraint_index_1" not in group and group["fall_constraint"] == values
 
 
-def test_tables_with_other_second_indices_raise():
-    tables = [table_record("rise", [[1.0, 2.0], [3.0, 4.0]]),
-              table_record("fall", [[5.0, 6.0], [7.0, 8.0]], index_2=(3.0, 4.5))]
-    with pytest.raises(MeasurementError, match="differ in their indices"):
-        constraint_groups({"cell": "sg13g2_dfrbp_2", "tables": tables})
+def test_a_left_out_table_is_not_written():
+    tables = [table_record("rise", [[1.0, 2.0], [3.0, 4.0]]), dict(table_record("fall", [[5.0, 6.0], [7.0, 8.0]]),
+                                                                   left_out={"error": 1.4})]
+    group, = constraint_groups({"cell": "sg13g2_dfrbp_2", "tables": tables})
+    assert "fall_constraint" not in group and group["rise_constraint"] == [[1.0, 2.0], [3.0, 4.0]]
 
 
 def results_file(build, text):

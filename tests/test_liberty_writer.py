@@ -3,7 +3,7 @@ import copy
 import pytest
 
 from glean import kit
-from glean.liberty.header import cell_arcs, cell_indices, read_header
+from glean.liberty.header import cell_arcs, cell_indices, cell_tables, read_header
 from glean.liberty.parse import numbers, parse_file, parse_liberty
 from glean.liberty.writer import WriterError, library_text, number, write_library
 
@@ -223,3 +223,31 @@ def test_characterize_names_the_run_in_the_library(monkeypatch, tmp_path):
                         lambda build, corner, records, constraints, run: seen.update(written=run) or tmp_path)
     assert cli.main(["characterize", "--run", "make release on commit 1234567", "sg13g2_dlhq_1"]) == 0
     assert seen == {"measured": "make release on commit 1234567", "written": "make release on commit 1234567"}
+
+
+def test_a_constraint_table_with_points_of_its_own_carries_its_indices(header, cells, tmp_path):
+    changed = copy.deepcopy(cells)
+    group = next(arc for cell in changed for arc in cell["timing"] if "fall_constraint" in arc and "index_2" in arc)
+    index_1 = sorted(group["index_1"] + [(group["index_1"][0] + group["index_1"][1]) / 2])
+    group["fall_constraint_index_1"] = index_1
+    group["fall_constraint_index_2"] = group["index_2"]
+    group["fall_constraint"] = [[float(i + j) * 1e-12 for j in range(len(group["index_2"]))] for i in range(len(index_1))]
+    path = write_library(header, "tt", changed, tmp_path / "own.lib")
+    text = path.read_text()
+    owner = next(cell["cell"] for cell in changed if group in cell["timing"])
+    found = [entry for entry in cell_tables(path, owner, ("rise_constraint", "fall_constraint"))
+             if entry["pin"] == group["pin"] and entry["related_pin"] == group["related_pin"]
+             and entry["timing_type"] == group["timing_type"]]
+    by_table = {entry["table"]: entry for entry in found}
+    assert len(by_table["fall_constraint"]["index_1"]) == len(index_1)
+    assert len(by_table["rise_constraint"]["index_1"]) == len(group["index_1"])
+    assert f"constraint_{len(index_1)}x{len(group['index_2'])}" in text
+
+
+def test_own_indices_that_do_not_increase_fail(header, cells, tmp_path):
+    changed = copy.deepcopy(cells)
+    group = next(arc for cell in changed for arc in cell["timing"] if "fall_constraint" in arc and "index_2" in arc)
+    group["fall_constraint_index_1"] = list(reversed(group["index_1"]))
+    group["fall_constraint_index_2"] = group["index_2"]
+    with pytest.raises(WriterError, match="fall_constraint index_1 is not strictly increasing"):
+        write_library(header, "tt", changed, tmp_path / "own.lib")

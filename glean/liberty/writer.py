@@ -44,8 +44,11 @@ PIN_STRINGS = ("internal_node", "nextstate_type", "function", "state_function", 
 PIN_CAPACITANCES = ("capacitance", "rise_capacitance", "rise_capacitance_range",
                     "fall_capacitance", "fall_capacitance_range", "min_capacitance", "max_capacitance")
 PIN_KEYS = {"direction", "max_transition", "internal_power", *PIN_FLAGS, *PIN_STRINGS, *PIN_CAPACITANCES}
+# a constraint table may carry its own indices, as NAME_index_1 and NAME_index_2, where its points differ
+# from the other table's
+OWN_INDICES = {f"{name}_index_{position}" for name in CONSTRAINT_TABLES for position in (1, 2)}
 TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "sdf_cond",
-               "index_1", "index_2", *DELAY_TABLES, *CONSTRAINT_TABLES}
+               "index_1", "index_2", *DELAY_TABLES, *CONSTRAINT_TABLES, *OWN_INDICES}
 POWER_KEYS = {"related_pin", "when", "index_1", "index_2", *POWER_TABLES}
 GROUP_KEYS = {
     "ff": ({"clocked_on", "next_state"}, {"clear", "preset", "clear_preset_var1", "clear_preset_var2", "clocked_on_also"}),
@@ -195,7 +198,11 @@ class _Writer:
             lines.append(f"        timing_sense : {sense};")
         lines.append(f"        timing_type : {timing_type};")
         for name in delays or constraints:
-            lines.extend(self.table(name, kind, indices, arc[name], self.time, 8, label))
+            own = indices
+            if any(f"{name}_index_{position}" in arc for position in (1, 2)):
+                own = [self.index(arc.get(f"{name}_index_{position}"), scale, f"{label} {name} index_{position}")
+                       for position, scale in enumerate(scales, 1)]
+            lines.extend(self.table(name, kind, own, arc[name], self.time, 8, label))
         lines.append("      }")
         return lines
 
