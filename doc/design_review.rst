@@ -367,3 +367,23 @@ A reader who had no part in the plan read the specification and the plan after t
      - check cannot pass
      - The blocks of each pin pair are counted against the library's groups and compared in order with Glean's own lookup at a point where the groups differ, and a pair with no such point fails.
      - ``tests/test_dcalc.py`` (``test_missing_block_fails``, ``test_extra_block_fails``, ``test_groups_out_of_order_fail``, ``test_pair_whose_groups_are_equal_everywhere_fails``, ``test_pair_equal_at_the_middle_moves_off_the_grid``, ``test_real_run_passes``); ``glean check dcalc`` in ``make check``
+
+Faults found in the tt library
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - fault
+     - fix
+     - test or run
+   * - 1
+     - Constraint tables were never run between grid points, and 35 of 134 first- and last-cell centres missed the bound, up to 6.55 times.
+     - Centres are searched, with points added for three rounds.
+     - ``tests/test_constraint_centres.py``; ``glean check constraints``
+   * - 2
+     - Power ``when`` strings of SET_B in sg13g2_sdfbbp_1 left out RESET_B, so 16 pairs of groups held one state with tables up to 5.67 times the bound apart.
+     - Normal-mode power groups name normal mode, as timing groups do.
+     - ``tests/test_power_check.py``; ``glean check power``
