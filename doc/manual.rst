@@ -218,7 +218,7 @@ In the build at tt, RESET_B of sg13g2_dfrbp_2 is split by CLK (its side states d
 Between grid points
 ~~~~~~~~~~~~~~~~~~~
 
-Each delay timing group is checked between grid points by simulating cell centres (the arithmetic midpoints of both axes) and comparing them with the bilinear interpolation of ``glean/liberty/table.py``, which follows OpenSTA's lookup. The first check runs the centres along the first load interval and along the last slew interval. A run of every centre of the six cells at tt (``glean characterize --every-centre``, ``doc/reports/interpolation_tt.md``) found misses of up to 2.5 times the bound in the first load interval of the kit's grid and at most a third of the bound in every other cell, with the largest miss of each load interval in its last slew interval.
+Each delay timing group is checked between grid points by simulating cell centres (the arithmetic midpoints of both axes) and comparing them with the bilinear interpolation of ``glean/liberty/table.py``, which follows OpenSTA's lookup. The first check runs the centres along the first load interval and along the last slew interval. A run of every centre of the six cells at tt (``glean characterize --every-centre``, ``doc/reports/interpolation_tt.md``) found misses of up to 2.5 times the bound in the first load interval of the kit's grid and at most a third of the bound in every other cell, with the largest miss of each load interval in its last slew interval. Constraint tables are checked and gain points between grid points as Constraints describes.
 
 Where a centre misses half the bound between points (2.5% or 1 ps) for delay or transition, the midpoint of one axis is added to the arc's index, on the axis whose second difference over the cell predicts the larger straight-line error. The other half of the bound is left for side states and for the difference between two simulations. The new row or column is simulated for every characterised vector of the arc, and the parts of the missed cells are checked again. A transition miss in a cell whose corners have different slowest states adds no midpoint, because a midpoint does not remove a step. After six rounds every checked centre of every group is judged against the whole bound, a group with a centre past it is left out of the library, and ``glean characterize`` prints it with the table value and the ngspice value. The added points belong to that arc's tables only, so they get their own template.
 
@@ -325,7 +325,7 @@ Sign-off
 
 signoff's ``arcs`` check also runs each setup, hold, recovery, removal and pulse width table at one grid point and only compares roughly. It does not simulate the ``non_seq`` pair of sg13g2_sdfbbp_1, and it notes that no input sequence it allows shows the high pulse width of CLK of sg13g2_lgcp_1, whose output follows the pulse. ``glean check constraints`` runs every table, those three included, against Glean's own definitions.
 
-``signoff/pending`` lists every figure and part that is not met or not built yet. ``glean pending`` prints it and fails when a row would waive an accuracy gate (signoff's ``reference`` and ``arcs`` checks, and Glean's own power, between-points and timed-path bounds, under ``project:power``, ``project:centres``, ``project:crossing`` and ``project:paths``). With ``--library`` it also fails where a ``project:timing`` row names a group that the library holds or a cell that it lacks, and with ``--results`` where a group that the characterisation left out has no row. ``make check`` gives it the built library and the sample's results.
+``signoff/pending`` lists every figure and part that is not met or not built yet. ``glean pending`` prints it and fails when a row would waive an accuracy gate (signoff's ``reference`` and ``arcs`` checks, and Glean's own power, between-points and timed-path bounds, under ``project:power``, ``project:centres``, ``project:crossing`` and ``project:paths``). With ``--library`` it also fails where a ``project:timing`` or ``project:constraint`` row names a group or table that the library holds or a cell that it lacks, and with ``--results`` where a group or constraint table that the characterisation left out has no row. ``make check`` gives it the built library and the sample's results.
 
 Continuous integration
 ----------------------
