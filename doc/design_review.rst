@@ -367,3 +367,8 @@ A reader who had no part in the plan read the specification and the plan after t
      - check cannot pass
      - The blocks of each pin pair are counted against the library's groups and compared in order with Glean's own lookup at a point where the groups differ, and a pair with no such point fails.
      - ``tests/test_dcalc.py`` (``test_missing_block_fails``, ``test_extra_block_fails``, ``test_groups_out_of_order_fail``, ``test_pair_whose_groups_are_equal_everywhere_fails``, ``test_pair_equal_at_the_middle_moves_off_the_grid``, ``test_real_run_passes``); ``glean check dcalc`` in ``make check``
+   * - 4
+     - Held states merged within the whole bound at the smallest transition alone leave no room at larger transitions.
+     - blocks the release
+     - Merge within half the bound at both ends and run every state at three points.
+     - ``tests/test_hidden.py``, ``tests/test_power_check.py``, ``glean check power``

@@ -24,7 +24,7 @@ from glean.spice.runner import Deck, run_decks
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 # reachable states in one pin-capacitance deck
 STATES_PER_DECK = 5
-# held states screened for hidden energy in one deck, each at the smallest transition
+# held states screened for hidden energy in one deck, all at the smallest or all at the largest transition
 HIDDEN_PER_DECK = 7
 # midpoints are added where a cell centre misses half the bound, which leaves the other half
 # for side states and for the difference between two simulations; after the last round only
@@ -38,7 +38,7 @@ STAGES = {
     "power screening": "screening again for energy",
     "energy rows": "energy from the timing rows",
     "energy power": "energy rows of states that timing does not run",
-    "hidden screening": "hidden energy of every held state at the smallest transition",
+    "hidden screening": "hidden energy of every held state at the smallest and the largest transition",
     "hidden": "hidden energy of the held states that represent the others",
     "centres": "cell centres",
     "split": "rows of the states of split groups",
@@ -111,12 +111,16 @@ class CellJob:
         return text, (entries, t_event, floors)
 
     def hidden_screening_decks(self):
+        """Decks of every held state at the smallest and at the largest transition, as ([(hidden entry index,
+        transition position)], deck, title)."""
         decks = []
         count = len(self.discovery["hidden"])
-        for start in range(0, count, HIDDEN_PER_DECK):
-            runs = [(index, self.hidden_slews[0]) for index in range(start, min(start + HIDDEN_PER_DECK, count))]
-            title = f"{self.name} hidden screen {start}"
-            decks.append(([index for index, _ in runs], self.hidden_decks(runs, title), title))
+        for position, name in ((0, ""), (-1, " largest")):
+            slew = self.hidden_slews[position]
+            for start in range(0, count, HIDDEN_PER_DECK):
+                runs = [(index, slew) for index in range(start, min(start + HIDDEN_PER_DECK, count))]
+                title = f"{self.name} hidden screen{name} {start}"
+                decks.append(([(index, position) for index, _ in runs], self.hidden_decks(runs, title), title))
         return decks
 
     def static_decks(self):
@@ -864,8 +868,9 @@ def measure_hidden(jobs_by_cell, leakage, jobs, build):
         batch += [(job, indices, text, payload, title) for indices, (text, payload), title in job.hidden_screening_decks()]
     screened = {cell: {} for cell in jobs_by_cell}
     for cell, found in (run(batch, "hidden screening") if batch else {}).items():
-        for indices, energies in found:
-            screened[cell].update(zip(indices, energies))
+        for runs, energies in found:
+            for (index, position), energy in zip(runs, energies):
+                screened[cell].setdefault(index, [None, None])[position] = energy
 
     plans = {cell: hidden_plan(job, screened[cell]) for cell, job in jobs_by_cell.items()}
     batch = []

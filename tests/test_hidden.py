@@ -10,7 +10,7 @@ from glean.liberty.parse import numbers, parse_liberty
 from glean.liberty.writer import WriterError, library_text
 from glean.logic import condition_text
 from glean.measure.hidden import HELD_SHARE, held_excursion, hidden_deck, read_hidden
-from glean.measure.power import held_when, hidden_classes
+from glean.measure.power import HIDDEN_SHARE, held_when, hidden_classes
 from glean.measure.timing import MeasurementError, input_ramp
 from glean.netlist import load_cell
 from glean.recognition import SwitchModel
@@ -224,9 +224,13 @@ def test_held_outputs_pulled_off_their_rails_in_ngspice(header, tmp_path):
 # merging held states
 
 def entries_of(rows):
-    """Hidden entries and their screened energies from (when, edge, energy) rows, indexed in row order."""
+    """Hidden entries and their screened energies from (when, edge, energies) rows, indexed in row order.
+
+    A single energy stands for both screened transitions.
+    """
     entries = {index: {"pin": "D", "edge": edge, "when": when} for index, (when, edge, _) in enumerate(rows)}
-    screened = {index: energy for index, (_, _, energy) in enumerate(rows)}
+    screened = {index: energy if isinstance(energy, tuple) else (energy, energy)
+                for index, (_, _, energy) in enumerate(rows)}
     return entries, screened
 
 
@@ -235,14 +239,21 @@ def merged_whens(rows):
     return [merged for _, _, merged in hidden_classes(entries, screened)]
 
 
+def at_end(end, value, other=100 * FEMTO):
+    """Screened energies with value at one end (0 the smallest transition, 1 the largest) and other at the other."""
+    return (value, other) if end == 0 else (other, value)
+
+
 @pytest.mark.parametrize("smaller, together", [
-    (100 * FEMTO * (1 - 0.049), True),
-    (100 * FEMTO * (1 - 0.051), False),
+    (100 * FEMTO * (1 - 0.0249), True),
+    (100 * FEMTO * (1 - 0.0251), False),
 ])
+@pytest.mark.parametrize("end", [0, 1], ids=["smallest", "largest"])
 @pytest.mark.parametrize("larger_first", [True, False])
-def test_hidden_classes_share_bound(smaller, together, larger_first):
+def test_hidden_classes_half_of_the_share_bound_at_each_end(smaller, together, end, larger_first):
+    assert HIDDEN_SHARE == 0.5
     first, second = (100 * FEMTO, smaller) if larger_first else (smaller, 100 * FEMTO)
-    entries, screened = entries_of([("CLK&Q", "rise", second), ("!CLK&Q", "rise", first)])
+    entries, screened = entries_of([("CLK&Q", "rise", at_end(end, second)), ("!CLK&Q", "rise", at_end(end, first))])
     classes = hidden_classes(entries, screened)
     assert classes[0][0] == "!CLK&Q"
     assert classes[0][1] == {"rise": 1}
@@ -254,22 +265,33 @@ def test_hidden_classes_share_bound(smaller, together, larger_first):
 
 
 @pytest.mark.parametrize("first, second, together", [
-    (10 * FEMTO, 10.99 * FEMTO, True),
-    (10 * FEMTO, 11.01 * FEMTO, False),
-    (11.01 * FEMTO, 10 * FEMTO, False),
-    (-0.45 * FEMTO, 0.5 * FEMTO, True),
-    (0.5 * FEMTO, -0.51 * FEMTO, False),
+    (10 * FEMTO, 10.49 * FEMTO, True),
+    (10 * FEMTO, 10.51 * FEMTO, False),
+    (10.49 * FEMTO, 10 * FEMTO, True),
+    (10.51 * FEMTO, 10 * FEMTO, False),
+    (-0.2 * FEMTO, 0.29 * FEMTO, True),
+    (0.29 * FEMTO, -0.22 * FEMTO, False),
 ])
-def test_hidden_classes_joule_bound(first, second, together):
-    merged = merged_whens([("!CLK", "fall", first), ("CLK", "fall", second)])
+@pytest.mark.parametrize("end", [0, 1], ids=["smallest", "largest"])
+def test_hidden_classes_half_of_the_joule_bound_at_each_end(first, second, together, end):
+    merged = merged_whens([("!CLK", "fall", at_end(end, first, 5 * FEMTO)),
+                           ("CLK", "fall", at_end(end, second, 5 * FEMTO))])
     assert merged == ([["!CLK", "CLK"]] if together else [["!CLK"], ["CLK"]])
+
+
+def test_hidden_classes_part_states_that_agree_at_the_smallest_transition_alone():
+    # 0.9 fJ apart at the smallest transition, within the whole bound but not within half of it
+    rows = [("!CLK", "rise", (10 * FEMTO, 30 * FEMTO)), ("CLK", "rise", (10.9 * FEMTO, 30 * FEMTO))]
+    assert merged_whens(rows) == [["!CLK"], ["CLK"]]
+    rows = [("!CLK", "rise", (10 * FEMTO, 30 * FEMTO)), ("CLK", "rise", (10 * FEMTO, 31.5 * FEMTO))]
+    assert merged_whens(rows) == [["!CLK"], ["CLK"]]
 
 
 def test_hidden_classes_need_every_shared_edge_to_agree():
     both = [("!CLK", "rise", 10 * FEMTO), ("!CLK", "fall", 20 * FEMTO),
-            ("CLK", "rise", 10.5 * FEMTO), ("CLK", "fall", 20.5 * FEMTO)]
+            ("CLK", "rise", 10.4 * FEMTO), ("CLK", "fall", 20.4 * FEMTO)]
     assert merged_whens(both) == [["!CLK", "CLK"]]
-    one_off = [row if row[:2] != ("CLK", "fall") else ("CLK", "fall", 30 * FEMTO) for row in both]
+    one_off = [row if row[:2] != ("CLK", "fall") else ("CLK", "fall", (20.4 * FEMTO, 21 * FEMTO)) for row in both]
     assert merged_whens(one_off) == [["!CLK"], ["CLK"]]
 
 
@@ -281,8 +303,8 @@ def test_hidden_classes_never_merge_different_edge_sets():
 
 
 def test_hidden_classes_compare_with_representatives_only():
-    # 104.9 joins 100, and 109 is too far from 100 although it is close to 104.9
-    rows = [("A", "rise", 100 * FEMTO), ("B", "rise", 104.9 * FEMTO), ("C", "rise", 109 * FEMTO)]
+    # 102.4 joins 100, and 104.5 is too far from 100 although it is close to 102.4
+    rows = [("A", "rise", 100 * FEMTO), ("B", "rise", 102.4 * FEMTO), ("C", "rise", 104.5 * FEMTO)]
     assert merged_whens(rows) == [["A", "B"], ["C"]]
 
 
@@ -293,6 +315,14 @@ def test_hidden_classes_reject_a_missing_screening_and_a_repeated_when():
         hidden_classes(entries, screened)
     entries, screened = entries_of([("CLK", "rise", 10 * FEMTO), ("CLK", "rise", 10 * FEMTO)])
     with pytest.raises(MeasurementError, match="two hidden D rise entries share when CLK"):
+        hidden_classes(entries, screened)
+
+
+@pytest.mark.parametrize("energies", [(10 * FEMTO,), (10 * FEMTO, None), (10 * FEMTO, 10 * FEMTO, 10 * FEMTO)])
+def test_hidden_classes_need_both_screened_transitions(energies):
+    entries, screened = entries_of([("!CLK", "rise", 10 * FEMTO), ("CLK", "rise", 10 * FEMTO)])
+    screened[1] = energies
+    with pytest.raises(MeasurementError, match="hidden D rise when CLK needs screened energies at the smallest and the largest transition, not "):
         hidden_classes(entries, screened)
 
 
@@ -370,3 +400,63 @@ def test_hidden_power_with_a_load_axis_of_values_fails(header, cells):
     flop["pins"]["D"]["internal_power"] = [{"index_1": slews, "rise_power": [[FEMTO] * 7] * 7}]
     with pytest.raises(WriterError, match="pin D rise_power is not a number"):
         library_text(header, "tt", [flop])
+
+
+# screening at both ends of the passive grid
+
+HIDDEN_SLEWS = [value * 1e-9 for value in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)]
+
+
+def screening_job(discovered, header, cell="sg13g2_dlhq_1"):
+    from glean.characterize import CellJob
+
+    return CellJob(discovered(cell), TT, "cell.spice", thresholds_of(header), HIDDEN_SLEWS[:4], [1e-15, 1e-13],
+                   HIDDEN_SLEWS)
+
+
+def test_every_held_state_is_screened_at_the_smallest_and_the_largest_transition(discovered, header):
+    job = screening_job(discovered, header)
+    decks = job.hidden_screening_decks()
+
+    count = len(job.discovery["hidden"])
+    runs = [run for found, _, _ in decks for run in found]
+    assert len(runs) == len(set(runs))
+    assert sorted(runs) == sorted((index, position) for index in range(count) for position in (0, -1))
+    for found, (_, (entries, _, _)), title in decks:
+        assert 0 < len(found) <= 7 and len({position for _, position in found}) == 1
+        assert [slew for _, slew in entries] == [HIDDEN_SLEWS[found[0][1]]] * len(found)
+        assert [entry for entry, _ in entries] == [job.discovery["hidden"][index] for index, _ in found]
+    assert len({title for _, _, title in decks}) == len(decks)
+
+
+def test_screened_pairs_reach_the_merge_and_the_record(discovered, header, monkeypatch):
+    from types import SimpleNamespace
+
+    from glean import characterize
+
+    job = screening_job(discovered, header)
+    hidden = job.discovery["hidden"]
+    # one GATE state drifts from the other at the largest transition alone
+    drift = next(index for index, entry in enumerate(hidden) if entry["pin"] == "GATE")
+
+    def energy(index, slew):
+        value = 10 * FEMTO + 2 * FEMTO * (slew / HIDDEN_SLEWS[-1])
+        return value + (3 * FEMTO if index == drift and slew == HIDDEN_SLEWS[-1] else 0)
+
+    def fake_run(decks, jobs, build):
+        return [None for _ in decks], SimpleNamespace(runs=len(decks), cpu_seconds=0.0)
+
+    def fake_read(discovery, entries, values, vdd, t_event, floors, leakage, title):
+        return [energy(hidden.index(entry), slew) for entry, slew in entries]
+
+    monkeypatch.setattr(characterize, "run_decks", fake_run)
+    monkeypatch.setattr(characterize, "read_hidden", fake_read)
+    found = characterize.measure_hidden({job.name: job}, {job.name: []}, 1, None)[job.name]
+
+    assert found["hidden_screening"] == {
+        str(index): [energy(index, HIDDEN_SLEWS[0]), energy(index, HIDDEN_SLEWS[-1])] for index in range(len(hidden))}
+    gate = [group for group in found["hidden_power"] if group["pin"] == "GATE"]
+    assert len(gate) == 2
+    assert hidden[drift]["when"] in [when for group in gate if len(group["states"]) == 1 for when in group["states"]]
+    assert all(group["rise_power"] == [energy(0, slew) for slew in HIDDEN_SLEWS] for group in gate
+               if group["representative"] != hidden[drift]["when"])

@@ -263,8 +263,8 @@ def test_the_shared_count_of_every_table_comes_from_its_direct_runs(tmp_path, la
     assert check_power([CELL], "tt", 2, tmp_path, pending, "glean check power", write_inputs(tmp_path, latch)) == 1
 
     found = json.loads((tmp_path / "checks" / "tt" / "power.json").read_text())
-    assert found["runs"]["decks"] == 6
-    assert found["runs"]["hidden"]["decks"] == 2 and found["runs"]["hidden"]["instances"] == 12
+    assert found["runs"]["decks"] == 8
+    assert found["runs"]["hidden"]["decks"] == 4 and found["runs"]["hidden"]["instances"] == 24
     assert {name: table["shared"] for name, table in found["tables"].items()} == {
         f"{CELL}/{name}": 1 for name in ("Q/D/-/fall", "Q/D/-/rise", "Q/GATE/-/fall", "Q/GATE/-/rise", "Q/GATE/D/rise",
                                          "D/-/!GATE/fall", "D/-/!GATE/rise", "GATE/-/(D*Q)+(!D*!Q)/fall",
@@ -293,32 +293,67 @@ def test_a_hidden_group_holds_the_held_states_its_when_meets(tmp_path, latch, wh
     }
 
 
-def test_the_representative_runs_at_both_points_and_a_merged_state_at_the_interior_one(tmp_path, latch):
+def test_the_hidden_points_are_the_first_interval_centre_and_the_two_output_shares():
+    (first_name, first), (interior_name, interior), (last_name, last) = hidden_points(SLEWS)
+    assert (first_name, interior_name, last_name) == ("first interval", "interior", "last interval")
+    assert first == pytest.approx((SLEWS[0] + SLEWS[1]) / 2)
+    assert interior == pytest.approx(SLEWS[2] + 0.4 * (SLEWS[3] - SLEWS[2]))
+    assert last == pytest.approx(SLEWS[5] + 0.6 * (SLEWS[6] - SLEWS[5]))
+
+
+def test_every_held_state_runs_at_every_point_and_no_run_twice(tmp_path, latch):
     _, _, hidden, decks = planned(tmp_path, write_inputs(tmp_path, latch))
 
-    (_, interior), (_, last) = hidden_points(SLEWS)
+    slews = [slew for _, slew in hidden_points(SLEWS)]
     table = next(table for table in hidden if table.name == f"{CELL}/GATE/-/(D*Q)+(!D*!Q)/rise")
-    assert table.points == [("interior", pytest.approx(interior)), ("last interval", pytest.approx(last))]
-    assert table.runs() == [(5, 0), (5, 1), (7, 0)]
-    assert table.values == [pytest.approx(5.3486 * FS, abs=1e-3 * FS), pytest.approx(11.2811 * FS, abs=1e-3 * FS)]
-    runs = sorted((index, "interior" if slew == pytest.approx(interior) else "last")
-                  for _, _, (_, chunk, *_) in decks for index, slew in chunk)
-    assert runs == sorted([(index, "interior") for index in range(8)] + [(index, "last") for index in (0, 1, 4, 5)])
-    assert [len(chunk) for _, _, (_, chunk, *_) in decks] == [7, 5]
+    assert table.points == [(name, pytest.approx(slew)) for (name, _), slew in zip(hidden_points(SLEWS), slews)]
+    assert table.runs() == [(5, 0), (5, 1), (5, 2), (7, 0), (7, 1), (7, 2)]
+    assert table.values == [pytest.approx(5.3276 * FS, abs=1e-3 * FS), pytest.approx(5.3486 * FS, abs=1e-3 * FS),
+                            pytest.approx(11.2811 * FS, abs=1e-3 * FS)]
+    runs = [(index, min(range(3), key=lambda position: abs(slews[position] - slew)))
+            for _, _, (_, chunk, *_) in decks for index, slew in chunk]
+    assert len(runs) == len(set(runs)) == 24
+    assert sorted(runs) == sorted((index, position) for index in range(8) for position in range(3))
+    # ordered by transition and sequence length, so that decks share a frame where the counts allow
+    lengths = [len(latch["hidden"][index]["sequence"]) for index, _ in runs]
+    assert sorted(set(lengths)) == [1, 2, 3]
+    assert [(position, length, index) for (index, position), length in zip(runs, lengths)] == sorted(
+        (position, length, index) for (index, position), length in zip(runs, lengths))
+    assert [len(chunk) for _, _, (_, chunk, *_) in decks] == [7, 7, 7, 3]
+
+
+def hidden_of(values):
+    return HiddenTable(CELL, "D", "!GATE", "rise", [("!GATE&!Q", 1), ("!GATE&Q", 3)], hidden_points(SLEWS),
+                       [value * FS for value in values])
 
 
 @pytest.mark.parametrize("direct, table, passed", [
     (20, 20.9, True), (20, 21.1, False), (-0.8, 0.1, True), (-0.8, 0.3, False), (100, 104.9, True), (100, 105.1, False),
 ])
-def test_a_held_state_meets_the_hidden_table_within_5_percent_or_1_fj(direct, table, passed):
-    hidden = HiddenTable(CELL, "D", "!GATE", "rise", [("!GATE&!Q", 1), ("!GATE&Q", 3)], hidden_points(SLEWS),
-                         [table * FS, 50 * FS])
-    result = judge_hidden(hidden, {(1, 0): table * FS, (1, 1): 50 * FS, (3, 0): direct * FS})
+@pytest.mark.parametrize("position", [0, 1, 2], ids=["first interval", "interior", "last interval"])
+def test_every_held_state_meets_the_hidden_table_within_5_percent_or_1_fj_at_every_point(direct, table, passed,
+                                                                                         position):
+    values = [30, 40, 50]
+    values[position] = table
+    runs = {(index, point): values[point] * FS for index in (1, 3) for point in range(3)}
+    runs[(3, position)] = direct * FS
+    result = judge_hidden(hidden_of(values), runs)
 
     assert result["passed"] is passed and result["shared"] == 1 and result["representative"] == "!GATE&!Q"
     assert [[entry["state"] for entry in point["states"]] for point in result["points"]] == [
-        ["!GATE&!Q", "!GATE&Q"], ["!GATE&!Q"]]
-    assert result["worst"]["state"] == "!GATE&Q"
+        ["!GATE&!Q", "!GATE&Q"]] * 3
+    assert result["worst"]["state"] == "!GATE&Q" and result["worst"]["point"] == hidden_points(SLEWS)[position][0]
     assert result["worst"]["error"] == pytest.approx((table - direct) * FS)
     assert bool(result["problems"]) is not passed
+
+
+@pytest.mark.parametrize("missing", [(1, 0), (3, 2)])
+def test_a_held_state_without_a_direct_run_at_a_point_fails(missing):
+    runs = {(index, point): 10 * FS for index in (1, 3) for point in range(3)}
+    del runs[missing]
+    result = judge_hidden(hidden_of([10, 10, 10]), runs)
+    assert not result["passed"]
+    state = "!GATE&!Q" if missing[0] == 1 else "!GATE&Q"
+    name, slew = hidden_points(SLEWS)[missing[1]]
+    assert result["problems"] == [f"state {state} has no direct run at the {name} point ({slew * 1e12:.1f} ps)"]
 

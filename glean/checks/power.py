@@ -25,7 +25,9 @@ from glean.spice.runner import Deck, SimulationError, run_decks
 PENDING_KEY = "project:power-check"
 # (name, lower index, share of the interval) on both axes; the interior point is kept off the cell centre
 POINTS = (("interior", 2, 0.4), ("last interval", -2, 0.6))
-# held states in one hidden-energy deck; every instance costs about a CPU second
+# hidden tables add the centre of the first interval
+HIDDEN_POINTS = (("first interval", 0, 0.5),) + POINTS
+# held states in one hidden-energy deck
 HIDDEN_PER_DECK = 7
 
 
@@ -53,8 +55,7 @@ class HiddenTable:
     """One rise_power or fall_power table of an input pin with the held states behind it, as (when, hidden entry
     index) in the order of their whens, and its values at the points.
 
-    The first state stands for the others, as in the characterisation, so it is run at both points and the
-    others at the interior point only.
+    The first state is the one the characterisation measured, and every state runs at every point.
     """
 
     cell: str
@@ -71,9 +72,7 @@ class HiddenTable:
 
     def runs(self):
         """(hidden entry index, point position) of every direct run of the table."""
-        first = self.states[0][1]
-        return [(first, position) for position in range(len(self.points))] + [
-            (index, 0) for _, index in self.states[1:]]
+        return [(index, position) for _, index in self.states for position in range(len(self.points))]
 
 
 def check_points(index_1, index_2):
@@ -86,8 +85,9 @@ def check_points(index_1, index_2):
 
 
 def hidden_points(index_1):
-    """The two points of a hidden table, as (name, transition) off the grid."""
-    return [(name, index_1[lower] + share * (index_1[lower + 1] - index_1[lower])) for name, lower, share in POINTS]
+    """The three points of a hidden table, as (name, transition) off the grid."""
+    return [(name, index_1[lower] + share * (index_1[lower + 1] - index_1[lower]))
+            for name, lower, share in HIDDEN_POINTS]
 
 
 def compare(table, shared, direct):
@@ -149,7 +149,7 @@ def judge(table, direct):
 
 
 def judge_hidden(table, direct):
-    """Each held state of a hidden table against the table at the points it ran at.
+    """Each held state of a hidden table against the table at every point.
 
     direct maps (hidden entry index, point position) to the hidden energy of that run.
     """
@@ -159,6 +159,7 @@ def judge_hidden(table, direct):
         compared = []
         for when, index in table.states:
             if (index, position) not in direct:
+                problems.append(f"state {when} has no direct run at the {name} point ({slew * 1e12:.1f} ps)")
                 continue
             entry = dict(compare(value, 1, direct[(index, position)]), point=name, state=when)
             if not entry["passed"]:
@@ -353,8 +354,16 @@ def hidden_tables(cell, library, built, discovery):
 
 def hidden_decks(tables, discovery, corner, netlist, thresholds, load, leakage):
     """Decks of the direct runs of one cell's hidden tables, up to HIDDEN_PER_DECK instances each, as (title,
-    deck text, payload for read_hidden)."""
-    runs = sorted({(index, table.points[position][1]) for table in tables for index, position in table.runs()})
+    deck text, payload for read_hidden).
+
+    Runs are ordered by transition and then by the length of their sequence, because decks that agree in
+    both differ only in their PWL corners and rerun one loaded circuit.
+    """
+    found = {(index, table.points[position][1]) for table in tables for index, position in table.runs()}
+    try:
+        runs = sorted(found, key=lambda run: (run[1], len(discovery["hidden"][run[0]]["sequence"]), run[0]))
+    except (KeyError, IndexError, TypeError):
+        raise MeasurementError(f"{discovery['cell']}: garbled discovery file") from None
     decks = []
     for start in range(0, len(runs), HIDDEN_PER_DECK):
         chunk = runs[start:start + HIDDEN_PER_DECK]
@@ -519,13 +528,13 @@ def report_text(results, command, corner, library, stats, hidden_runs):
         "A table of an input pin holds hidden energy, that of an edge of the pin that moves no output. Its held"
         " states are the hidden entries of the discovery for the pin and edge whose side and output levels meet the"
         " group's when, or all of them where the group has no when, and every hidden entry must fall in exactly one"
-        " table. The table is interpolated linearly at two transitions, at the same shares of the same intervals as"
-        " above. The first held state in the order of the whens is the one the characterisation measured for the"
-        " group, so it runs at both points, and every other held state runs at the interior point only. Each run is"
-        " compared with the table on its own, with the same bound. Hidden energy is VDD times the charge drawn by"
-        " the instance from the start of the ramp to 2 ns after its end, less the leakage of the end state over that"
-        " window, with the smallest load of the delay grid on every output. An output that moves by more than 10% of"
-        " VDD fails the run.",
+        " table. The table is interpolated linearly at three transitions, the centre of its first interval and the"
+        " same shares of the same intervals as above. Every held state runs at all three, and each run is compared"
+        " with the table on its own, with the same bound. The first held state in the order of the whens is the one"
+        " the characterisation measured for the group (the representative). Hidden energy is VDD times the charge"
+        " drawn by the instance from the start of the ramp to 2 ns after its end, less the leakage of the end state"
+        " over that window, with the smallest load of the delay grid on every output. An output that moves by more"
+        " than 10% of VDD fails the run.",
         "",
     ]
     if results:
@@ -540,7 +549,8 @@ def report_text(results, command, corner, library, stats, hidden_runs):
         f"Of the {stats.decks} decks, {stats.runs} ran in ngspice in {stats.cpu_seconds:.1f} CPU s and"
         f" {stats.cache_hits} came from the cache. The {hidden_runs['instances']} direct runs of hidden energy fill"
         f" {hidden_runs['decks']} of the decks, up to {HIDDEN_PER_DECK} instances each, of which {hidden_runs['runs']}"
-        f" ran in {hidden_runs['cpu_seconds']:.1f} CPU s.",
+        f" ran in {hidden_runs['cpu_seconds']:.1f} CPU s, {hidden_runs['reruns']} of them on a circuit that their"
+        f" worker held loaded.",
         "",
     ]
     for cell in sorted({result["cell"] for result in results.values()}):
@@ -610,7 +620,8 @@ def check_power(cells, corner_name, jobs, build, pending, command, library=None)
     titles = {title for title, _, _ in held_decks}
     ran = [entry for entry in stats.runs_by_deck if entry["deck"] in titles]
     hidden_runs = {"decks": len(held_decks), "instances": sum(len(chunk) for _, _, (_, chunk, *_) in held_decks),
-                   "runs": len(ran), "cpu_seconds": sum(entry["cpu_seconds"] for entry in ran)}
+                   "runs": len(ran), "reruns": sum(bool(entry["rerun"]) for entry in ran),
+                   "cpu_seconds": sum(entry["cpu_seconds"] for entry in ran)}
     runs = {"decks": stats.decks, "runs": stats.runs, "cache_hits": stats.cache_hits, "cpu_seconds": stats.cpu_seconds,
             "wall_seconds": stats.wall_seconds, "hidden": hidden_runs}
     write_text(out, json.dumps({"tables": results, "runs": runs}, indent=1, sort_keys=True) + "\n")

@@ -9,8 +9,12 @@ states; otherwise the group without when is the only one.
 """
 
 from glean.logic import condition_text, minimise, sop_text
-from glean.measure.energy import differ
+from glean.measure.energy import bound, differ
 from glean.measure.timing import MeasurementError
+
+# held states merge only within this share of the bound at both screened transitions, because a
+# representative's own table missed its direct runs by up to 0.42 of the bound between its grid points
+HIDDEN_SHARE = 0.5
 
 
 def state_when(vector):
@@ -100,17 +104,26 @@ def mean_table(tables):
     return [[sum(table[i][j] for table in tables) / len(tables) for j in range(columns)] for i in range(rows)]
 
 
+def hidden_agree(first, second):
+    """True where two screened hidden energies, each (at the smallest, at the largest transition), are within
+    HIDDEN_SHARE of the bound at the larger of them at both transitions."""
+    return all(abs(a - b) <= HIDDEN_SHARE * bound(max(abs(a), abs(b))) for a, b in zip(first, second))
+
+
 def hidden_classes(entries, screened):
     """Held states of one input pin merged where their energies agree on every edge they share.
 
     entries maps an index to a hidden entry of the discovery (pin, edge, when); screened maps the
-    same index to its energy at the screening transition. Returns (representative when, {edge: index},
-    merged whens) in the order of the representatives' whens.
+    same index to its energies at the smallest and the largest transition. Returns (representative
+    when, {edge: index}, merged whens) in the order of the representatives' whens.
     """
     by_when = {}
     for index, entry in entries.items():
         if index not in screened:
             raise MeasurementError(f"hidden {entry['pin']} {entry['edge']} when {entry['when']} has no screening")
+        if len(screened[index]) != 2 or None in screened[index]:
+            raise MeasurementError(f"hidden {entry['pin']} {entry['edge']} when {entry['when']} needs screened"
+                                   f" energies at the smallest and the largest transition, not {screened[index]!r}")
         edges = by_when.setdefault(entry["when"], {})
         if entry["edge"] in edges:
             raise MeasurementError(f"two hidden {entry['pin']} {entry['edge']} entries share when {entry['when']}")
@@ -121,7 +134,8 @@ def hidden_classes(entries, screened):
         edges = by_when[when]
         for representative in representatives:
             theirs = by_when[representative]
-            if set(theirs) == set(edges) and not any(differ(screened[edges[edge]], screened[theirs[edge]]) for edge in edges):
+            if set(theirs) == set(edges) and all(hidden_agree(screened[edges[edge]], screened[theirs[edge]])
+                                                 for edge in edges):
                 merged[representative].append(when)
                 break
         else:
