@@ -257,7 +257,7 @@ Hidden power
 
 Hidden power is the energy of an input edge that moves no output. Recognition lists every such edge in every reachable settled state of the switch-level model, with the pin sequence that reaches the state (``hidden`` in the discovery file). The held state is written as the levels of the other inputs and of the outputs. So the clock's inactive edge with D unequal to the stored value is there, and so is a clock edge under an active clear. A D edge of an open latch is the D to Q arc and is not there, except in sg13g2_dllrq_1 with RESET_B low, where the clear holds Q while the latch follows D. In the build at tt the six cells have 30 (sg13g2_dfrbp_2), 22 (sg13g2_dllrq_1), 408 (sg13g2_sdfbbp_1), 216 (sg13g2_sdfrbpq_1), 9 (sg13g2_lgcp_1) and 8 (sg13g2_dlhq_1) such edges.
 
-Each edge is run on an instance that replays its sequence and then ramps the pin, with the smallest load index on every output. Hidden energy is the charge drawn from the instance's supply from the start of the ramp until 2 ns after its end, times VDD, less the leakage of the state the edge ends in over that window. A run in which any output strays from its rail by more than 10% of VDD fails, because the edge is then no hidden edge. Every edge is first screened at the smallest and at the largest transition of the kit's passive template, seven edges of one transition to a deck. Held states of a pin that share the same edges are merged where their energies agree within half the bound (2.5% or 0.5 fJ, the larger) at both transitions on every edge, the first in the order of their ``when`` texts being the representative, and each representative edge is run at the seven transitions of the template in one deck. The other half of the bound is left for the representative's own table between its grid points, which missed its direct runs by up to 0.42 of the bound at the check's points in the release on 240df01.
+Each edge is run on an instance that replays its sequence and then ramps the pin, with the smallest load index on every output. Hidden energy is the charge drawn from the instance's supply from the start of the ramp until 2 ns after its end, times VDD, less the leakage of the state the edge ends in over that window. A run in which any output strays from its rail by more than 10% of VDD fails, because the edge is then no hidden edge. Every edge is first screened at the smallest and at the largest transition of the kit's passive template, seven edges of one transition to a deck. Held states of a pin that share the same edges are merged where their energies agree within half the bound (2.5% or 0.5 fJ, the larger) at both transitions on every edge, the first in the order of their ``when`` texts being the representative, and each representative edge is run at the seven transitions of the template in one deck. The other half of the bound is left for the representative's own table between its grid points, which missed its direct runs by up to 0.42 of the bound at the check's points in the release on 240df01. ``glean hidden`` on commit 8cc25e8 at tt merges the held states into 9 groups of sg13g2_dfrbp_2, 6 of sg13g2_dllrq_1, 38 of sg13g2_sdfbbp_1, 29 of sg13g2_sdfrbpq_1, 4 of sg13g2_lgcp_1 and 2 of sg13g2_dlhq_1, with 169 tables in all, and with these groups every held state met its table within 0.51 of the bound in ``glean check power``.
 
 Each merged set becomes one ``internal_power`` group of the input pin, without ``related_pin``, with ``rise_power`` and ``fall_power`` on the passive template. Its ``when`` is the smallest sum of products over the other inputs and the outputs that holds exactly the merged states. Every other reachable state is excluded, and levels that no state reaches are free, so a group that holds every reachable state of the pin has no ``when``.
 
