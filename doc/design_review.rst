@@ -387,3 +387,7 @@ Faults found in the tt library
      - Power ``when`` strings of SET_B in sg13g2_sdfbbp_1 left out RESET_B, so 16 pairs of groups held one state with tables up to 5.67 times the bound apart.
      - Normal-mode power groups name normal mode, as timing groups do.
      - ``tests/test_power_check.py``; ``glean check power``
+   * - 3
+     - Hidden-power states merged within the whole bound at the smallest transition alone left no room at larger ones.
+     - Merge within half the bound at both ends, and check every state at three points.
+     - ``tests/test_hidden.py``, ``tests/test_power_check.py``; ``glean check power``
