@@ -505,15 +505,41 @@ def added(table, splits):
     return replace(table, index_1=index_1, index_2=index_2), sorted(recheck)
 
 
+def box(table, cell):
+    """A cell as the transitions at its edges, which stay when points are added."""
+    i, j = cell
+    if table.pulse:
+        return table.index_1[i], table.index_1[i + 1], None, None
+    return table.index_1[i], table.index_1[i + 1], table.index_2[j], table.index_2[j + 1]
+
+
+def cells_inside(table, regions):
+    """The cells of a table that lie inside any of the regions, each given as a box."""
+    found = []
+    for cell in table.points():
+        if cell[0] + 1 >= len(table.index_1) or (not table.pulse and cell[1] + 1 >= len(table.index_2)):
+            continue
+        low_1, high_1, low_2, high_2 = box(table, cell)
+        for region in regions:
+            if region[0] <= low_1 and high_1 <= region[1] and (table.pulse or region[2] <= low_2 and high_2 <= region[3]):
+                found.append(cell)
+                break
+    return found
+
+
 def table_task(context, table):
-    """A table on the kit's grid, then the centres of its first and last cells, with points added where a
-    centre misses, for ATTEMPTS rounds."""
+    """A table on the kit's grid, then the centre of every cell inside its first and last cells of the kit's
+    grid, with points added where a centre misses, for ATTEMPTS rounds. A point added for one cell also splits
+    its neighbours, so each round runs the centre of every cell in those regions that has not run yet."""
     found, seeds = {}, {}
     yield from fill(context, table, found, seeds)
-    cells = centre_cells(table)
+    regions = [box(table, cell) for cell in centre_cells(table)]
+    ran = set()
     centres = []
     for attempt in range(1, ATTEMPTS + 2):
+        cells = [cell for cell in cells_inside(table, regions) if box(table, cell) not in ran]
         checked = yield from gather(centre_search(context, table, found, cell) for cell in cells)
+        ran.update(box(table, cell) for cell in cells)
         for centre in checked:
             centre["attempt"] = attempt
         centres.extend(checked)
@@ -522,7 +548,7 @@ def table_task(context, table):
             break
         values = table_values(table, found)
         splits = [(axis, tuple(centre["cell"])) for centre in missed for axis in split_axes(table, values, tuple(centre["cell"]))]
-        table, cells = added(table, splits)
+        table, _ = added(table, splits)
         yield from fill(context, table, found, seeds)
     return table, found, seeds, centres
 

@@ -6,8 +6,8 @@ from glean import constrain
 from glean.checks import constraints as check
 from glean.checks.constraints import centre_task
 from glean.constrain import (
-    ATTEMPTS, Table, accepted, added, at_centre, bend, centre_cells, centre_error, centre_search, current, group_task,
-    interpolated, root_midpoint, split, split_axes,
+    ATTEMPTS, Table, accepted, added, at_centre, bend, box, cells_inside, centre_cells, centre_error, centre_of,
+    centre_search, current, group_task, interpolated, root_midpoint, split, split_axes,
 )
 from glean.measure.constraints import RESOLUTION
 from glean.measure.grid import midpoint
@@ -298,3 +298,28 @@ def test_split_needs_a_searched_value():
     # 5% of 200 ps is 10 ps, less 1 ps
     assert split({"needed": 209.6 * PS, "interpolated": 200 * PS})
     assert not split({"needed": 209.4 * PS, "interpolated": 200 * PS})
+
+
+def test_the_cells_inside_a_region_are_found_after_points_are_added():
+    table = setup_table()
+    regions = [box(table, cell) for cell in centre_cells(table)]
+    assert cells_inside(table, regions) == [(0, 0), (2, 2)]
+    finer, _ = added(table, [("slew", (0, 0)), ("load", (2, 2))])
+    assert cells_inside(finer, regions) == [(0, 0), (1, 0), (3, 2), (3, 3)]
+    pulse, _ = added(pulse_table(), [("slew", (0, 0))])
+    assert cells_inside(pulse, [box(pulse_table(), (0, 0))]) == [(0, 0), (1, 0)]
+
+
+def test_every_cell_inside_the_first_and_last_cells_runs_its_centre_once(cell):
+    # a table bending along both roots splits the first cell several times, and a point added for one
+    # part also splits the part beside it
+    cell.boundaries = [lambda slews: 40 * PS + 4e-6 * (math.sqrt(slews[0]) - 2 * math.sqrt(slews[1])),
+                       lambda slews: 0.0]
+    record = finish(group_task(Planned(), [setup_table()]))[0]
+    table = setup_table(record["index_1"], record["index_2"])
+    regions = [box(setup_table(), cell) for cell in centre_cells(setup_table())]
+    ran = [(centre["constrained_slew"], centre["related_slew"]) for centre in record["centres"]]
+    assert len(ran) == len(set(ran))
+    for number in cells_inside(table, regions):
+        assert centre_of(table, number) in ran
+    assert len(record["index_1"]) > len(INDEX) and len(record["index_2"]) > len(INDEX)

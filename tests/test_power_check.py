@@ -408,8 +408,6 @@ def test_a_held_state_without_a_direct_run_at_a_point_fails(missing):
 
 # the committed library
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed library predates the normal-mode whens, so 16"
-                                       " pairs of SET_B tables of sg13g2_sdfbbp_1 hold one state and differ")
 def test_no_two_tables_of_the_committed_sg13g2_sdfbbp_1_hold_one_state_apart(tmp_path, discovered):
     cell = "sg13g2_sdfbbp_1"
     (tmp_path / "discovery").mkdir()
