@@ -73,7 +73,8 @@ def constraint_lines(build, corner, cells):
         "",
         f"From the constraint results in `{folder.as_posix()}`. Runs count every probe of an entry's search and of"
         " its other side states, whether it ran or came from the cache; long-offset references are not included."
-        " Added entries are those of index points added where a cell centre missed half the bound between points,"
+        " Added entries are those of index points added where a cell centre missed the bound between points less the"
+        " search resolution,"
         " and centre runs are the searches at the checked centres.",
         "",
         "| cell | tables | entries | added entries | runs | runs an entry | centres | centre runs |",

@@ -8,18 +8,18 @@ An instance passes when its output starts within 10% of VDD of one rail and ends
 
 | cell | arcs | directions | vectors | decks | passed | failed | CPU s | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | 4 | 6 | 12 | 6 | 12 | 0 | 11.3 | confirmed |
-| sg13g2_dllrq_1 | 4 | 6 | 8 | 6 | 8 | 0 | 2.9 | confirmed |
-| sg13g2_sdfbbp_1 | 6 | 8 | 112 | 8 | 112 | 0 | 101.1 | confirmed |
-| sg13g2_sdfrbpq_1 | 2 | 3 | 24 | 3 | 24 | 0 | 26.0 | confirmed |
-| sg13g2_lgcp_1 | 1 | 2 | 3 | 2 | 3 | 0 | 1.0 | confirmed |
-| sg13g2_dlhq_1 | 2 | 4 | 4 | 4 | 4 | 0 | 1.6 | confirmed |
+| sg13g2_dfrbp_2 | 4 | 6 | 12 | 6 | 12 | 0 | 6.1 | confirmed |
+| sg13g2_dllrq_1 | 4 | 6 | 8 | 6 | 8 | 0 | 1.6 | confirmed |
+| sg13g2_sdfbbp_1 | 6 | 8 | 112 | 8 | 112 | 0 | 54.5 | confirmed |
+| sg13g2_sdfrbpq_1 | 2 | 3 | 24 | 3 | 24 | 0 | 14.4 | confirmed |
+| sg13g2_lgcp_1 | 1 | 2 | 3 | 2 | 3 | 0 | 0.7 | confirmed |
+| sg13g2_dlhq_1 | 2 | 4 | 4 | 4 | 4 | 0 | 1.4 | confirmed |
 
 ## sg13g2_dfrbp_2
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `e984e125ed2a5edddb8ca891eb07ba9eb333f4ce049b1445cbf707686da52299`.
 
-6 decks, 6 ngspice runs, 0 from the cache, 11.3 CPU s, 4.8 s wall time.
+6 decks, 6 ngspice runs, 0 from the cache, 6.1 CPU s, 2.5 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `ec89b93b503fdad6af4ce61de49c35881cda5b3a17a2e503e791f150f226f7ec`.
 
-6 decks, 6 ngspice runs, 0 from the cache, 2.9 CPU s, 1.5 s wall time.
+6 decks, 6 ngspice runs, 0 from the cache, 1.6 CPU s, 0.7 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `8f9b3cb5596ae223bf4e7a546d2962a61e2ef901f8d37b4ac9ad7506563753fa`.
 
-8 decks, 8 ngspice runs, 0 from the cache, 101.1 CPU s, 34.8 s wall time.
+8 decks, 8 ngspice runs, 0 from the cache, 54.5 CPU s, 18.2 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `41a8f91bf2a53aa62cf780210ed985828747a015fa965d629c980f06462dbc48`.
 
-3 decks, 3 ngspice runs, 0 from the cache, 26.0 CPU s, 19.5 s wall time.
+3 decks, 3 ngspice runs, 0 from the cache, 14.4 CPU s, 11.1 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `d6e3d1a5d2cb881273b8ac5dc7a8bb5d25802361f1ab33c10dde642c4d183c32`.
 
-2 decks, 2 ngspice runs, 0 from the cache, 1.0 CPU s, 1.0 s wall time.
+2 decks, 2 ngspice runs, 0 from the cache, 0.7 CPU s, 0.6 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Every arc moved its output as its sense predicts.
 
 Input transition 18.6 ps, load 1 fF, discovery file SHA-256 `7116fab72ca9ecb108dcbe1b559c7cb2a80d9165621697668b5912a12de2dacb`.
 
-4 decks, 4 ngspice runs, 0 from the cache, 1.6 CPU s, 0.8 s wall time.
+4 decks, 4 ngspice runs, 0 from the cache, 1.4 CPU s, 0.6 s wall time.
 
 | arc | timing_type | timing_sense | directions | vectors | passed | failed |
 |---|---|---|---|---|---|---|

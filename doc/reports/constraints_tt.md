@@ -17,7 +17,6 @@ Each constraint table is checked at one interior point (constrained pin transiti
 | sg13g2_dfrbp_2 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 658.8 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_dlhq_1 | D | GATE | hold_falling | fall | 516.4, 1263.0 | 48.3 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dlhq_1 | D | GATE | hold_falling | rise | 516.4, 1263.0 | -154.0 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dlhq_1 | D | GATE | setup_falling | fall | 516.4, 1263.0 | -41.3 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dlhq_1 | D | GATE | setup_falling | rise | 516.4, 1263.0 | 222.3 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dlhq_1 | GATE | GATE | min_pulse_width | rise | 1263.0 | 366.1 | 2 of 2 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | 516.4, 1263.0 | -167.3 | 1 of 1 | worst from results | 1 of 1 | pass |
@@ -26,7 +25,6 @@ Each constraint table is checked at one interior point (constrained pin transiti
 | sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 516.4, 1263.0 | 25.7 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 1263.0 | 434.7 | 2 of 2 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | 516.4, 1263.0 | -124.1 | 1 of 1 | worst from results | 1 of 1 | pass |
-| sg13g2_dllrq_1 | RESET_B | GATE_N | removal_rising | rise | 516.4, 1263.0 | 139.7 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 376.0 | 3 of 3 | worst from results | 1 of 1 | pass |
 | sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | fall | 1263.0 | 396.1 | 3 of 3 | worst from results | 1 of 1 | pass |
 | sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | rise | 1263.0 | 353.6 | 1 of 1 | worst from results | 1 of 1 | pass |
@@ -48,7 +46,6 @@ Each constraint table is checked at one interior point (constrained pin transiti
 | sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 516.4, 1263.0 | 137.0 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 516.4, 1263.0 | 203.8 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | 516.4, 1263.0 | -41.4 | 4 of 4 | worst from results | 1 of 1 | pass |
-| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | 516.4, 1263.0 | -50.8 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 516.4, 1263.0 | 153.9 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 516.4, 1263.0 | 185.4 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SET_B | CLK | recovery_rising | rise | 516.4, 1263.0 | -65.4 | 4 of 4 | worst from results | 1 of 1 | pass |
@@ -73,3 +70,138 @@ Each constraint table is checked at one interior point (constrained pin transiti
 | sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | rise | 516.4, 1263.0 | -109.9 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | fall | 516.4, 1263.0 | 237.7 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | rise | 516.4, 1263.0 | 224.8 | 4 of 4 | worst from results | 1 of 1 | pass |
+
+## Between grid points
+
+Each constraint table is run at the centre of its first and of its last cell (the first and the last interval of each axis, of its own index with any added points), against the table's bilinear value. The needed value there must lie within 5% or 2 ps, the larger, of it. So every side vector must pass at the largest needed value that meets the bound (high), and some vector must fail at the smallest (low). A centre that misses is searched to 1 ps, and its error is given in units of the bound, positive where the table asks for less than the cell needs.
+
+| cell | pin | related pin | timing_type | edge | constrained, related transition (ps) | table (ps) | low, high (ps) | failing at high | vectors run at low | needed (ps) | error in bounds | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | fall | 267.5 | 206.2 | 196.4, 217.0 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | fall | 1885.2 | 399.8 | 380.7, 420.8 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | rise | 267.5 | 224.6 | 213.9, 236.4 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | rise | 1885.2 | 554.4 | 528.0, 583.6 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | hold_rising | fall | 31.2, 49.0 | -12.2 | -14.2, -10.2 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | hold_rising | fall | 1885.2, 1885.2 | -183.3 | -193.0, -174.6 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | hold_rising | rise | 31.2, 49.0 | -34.6 | -36.6, -32.6 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | hold_rising | rise | 1885.2, 1885.2 | -226.9 | -238.9, -216.1 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | setup_rising | fall | 31.2, 49.0 | 113.2 | 107.8, 119.2 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | setup_rising | fall | 1885.2, 1885.2 | 295.7 | 281.6, 311.3 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | setup_rising | rise | 267.5, 267.5 | 164.5 | 156.7, 173.2 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | setup_rising | rise | 1885.2, 1885.2 | 294.7 | 280.6, 310.2 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | RESET_B | CLK | recovery_rising | rise | 49.0, 49.0 | 133.2 | 126.9, 140.2 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | RESET_B | CLK | recovery_rising | rise | 1885.2, 1885.2 | 341.7 | 325.5, 359.7 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | RESET_B | CLK | removal_rising | rise | 267.5, 267.5 | -145.3 | -153.0, -138.4 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | RESET_B | CLK | removal_rising | rise | 1885.2, 1885.2 | -327.5 | -344.7, -311.9 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | RESET_B | RESET_B | min_pulse_width | fall | 100.7 | 188.3 | 179.4, 198.2 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | RESET_B | RESET_B | min_pulse_width | fall | 1885.2 | 766.4 | 729.9, 806.7 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | D | GATE | hold_falling | fall | 267.5, 267.5 | -32.3 | -34.3, -30.3 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | D | GATE | hold_falling | fall | 1885.2, 1885.2 | 5.0 | 3.0, 7.0 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | D | GATE | hold_falling | rise | 100.7, 267.5 | -102.9 | -108.3, -98.0 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | D | GATE | hold_falling | rise | 1885.2, 1885.2 | -256.4 | -269.9, -244.2 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | D | GATE | setup_falling | rise | 267.5, 267.5 | 151.2 | 144.0, 159.1 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | D | GATE | setup_falling | rise | 1885.2, 1885.2 | 317.5 | 302.4, 334.2 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | GATE | GATE | min_pulse_width | rise | 100.7 | 115.2 | 109.8, 121.3 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | GATE | GATE | min_pulse_width | rise | 1885.2 | 414.6 | 394.9, 436.5 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | 100.7, 267.5 | -101.2 | -106.5, -96.4 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | 1885.2, 1885.2 | -256.7 | -270.2, -244.4 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | rise | 100.7, 100.7 | -70.8 | -74.5, -67.4 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | D | GATE_N | hold_rising | rise | 1885.2, 1885.2 | -109.5 | -115.3, -104.3 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | D | GATE_N | setup_rising | fall | 267.5, 267.5 | 144.7 | 137.8, 152.3 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | D | GATE_N | setup_rising | fall | 1885.2, 1885.2 | 314.9 | 299.9, 331.4 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 100.7, 100.7 | 80.3 | 76.5, 84.5 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 1885.2, 1885.2 | 113.8 | 108.4, 119.8 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 31.2 | 104.5 | 99.5, 110.0 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 1885.2 | 511.6 | 487.2, 538.5 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | 49.0, 31.2 | -17.5 | -19.5, -15.5 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | 1885.2, 1885.2 | -80.7 | -84.9, -76.9 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 49.0 | 97.6 | 92.9, 102.7 | 0 of 3 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 1885.2 | 429.5 | 409.0, 452.1 | 0 of 3 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | fall | 31.2 | 116.3 | 110.8, 122.5 | 0 of 3 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | fall | 1885.2 | 464.6 | 442.5, 489.1 | 0 of 3 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | rise | 100.7 | 110.2 | 105.0, 116.0 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | rise | 1885.2 | 417.9 | 398.0, 439.9 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | GATE | CLK | hold_rising | fall | 267.5, 267.5 | -39.6 | -41.7, -37.6 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | GATE | CLK | hold_rising | fall | 1885.2, 1885.2 | -50.5 | -53.1, -48.1 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | GATE | CLK | hold_rising | rise | 267.5, 267.5 | -100.0 | -105.2, -95.2 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | GATE | CLK | hold_rising | rise | 1885.2, 1885.2 | -258.5 | -272.1, -246.2 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | GATE | CLK | setup_rising | fall | 267.5, 267.5 | 63.0 | 60.0, 66.3 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | GATE | CLK | setup_rising | fall | 1885.2, 1885.2 | 86.4 | 82.2, 90.9 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | GATE | CLK | setup_rising | rise | 49.0, 49.0 | 93.8 | 89.3, 98.8 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_lgcp_1 | GATE | CLK | setup_rising | rise | 1885.2, 1885.2 | 341.6 | 325.4, 359.6 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | fall | 100.7 | 184.3 | 175.5, 194.0 | 0 of 8 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | fall | 1885.2 | 397.5 | 378.6, 418.4 | 0 of 8 | 7 |  |  | pass |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | rise | 49.0 | 114.2 | 108.7, 120.2 | 0 of 8 | 7 |  |  | pass |
+| sg13g2_sdfbbp_1 | CLK | CLK | min_pulse_width | rise | 1885.2 | 501.6 | 477.7, 528.0 | 0 of 8 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | fall | 267.5, 267.5 | -115.1 | -121.1, -109.6 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | fall | 1885.2, 1885.2 | -203.0 | -213.7, -193.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | rise | 267.5, 267.5 | -136.5 | -143.6, -130.0 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | D | CLK | hold_rising | rise | 1885.2, 1885.2 | -317.7 | -334.4, -302.6 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | fall | 49.0, 100.7 | 151.5 | 144.3, 159.5 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | fall | 1885.2, 1885.2 | 262.1 | 249.7, 275.9 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | rise | 31.2, 49.0 | 123.3 | 117.5, 129.8 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | D | CLK | setup_rising | rise | 1885.2, 1885.2 | 338.9 | 322.8, 356.8 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | RESET_B | CLK | recovery_rising | rise | 267.5, 267.5 | 91.4 | 87.0, 96.2 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | RESET_B | CLK | recovery_rising | rise | 1885.2, 1885.2 | 148.9 | 141.8, 156.7 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | RESET_B | CLK | removal_rising | rise | 267.5, 267.5 | -60.1 | -63.2, -57.2 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | RESET_B | CLK | removal_rising | rise | 1885.2, 1885.2 | -119.3 | -125.5, -113.6 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 267.5 | 243.8 | 232.2, 256.6 | 0 of 16 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | RESET_B | RESET_B | min_pulse_width | fall | 1885.2 | 570.6 | 543.4, 600.7 | 0 of 16 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | fall | 49.0, 100.7 | -113.2 | -119.2, -107.8 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | fall | 1885.2, 1885.2 | -241.2 | -253.9, -229.7 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | rise | 267.5, 267.5 | -163.9 | -172.5, -156.1 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | hold_rising | rise | 1885.2, 1885.2 | -388.2 | -408.7, -369.7 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 100.7, 100.7 | 205.3 | 195.5, 216.1 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 1885.2, 1885.2 | 297.4 | 283.3, 313.1 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 100.7, 100.7 | 165.8 | 157.9, 174.5 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 1885.2, 1885.2 | 413.7 | 394.0, 435.4 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | 267.5, 267.5 | -106.9 | -112.5, -101.8 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | 1885.2, 1885.2 | -166.2 | -175.0, -158.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 100.7, 100.7 | 173.0 | 164.7, 182.1 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 1885.2, 1885.2 | 239.8 | 228.4, 252.4 | 0 of 4 | 3 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 100.7, 100.7 | 206.3 | 196.5, 217.2 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 1885.2, 1885.2 | 381.2 | 363.0, 401.2 | 0 of 4 | 3 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | CLK | recovery_rising | rise | 31.2, 49.0 | 27.4 | 25.4, 29.4 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | CLK | recovery_rising | rise | 2169.9, 2332.0 | 265.9 | 253.2, 279.9 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | CLK | removal_rising | rise | 100.7, 100.7 | 36.8 | 34.8, 38.8 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | CLK | removal_rising | rise | 1885.2, 1885.2 | 91.6 | 87.2, 96.4 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | RESET_B | non_seq_hold_rising | rise | 267.5, 267.5 | -99.3 | -104.5, -94.5 | 0 of 16 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | RESET_B | non_seq_hold_rising | rise | 1885.2, 1885.2 | -210.7 | -221.8, -200.7 | 0 of 16 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | RESET_B | non_seq_setup_rising | rise | 31.2, 49.0 | 106.3 | 101.2, 111.9 | 0 of 16 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | RESET_B | non_seq_setup_rising | rise | 1885.2, 1885.2 | 342.7 | 326.4, 360.7 | 0 of 16 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | SET_B | min_pulse_width | fall | 100.7 | 161.6 | 153.9, 170.1 | 0 of 32 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SET_B | SET_B | min_pulse_width | fall | 1885.2 | 649.9 | 619.0, 684.1 | 0 of 32 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | CLK | CLK | min_pulse_width | fall | 267.5 | 200.6 | 191.1, 211.2 | 0 of 8 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | CLK | CLK | min_pulse_width | fall | 1885.2 | 397.3 | 378.4, 418.2 | 0 of 8 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | CLK | CLK | min_pulse_width | rise | 100.7 | 114.6 | 109.1, 120.6 | 0 of 8 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | CLK | CLK | min_pulse_width | rise | 1885.2 | 463.9 | 441.8, 488.4 | 0 of 8 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | hold_rising | fall | 267.5, 267.5 | -146.7 | -154.4, -139.7 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | hold_rising | fall | 1885.2, 1885.2 | -204.3 | -215.1, -194.6 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | hold_rising | rise | 100.7, 267.5 | -133.8 | -140.9, -127.4 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | hold_rising | rise | 1885.2, 1885.2 | -279.7 | -294.4, -266.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | setup_rising | fall | 267.5, 267.5 | 226.7 | 215.9, 238.6 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | setup_rising | fall | 1885.2, 1885.2 | 267.2 | 254.5, 281.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | setup_rising | rise | 267.5, 267.5 | 228.5 | 217.6, 240.5 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | D | CLK | setup_rising | rise | 1885.2, 1885.2 | 338.9 | 322.8, 356.8 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | RESET_B | CLK | recovery_rising | rise | 49.0, 49.0 | 128.8 | 122.7, 135.6 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | RESET_B | CLK | recovery_rising | rise | 2332.0, 2169.9 | 478.1 | 455.3, 503.2 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | RESET_B | CLK | removal_rising | rise | 267.5, 267.5 | -139.9 | -147.2, -133.2 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | RESET_B | CLK | removal_rising | rise | 1885.2, 1885.2 | -318.6 | -335.3, -303.4 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | RESET_B | RESET_B | min_pulse_width | fall | 100.7 | 170.8 | 162.7, 179.8 | 0 of 16 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | RESET_B | RESET_B | min_pulse_width | fall | 1885.2 | 689.6 | 656.7, 725.8 | 0 of 16 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | hold_rising | fall | 267.5, 267.5 | -146.7 | -154.4, -139.7 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | hold_rising | fall | 1885.2, 1885.2 | -204.4 | -215.1, -194.6 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | hold_rising | rise | 100.7, 267.5 | -133.9 | -141.0, -127.5 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | hold_rising | rise | 1885.2, 1885.2 | -279.6 | -294.3, -266.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | setup_rising | fall | 267.5, 267.5 | 226.8 | 216.0, 238.7 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | setup_rising | fall | 1885.2, 1885.2 | 267.3 | 254.6, 281.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | setup_rising | rise | 267.5, 267.5 | 228.3 | 217.5, 240.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCD | CLK | setup_rising | rise | 1885.2, 1885.2 | 338.9 | 322.7, 356.7 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | fall | 267.5, 267.5 | -151.7 | -159.7, -144.4 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | fall | 1885.2, 1885.2 | -191.2 | -201.3, -182.1 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | rise | 100.7, 100.7 | -152.6 | -160.6, -145.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | hold_rising | rise | 1885.2, 1885.2 | -195.6 | -205.9, -186.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | fall | 267.5, 267.5 | 255.0 | 242.8, 268.4 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | fall | 1885.2, 1885.2 | 316.2 | 301.2, 332.9 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | rise | 267.5, 267.5 | 252.8 | 240.7, 266.1 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfrbpq_1 | SCE | CLK | setup_rising | rise | 1885.2, 1885.2 | 344.8 | 328.4, 362.9 | 0 of 4 | 1 |  |  | pass |

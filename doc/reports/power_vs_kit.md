@@ -10,14 +10,14 @@ The error of an entry is (Glean - kit) / max(|kit|, 1 fJ), so kit values within 
 
 | figure | value |
 |---|---|
-| tables compared | 114 |
-| entries compared | 2016 |
+| tables compared | 110 |
+| entries compared | 1988 |
 | entries with a kit value within 1 fJ of zero | 92 |
-| raw median error | 41.4% |
-| adjusted median error | 27.4% |
+| raw median error | 42.1% |
+| adjusted median error | 28.0% |
 | gate | 40.0%, met |
-| Glean tables without a kit counterpart | 214 |
-| kit tables without a Glean counterpart | 54 |
+| Glean tables without a kit counterpart | 241 |
+| kit tables without a Glean counterpart | 58 |
 
 ## Arc classes
 
@@ -29,8 +29,8 @@ Classes come from the discovery's pin roles. Output tables are clock to output (
 | clear and preset | 9 | 441 | 71.8% | 6.3% | ![clear and preset](power_vs_kit/clear_and_preset.png) |
 | data through a latch | 4 | 196 | 100.6% | 100.5% | ![data through a latch](power_vs_kit/data_through_a_latch.png) |
 | clock hidden | 39 | 273 | 19.4% | 19.4% | ![clock hidden](power_vs_kit/clock_hidden.png) |
-| data hidden | 22 | 154 | 26.7% | 26.7% | ![data hidden](power_vs_kit/data_hidden.png) |
-| scan-enable hidden | 12 | 84 | 29.5% | 29.5% | ![scan-enable hidden](power_vs_kit/scan_enable_hidden.png) |
+| data hidden | 18 | 126 | 33.6% | 33.6% | ![data hidden](power_vs_kit/data_hidden.png) |
+| scan-enable hidden | 12 | 84 | 30.0% | 30.0% | ![scan-enable hidden](power_vs_kit/scan_enable_hidden.png) |
 | clear and preset hidden | 12 | 84 | 212.8% | 212.8% | ![clear and preset hidden](power_vs_kit/clear_and_preset_hidden.png) |
 
 ## Worst tables
@@ -106,22 +106,23 @@ Glean tables without a kit counterpart, not compared:
 | sg13g2_dfrbp_2 | Q_N | RESET_B | rise | 4 | `!CLK&!D`, `!CLK&D`, `CLK&!D`, `CLK&D` |
 | sg13g2_dllrq_1 | D | - | rise | 1 | `!GATE_N*!RESET_B` |
 | sg13g2_dllrq_1 | D | - | fall | 1 | `!GATE_N*!RESET_B` |
+| sg13g2_dllrq_1 | GATE_N | - | rise | 1 | `!D*RESET_B*!Q` |
 | sg13g2_dllrq_1 | Q | RESET_B | fall | 3 | `!D&GATE_N`, `D&!GATE_N`, `D&GATE_N` |
 | sg13g2_dllrq_1 | Q | RESET_B | rise | 1 | `D&!GATE_N` |
-| sg13g2_sdfbbp_1 | CLK | - | rise | 2 | `(!RESET_B*SCE*Q_N*SCD)+(!RESET_B*!SCE*Q_N*D)`, `(SCE*!SET_B*!SCD)+(!SCE*!SET_B*!D)` |
-| sg13g2_sdfbbp_1 | CLK | - | fall | 2 | `(!RESET_B*SCE*Q_N*SCD)+(!RESET_B*!SCE*Q_N*D)`, `(SCE*!SET_B*!SCD)+(!SCE*!SET_B*!D)` |
-| sg13g2_sdfbbp_1 | D | - | rise | 4 | `!CLK*!RESET_B*!SCE*Q_N`, `!SCD*SCE`, `CLK*!SCE`, `SCD*SCE` |
-| sg13g2_sdfbbp_1 | D | - | fall | 4 | `!CLK*!RESET_B*!SCE*Q_N`, `!SCD*SCE`, `CLK*!SCE`, `SCD*SCE` |
+| sg13g2_sdfbbp_1 | CLK | - | rise | 3 | `(!RESET_B*SCE*!Q_N*!SCD)+(!RESET_B*!SCE*!Q_N*!D)`, `(!RESET_B*SCE*Q_N*SCD)+(!RESET_B*!SCE*Q_N*D)`, `(RESET_B*SCE*!SET_B*!SCD)+(RESET_B*!SCE*!SET_B*!D)` |
+| sg13g2_sdfbbp_1 | CLK | - | fall | 3 | `(!RESET_B*SCE*!Q_N*!SCD)+(!RESET_B*!SCE*!Q_N*!D)`, `(!RESET_B*SCE*Q_N*SCD)+(!RESET_B*!SCE*Q_N*D)`, `(RESET_B*SCE*!SET_B*!SCD)+(RESET_B*!SCE*!SET_B*!D)` |
+| sg13g2_sdfbbp_1 | D | - | rise | 5 | `!CLK*!RESET_B*!SCE*!Q_N`, `!CLK*!RESET_B*!SCE*Q_N`, `!SCD*SCE`, `CLK*!SCE`, `SCD*SCE` |
+| sg13g2_sdfbbp_1 | D | - | fall | 5 | `!CLK*!RESET_B*!SCE*!Q_N`, `!CLK*!RESET_B*!SCE*Q_N`, `!SCD*SCE`, `CLK*!SCE`, `SCD*SCE` |
 | sg13g2_sdfbbp_1 | Q | RESET_B | fall | 16 | `!CLK&!D&!SCD&!SCE`, `!CLK&!D&!SCD&SCE`, `!CLK&!D&SCD&!SCE`, `!CLK&!D&SCD&SCE`, `!CLK&D&!SCD&!SCE`, `!CLK&D&!SCD&SCE`, `!CLK&D&SCD&!SCE`, `!CLK&D&SCD&SCE`, `CLK&!D&!SCD&!SCE`, `CLK&!D&!SCD&SCE`, `CLK&!D&SCD&!SCE`, `CLK&!D&SCD&SCE`, `CLK&D&!SCD&!SCE`, `CLK&D&!SCD&SCE`, `CLK&D&SCD&!SCE`, `CLK&D&SCD&SCE` |
-| sg13g2_sdfbbp_1 | Q | SET_B | rise | 32 | `!CLK&!D&!RESET_B&!SCD&!SCE`, `!CLK&!D&!RESET_B&!SCD&SCE`, `!CLK&!D&!RESET_B&SCD&!SCE`, `!CLK&!D&!RESET_B&SCD&SCE`, `!CLK&!D&!SCD&!SCE`, `!CLK&!D&!SCD&SCE`, `!CLK&!D&SCD&!SCE`, `!CLK&!D&SCD&SCE`, `!CLK&D&!RESET_B&!SCD&!SCE`, `!CLK&D&!RESET_B&!SCD&SCE`, `!CLK&D&!RESET_B&SCD&!SCE`, `!CLK&D&!RESET_B&SCD&SCE`, `!CLK&D&!SCD&!SCE`, `!CLK&D&!SCD&SCE`, `!CLK&D&SCD&!SCE`, `!CLK&D&SCD&SCE`, `CLK&!D&!RESET_B&!SCD&!SCE`, `CLK&!D&!RESET_B&!SCD&SCE`, `CLK&!D&!RESET_B&SCD&!SCE`, `CLK&!D&!RESET_B&SCD&SCE`, `CLK&!D&!SCD&!SCE`, `CLK&!D&!SCD&SCE`, `CLK&!D&SCD&!SCE`, `CLK&!D&SCD&SCE`, `CLK&D&!RESET_B&!SCD&!SCE`, `CLK&D&!RESET_B&!SCD&SCE`, `CLK&D&!RESET_B&SCD&!SCE`, `CLK&D&!RESET_B&SCD&SCE`, `CLK&D&!SCD&!SCE`, `CLK&D&!SCD&SCE`, `CLK&D&SCD&!SCE`, `CLK&D&SCD&SCE` |
+| sg13g2_sdfbbp_1 | Q | SET_B | rise | 32 | `!CLK&!D&!RESET_B&!SCD&!SCE`, `!CLK&!D&!RESET_B&!SCD&SCE`, `!CLK&!D&!RESET_B&SCD&!SCE`, `!CLK&!D&!RESET_B&SCD&SCE`, `!CLK&!D&!SCD&!SCE&RESET_B`, `!CLK&!D&!SCD&SCE&RESET_B`, `!CLK&!D&SCD&!SCE&RESET_B`, `!CLK&!D&SCD&SCE&RESET_B`, `!CLK&D&!RESET_B&!SCD&!SCE`, `!CLK&D&!RESET_B&!SCD&SCE`, `!CLK&D&!RESET_B&SCD&!SCE`, `!CLK&D&!RESET_B&SCD&SCE`, `!CLK&D&!SCD&!SCE&RESET_B`, `!CLK&D&!SCD&SCE&RESET_B`, `!CLK&D&SCD&!SCE&RESET_B`, `!CLK&D&SCD&SCE&RESET_B`, `CLK&!D&!RESET_B&!SCD&!SCE`, `CLK&!D&!RESET_B&!SCD&SCE`, `CLK&!D&!RESET_B&SCD&!SCE`, `CLK&!D&!RESET_B&SCD&SCE`, `CLK&!D&!SCD&!SCE&RESET_B`, `CLK&!D&!SCD&SCE&RESET_B`, `CLK&!D&SCD&!SCE&RESET_B`, `CLK&!D&SCD&SCE&RESET_B`, `CLK&D&!RESET_B&!SCD&!SCE`, `CLK&D&!RESET_B&!SCD&SCE`, `CLK&D&!RESET_B&SCD&!SCE`, `CLK&D&!RESET_B&SCD&SCE`, `CLK&D&!SCD&!SCE&RESET_B`, `CLK&D&!SCD&SCE&RESET_B`, `CLK&D&SCD&!SCE&RESET_B`, `CLK&D&SCD&SCE&RESET_B` |
 | sg13g2_sdfbbp_1 | Q_N | RESET_B | rise | 16 | `!CLK&!D&!SCD&!SCE`, `!CLK&!D&!SCD&SCE`, `!CLK&!D&SCD&!SCE`, `!CLK&!D&SCD&SCE`, `!CLK&D&!SCD&!SCE`, `!CLK&D&!SCD&SCE`, `!CLK&D&SCD&!SCE`, `!CLK&D&SCD&SCE`, `CLK&!D&!SCD&!SCE`, `CLK&!D&!SCD&SCE`, `CLK&!D&SCD&!SCE`, `CLK&!D&SCD&SCE`, `CLK&D&!SCD&!SCE`, `CLK&D&!SCD&SCE`, `CLK&D&SCD&!SCE`, `CLK&D&SCD&SCE` |
-| sg13g2_sdfbbp_1 | Q_N | SET_B | fall | 32 | `!CLK&!D&!RESET_B&!SCD&!SCE`, `!CLK&!D&!RESET_B&!SCD&SCE`, `!CLK&!D&!RESET_B&SCD&!SCE`, `!CLK&!D&!RESET_B&SCD&SCE`, `!CLK&!D&!SCD&!SCE`, `!CLK&!D&!SCD&SCE`, `!CLK&!D&SCD&!SCE`, `!CLK&!D&SCD&SCE`, `!CLK&D&!RESET_B&!SCD&!SCE`, `!CLK&D&!RESET_B&!SCD&SCE`, `!CLK&D&!RESET_B&SCD&!SCE`, `!CLK&D&!RESET_B&SCD&SCE`, `!CLK&D&!SCD&!SCE`, `!CLK&D&!SCD&SCE`, `!CLK&D&SCD&!SCE`, `!CLK&D&SCD&SCE`, `CLK&!D&!RESET_B&!SCD&!SCE`, `CLK&!D&!RESET_B&!SCD&SCE`, `CLK&!D&!RESET_B&SCD&!SCE`, `CLK&!D&!RESET_B&SCD&SCE`, `CLK&!D&!SCD&!SCE`, `CLK&!D&!SCD&SCE`, `CLK&!D&SCD&!SCE`, `CLK&!D&SCD&SCE`, `CLK&D&!RESET_B&!SCD&!SCE`, `CLK&D&!RESET_B&!SCD&SCE`, `CLK&D&!RESET_B&SCD&!SCE`, `CLK&D&!RESET_B&SCD&SCE`, `CLK&D&!SCD&!SCE`, `CLK&D&!SCD&SCE`, `CLK&D&SCD&!SCE`, `CLK&D&SCD&SCE` |
-| sg13g2_sdfbbp_1 | RESET_B | - | rise | 3 | `!SET_B`, `(!CLK*SCE*Q_N*SCD)+(!CLK*!SCE*Q_N*D)`, `(Q_N*SCE*!SCD)+(Q_N*!SCE*!D)+(Q_N*CLK)` |
-| sg13g2_sdfbbp_1 | RESET_B | - | fall | 3 | `!SET_B`, `(!CLK*SCE*Q_N*SCD)+(!CLK*!SCE*Q_N*D)`, `(Q_N*SCE*!SCD)+(Q_N*!SCE*!D)+(Q_N*CLK)` |
-| sg13g2_sdfbbp_1 | SCD | - | rise | 3 | `!CLK*!RESET_B*SCE*Q_N`, `!SCE`, `CLK*SCE` |
-| sg13g2_sdfbbp_1 | SCD | - | fall | 3 | `!CLK*!RESET_B*SCE*Q_N`, `!SCE`, `CLK*SCE` |
-| sg13g2_sdfbbp_1 | SCE | - | rise | 5 | `!CLK*!D*!RESET_B*SCD*Q_N`, `!CLK*D*!RESET_B*!SCD*Q_N`, `(D*SCD)+(!D*!SCD)`, `CLK*!D*SCD`, `CLK*D*!SCD` |
-| sg13g2_sdfbbp_1 | SCE | - | fall | 5 | `!CLK*!D*!RESET_B*SCD*Q_N`, `!CLK*D*!RESET_B*!SCD*Q_N`, `(D*SCD)+(!D*!SCD)`, `CLK*!D*SCD`, `CLK*D*!SCD` |
+| sg13g2_sdfbbp_1 | Q_N | SET_B | fall | 32 | `!CLK&!D&!RESET_B&!SCD&!SCE`, `!CLK&!D&!RESET_B&!SCD&SCE`, `!CLK&!D&!RESET_B&SCD&!SCE`, `!CLK&!D&!RESET_B&SCD&SCE`, `!CLK&!D&!SCD&!SCE&RESET_B`, `!CLK&!D&!SCD&SCE&RESET_B`, `!CLK&!D&SCD&!SCE&RESET_B`, `!CLK&!D&SCD&SCE&RESET_B`, `!CLK&D&!RESET_B&!SCD&!SCE`, `!CLK&D&!RESET_B&!SCD&SCE`, `!CLK&D&!RESET_B&SCD&!SCE`, `!CLK&D&!RESET_B&SCD&SCE`, `!CLK&D&!SCD&!SCE&RESET_B`, `!CLK&D&!SCD&SCE&RESET_B`, `!CLK&D&SCD&!SCE&RESET_B`, `!CLK&D&SCD&SCE&RESET_B`, `CLK&!D&!RESET_B&!SCD&!SCE`, `CLK&!D&!RESET_B&!SCD&SCE`, `CLK&!D&!RESET_B&SCD&!SCE`, `CLK&!D&!RESET_B&SCD&SCE`, `CLK&!D&!SCD&!SCE&RESET_B`, `CLK&!D&!SCD&SCE&RESET_B`, `CLK&!D&SCD&!SCE&RESET_B`, `CLK&!D&SCD&SCE&RESET_B`, `CLK&D&!RESET_B&!SCD&!SCE`, `CLK&D&!RESET_B&!SCD&SCE`, `CLK&D&!RESET_B&SCD&!SCE`, `CLK&D&!RESET_B&SCD&SCE`, `CLK&D&!SCD&!SCE&RESET_B`, `CLK&D&!SCD&SCE&RESET_B`, `CLK&D&SCD&!SCE&RESET_B`, `CLK&D&SCD&SCE&RESET_B` |
+| sg13g2_sdfbbp_1 | RESET_B | - | rise | 4 | `(!CLK*SCE*!SET_B*!SCD)+(!CLK*!SCE*!SET_B*!D)`, `(!CLK*SCE*Q_N*SCD)+(!CLK*!SCE*Q_N*D)`, `(!SET_B*SCE*SCD)+(!SET_B*!SCE*D)+(!SET_B*CLK)`, `(Q_N*SCE*!SCD)+(Q_N*!SCE*!D)+(Q_N*CLK)` |
+| sg13g2_sdfbbp_1 | RESET_B | - | fall | 4 | `(!CLK*SCE*!SET_B*!SCD)+(!CLK*!SCE*!SET_B*!D)`, `(!CLK*SCE*Q_N*SCD)+(!CLK*!SCE*Q_N*D)`, `(!SET_B*SCE*SCD)+(!SET_B*!SCE*D)+(!SET_B*CLK)`, `(Q_N*SCE*!SCD)+(Q_N*!SCE*!D)+(Q_N*CLK)` |
+| sg13g2_sdfbbp_1 | SCD | - | rise | 6 | `!CLK*!RESET_B*SCE*!Q_N`, `!CLK*!RESET_B*SCE*Q_N`, `!CLK*D*SCE*SET_B*!Q_N`, `!SCE`, `(!CLK*SCE*Q_N*RESET_B)+(!CLK*SCE*!Q_N*!D*SET_B)`, `CLK*SCE` |
+| sg13g2_sdfbbp_1 | SCD | - | fall | 6 | `!CLK*!RESET_B*SCE*!Q_N`, `!CLK*!RESET_B*SCE*Q_N`, `!CLK*D*SCE*SET_B*!Q_N`, `!SCE`, `(!CLK*SCE*Q_N*RESET_B)+(!CLK*SCE*!Q_N*!D*SET_B)`, `CLK*SCE` |
+| sg13g2_sdfbbp_1 | SCE | - | rise | 8 | `!CLK*!D*!RESET_B*SCD*!Q_N`, `!CLK*!D*!RESET_B*SCD*Q_N`, `!CLK*D*!RESET_B*!SCD*!Q_N`, `!CLK*D*!RESET_B*!SCD*Q_N`, `!D*!SCD`, `CLK*!D*SCD`, `CLK*D*!SCD`, `D*SCD` |
+| sg13g2_sdfbbp_1 | SCE | - | fall | 8 | `!CLK*!D*!RESET_B*SCD*!Q_N`, `!CLK*!D*!RESET_B*SCD*Q_N`, `!CLK*D*!RESET_B*!SCD*!Q_N`, `!CLK*D*!RESET_B*!SCD*Q_N`, `!D*!SCD`, `CLK*!D*SCD`, `CLK*D*!SCD`, `D*SCD` |
 | sg13g2_sdfbbp_1 | SET_B | - | rise | 2 | `(!CLK*RESET_B*SCE*!Q_N*!SCD)+(!CLK*RESET_B*!SCE*!Q_N*!D)`, `(RESET_B*!Q_N*SCE*SCD)+(RESET_B*!Q_N*!SCE*D)+(RESET_B*!Q_N*CLK)` |
 | sg13g2_sdfbbp_1 | SET_B | - | fall | 2 | `(!CLK*RESET_B*SCE*!Q_N*!SCD)+(!CLK*RESET_B*!SCE*!Q_N*!D)`, `(RESET_B*!Q_N*SCE*SCD)+(RESET_B*!Q_N*!SCE*D)+(RESET_B*!Q_N*CLK)` |
 | sg13g2_sdfrbpq_1 | D | - | rise | 8 | `!CLK*RESET_B*!SCD*!SCE`, `!CLK*RESET_B*SCD*!SCE`, `!RESET_B*!SCD*!SCE`, `!RESET_B*SCD*!SCE`, `!SCD*SCE`, `CLK*RESET_B*!SCD*!SCE`, `CLK*RESET_B*SCD*!SCE`, `SCD*SCE` |
@@ -129,8 +130,8 @@ Glean tables without a kit counterpart, not compared:
 | sg13g2_sdfrbpq_1 | Q | RESET_B | fall | 16 | `!CLK&!D&!SCD&!SCE`, `!CLK&!D&!SCD&SCE`, `!CLK&!D&SCD&!SCE`, `!CLK&!D&SCD&SCE`, `!CLK&D&!SCD&!SCE`, `!CLK&D&!SCD&SCE`, `!CLK&D&SCD&!SCE`, `!CLK&D&SCD&SCE`, `CLK&!D&!SCD&!SCE`, `CLK&!D&!SCD&SCE`, `CLK&!D&SCD&!SCE`, `CLK&!D&SCD&SCE`, `CLK&D&!SCD&!SCE`, `CLK&D&!SCD&SCE`, `CLK&D&SCD&!SCE`, `CLK&D&SCD&SCE` |
 | sg13g2_sdfrbpq_1 | RESET_B | - | rise | 3 | `(!CLK*SCE*!Q*SCD)+(!CLK*!SCE*!Q*D)`, `(CLK*SCE*!Q*SCD)+(CLK*!SCE*!Q*D)`, `(SCE*!Q*!SCD)+(!SCE*!Q*!D)` |
 | sg13g2_sdfrbpq_1 | RESET_B | - | fall | 3 | `(!CLK*SCE*!Q*SCD)+(!CLK*!SCE*!Q*D)`, `(CLK*SCE*!Q*SCD)+(CLK*!SCE*!Q*D)`, `(SCE*!Q*!SCD)+(!SCE*!Q*!D)` |
-| sg13g2_sdfrbpq_1 | SCD | - | rise | 4 | `!D*!SCE`, `!RESET_B*SCE`, `CLK*RESET_B*SCE`, `D*!SCE` |
-| sg13g2_sdfrbpq_1 | SCD | - | fall | 4 | `!D*!SCE`, `!RESET_B*SCE`, `CLK*RESET_B*SCE`, `D*!SCE` |
+| sg13g2_sdfrbpq_1 | SCD | - | rise | 8 | `!CLK*!D*RESET_B*SCE`, `!CLK*D*RESET_B*SCE`, `!D*!RESET_B*SCE`, `!D*!SCE`, `CLK*!D*RESET_B*SCE`, `CLK*D*RESET_B*SCE`, `D*!RESET_B*SCE`, `D*!SCE` |
+| sg13g2_sdfrbpq_1 | SCD | - | fall | 8 | `!CLK*!D*RESET_B*SCE`, `!CLK*D*RESET_B*SCE`, `!D*!RESET_B*SCE`, `!D*!SCE`, `CLK*!D*RESET_B*SCE`, `CLK*D*RESET_B*SCE`, `D*!RESET_B*SCE`, `D*!SCE` |
 | sg13g2_sdfrbpq_1 | SCE | - | rise | 5 | `!D*!RESET_B*SCD`, `(D*SCD)+(!D*!SCD)`, `CLK*!D*RESET_B*SCD`, `CLK*D*RESET_B*!SCD`, `D*!RESET_B*!SCD` |
 | sg13g2_sdfrbpq_1 | SCE | - | fall | 5 | `!D*!RESET_B*SCD`, `(D*SCD)+(!D*!SCD)`, `CLK*!D*RESET_B*SCD`, `CLK*D*RESET_B*!SCD`, `D*!RESET_B*!SCD` |
 | sg13g2_lgcp_1 | CLK | - | rise | 1 | `!GATE*!GCLK` |
@@ -164,8 +165,8 @@ Kit tables without a Glean counterpart, not compared:
 | sg13g2_sdfbbp_1 | CLK | - | fall | 3 | `(RESET_B * !SET_B * Q * !Q_N)`, `(!RESET_B * !Q * Q_N)`, - |
 | sg13g2_sdfbbp_1 | D | - | rise | 1 | - |
 | sg13g2_sdfbbp_1 | D | - | fall | 1 | - |
-| sg13g2_sdfbbp_1 | SCD | - | rise | 1 | - |
-| sg13g2_sdfbbp_1 | SCD | - | fall | 1 | - |
+| sg13g2_sdfbbp_1 | SCD | - | rise | 2 | `(!CLK * RESET_B * SCE * SET_B)`, - |
+| sg13g2_sdfbbp_1 | SCD | - | fall | 2 | `(!CLK * RESET_B * SCE * SET_B)`, - |
 | sg13g2_sdfbbp_1 | SCE | - | rise | 1 | - |
 | sg13g2_sdfbbp_1 | SCE | - | fall | 1 | - |
 | sg13g2_sdfrbpq_1 | Q | CLK | rise | 2 | `SCE`, `!SCE` |
@@ -174,8 +175,8 @@ Kit tables without a Glean counterpart, not compared:
 | sg13g2_sdfrbpq_1 | CLK | - | fall | 1 | - |
 | sg13g2_sdfrbpq_1 | D | - | rise | 2 | `(!CLK * RESET_B * !SCE)`, - |
 | sg13g2_sdfrbpq_1 | D | - | fall | 2 | `(!CLK * RESET_B * !SCE)`, - |
-| sg13g2_sdfrbpq_1 | SCD | - | rise | 1 | - |
-| sg13g2_sdfrbpq_1 | SCD | - | fall | 1 | - |
+| sg13g2_sdfrbpq_1 | SCD | - | rise | 2 | `(!CLK * RESET_B * SCE)`, - |
+| sg13g2_sdfrbpq_1 | SCD | - | fall | 2 | `(!CLK * RESET_B * SCE)`, - |
 | sg13g2_sdfrbpq_1 | SCE | - | rise | 1 | - |
 | sg13g2_sdfrbpq_1 | SCE | - | fall | 1 | - |
 | sg13g2_lgcp_1 | CLK | - | rise | 1 | - |
@@ -208,7 +209,7 @@ Scalar kit tables have no index points and are not compared:
 
 ## Reason for the width
 
-The deck `sg13g2_dllrq_1 D->Q fall power against the kit` ran once in ngspice in 4.1 CPU s. It holds one instance of sg13g2_dllrq_1 from the kit's SPICE file for each of the kit's input transitions, with D fall and Q fall at the kit's smallest load of 1.0 fF and the side pins of the discovery's first such vector (GATE_N=0, RESET_B=1). The table is the one whose adjusted values rise most with input transition against the kit's (outputs 1, share -0.000).
+The deck `sg13g2_dllrq_1 D->Q fall power against the kit` ran once in ngspice in 2.2 CPU s. It holds one instance of sg13g2_dllrq_1 from the kit's SPICE file for each of the kit's input transitions, with D fall and Q fall at the kit's smallest load of 1.0 fF and the side pins of the discovery's first such vector (GATE_N=0, RESET_B=1). The table is the one whose adjusted values rise most with input transition against the kit's (outputs 1, share -0.000).
 
 | input transition (ps) | event in the run (fJ) | Glean adjusted (fJ) | kit output table (fJ) | kit hidden table of D (fJ) | kit sum (fJ) |
 |---|---|---|---|---|---|
