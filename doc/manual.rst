@@ -294,7 +294,7 @@ A search starts from a bracket whose two ends are both run first. A bracket that
 
 Every entry is the worst over all side states at its own point. One experiment leads: it is searched, every other experiment is run once at its value, and each that fails there is searched upwards from it, so the largest value is exact and an experiment that passes is known not to be worse. The smallest and the largest point of a table come first, led by the first experiment, from a bracket that runs from a quarter of the sum of both ramps plus 100 ps before the related edge to a quarter of that sum plus 300 ps after it (from 2 ps to half a ramp plus 300 ps for a pulse). Every other point follows in waves, led by the experiment that was worst at its nearest done point, from a seed predicted by done points along the square roots of the transitions. The seed comes from the nearest rectangle of three done points (2 ps wide on each side), else by interpolation between done points on both sides along an axis (2 ps), else by extrapolation from two adjacent done points along an axis (4 ps), else from the adjacent done point (1.5 ps per root picosecond of the step to it). A rectangle may reach the other table end, and a pulse table interpolates between its two ends. The tables of the six cells bend least along those axes, where a seed from the other entries missed by 9 ps at the median, against 47 ps along the transitions. Two-point screening alone was not enough: in sg13g2_sdfbbp_1 the SCE hold for a falling SCE is set by one side state at both table ends and by another at an interior point, where signoff found the cell failing 17 ps above a table written from the first.
 
-Constraint tables are checked between grid points too. Once the kit's points of a table are done, the centres of its first and of its last cell (the first and the last interval of each axis, or of the one axis of a pulse table) are run against the table's bilinear value there, and later the centre of every cell that added points make inside those two cells of the kit's grid, each once. A table value is the passing end of a 1 ps bracket, so the centre must meet the bound between points less 1 ps: the experiment that was worst at the cell's first corner must fail at the smallest needed value that meets it, and every experiment must pass at the largest. Otherwise the centre is searched as a point of its own, from a bracket of the bound around the table's value, and where the needed value misses the bound less 1 ps a point is added to the table's index. It goes on the axis whose bend over the cell predicts the larger miss, and on the other axis as well where that one predicts at least half as much. The bend of an axis is the miss at the middle of a value that is straight in the root of the transition, from the cell's own entries, and the point is added at the middle of the root of the transitions, ((√a + √b) / 2)², where such a value misses a straight line the most. The pulse widths climb over the first interval nearly as the root of the transition (GATE of sg13g2_dlhq_1 from 75.7 ps at 18.6 ps to 254.1 ps at 516.36 ps), and for a value straight in the root over that interval a point in the middle of the root cuts the larger miss at the centres of the two parts to 39% of the miss at the cell's centre, against 57% for the arithmetic midpoint. The new points are searched as above, and this is done for three rounds. A point added for one cell also splits the cells beside it, so every new cell inside the two regions runs its centre in the next round, whether or not its parent missed. A table whose current centres then include one past the whole bound is left out of the library and stands in ``signoff/pending`` as ``project:constraint:CELL/PIN/RELATED_PIN/TIMING_TYPE/EDGE`` with its error. A table whose points differ from those of the other table of its group carries its own ``index_1`` and ``index_2``, and the added points get their own template. In the make release run on commit d44a20d, 732 of the 1,624 constraint entries of the six cells are at added points, and three tables are left out: the removal of RESET_B against GATE_N of sg13g2_dllrq_1 (+1.18 times the bound), the rising hold of SCE of sg13g2_sdfbbp_1 (-1.44) and the falling setup of D of sg13g2_dlhq_1 (-1.63), each in a cell that the third round's points made. The last of these lies in a cell whose parent passed at its centre, because its two axes bend in opposite directions and their misses cancel there.
+Constraint tables are checked between grid points too. Once the kit's points of a table are done, the centres of its first and of its last cell (the first and the last interval of each axis, or of the one axis of a pulse table) are run against the table's bilinear value there, and later the centre of every cell that added points make inside those two cells of the kit's grid, each once. A table value is the passing end of a 1 ps bracket, so the centre must meet the bound between points less 1 ps: the experiment that was worst at the cell's first corner must fail at the smallest needed value that meets it, and every experiment must pass at the largest. Otherwise the centre is searched as a point of its own, from a bracket of the bound around the table's value, and where the needed value misses the bound less 1 ps a point is added to the table's index. It goes on the axis whose bend over the cell predicts the larger miss, and on the other axis as well where that one predicts at least half as much. The bend of an axis is the miss at the middle of a value that is straight in the root of the transition, from the cell's own entries, and the point is added at the middle of the root of the transitions, ((√a + √b) / 2)², where such a value misses a straight line the most. The pulse widths climb over the first interval nearly as the root of the transition (GATE of sg13g2_dlhq_1 from 75.7 ps at 18.6 ps to 254.1 ps at 516.36 ps), and for a value straight in the root over that interval a point in the middle of the root cuts the larger miss at the centres of the two parts to 39% of the miss at the cell's centre, against 57% for the arithmetic midpoint. The new points are searched as above, and this is done for five rounds. A point added for one cell also splits the cells beside it, so every new cell inside the two regions runs its centre in the next round, whether or not its parent missed. A table whose current centres then include one past the whole bound is left out of the library and stands in ``signoff/pending`` as ``project:constraint:CELL/PIN/RELATED_PIN/TIMING_TYPE/EDGE`` with its error. A table whose points differ from those of the other table of its group carries its own ``index_1`` and ``index_2``, and the added points get their own template. In the make release run on commit d44a20d, 732 of the 1,624 constraint entries of the six cells are at added points, and three tables are left out: the removal of RESET_B against GATE_N of sg13g2_dllrq_1 (+1.18 times the bound), the rising hold of SCE of sg13g2_sdfbbp_1 (-1.44) and the falling setup of D of sg13g2_dlhq_1 (-1.63), each in a cell that the third round's points made. The last of these lies in a cell whose parent passed at its centre, because its two axes bend in opposite directions and their misses cancel there.
 
 Each probe runs in a deck of its own. In five interleaved pairs of seven offsets of the sg13g2_dfrbp_2 setup experiment, with the product's deck settings on an otherwise idle machine, one deck of seven cost 1.15 times the CPU of seven decks of one in all, and more in four of the five pairs, because the time step is global and every instance is solved at the fine steps of every other instance's edges (``doc/reports/constraint_batching.md``).
 

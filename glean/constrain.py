@@ -40,7 +40,7 @@ FRAME_SPANS = 12
 # a cell centre that misses the bound between points less the search resolution adds index points to its table,
 # because a table value is the passing end of a bracket up to that much wide
 # rounds of added points, after which a table with a centre past the whole bound is left out
-ATTEMPTS = 3
+ATTEMPTS = 5
 
 
 @dataclass
