@@ -381,7 +381,7 @@ Faults found in the tt library
      - test or run
    * - 1
      - Constraint tables were never run between grid points, and 35 of 134 first- and last-cell centres missed the bound, up to 6.55 times.
-     - Centres are searched, with points added for three rounds.
+     - Centres are run, with points added for five rounds.
      - ``tests/test_constraint_centres.py``; ``glean check constraints``
    * - 2
      - Power ``when`` strings of SET_B in sg13g2_sdfbbp_1 left out RESET_B, so 16 pairs of groups held one state with tables up to 5.67 times the bound apart.

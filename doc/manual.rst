@@ -294,7 +294,7 @@ A search starts from a bracket whose two ends are both run first. A bracket that
 
 Every entry is the worst over all side states at its own point. One experiment leads: it is searched, every other experiment is run once at its value, and each that fails there is searched upwards from it, so the largest value is exact and an experiment that passes is known not to be worse. The smallest and the largest point of a table come first, led by the first experiment, from a bracket that runs from a quarter of the sum of both ramps plus 100 ps before the related edge to a quarter of that sum plus 300 ps after it (from 2 ps to half a ramp plus 300 ps for a pulse). Every other point follows in waves, led by the experiment that was worst at its nearest done point, from a seed predicted by done points along the square roots of the transitions. The seed comes from the nearest rectangle of three done points (2 ps wide on each side), else by interpolation between done points on both sides along an axis (2 ps), else by extrapolation from two adjacent done points along an axis (4 ps), else from the adjacent done point (1.5 ps per root picosecond of the step to it). A rectangle may reach the other table end, and a pulse table interpolates between its two ends. The tables of the six cells bend least along those axes, where a seed from the other entries missed by 9 ps at the median, against 47 ps along the transitions. Two-point screening alone was not enough: in sg13g2_sdfbbp_1 the SCE hold for a falling SCE is set by one side state at both table ends and by another at an interior point, where signoff found the cell failing 17 ps above a table written from the first.
 
-Constraint tables are checked between grid points too. Once the kit's points of a table are done, the centres of its first and of its last cell (the first and the last interval of each axis, or of the one axis of a pulse table) are run against the table's bilinear value there, and later the centre of every cell that added points make inside those two cells of the kit's grid, each once. A table value is the passing end of a 1 ps bracket, so the centre must meet the bound between points less 1 ps: the experiment that was worst at the cell's first corner must fail at the smallest needed value that meets it, and every experiment must pass at the largest. Otherwise the centre is searched as a point of its own, from a bracket of the bound around the table's value, and where the needed value misses the bound less 1 ps a point is added to the table's index. It goes on the axis whose bend over the cell predicts the larger miss, and on the other axis as well where that one predicts at least half as much. The bend of an axis is the miss at the middle of a value that is straight in the root of the transition, from the cell's own entries, and the point is added at the middle of the root of the transitions, ((√a + √b) / 2)², where such a value misses a straight line the most. The pulse widths climb over the first interval nearly as the root of the transition (GATE of sg13g2_dlhq_1 from 75.7 ps at 18.6 ps to 254.1 ps at 516.36 ps), and for a value straight in the root over that interval a point in the middle of the root cuts the larger miss at the centres of the two parts to 39% of the miss at the cell's centre, against 57% for the arithmetic midpoint. The new points are searched as above, and this is done for five rounds. A point added for one cell also splits the cells beside it, so every new cell inside the two regions runs its centre in the next round, whether or not its parent missed. A table whose current centres then include one past the whole bound is left out of the library and stands in ``signoff/pending`` as ``project:constraint:CELL/PIN/RELATED_PIN/TIMING_TYPE/EDGE`` with its error. A table whose points differ from those of the other table of its group carries its own ``index_1`` and ``index_2``, and the added points get their own template. In the make release run on commit d44a20d, 732 of the 1,624 constraint entries of the six cells are at added points, and three tables are left out: the removal of RESET_B against GATE_N of sg13g2_dllrq_1 (+1.18 times the bound), the rising hold of SCE of sg13g2_sdfbbp_1 (-1.44) and the falling setup of D of sg13g2_dlhq_1 (-1.63), each in a cell that the third round's points made. The last of these lies in a cell whose parent passed at its centre, because its two axes bend in opposite directions and their misses cancel there.
+Constraint tables are checked between grid points too. Once the kit's points of a table are done, the centres of its first and of its last cell (the first and the last interval of each axis, or of the one axis of a pulse table) are run against the table's bilinear value there, and later the centre of every cell that added points make inside those two cells of the kit's grid, each once. A table value is the passing end of a 1 ps bracket, so the centre must meet the bound between points less 1 ps: the experiment that was worst at the cell's first corner must fail at the smallest needed value that meets it, and every experiment must pass at the largest. Otherwise the centre is searched as a point of its own, from a bracket of the bound around the table's value, and where the needed value misses the bound less 1 ps a point is added to the table's index. It goes on the axis whose bend over the cell predicts the larger miss, and on the other axis as well where that one predicts at least half as much. The bend of an axis is the miss at the middle of a value that is straight in the root of the transition, from the cell's own entries, and the point is added at the middle of the root of the transitions, ((√a + √b) / 2)², where such a value misses a straight line the most. The pulse widths climb over the first interval nearly as the root of the transition (GATE of sg13g2_dlhq_1 from 75.7 ps at 18.6 ps to 254.1 ps at 516.36 ps), and for a value straight in the root over that interval a point in the middle of the root cuts the larger miss at the centres of the two parts to 39% of the miss at the cell's centre, against 57% for the arithmetic midpoint. The new points are searched as above, and this is done for five rounds. A point added for one cell also splits the cells beside it, so every new cell inside the two regions runs its centre in the next round, whether or not its parent missed. A table whose current centres then include one past the whole bound is left out of the library and stands in ``signoff/pending`` as ``project:constraint:CELL/PIN/RELATED_PIN/TIMING_TYPE/EDGE`` with its error. A table whose points differ from those of the other table of its group carries its own ``index_1`` and ``index_2``, and the added points get their own template. In the make release run on commit cae1204, 905 of the 1,797 constraint entries of the six cells are at added points, and no table is left out. With three rounds (commit d44a20d) three tables were left out, each with a miss in a cell that the third round's points made, and one of them (the falling setup of D of sg13g2_dlhq_1) in a cell whose parent passed at its centre, because its two axes bend in opposite directions and their misses cancel there.
 
 Each probe runs in a deck of its own. In five interleaved pairs of seven offsets of the sg13g2_dfrbp_2 setup experiment, with the product's deck settings on an otherwise idle machine, one deck of seven cost 1.15 times the CPU of seven decks of one in all, and more in four of the five pairs, because the time step is global and every instance is solved at the fine steps of every other instance's edges (``doc/reports/constraint_batching.md``).
 
@@ -302,7 +302,7 @@ The time base of a probe's deck, which is where its measurements start, where it
 
 ``glean check constraints`` runs every constraint table of the built library (``build/lib/tt/glean_sg13g2_tt.lib``, or the file given by ``--library``) at one interior point (index 1 of the constrained transition and index 2 of the related one, or index 2 of a pulse table), which no screening run touched, with decks that include the kit's SPICE file as shipped. The value is read from the library, and the library's transitions at that point must be the kit template's. Every table that the discovery lists must be in the library, and the library may hold no other constraint group. Every experiment of the table must pass at the table value. Where this build's constraint results hold the same value to the writer's 6 significant digits, the experiment that set it must fail 5 ps inside it. Otherwise, as for the cells that CI takes from the committed library, every experiment is run 5 ps inside, and at least one must fail. The report names the rule used for each table (``doc/reports/constraints_tt.md``). The ``non_seq`` pair is checked there too, and signoff does not simulate it.
 
-The same command runs every table between its grid points, at the centres of its first and of its last cell on the library's own index, added points included, against the table's bilinear value there. The needed value must lie within the bound between points of that value, so every experiment must pass at the largest needed value that meets the bound, and some experiment must fail at the smallest. The experiments most pushed out at the largest are run first at the smallest, in batches of 1, 2, 4 and so on, until one fails. A centre that misses is searched to 1 ps and reported with its error in units of the bound. These centres are an accuracy gate, so a miss fails the command whatever the pending list holds, and a table that the library lacks must stand in the list as left out. On the library of the make release run on commit 240df01, before points were added, 35 of the 134 centres missed. The worst were the recovery of SET_B against CLK of sg13g2_sdfbbp_1 (35.7 ps in the table against 22.6 ps needed at 267.5 ps on both pins, 6.55 times the bound below) and the low pulse width of RESET_B of sg13g2_dllrq_1 (172.4 ps against 203.1 ps at 267.5 ps, 3.02 times the bound above). Eight of the 15 pulse width tables were 1.5 to 3.1 times the bound too narrow at that centre, because the width climbs steeply over the first interval (from 75.7 ps at 18.6 ps to 254.1 ps at 516.36 ps for GATE of sg13g2_dlhq_1). On the library of the make release run on commit d44a20d, the 128 centres of the 64 tables that it holds were all within the bound.
+The same command runs every table between its grid points, at the centres of its first and of its last cell on the library's own index, added points included, against the table's bilinear value there. The needed value must lie within the bound between points of that value, so every experiment must pass at the largest needed value that meets the bound, and some experiment must fail at the smallest. The experiments most pushed out at the largest are run first at the smallest, in batches of 1, 2, 4 and so on, until one fails. A centre that misses is searched to 1 ps and reported with its error in units of the bound. These centres are an accuracy gate, so a miss fails the command whatever the pending list holds, and a table that the library lacks must stand in the list as left out. On the library of the make release run on commit 240df01, before points were added, 35 of the 134 centres missed. The worst were the recovery of SET_B against CLK of sg13g2_sdfbbp_1 (35.7 ps in the table against 22.6 ps needed at 267.5 ps on both pins, 6.55 times the bound below) and the low pulse width of RESET_B of sg13g2_dllrq_1 (172.4 ps against 203.1 ps at 267.5 ps, 3.02 times the bound above). Eight of the 15 pulse width tables were 1.5 to 3.1 times the bound too narrow at that centre, because the width climbs steeply over the first interval (from 75.7 ps at 18.6 ps to 254.1 ps at 516.36 ps for GATE of sg13g2_dlhq_1). On the library of the make release run on commit cae1204, all 134 centres of its 67 tables were within the bound.
 
 Liberty
 -------
@@ -314,7 +314,7 @@ A clock gate is written as a ``latch`` group with the cell attribute ``clock_gat
 Designs on the library
 ----------------------
 
-``glean check dcalc`` runs ``sta/dcalc.tcl`` in OpenSTA 3.1.0 on the built library and a netlist that it writes under ``build/checks/tt/dcalc/``, with one instance of each cell and every pin on a port. Every input is driven with 0.3294 ns, the middle of the transition values that every delay table of the library shares. Every output is loaded with the middle of the load values common to the cell's own delay tables, the lower one for an even count (0.1296 pF for sg13g2_dfrbp_2, 0.039 pF for sg13g2_dlhq_1 and sg13g2_lgcp_1, and 0.0648 pF for the other three cells). ``report_dcalc -max`` runs for every pin pair that a timing group names, and ``-min`` as well for a pair that holds a hold check, because ``-max`` leaves hold checks out and ``-min`` leaves setup checks out. OpenSTA heads each block with the cell, the arc type and the edges but never the ``when``, and it prints the groups of a pin pair in the reverse of their library order. Each printed group is therefore compared in that order with the library's group, and every delay, slew and check value must lie within 0.5% of Glean's own bilinear lookup at the point that the block prints. Two groups printed in one report with the same edges must differ by more than 1% in some value there, so that no block can lie within the bound of both. A pin pair whose groups are equal at the middle point gets an instance of its own, at the nearest point midway between neighbouring index values where they differ. A pair with no such point fails, and so do a missing or extra block, an OpenSTA error or warning, and a line that is not parsed. On the tt library of the make release run on commit d44a20d, 106 blocks of the 73 timing groups in 45 pin pairs were compared, four pairs were moved (RESET_B to Q of sg13g2_dfrbp_2 and of sg13g2_dllrq_1, CLK to GCLK of sg13g2_lgcp_1 and SET_B to Q of sg13g2_sdfbbp_1), and the worst error was 0.000017%.
+``glean check dcalc`` runs ``sta/dcalc.tcl`` in OpenSTA 3.1.0 on the built library and a netlist that it writes under ``build/checks/tt/dcalc/``, with one instance of each cell and every pin on a port. Every input is driven with 0.3294 ns, the middle of the transition values that every delay table of the library shares. Every output is loaded with the middle of the load values common to the cell's own delay tables, the lower one for an even count (0.1296 pF for sg13g2_dfrbp_2, 0.039 pF for sg13g2_dlhq_1 and sg13g2_lgcp_1, and 0.0648 pF for the other three cells). ``report_dcalc -max`` runs for every pin pair that a timing group names, and ``-min`` as well for a pair that holds a hold check, because ``-max`` leaves hold checks out and ``-min`` leaves setup checks out. OpenSTA heads each block with the cell, the arc type and the edges but never the ``when``, and it prints the groups of a pin pair in the reverse of their library order. Each printed group is therefore compared in that order with the library's group, and every delay, slew and check value must lie within 0.5% of Glean's own bilinear lookup at the point that the block prints. Two groups printed in one report with the same edges must differ by more than 1% in some value there, so that no block can lie within the bound of both. A pin pair whose groups are equal at the middle point gets an instance of its own, at the nearest point midway between neighbouring index values where they differ. A pair with no such point fails, and so do a missing or extra block, an OpenSTA error or warning, and a line that is not parsed. On the tt library of the make release run on commit cae1204, 109 blocks of the 74 timing groups in 45 pin pairs were compared, four pairs were moved (RESET_B to Q of sg13g2_dfrbp_2 and of sg13g2_dllrq_1, CLK to GCLK of sg13g2_lgcp_1 and SET_B to Q of sg13g2_sdfbbp_1), and the worst error was 0.000017%.
 
 The counter of ``synth/counter.v`` is a 4-bit ripple counter with an enable and an active-low asynchronous reset. ``glean map`` runs ``synth/map.ys`` in Yosys 0.69 on the built library and writes ``build/synth/CORNER/counter_mapped.v``, with the filled-in script and the Yosys log beside it. The script runs ``synth``, ``clockgate`` with a minimum net size of 1, ``dfflibmap`` and ``opt_clean``. The mapping gives five cells: one sg13g2_lgcp_1, which takes ``clk`` and ``en`` and clocks the flip-flop of q[0], and four sg13g2_dfrbp_2, each with its Q_N on its own D and on the next stage's CLK, its RESET_B on ``rst_n`` and its Q on its bit of ``q``. ABC is not run, because the library holds no combinational cell and ABC warns when it finds none, and after ``dfflibmap`` no logic is left for it. The check fails when Yosys exits with an error, when a log line starts with ERROR or Warning, when a generic cell or a cell outside the library is left, or when the ``stat`` report is missing or holds a line that cannot be read. ``make check`` runs both on the spliced library.
 

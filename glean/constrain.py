@@ -487,22 +487,13 @@ def root_midpoint(index, position):
 
 
 def added(table, splits):
-    """The table with a point added inside each split cell on each split axis, and the parts of those cells
-    to check again."""
+    """The table with a point added inside each split cell on each split axis."""
     indices = [list(table.index_1), list(table.index_2)]
     for axis, cell in splits:
         number = 0 if axis == "slew" else 1
         indices[number].append(root_midpoint([table.index_1, table.index_2][number], cell[number]))
-    index_1, index_2 = sorted(set(indices[0])), [None] if table.pulse else sorted(set(indices[1]))
-    recheck = set()
-    for _, (i, j) in splits:
-        for a in range(len(index_1) - 1):
-            for b in range(len(index_2) - 1 if not table.pulse else 1):
-                inside_1 = table.index_1[i] <= index_1[a] and index_1[a + 1] <= table.index_1[i + 1]
-                inside_2 = table.pulse or (table.index_2[j] <= index_2[b] and index_2[b + 1] <= table.index_2[j + 1])
-                if inside_1 and inside_2:
-                    recheck.add((a, b))
-    return replace(table, index_1=index_1, index_2=index_2), sorted(recheck)
+    index_2 = [None] if table.pulse else sorted(set(indices[1]))
+    return replace(table, index_1=sorted(set(indices[0])), index_2=index_2)
 
 
 def box(table, cell):
@@ -548,7 +539,7 @@ def table_task(context, table):
             break
         values = table_values(table, found)
         splits = [(axis, tuple(centre["cell"])) for centre in missed for axis in split_axes(table, values, tuple(centre["cell"]))]
-        table, _ = added(table, splits)
+        table = added(table, splits)
         yield from fill(context, table, found, seeds)
     return table, found, seeds, centres
 

@@ -152,26 +152,24 @@ def test_a_point_is_added_in_the_middle_of_the_root_of_the_transitions():
     assert 1 / (2 * math.sqrt(ROOT_FIRST)) == pytest.approx((math.sqrt(INDEX[1]) - math.sqrt(INDEX[0])) / (INDEX[1] - INDEX[0]))
 
 
-def test_added_points_give_the_parts_of_the_split_cells():
-    table, recheck = added(setup_table(), [("slew", (0, 0))])
+def test_points_are_added_on_the_split_axes_of_the_split_cells():
+    table = added(setup_table(), [("slew", (0, 0))])
     assert table.index_1 == sorted(INDEX + [ROOT_FIRST]) and table.index_2 == INDEX
-    assert recheck == [(0, 0), (1, 0)]
-    table, recheck = added(setup_table(), [("slew", (0, 0)), ("load", (0, 0))])
-    assert table.index_2 == sorted(INDEX + [ROOT_FIRST])
-    assert recheck == [(0, 0), (0, 1), (1, 0), (1, 1)]
-    table, recheck = added(setup_table(), [("slew", (2, 2)), ("load", (0, 0))])
-    assert recheck == [(0, 0), (0, 1), (2, 3), (3, 3)]
-    pulse, recheck = added(pulse_table(), [("slew", (2, 0))])
-    assert pulse.index_1 == sorted(INDEX + [ROOT_LAST]) and pulse.index_2 == [None] and recheck == [(2, 0), (3, 0)]
+    table = added(setup_table(), [("slew", (0, 0)), ("load", (0, 0))])
+    assert table.index_1 == table.index_2 == sorted(INDEX + [ROOT_FIRST])
+    table = added(setup_table(), [("slew", (2, 2)), ("load", (0, 0)), ("load", (0, 0))])
+    assert table.index_1 == sorted(INDEX + [ROOT_LAST]) and table.index_2 == sorted(INDEX + [ROOT_FIRST])
+    pulse = added(pulse_table(), [("slew", (2, 0))])
+    assert pulse.index_1 == sorted(INDEX + [ROOT_LAST]) and pulse.index_2 == [None]
 
 
 def test_a_centre_stays_current_until_a_point_is_added_inside_its_cell():
     centre = {"constrained_slew": FIRST, "related_slew": FIRST}
     assert current(setup_table(), centre)
-    assert not current(added(setup_table(), [("slew", (0, 0))])[0], centre)
-    assert not current(added(setup_table(), [("load", (0, 0))])[0], centre)
+    assert not current(added(setup_table(), [("slew", (0, 0))]), centre)
+    assert not current(added(setup_table(), [("load", (0, 0))]), centre)
     assert not current(setup_table(INDEX[:1] + [FIRST] + INDEX[1:]), centre)
-    assert current(added(setup_table(), [("slew", (2, 2))])[0], centre)
+    assert current(added(setup_table(), [("slew", (2, 2))]), centre)
     assert current(pulse_table(), {"constrained_slew": FIRST, "related_slew": None})
     assert not current(pulse_table(), {"constrained_slew": FIRST + 1 * PS, "related_slew": None})
 
@@ -304,9 +302,9 @@ def test_the_cells_inside_a_region_are_found_after_points_are_added():
     table = setup_table()
     regions = [box(table, cell) for cell in centre_cells(table)]
     assert cells_inside(table, regions) == [(0, 0), (2, 2)]
-    finer, _ = added(table, [("slew", (0, 0)), ("load", (2, 2))])
+    finer = added(table, [("slew", (0, 0)), ("load", (2, 2))])
     assert cells_inside(finer, regions) == [(0, 0), (1, 0), (3, 2), (3, 3)]
-    pulse, _ = added(pulse_table(), [("slew", (0, 0))])
+    pulse = added(pulse_table(), [("slew", (0, 0))])
     assert cells_inside(pulse, [box(pulse_table(), (0, 0))]) == [(0, 0), (1, 0)]
 
 

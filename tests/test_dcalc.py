@@ -46,8 +46,7 @@ def test_real_run_passes(run):
     plan, pairs, text = run
     summary = checked(run, text)
     verdict(summary)
-    # the committed library of make release on commit d44a20d, with three constraint tables left out
-    assert (summary.pairs, summary.groups, summary.blocks) == (45, 73, 106)
+    assert (summary.pairs, summary.groups, summary.blocks) == (45, 74, 109)
     assert sum(len(request.groups) for request in plan.requests) == summary.groups
     assert summary.worst.error < 1e-5
     assert plan.transition == 0.3294
@@ -61,7 +60,7 @@ def test_real_run_passes(run):
 def test_command_writes_its_report(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "check", "dcalc", "--corner", "tt", "--library", str(LIBRARY)]) == 0
     line = capsys.readouterr().out.splitlines()[0]
-    assert re.fullmatch(r"106 blocks of 73 groups in 45 pin pairs, worst \d\.\d{6}% \(bound 0\.5%\)", line)
+    assert re.fullmatch(r"109 blocks of 74 groups in 45 pin pairs, worst \d\.\d{6}% \(bound 0\.5%\)", line)
     text = (tmp_path / "reports" / "dcalc_tt.md").read_text()
     assert f"`glean --build {tmp_path} check dcalc --corner tt --library {LIBRARY}`" in text
     assert (tmp_path / "checks" / "tt" / "dcalc" / "dcalc_top.v").is_file()

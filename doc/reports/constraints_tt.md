@@ -17,6 +17,7 @@ Each constraint table is checked at one interior point (constrained pin transiti
 | sg13g2_dfrbp_2 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 658.8 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_dlhq_1 | D | GATE | hold_falling | fall | 516.4, 1263.0 | 48.3 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dlhq_1 | D | GATE | hold_falling | rise | 516.4, 1263.0 | -154.0 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dlhq_1 | D | GATE | setup_falling | fall | 516.4, 1263.0 | -41.3 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dlhq_1 | D | GATE | setup_falling | rise | 516.4, 1263.0 | 222.3 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dlhq_1 | GATE | GATE | min_pulse_width | rise | 1263.0 | 366.1 | 2 of 2 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | D | GATE_N | hold_rising | fall | 516.4, 1263.0 | -167.3 | 1 of 1 | worst from results | 1 of 1 | pass |
@@ -25,6 +26,7 @@ Each constraint table is checked at one interior point (constrained pin transiti
 | sg13g2_dllrq_1 | D | GATE_N | setup_rising | rise | 516.4, 1263.0 | 25.7 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 1263.0 | 434.7 | 2 of 2 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | 516.4, 1263.0 | -124.1 | 1 of 1 | worst from results | 1 of 1 | pass |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | removal_rising | rise | 516.4, 1263.0 | 139.7 | 1 of 1 | worst from results | 1 of 1 | pass |
 | sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 1263.0 | 376.0 | 3 of 3 | worst from results | 1 of 1 | pass |
 | sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | fall | 1263.0 | 396.1 | 3 of 3 | worst from results | 1 of 1 | pass |
 | sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | rise | 1263.0 | 353.6 | 1 of 1 | worst from results | 1 of 1 | pass |
@@ -46,6 +48,7 @@ Each constraint table is checked at one interior point (constrained pin transiti
 | sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | fall | 516.4, 1263.0 | 137.0 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 516.4, 1263.0 | 203.8 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | 516.4, 1263.0 | -41.4 | 4 of 4 | worst from results | 1 of 1 | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | 516.4, 1263.0 | -50.8 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 516.4, 1263.0 | 153.9 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 516.4, 1263.0 | 185.4 | 4 of 4 | worst from results | 1 of 1 | pass |
 | sg13g2_sdfbbp_1 | SET_B | CLK | recovery_rising | rise | 516.4, 1263.0 | -65.4 | 4 of 4 | worst from results | 1 of 1 | pass |
@@ -81,11 +84,11 @@ Each constraint table is run at the centre of its first and of its last cell (th
 | sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | fall | 1885.2 | 399.8 | 380.7, 420.8 | 0 of 2 | 1 |  |  | pass |
 | sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | rise | 267.5 | 224.6 | 213.9, 236.4 | 0 of 2 | 1 |  |  | pass |
 | sg13g2_dfrbp_2 | CLK | CLK | min_pulse_width | rise | 1885.2 | 554.4 | 528.0, 583.6 | 0 of 2 | 1 |  |  | pass |
-| sg13g2_dfrbp_2 | D | CLK | hold_rising | fall | 31.2, 49.0 | -12.2 | -14.2, -10.2 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | hold_rising | fall | 24.2, 49.0 | -9.2 | -11.2, -7.2 | 0 of 2 | 1 |  |  | pass |
 | sg13g2_dfrbp_2 | D | CLK | hold_rising | fall | 1885.2, 1885.2 | -183.3 | -193.0, -174.6 | 0 of 2 | 1 |  |  | pass |
 | sg13g2_dfrbp_2 | D | CLK | hold_rising | rise | 31.2, 49.0 | -34.6 | -36.6, -32.6 | 0 of 2 | 1 |  |  | pass |
 | sg13g2_dfrbp_2 | D | CLK | hold_rising | rise | 1885.2, 1885.2 | -226.9 | -238.9, -216.1 | 0 of 2 | 1 |  |  | pass |
-| sg13g2_dfrbp_2 | D | CLK | setup_rising | fall | 31.2, 49.0 | 113.2 | 107.8, 119.2 | 0 of 2 | 1 |  |  | pass |
+| sg13g2_dfrbp_2 | D | CLK | setup_rising | fall | 24.2, 49.0 | 110.3 | 105.0, 116.1 | 0 of 2 | 1 |  |  | pass |
 | sg13g2_dfrbp_2 | D | CLK | setup_rising | fall | 1885.2, 1885.2 | 295.7 | 281.6, 311.3 | 0 of 2 | 1 |  |  | pass |
 | sg13g2_dfrbp_2 | D | CLK | setup_rising | rise | 267.5, 267.5 | 164.5 | 156.7, 173.2 | 0 of 2 | 1 |  |  | pass |
 | sg13g2_dfrbp_2 | D | CLK | setup_rising | rise | 1885.2, 1885.2 | 294.7 | 280.6, 310.2 | 0 of 2 | 1 |  |  | pass |
@@ -99,6 +102,8 @@ Each constraint table is run at the centre of its first and of its last cell (th
 | sg13g2_dlhq_1 | D | GATE | hold_falling | fall | 1885.2, 1885.2 | 5.0 | 3.0, 7.0 | 0 of 1 | 1 |  |  | pass |
 | sg13g2_dlhq_1 | D | GATE | hold_falling | rise | 100.7, 267.5 | -102.9 | -108.3, -98.0 | 0 of 1 | 1 |  |  | pass |
 | sg13g2_dlhq_1 | D | GATE | hold_falling | rise | 1885.2, 1885.2 | -256.4 | -269.9, -244.2 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | D | GATE | setup_falling | fall | 31.2, 49.0 | 37.8 | 35.8, 39.8 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dlhq_1 | D | GATE | setup_falling | fall | 2169.9, 2169.9 | -7.1 | -9.1, -5.1 | 0 of 1 | 1 |  |  | pass |
 | sg13g2_dlhq_1 | D | GATE | setup_falling | rise | 267.5, 267.5 | 151.2 | 144.0, 159.1 | 0 of 1 | 1 |  |  | pass |
 | sg13g2_dlhq_1 | D | GATE | setup_falling | rise | 1885.2, 1885.2 | 317.5 | 302.4, 334.2 | 0 of 1 | 1 |  |  | pass |
 | sg13g2_dlhq_1 | GATE | GATE | min_pulse_width | rise | 100.7 | 115.2 | 109.8, 121.3 | 0 of 2 | 1 |  |  | pass |
@@ -115,6 +120,8 @@ Each constraint table is run at the centre of its first and of its last cell (th
 | sg13g2_dllrq_1 | GATE_N | GATE_N | min_pulse_width | fall | 1885.2 | 511.6 | 487.2, 538.5 | 0 of 2 | 1 |  |  | pass |
 | sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | 49.0, 31.2 | -17.5 | -19.5, -15.5 | 0 of 1 | 1 |  |  | pass |
 | sg13g2_dllrq_1 | RESET_B | GATE_N | recovery_rising | rise | 1885.2, 1885.2 | -80.7 | -84.9, -76.9 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | removal_rising | rise | 31.2, 24.2 | 37.6 | 35.6, 39.6 | 0 of 1 | 1 |  |  | pass |
+| sg13g2_dllrq_1 | RESET_B | GATE_N | removal_rising | rise | 1885.2, 1885.2 | 95.3 | 90.8, 100.3 | 0 of 1 | 1 |  |  | pass |
 | sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 49.0 | 97.6 | 92.9, 102.7 | 0 of 3 | 1 |  |  | pass |
 | sg13g2_dllrq_1 | RESET_B | RESET_B | min_pulse_width | fall | 1885.2 | 429.5 | 409.0, 452.1 | 0 of 3 | 1 |  |  | pass |
 | sg13g2_lgcp_1 | CLK | CLK | min_pulse_width | fall | 31.2 | 116.3 | 110.8, 122.5 | 0 of 3 | 1 |  |  | pass |
@@ -157,6 +164,8 @@ Each constraint table is run at the centre of its first and of its last cell (th
 | sg13g2_sdfbbp_1 | SCD | CLK | setup_rising | rise | 1885.2, 1885.2 | 413.7 | 394.0, 435.4 | 0 of 4 | 1 |  |  | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | 267.5, 267.5 | -106.9 | -112.5, -101.8 | 0 of 4 | 1 |  |  | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | fall | 1885.2, 1885.2 | -166.2 | -175.0, -158.3 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | 24.2, 49.0 | -90.8 | -95.6, -86.5 | 0 of 4 | 1 |  |  | pass |
+| sg13g2_sdfbbp_1 | SCE | CLK | hold_rising | rise | 1885.2, 1885.2 | -129.5 | -136.3, -123.4 | 0 of 4 | 1 |  |  | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 100.7, 100.7 | 173.0 | 164.7, 182.1 | 0 of 4 | 1 |  |  | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | fall | 1885.2, 1885.2 | 239.8 | 228.4, 252.4 | 0 of 4 | 3 |  |  | pass |
 | sg13g2_sdfbbp_1 | SCE | CLK | setup_rising | rise | 100.7, 100.7 | 206.3 | 196.5, 217.2 | 0 of 4 | 1 |  |  | pass |

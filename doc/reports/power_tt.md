@@ -8,7 +8,7 @@ A table of an input pin holds hidden energy, that of an edge of the pin that mov
 
 The largest error is 1.967 fJ (4.20% of the direct value, 0.84 of the bound) in fall_power of SET_B->Q_N when CLK&!D&!SCD&!SCE&RESET_B of sg13g2_sdfbbp_1 at the last interval point, against the mean of its states. Of the hidden tables, the largest is 0.508 fJ (49.50% of the direct value, 0.51 of the bound) in the hidden rise_power of D when !GATE of sg13g2_dlhq_1 at the first interval point, against state !GATE&Q.
 
-Of the 462 decks, 462 ran in ngspice in 737.7 CPU s and 0 came from the cache. The 2079 direct runs of hidden energy fill 299 of the decks, up to 7 instances each, of which 299 ran in 577.6 CPU s, 235 of them on a circuit that their worker held loaded.
+Of the 462 decks, 462 ran in ngspice in 784.0 CPU s and 0 came from the cache. The 2079 direct runs of hidden energy fill 299 of the decks, up to 7 instances each, of which 299 ran in 624.9 CPU s, 235 of them on a circuit that their worker held loaded.
 
 ## sg13g2_dfrbp_2
 

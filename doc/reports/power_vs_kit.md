@@ -209,7 +209,7 @@ Scalar kit tables have no index points and are not compared:
 
 ## Reason for the width
 
-The deck `sg13g2_dllrq_1 D->Q fall power against the kit` ran once in ngspice in 2.2 CPU s. It holds one instance of sg13g2_dllrq_1 from the kit's SPICE file for each of the kit's input transitions, with D fall and Q fall at the kit's smallest load of 1.0 fF and the side pins of the discovery's first such vector (GATE_N=0, RESET_B=1). The table is the one whose adjusted values rise most with input transition against the kit's (outputs 1, share -0.000).
+The deck `sg13g2_dllrq_1 D->Q fall power against the kit` ran once in ngspice in 2.3 CPU s. It holds one instance of sg13g2_dllrq_1 from the kit's SPICE file for each of the kit's input transitions, with D fall and Q fall at the kit's smallest load of 1.0 fF and the side pins of the discovery's first such vector (GATE_N=0, RESET_B=1). The table is the one whose adjusted values rise most with input transition against the kit's (outputs 1, share -0.000).
 
 | input transition (ps) | event in the run (fJ) | Glean adjusted (fJ) | kit output table (fJ) | kit hidden table of D (fJ) | kit sum (fJ) |
 |---|---|---|---|---|---|
