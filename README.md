@@ -25,7 +25,7 @@ From the repository root:
 
 Both create a Python 3.11 virtual environment in `.venv` and install the package with its dependencies (numpy, scipy, networkx, lark, pytest) on first use. `.ci/run` installs the system packages it needs and calls `make check`.
 
-`make lib` characterises all six cells, which took 24 minutes of wall time for the characterisation on 8 cores (8 workers) in the make release run on commit cae1204, and 192.2 CPU-minutes (`doc/reports/runtime.md`). On 2 cores it was not run; from its CPU time it takes about 100 minutes. `make check` took 15 minutes and 74.4 CPU-minutes on 8 cores in the clean-clone CI run on commit a6d3b2f, on a day when the machine was about twice as fast as on the day of the make release run on commit 240df01 (`doc/reports/runtime.md`).
+`make lib` characterises all six cells, which took 24 minutes of wall time for the characterisation on 8 cores (8 workers) in the make release run on commit cae1204, and 192.2 CPU-minutes (`doc/reports/runtime.md`). On 2 cores it was not run; from its CPU time it takes about 100 minutes. `make check` took 15 minutes and 76.7 CPU-minutes on 8 cores in the clean-clone CI run on commit afb5caa, on a day when the machine was about twice as fast as on the day of the make release run on commit 240df01 (`doc/reports/runtime.md`).
 
 The library that CI judges, `build/lib/tt/glean_sg13g2_tt.lib`, is the committed `lib/glean_sg13g2_tt.lib` with the groups of sg13g2_dlhq_1, sg13g2_lgcp_1 and sg13g2_dfrbp_2 replaced by fresh ones, because characterising all six cells takes more than CI's CPU budget. signoff's `[[rebuilt]]` item fails when a fresh group differs from the committed one by more than 1% or 0.5 ps. `make release` then characterises all six cells from an empty cache, writes `lib/glean_sg13g2_tt.lib` and runs the same checks, and must be run whenever a change moves a figure.
 
