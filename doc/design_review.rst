@@ -391,3 +391,7 @@ Faults found in the tt library
      - Hidden-power states merged within the whole bound at the smallest transition alone left no room at larger ones.
      - Merge within half the bound at both ends, and check every state at three points.
      - ``tests/test_hidden.py``, ``tests/test_power_check.py``; ``glean check power``
+   * - 4
+     - The manual did not name the start of each input sequence, for which constraint values and hidden energies hold.
+     - The manual names it: the operating point of the sequence's first vector.
+     - documents only

@@ -140,7 +140,7 @@ The cell is cut into channel-connected components with the supply nets removed. 
 
 Storage is found in the graph of nets in which a net points to the nets of the components whose gates it drives. Each strongly connected set is cut at the smallest set of nets that leaves no cycle, and each cut net gets its own state variable. In sg13g2_dfrbp_2 the slave transmission gate (XN9, XP9) joins master and slave in one set, so both net5 and net6 are cut. Clear and preset are looked for on every net of a loop before the loop is cut. A loop written at one level of one input is a latch, and two cut nets written at opposite levels of one input form a flip-flop whose clock is that input.
 
-Arcs are enumerated on the same model over every input, both edges and every assignment of the other inputs and of the stored state. An edge that changes an output is an arc, with a ``timing_sense`` from the directions seen and a ``timing_type`` from the related pin's role. Each arc keeps every side vector that shows it, and each vector keeps a short sequence of input vectors, one pin changing at a time, that sets the stored state from an unknown start.
+Arcs are enumerated on the same model over every input, both edges and every assignment of the other inputs and of the stored state. An edge that changes an output is an arc, with a ``timing_sense`` from the directions seen and a ``timing_type`` from the related pin's role. Each arc keeps every side vector that shows it, and each vector keeps a short sequence of input vectors, one pin changing at a time, that sets the stored state from an unknown start. The sequence is the first shortest one that a breadth-first search finds from the operating point of any input vector. So a state that the inputs alone set, such as an open latch or a flip-flop under an active clear or preset, is reached by its own vector alone and starts from that vector's operating point, with no edge before it.
 
 Two edges of a clear or preset pin are not ``clear`` or ``preset`` arcs. Releasing one of clear and preset while the other is still active moves the outputs of sg13g2_sdfbbp_1, but that edge gives the ``non_seq_setup_*`` and ``non_seq_hold_*`` pair and no output arc. Releasing the clear of an open latch lets the data through (sg13g2_dllrq_1, RESET_B rising with GATE_N low and D high), so that edge is written as ``combinational_rise``, or ``combinational_fall`` where the output falls.
 
@@ -180,7 +180,7 @@ Results are cached in ``build/cache/`` under the SHA-256 of the deck with its in
 Measurement
 -----------
 
-Each deck instance receives its own input sources and its own supply. The measured output carries the grid point's load and every other output the smallest load index, because a load on Q_N makes Q of a flip-flop faster. CLK to Q of sg13g2_dfrbp_2 at 18.6 ps and 129.6 fF takes 406.5 ps (rise) and 340.2 ps (fall) with Q_N at 1 fF, and 386.7 ps and 328.9 ps with Q_N at 129.6 fF, in single-point delay decks at tt. This is the slower convention, which setup analysis needs. signoff's delay runs load every output alike, so they read such arcs up to about 5% faster than the table. A setup sequence holds each vector for 1 ns with 20 ps edges. The vector before the measured edge is held 1 ns plus 20 ns per pF of the largest load in the deck, and the deck runs on for 2 ns plus 20 ns per pF after the input ramp. The thresholds and the index values are those of the kit's Liberty for the same corner; at tt these are 50% for delay and 20% to 80% for transitions, with ``slew_derate_from_library`` of 1.
+Each deck instance receives its own input sources and its own supply. The measured output carries the grid point's load and every other output the smallest load index, because a load on Q_N makes Q of a flip-flop faster. CLK to Q of sg13g2_dfrbp_2 at 18.6 ps and 129.6 fF takes 406.5 ps (rise) and 340.2 ps (fall) with Q_N at 1 fF, and 386.7 ps and 328.9 ps with Q_N at 129.6 fF, in single-point delay decks at tt. This is the slower convention, which setup analysis needs. signoff's delay runs load every output alike, so they read such arcs up to about 5% faster than the table. A setup sequence starts from the operating point of its first vector, which ngspice finds before the transient, and holds each vector for 1 ns with 20 ps edges. Every delay, constraint value and energy that Glean writes holds for that start. Another input history that reaches the same logic state can leave other charge on floating internal nodes, such as a node between stacked transistors that no conducting path drives in that state. That charge can move a constraint boundary at slow, nearly coincident edges, or a hidden energy, past its bound. The vector before the measured edge is held 1 ns plus 20 ns per pF of the largest load in the deck, and the deck runs on for 2 ns plus 20 ns per pF after the input ramp. The thresholds and the index values are those of the kit's Liberty for the same corner; at tt these are 50% for delay and 20% to 80% for transitions, with ``slew_derate_from_library`` of 1.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +257,7 @@ Hidden power
 
 Hidden power is the energy of an input edge that moves no output. Recognition lists every such edge in every reachable settled state of the switch-level model, with the pin sequence that reaches the state (``hidden`` in the discovery file). The held state is written as the levels of the other inputs and of the outputs. So the clock's inactive edge with D unequal to the stored value is there, and so is a clock edge under an active clear. A D edge of an open latch is the D to Q arc and is not there, except in sg13g2_dllrq_1 with RESET_B low, where the clear holds Q while the latch follows D. In the build at tt the six cells have 30 (sg13g2_dfrbp_2), 22 (sg13g2_dllrq_1), 408 (sg13g2_sdfbbp_1), 216 (sg13g2_sdfrbpq_1), 9 (sg13g2_lgcp_1) and 8 (sg13g2_dlhq_1) such edges.
 
-Each edge is run on an instance that replays its sequence and then ramps the pin, with the smallest load index on every output. Hidden energy is the charge drawn from the instance's supply from the start of the ramp until 2 ns after its end, times VDD, less the leakage of the state the edge ends in over that window. A run in which any output strays from its rail by more than 10% of VDD fails, because the edge is then no hidden edge. Every edge is first screened at the smallest and at the largest transition of the kit's passive template, seven edges of one transition to a deck. Held states of a pin that share the same edges are merged where their energies agree within half the bound (2.5% or 0.5 fJ, the larger) at both transitions on every edge, the first in the order of their ``when`` texts being the representative, and each representative edge is run at the seven transitions of the template in one deck. The other half of the bound is left for the representative's own table between its grid points, which missed its direct runs by up to 0.42 of the bound at the check's points in the release on 240df01. ``glean hidden`` on commit 8cc25e8 at tt merges the held states into 9 groups of sg13g2_dfrbp_2, 6 of sg13g2_dllrq_1, 38 of sg13g2_sdfbbp_1, 29 of sg13g2_sdfrbpq_1, 4 of sg13g2_lgcp_1 and 2 of sg13g2_dlhq_1, with 169 tables in all, and with these groups every held state met its table within 0.51 of the bound in ``glean check power``.
+Each edge is run on an instance that replays its sequence from the operating point of its first vector and then ramps the pin, with the smallest load index on every output, so its energy holds for that start (see Measurement). Hidden energy is the charge drawn from the instance's supply from the start of the ramp until 2 ns after its end, times VDD, less the leakage of the state the edge ends in over that window. A run in which any output strays from its rail by more than 10% of VDD fails, because the edge is then no hidden edge. Every edge is first screened at the smallest and at the largest transition of the kit's passive template, seven edges of one transition to a deck. Held states of a pin that share the same edges are merged where their energies agree within half the bound (2.5% or 0.5 fJ, the larger) at both transitions on every edge, the first in the order of their ``when`` texts being the representative, and each representative edge is run at the seven transitions of the template in one deck. The other half of the bound is left for the representative's own table between its grid points, which missed its direct runs by up to 0.42 of the bound at the check's points in the release on 240df01. ``glean hidden`` on commit 8cc25e8 at tt merges the held states into 9 groups of sg13g2_dfrbp_2, 6 of sg13g2_dllrq_1, 38 of sg13g2_sdfbbp_1, 29 of sg13g2_sdfrbpq_1, 4 of sg13g2_lgcp_1 and 2 of sg13g2_dlhq_1, with 169 tables in all, and with these groups every held state met its table within 0.51 of the bound in ``glean check power``.
 
 Each merged set becomes one ``internal_power`` group of the input pin, without ``related_pin``, with ``rise_power`` and ``fall_power`` on the passive template. Its ``when`` is the smallest sum of products over the other inputs and the outputs that holds exactly the merged states. Every other reachable state is excluded, and levels that no state reaches are free, so a group that holds every reachable state of the pin has no ``when``.
 
@@ -266,7 +266,7 @@ The hidden tables of the input pins are checked on their one axis at the centre 
 Constraints
 ~~~~~~~~~~~
 
-Each constraint is measured as an experiment of two edges on one cell instance. For ``setup_*``, ``recovery_*`` and ``non_seq_setup_*`` the constrained pin moves first and the related pin second, for ``hold_*``, ``removal_*`` and ``non_seq_hold_*`` the order is reversed, and a ``min_pulse_width`` is a pulse on one pin. The offset is the time from the 50% point of the first edge to that of the second, so larger offsets always pass, and the written value is the smallest passing offset (negative where the order may swap). Recognition lists the experiments of each constraint: every reachable start state in which the order of the two edges changes the outputs, or in which a pulse moves an output, with the pin sequence that reaches it and the outputs before, between and after the edges. A start state whose outputs hold at a long offset gives a held experiment, and one whose outputs move gives a moving experiment. The constrained pin's transition is ``index_1`` and the related pin's ``index_2`` of the kit header's 4 by 4 template (both edges of a pulse take ``index_1`` of the 4-point template), and every output carries the smallest load index.
+Each constraint is measured as an experiment of two edges on one cell instance. For ``setup_*``, ``recovery_*`` and ``non_seq_setup_*`` the constrained pin moves first and the related pin second, for ``hold_*``, ``removal_*`` and ``non_seq_hold_*`` the order is reversed, and a ``min_pulse_width`` is a pulse on one pin. The offset is the time from the 50% point of the first edge to that of the second, so larger offsets always pass, and the written value is the smallest passing offset (negative where the order may swap). Recognition lists the experiments of each constraint: every reachable start state in which the order of the two edges changes the outputs, or in which a pulse moves an output, with the pin sequence that reaches it and the outputs before, between and after the edges. The deck replays that sequence from the operating point of its first vector, and the written value holds for that start (see Measurement). A start state whose outputs hold at a long offset gives a held experiment, and one whose outputs move gives a moving experiment. The constrained pin's transition is ``index_1`` and the related pin's ``index_2`` of the kit header's 4 by 4 template (both edges of a pulse take ``index_1`` of the 4-point template), and every output carries the smallest load index.
 
 Every run is judged on the whole output trajectory after the first ramp starts. Each output must cross 10%, 50% and 90% of VDD exactly as often as it is expected to move (none for a held output, which therefore stays within 10% of its rail), and must end within 10% of VDD of its final rail. An output that moves must reach 50% within 1.1 times its delay at a long offset, measured from the 50% point of the edge that moves it. A long-offset run (both ramps and 2 ns more) gives that delay for each transition of the moving edge, and must itself do what recognition predicts.
 

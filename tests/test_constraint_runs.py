@@ -230,7 +230,9 @@ def test_a_centre_where_the_table_bends_misses_the_bound(workers, table_of, key,
     assert sign * result["error"] > 1
 
 
-@pytest.mark.xfail(reason="project:test:centre-cases: Glean's own runs find these centres within the bound",
+@pytest.mark.xfail(reason="project:test:centre-cases: from Glean's start, the operating point of each experiment's"
+                          " one start vector, Glean's own runs find these centres within the bound; the run that"
+                          " reported them reached each start state from all inputs low, one pin at a time",
                    strict=True)
 @pytest.mark.parametrize("key", [
     ("sg13g2_lgcp_1", "GATE", "CLK", "hold_rising", "fall"),
